@@ -1,0 +1,91 @@
+edge_buffer testbench
+* ------------------------------------------------------------------------------
+* edge_buffer.sp     arm delay, skew and reset of the edge buffers
+* ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Supply and stimulus
+* ==============================================================================
+
+VDD vdd 0 pwl(0 0 1n {vdd})
+VSS vss 0 0
+
+* Inverted sources: the kit inverters restore the polarity and give real edges.
+* Both inputs fire together, first 0.3 ns, then 4 ns wide.
+VSTART start_n 0 pwl(0 {vdd} 3n {vdd} 3.03n 0 3.3n 0 3.33n {vdd}
++                    10n {vdd} 10.03n 0 14n 0 14.03n {vdd})
+VSTOP  stop_n  0 pwl(0 {vdd} 3n {vdd} 3.03n 0 3.3n 0 3.33n {vdd}
++                    10n {vdd} 10.03n 0 14n 0 14.03n {vdd})
+
+* RB low at power-up, at 6 ns with the inputs low, at 13 ns with them high
+VRB rb_n 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 6n 0 6.03n {vdd} 8n {vdd} 8.03n 0
++              13n 0 13.03n {vdd} 15n {vdd} 15.03n 0)
+
+xstart_drv start start_n vdd vss sg13g2_inv_2
+xstop_drv  stop  stop_n  vdd vss sg13g2_inv_2
+xrb_drv    rb    rb_n    vdd vss sg13g2_inv_2
+
+* ==============================================================================
+* Edge buffers and their lines
+* ==============================================================================
+
+xbuf_start start rb out_start vdd vss edge_buffer
+xbuf_stop  stop  rb out_stop  vdd vss edge_buffer
+
+xline_start1 out_start line_start1 vdd vss segment_start capw=1.56u capl=1.56u
+xline_start2 out_start line_start2 vdd vss segment_start capw=1.56u capl=1.56u
+xline_start3 out_start line_start3 vdd vss segment_start capw=1.56u capl=1.56u
+xline_start4 out_start line_start4 vdd vss segment_start capw=1.56u capl=1.56u
+xline_start5 out_start line_start5 vdd vss segment_start capw=1.56u capl=1.56u
+
+xline_stop1 out_stop line_stop1 vdd vss segment_stop
+xline_stop2 out_stop line_stop2 vdd vss segment_stop
+xline_stop3 out_stop line_stop3 vdd vss segment_stop
+xline_stop4 out_stop line_stop4 vdd vss segment_stop
+xline_stop5 out_stop line_stop5 vdd vss segment_stop
+
+* ==============================================================================
+* Measurements
+* ==============================================================================
+
+.tran 5p 17n
+
+* arm delay and skew, 0.3 ns pulse
+.meas tran delay_start trig v(start) val='vdd/2' rise=1 targ v(out_start) val='vdd/2' rise=1
+.meas tran delay_stop  trig v(stop)  val='vdd/2' rise=1 targ v(out_stop)  val='vdd/2' rise=1
+.meas tran rise_delay_ps param='delay_start*1e12'
+.meas tran skew_ps       param='(delay_stop-delay_start)*1e12'
+
+* same with the 4 ns pulse
+.meas tran long_start trig v(start) val='vdd/2' rise=2 targ v(out_start) val='vdd/2' rise=2
+.meas tran long_stop  trig v(stop)  val='vdd/2' rise=2 targ v(out_stop)  val='vdd/2' rise=2
+.meas tran width_shift_ps param='(max(abs(long_start-delay_start),abs(long_stop-delay_stop)))*1e12'
+.meas tran long_skew_ps   param='(long_stop-long_start)*1e12'
+
+* edges at OUT, 10 to 90 percent
+.meas tran rise_start trig v(out_start) val='0.1*vdd' td=2.5n rise=1 targ v(out_start) val='0.9*vdd' td=2.5n rise=1
+.meas tran rise_stop  trig v(out_stop)  val='0.1*vdd' td=2.5n rise=1 targ v(out_stop)  val='0.9*vdd' td=2.5n rise=1
+.meas tran fall_start trig v(out_start) val='0.9*vdd' td=2.5n fall=1 targ v(out_start) val='0.1*vdd' td=2.5n fall=1
+.meas tran fall_stop  trig v(out_stop)  val='0.9*vdd' td=2.5n fall=1 targ v(out_stop)  val='0.1*vdd' td=2.5n fall=1
+.meas tran rise_time_ps param='max(rise_start,rise_stop)*1e12'
+.meas tran fall_time_ps param='max(fall_start,fall_stop)*1e12'
+
+* RB falling to OUT falling
+.meas tran clear_start trig v(rb) val='vdd/2' td=2.5n fall=1 targ v(out_start) val='vdd/2' td=2.5n fall=1
+.meas tran clear_stop  trig v(rb) val='vdd/2' td=2.5n fall=1 targ v(out_stop)  val='vdd/2' td=2.5n fall=1
+.meas tran clear_delay_ps param='max(clear_start,clear_stop)*1e12'
+
+* levels: held after the short pulse, cleared by RB, cleared with IN high,
+* still low once RB rises again
+.meas tran held_start   find v(out_start) at=5.5n
+.meas tran held_stop    find v(out_stop)  at=5.5n
+.meas tran clear1_start find v(out_start) at=7.5n
+.meas tran clear1_stop  find v(out_stop)  at=7.5n
+.meas tran clear2_start find v(out_start) at=13.8n
+.meas tran clear2_stop  find v(out_stop)  at=13.8n
+.meas tran clear3_start find v(out_start) at=16.8n
+.meas tran clear3_stop  find v(out_stop)  at=16.8n
+.meas tran held    param='(held_start > 0.9*vdd) && (held_stop > 0.9*vdd)'
+.meas tran cleared param='(max(max(clear1_start,clear1_stop),max(clear2_start,clear2_stop)) < 0.1*vdd) && (max(clear3_start,clear3_stop) < 0.1*vdd)'
+
+.end

@@ -1,0 +1,128 @@
+gadvin lines: thresholds of the five transistor lines
+* ------------------------------------------------------------------------------
+* lines.sp     thresholds of the edge buffers and five lines
+* ------------------------------------------------------------------------------
+
+.include $ROOT/build/spice/line40_section.spice
+.include $ROOT/spice/vdl_line.spice
+.include $ROOT/spice/parity_gates.spice
+
+* ==============================================================================
+* Edge buffers, lines and their parity-gate load
+* ==============================================================================
+
+* Node names follow gadvin_core, so the taps read alike in every bench.
+.subckt lines_dut START STOP RB G0 G1 G2 G3 G4 VDD VSS
+xstartbuf START RB start_line VDD VSS edge_buffer
+xstopbuf  STOP  RB stop_line  VDD VSS edge_buffer
+
+xline0 start_line stop_line
++ l0s1 l0s2 l0s3 l0s4 l0s5 l0s6 l0s7 l0s8 l0s9 l0s10 l0s11 l0s12 l0s13 l0s14 l0s15 l0s16
++ l0r1 l0r2 l0r3 l0r4 l0r5 l0r6 l0r7 l0r8 l0r9 l0r10 l0r11 l0r12 l0r13 l0r14 l0r15 l0r16
++ done VDD VSS vdl_line0
+
+xline1 start_line stop_line
++ l1s1 l1s2 l1s3 l1s4 l1s5 l1s6 l1s7 l1s8
++ l1r1 l1r2 l1r3 l1r4 l1r5 l1r6 l1r7 l1r8
++ VDD VSS vdl_line1
+
+xline2 start_line stop_line
++ l2s1 l2s2 l2s3 l2s4
++ l2r1 l2r2 l2r3 l2r4
++ VDD VSS vdl_line2
+
+xline3 start_line stop_line
++ l3s1 l3s2
++ l3r1 l3r2
++ VDD VSS vdl_line3
+
+xline4 start_line stop_line
++ l4s1
++ l4r1
++ VDD VSS vdl_line4
+
+xparity
++ l0s1 l0r2 l0s3 l0r4 l0s5 l0r6 l0s7 l0r8
++ l0s9 l0r10 l0s11 l0r12 l0s13 l0r14 l0s15 l0r16
++ l1s1 l1r2 l1s3 l1r4 l1s5 l1r6 l1s7 l1r8
++ l2s1 l2r2 l2s3 l2r4 l3s1 l3r2 l4s1
++ G0 G1 G2 G3 G4 VDD VSS parity_gates
+.ends lines_dut
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+
+* supplies
+vmacro vdd  0 pwl(0 0 1n {vdd})
+vdrv   vdrv 0 pwl(0 0 1n {vdd})
+
+* Launch A at 4 ns, 3 ns after the supply ramp, with START and STOP together,
+* so STOP wins every arbiter. Launch B at 14 ns with START 1100 ps ahead, so
+* START wins every one. The sources are inverted by the pin drivers.
+vstartsrc startsrc 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0 7n 0 7.03n {vdd}
++ 14n {vdd} 14.03n 0 17n 0 17.03n {vdd})
+vstopsrc  stopsrc  0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0 7n 0 7.03n {vdd}
++ 15.1n {vdd} 15.13n 0 18.1n 0 18.13n {vdd})
+
+* RB low through the ramp, then a 2 ns reset pulse between the launches
+vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.53n 0 9n 0 9.03n {vdd} 11n {vdd} 11.03n 0)
+
+xdrvstart start startsrc vdrv 0 sg13g2_inv_2
+xdrvstop  stop  stopsrc  vdrv 0 sg13g2_inv_2
+xdrvrb    rb    rbsrc    vdrv 0 sg13g2_inv_2
+
+xdut start stop rb g0 g1 g2 g3 g4 vdd 0 lines_dut
+
+* ==============================================================================
+* Run
+* ==============================================================================
+
+* saved vectors
+.save v(vdd) v(start) v(stop) v(rb)
++ v(xdut.start_line) v(xdut.stop_line) v(xdut.xline0.xsection.s1) v(xdut.xline0.xsection.p1) v(xdut.xline0.xsection.s2) v(xdut.xline0.xsection.p2)
++ v(xdut.xline0.xsection.s3) v(xdut.xline0.xsection.p3) v(xdut.xline0.xsection.s4) v(xdut.xline0.xsection.p4) v(xdut.xline0.xsection.s5) v(xdut.xline0.xsection.p5)
++ v(xdut.xline0.xsection.s6) v(xdut.xline0.xsection.p6) v(xdut.xline0.xsection.s7) v(xdut.xline0.xsection.p7) v(xdut.xline0.s8) v(xdut.xline0.p8)
++ v(xdut.xline0.s9) v(xdut.xline0.p9) v(xdut.xline0.s10) v(xdut.xline0.p10) v(xdut.xline0.s11) v(xdut.xline0.p11)
++ v(xdut.xline0.s12) v(xdut.xline0.p12) v(xdut.xline0.s13) v(xdut.xline0.p13) v(xdut.xline0.s14) v(xdut.xline0.p14)
++ v(xdut.xline0.s15) v(xdut.xline0.p15) v(xdut.xline0.s16) v(xdut.xline0.p16) v(xdut.xline1.s1) v(xdut.xline1.p1)
++ v(xdut.xline1.s2) v(xdut.xline1.p2) v(xdut.xline1.s3) v(xdut.xline1.p3) v(xdut.xline1.s4) v(xdut.xline1.p4)
++ v(xdut.xline1.s5) v(xdut.xline1.p5) v(xdut.xline1.s6) v(xdut.xline1.p6) v(xdut.xline1.s7) v(xdut.xline1.p7)
++ v(xdut.xline1.s8) v(xdut.xline1.p8) v(xdut.xline2.s1) v(xdut.xline2.p1) v(xdut.xline2.s2) v(xdut.xline2.p2)
++ v(xdut.xline2.s3) v(xdut.xline2.p3) v(xdut.xline2.s4) v(xdut.xline2.p4) v(xdut.xline3.s1) v(xdut.xline3.p1)
++ v(xdut.xline3.s2) v(xdut.xline3.p2) v(xdut.xline4.s1) v(xdut.xline4.p1)
++ v(xdut.l0s1) v(xdut.l0r1) v(xdut.l0s2) v(xdut.l0r2) v(xdut.l0s3) v(xdut.l0r3)
++ v(xdut.l0s4) v(xdut.l0r4) v(xdut.l0s5) v(xdut.l0r5) v(xdut.l0s6) v(xdut.l0r6)
++ v(xdut.l0s7) v(xdut.l0r7) v(xdut.l0s8) v(xdut.l0r8) v(xdut.l0s9) v(xdut.l0r9)
++ v(xdut.l0s10) v(xdut.l0r10) v(xdut.l0s11) v(xdut.l0r11) v(xdut.l0s12) v(xdut.l0r12)
++ v(xdut.l0s13) v(xdut.l0r13) v(xdut.l0s14) v(xdut.l0r14) v(xdut.l0s15) v(xdut.l0r15)
++ v(xdut.l0s16) v(xdut.l0r16) v(xdut.l1s1) v(xdut.l1r1) v(xdut.l1s2) v(xdut.l1r2)
++ v(xdut.l1s3) v(xdut.l1r3) v(xdut.l1s4) v(xdut.l1r4) v(xdut.l1s5) v(xdut.l1r5)
++ v(xdut.l1s6) v(xdut.l1r6) v(xdut.l1s7) v(xdut.l1r7) v(xdut.l1s8) v(xdut.l1r8)
++ v(xdut.l2s1) v(xdut.l2r1) v(xdut.l2s2) v(xdut.l2r2) v(xdut.l2s3) v(xdut.l2r3)
++ v(xdut.l2s4) v(xdut.l2r4) v(xdut.l3s1) v(xdut.l3r1) v(xdut.l3s2) v(xdut.l3r2)
++ v(xdut.l4s1) v(xdut.l4r1)
++ v(xdut.xline0.xsection.xa1.sd) v(xdut.xline0.xsection.xa1.rd) v(xdut.xline0.xsection.xa2.sd) v(xdut.xline0.xsection.xa2.rd)
++ v(xdut.xline0.xsection.xa3.sd) v(xdut.xline0.xsection.xa3.rd) v(xdut.xline0.xsection.xa4.sd) v(xdut.xline0.xsection.xa4.rd)
++ v(xdut.xline0.xsection.xa5.sd) v(xdut.xline0.xsection.xa5.rd) v(xdut.xline0.xsection.xa6.sd) v(xdut.xline0.xsection.xa6.rd)
++ v(xdut.xline0.xsection.xa7.sd) v(xdut.xline0.xsection.xa7.rd) v(xdut.xline0.xsection.xa8.sd) v(xdut.xline0.xsection.xa8.rd)
++ v(xdut.xline0.xa9.sd) v(xdut.xline0.xa9.rd) v(xdut.xline0.xa10.sd) v(xdut.xline0.xa10.rd)
++ v(xdut.xline0.xa11.sd) v(xdut.xline0.xa11.rd) v(xdut.xline0.xa12.sd) v(xdut.xline0.xa12.rd)
++ v(xdut.xline0.xa13.sd) v(xdut.xline0.xa13.rd) v(xdut.xline0.xa14.sd) v(xdut.xline0.xa14.rd)
++ v(xdut.xline0.xa15.sd) v(xdut.xline0.xa15.rd) v(xdut.xline0.xa16.sd) v(xdut.xline0.xa16.rd)
++ v(xdut.xline1.xa1.sd) v(xdut.xline1.xa1.rd) v(xdut.xline1.xa2.sd) v(xdut.xline1.xa2.rd)
++ v(xdut.xline1.xa3.sd) v(xdut.xline1.xa3.rd) v(xdut.xline1.xa4.sd) v(xdut.xline1.xa4.rd)
++ v(xdut.xline1.xa5.sd) v(xdut.xline1.xa5.rd) v(xdut.xline1.xa6.sd) v(xdut.xline1.xa6.rd)
++ v(xdut.xline1.xa7.sd) v(xdut.xline1.xa7.rd) v(xdut.xline1.xa8.sd) v(xdut.xline1.xa8.rd)
++ v(xdut.xline2.xa1.sd) v(xdut.xline2.xa1.rd) v(xdut.xline2.xa2.sd) v(xdut.xline2.xa2.rd)
++ v(xdut.xline2.xa3.sd) v(xdut.xline2.xa3.rd) v(xdut.xline2.xa4.sd) v(xdut.xline2.xa4.rd)
++ v(xdut.xline3.xa1.sd) v(xdut.xline3.xa1.rd) v(xdut.xline3.xa2.sd) v(xdut.xline3.xa2.rd)
++ v(xdut.xline4.xa1.sd) v(xdut.xline4.xa1.rd)
+
+.control
+set num_threads=1
+tran 10p 23n
+set filetype=binary
+write waves.raw
+.endc
+.end

@@ -1,0 +1,106 @@
+gadvin readout: capture and reset with START on the CLK edge
+* ------------------------------------------------------------------------------
+* readout.sp     capture, VALID and reset margin
+* ------------------------------------------------------------------------------
+
+.include $ROOT/build/spice/line40_section.spice
+.include $ROOT/spice/vdl_line.spice
+.include $ROOT/spice/parity_gates.spice
+.include $ROOT/spice/output_flops.spice
+.include $ROOT/spice/gray_to_binary.spice
+.include $ROOT/spice/gadvin_core.spice
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+
+* supplies, the macro's apart from the drivers and loads
+vmacro vdd  0 pwl(0 0 1n {vdd})
+vdrv   vdrv 0 pwl(0 0 1n {vdd})
+
+* CLK rises at 2 ns + k * 10 ns; RST falls at 3 ns. The sources are
+* inverted by the kit inverters that drive the pins.
+vclksrc clksrc 0 pulse({vdd} 0 2n 30p 30p 4.97n 10n)
+vrstsrc rstsrc 0 pwl(0 0 3n 0 3.03n {vdd})
+
+* START on the CLK edge, 0.3 ns pulses. Intervals by period: 1050 ps at 12 ns,
+* -40 ps at 22 ns, 310 ps (mid-scale) at 32 ns, 320 ps at 42 ns, none at 52 ns
+* (idle), 600 ps at 62 ns.
+vstartsrc startsrc 0 pwl(0 {vdd}
++ 12n {vdd} 12.03n 0 12.3n 0 12.33n {vdd} 22n {vdd} 22.03n 0 22.3n 0 22.33n {vdd} 32n {vdd} 32.03n 0 32.3n 0 32.33n {vdd} 42n {vdd} 42.03n 0 42.3n 0 42.33n {vdd} 62n {vdd} 62.03n 0 62.3n 0 62.33n {vdd})
+vstopsrc  stopsrc  0 pwl(0 {vdd}
++ 13.05n {vdd} 13.08n 0 13.35n 0 13.38n {vdd} 21.96n {vdd} 21.99n 0 22.26n 0 22.29n {vdd} 32.31n {vdd} 32.34n 0 32.61n 0 32.64n {vdd} 42.32n {vdd} 42.35n 0 42.62n 0 42.65n {vdd} 62.6n {vdd} 62.63n 0 62.9n 0 62.93n {vdd})
+
+xdrvclk   clk   clksrc   vdrv 0 sg13g2_inv_2
+xdrvrst   rst   rstsrc   vdrv 0 sg13g2_inv_2
+xdrvstart start startsrc vdrv 0 sg13g2_inv_2
+xdrvstop  stop  stopsrc  vdrv 0 sg13g2_inv_2
+
+xdut start stop rst clk code0 code1 code2 code3 code4 valid vdd 0 gadvin_core
+
+* output loads
+xload0 load0 code0 vdrv 0 sg13g2_inv_1
+xload1 load1 code1 vdrv 0 sg13g2_inv_1
+xload2 load2 code2 vdrv 0 sg13g2_inv_1
+xload3 load3 code3 vdrv 0 sg13g2_inv_1
+xload4 load4 code4 vdrv 0 sg13g2_inv_1
+xloadv loadv valid vdrv 0 sg13g2_inv_1
+cload0 code0 0 10f
+cload1 code1 0 10f
+cload2 code2 0 10f
+cload3 code3 0 10f
+cload4 code4 0 10f
+cloadv valid 0 10f
+
+* ==============================================================================
+* Run
+* ==============================================================================
+
+.save v(vdd) v(clk) v(rst) v(start) v(stop) v(valid) v(xdut.rb)
++ v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(xdut.start_line) v(xdut.stop_line) v(xdut.xline0.xsection.s1) v(xdut.xline0.xsection.p1) v(xdut.xline0.xsection.s2) v(xdut.xline0.xsection.p2)
++ v(xdut.xline0.xsection.s3) v(xdut.xline0.xsection.p3) v(xdut.xline0.xsection.s4) v(xdut.xline0.xsection.p4) v(xdut.xline0.xsection.s5) v(xdut.xline0.xsection.p5)
++ v(xdut.xline0.xsection.s6) v(xdut.xline0.xsection.p6) v(xdut.xline0.xsection.s7) v(xdut.xline0.xsection.p7) v(xdut.xline0.s8) v(xdut.xline0.p8)
++ v(xdut.xline0.s9) v(xdut.xline0.p9) v(xdut.xline0.s10) v(xdut.xline0.p10) v(xdut.xline0.s11) v(xdut.xline0.p11)
++ v(xdut.xline0.s12) v(xdut.xline0.p12) v(xdut.xline0.s13) v(xdut.xline0.p13) v(xdut.xline0.s14) v(xdut.xline0.p14)
++ v(xdut.xline0.s15) v(xdut.xline0.p15) v(xdut.xline0.s16) v(xdut.xline0.p16) v(xdut.xline1.s1) v(xdut.xline1.p1)
++ v(xdut.xline1.s2) v(xdut.xline1.p2) v(xdut.xline1.s3) v(xdut.xline1.p3) v(xdut.xline1.s4) v(xdut.xline1.p4)
++ v(xdut.xline1.s5) v(xdut.xline1.p5) v(xdut.xline1.s6) v(xdut.xline1.p6) v(xdut.xline1.s7) v(xdut.xline1.p7)
++ v(xdut.xline1.s8) v(xdut.xline1.p8) v(xdut.xline2.s1) v(xdut.xline2.p1) v(xdut.xline2.s2) v(xdut.xline2.p2)
++ v(xdut.xline2.s3) v(xdut.xline2.p3) v(xdut.xline2.s4) v(xdut.xline2.p4) v(xdut.xline3.s1) v(xdut.xline3.p1)
++ v(xdut.xline3.s2) v(xdut.xline3.p2) v(xdut.xline4.s1) v(xdut.xline4.p1)
++ v(xdut.l0s1) v(xdut.l0r1) v(xdut.l0s2) v(xdut.l0r2) v(xdut.l0s3) v(xdut.l0r3)
++ v(xdut.l0s4) v(xdut.l0r4) v(xdut.l0s5) v(xdut.l0r5) v(xdut.l0s6) v(xdut.l0r6)
++ v(xdut.l0s7) v(xdut.l0r7) v(xdut.l0s8) v(xdut.l0r8) v(xdut.l0s9) v(xdut.l0r9)
++ v(xdut.l0s10) v(xdut.l0r10) v(xdut.l0s11) v(xdut.l0r11) v(xdut.l0s12) v(xdut.l0r12)
++ v(xdut.l0s13) v(xdut.l0r13) v(xdut.l0s14) v(xdut.l0r14) v(xdut.l0s15) v(xdut.l0r15)
++ v(xdut.l0s16) v(xdut.l0r16) v(xdut.l1s1) v(xdut.l1r1) v(xdut.l1s2) v(xdut.l1r2)
++ v(xdut.l1s3) v(xdut.l1r3) v(xdut.l1s4) v(xdut.l1r4) v(xdut.l1s5) v(xdut.l1r5)
++ v(xdut.l1s6) v(xdut.l1r6) v(xdut.l1s7) v(xdut.l1r7) v(xdut.l1s8) v(xdut.l1r8)
++ v(xdut.l2s1) v(xdut.l2r1) v(xdut.l2s2) v(xdut.l2r2) v(xdut.l2s3) v(xdut.l2r3)
++ v(xdut.l2s4) v(xdut.l2r4) v(xdut.l3s1) v(xdut.l3r1) v(xdut.l3s2) v(xdut.l3r2)
++ v(xdut.l4s1) v(xdut.l4r1)
++ v(xdut.xline0.xsection.xa1.sd) v(xdut.xline0.xsection.xa1.rd) v(xdut.xline0.xsection.xa2.sd) v(xdut.xline0.xsection.xa2.rd)
++ v(xdut.xline0.xsection.xa3.sd) v(xdut.xline0.xsection.xa3.rd) v(xdut.xline0.xsection.xa4.sd) v(xdut.xline0.xsection.xa4.rd)
++ v(xdut.xline0.xsection.xa5.sd) v(xdut.xline0.xsection.xa5.rd) v(xdut.xline0.xsection.xa6.sd) v(xdut.xline0.xsection.xa6.rd)
++ v(xdut.xline0.xsection.xa7.sd) v(xdut.xline0.xsection.xa7.rd) v(xdut.xline0.xsection.xa8.sd) v(xdut.xline0.xsection.xa8.rd)
++ v(xdut.xline0.xa9.sd) v(xdut.xline0.xa9.rd) v(xdut.xline0.xa10.sd) v(xdut.xline0.xa10.rd)
++ v(xdut.xline0.xa11.sd) v(xdut.xline0.xa11.rd) v(xdut.xline0.xa12.sd) v(xdut.xline0.xa12.rd)
++ v(xdut.xline0.xa13.sd) v(xdut.xline0.xa13.rd) v(xdut.xline0.xa14.sd) v(xdut.xline0.xa14.rd)
++ v(xdut.xline0.xa15.sd) v(xdut.xline0.xa15.rd) v(xdut.xline0.xa16.sd) v(xdut.xline0.xa16.rd)
++ v(xdut.xline1.xa1.sd) v(xdut.xline1.xa1.rd) v(xdut.xline1.xa2.sd) v(xdut.xline1.xa2.rd)
++ v(xdut.xline1.xa3.sd) v(xdut.xline1.xa3.rd) v(xdut.xline1.xa4.sd) v(xdut.xline1.xa4.rd)
++ v(xdut.xline1.xa5.sd) v(xdut.xline1.xa5.rd) v(xdut.xline1.xa6.sd) v(xdut.xline1.xa6.rd)
++ v(xdut.xline1.xa7.sd) v(xdut.xline1.xa7.rd) v(xdut.xline1.xa8.sd) v(xdut.xline1.xa8.rd)
++ v(xdut.xline2.xa1.sd) v(xdut.xline2.xa1.rd) v(xdut.xline2.xa2.sd) v(xdut.xline2.xa2.rd)
++ v(xdut.xline2.xa3.sd) v(xdut.xline2.xa3.rd) v(xdut.xline2.xa4.sd) v(xdut.xline2.xa4.rd)
++ v(xdut.xline3.xa1.sd) v(xdut.xline3.xa1.rd) v(xdut.xline3.xa2.sd) v(xdut.xline3.xa2.rd)
++ v(xdut.xline4.xa1.sd) v(xdut.xline4.xa1.rd)
+
+.control
+set num_threads=1
+tran 20p 72.2n
+set filetype=binary
+write waves.raw
+.endc
+.end

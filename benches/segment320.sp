@@ -1,0 +1,32 @@
+gadvin segment320: delta of the 320 ps stage of line 3
+* ------------------------------------------------------------------------------
+* segment320.sp     320 ps stage delta of line 3
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/vdl_line.spice
+
+* supplies
+vmacro vdd  0 pwl(0 0 1n {vdd})
+vdrv   vdrv 0 pwl(0 0 1n {vdd})
+
+* launch, both lines together
+vlaunch src 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0)
+xdrvs sin src vdrv 0 sg13g2_inv_2
+xdrvp pin src vdrv 0 sg13g2_inv_2
+
+* line 3 with the parity-gate inputs as load
+xline3 sin pin ts1 ts2 tr1 tr2 vdd 0 vdl_line3
+xlts1 lts1 ts1 vdd 0 sg13g2_inv_1
+xlts2 lts2 ts2 vdd 0 sg13g2_inv_1
+xltr1 ltr1 tr1 vdd 0 sg13g2_inv_1
+xltr2 ltr2 tr2 vdd 0 sg13g2_inv_1
+
+* stage 2 delta
+.meas tran start1 when v(xline3.s1)='vdd/2' rise=1 td=3.8n
+.meas tran start2 when v(xline3.s2)='vdd/2' rise=1 td=3.8n
+.meas tran stop1  when v(xline3.p1)='vdd/2' rise=1 td=3.8n
+.meas tran stop2  when v(xline3.p2)='vdd/2' rise=1 td=3.8n
+.meas tran resolution_ps param='((start2-start1)-(stop2-stop1))*1e12'
+
+.tran 10p 7n
+.end

@@ -1,0 +1,200 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {reset_driver  capture clock and line reset pulse} -440 -460 0 0 0.4 0.4 {}
+T {clk} -440 -340 0 0 0.2 0.2 {}
+T {d1} -240 -340 0 0 0.2 0.2 {}
+T {rcv} 240 -340 0 0 0.2 0.2 {}
+T {d2} 440 -340 0 0 0.2 0.2 {}
+T {gate} 1320 -340 0 0 0.2 0.2 {}
+T {rst} 2000 -340 0 0 0.2 0.2 {}
+T {wire} -440 340 0 0 0.2 0.2 {}
+T {w2} 1600 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -80 0 0 {name=M1 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 40 0 0 {name=M2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=M3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 40 0 0 {name=M4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -40 -20 0 0 {name=R1 w=0.5e-6 l=5.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -40 160 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=M5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -80 0 0 {name=M6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 40 0 0 {name=M7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 0 {name=M8 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 40 0 0 {name=M9 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 -20 0 0 {name=R2 w=0.5e-6 l=44.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 160 0 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -80 0 0 {name=M10 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -80 0 0 {name=M11 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 40 0 0 {name=M12 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -80 0 0 {name=M13 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 40 0 0 {name=M14 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -80 0 0 {name=M15 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -80 0 0 {name=M16 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=M17 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 140 0 0 {name=M18 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -80 0 0 {name=M19 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -80 0 0 {name=M20 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 40 0 0 {name=M21 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 140 0 0 {name=M22 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -80 0 0 {name=M23 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 40 0 0 {name=M24 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -80 0 0 {name=M25 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 40 0 0 {name=M26 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -400 460 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -240 460 0 0 {name=C4 model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -80 460 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 80 460 0 0 {name=C6 model=cparasitic C=1.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 240 460 0 0 {name=C7 model=cparasitic C=0.3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 460 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 460 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 720 460 0 0 {name=C10 model=cparasitic C=1.0f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 460 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 460 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 460 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1360 460 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -420 -80 0 0 {name=l1 lab=CLK}
+C {lab_pin.sym} -380 -110 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} -380 -80 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} -380 -50 0 0 {name=l4 lab=CLKB}
+C {lab_pin.sym} -420 40 0 0 {name=l5 lab=CLK}
+C {lab_pin.sym} -380 10 0 0 {name=l6 lab=CLKB}
+C {lab_pin.sym} -380 40 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} -380 70 0 0 {name=l8 lab=VSS}
+C {lab_pin.sym} -220 -80 0 0 {name=l9 lab=CLKB}
+C {lab_pin.sym} -180 -110 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} -180 -80 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} -180 -50 0 0 {name=l12 lab=NA}
+C {lab_pin.sym} -220 40 0 0 {name=l13 lab=CLKB}
+C {lab_pin.sym} -180 10 0 0 {name=l14 lab=NA}
+C {lab_pin.sym} -180 40 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} -180 70 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} -40 -50 0 0 {name=l17 lab=NA}
+C {lab_pin.sym} -40 10 0 0 {name=l18 lab=NAX}
+C {lab_pin.sym} -40 130 0 0 {name=l19 lab=NAX}
+C {lab_pin.sym} -40 190 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 80 -80 0 0 {name=l21 lab=CLKB}
+C {lab_pin.sym} 120 -110 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 120 -80 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 120 -50 0 0 {name=l24 lab=NAX}
+C {lab_pin.sym} 260 -80 0 0 {name=l25 lab=NAX}
+C {lab_pin.sym} 300 -110 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 300 -80 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 300 -50 0 0 {name=l28 lab=D1}
+C {lab_pin.sym} 260 40 0 0 {name=l29 lab=NAX}
+C {lab_pin.sym} 300 10 0 0 {name=l30 lab=D1}
+C {lab_pin.sym} 300 40 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 300 70 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 460 -80 0 0 {name=l33 lab=D1}
+C {lab_pin.sym} 500 -110 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 500 -80 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 500 -50 0 0 {name=l36 lab=NB}
+C {lab_pin.sym} 460 40 0 0 {name=l37 lab=D1}
+C {lab_pin.sym} 500 10 0 0 {name=l38 lab=NB}
+C {lab_pin.sym} 500 40 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 500 70 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 640 -50 0 0 {name=l41 lab=NB}
+C {lab_pin.sym} 640 10 0 0 {name=l42 lab=NBX}
+C {lab_pin.sym} 640 130 0 0 {name=l43 lab=NBX}
+C {lab_pin.sym} 640 190 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 760 -80 0 0 {name=l45 lab=D1}
+C {lab_pin.sym} 800 -110 0 0 {name=l46 lab=VDD}
+C {lab_pin.sym} 800 -80 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 800 -50 0 0 {name=l48 lab=NBX}
+C {lab_pin.sym} 940 -80 0 0 {name=l49 lab=NBX}
+C {lab_pin.sym} 980 -110 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 980 -80 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 980 -50 0 0 {name=l52 lab=NBA}
+C {lab_pin.sym} 940 40 0 0 {name=l53 lab=NBX}
+C {lab_pin.sym} 980 10 0 0 {name=l54 lab=NBA}
+C {lab_pin.sym} 980 40 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 980 70 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 1140 -80 0 0 {name=l57 lab=NBA}
+C {lab_pin.sym} 1180 -110 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} 1180 -80 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 1180 -50 0 0 {name=l60 lab=D2B}
+C {lab_pin.sym} 1140 40 0 0 {name=l61 lab=NBA}
+C {lab_pin.sym} 1180 10 0 0 {name=l62 lab=D2B}
+C {lab_pin.sym} 1180 40 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1180 70 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1340 -80 0 0 {name=l65 lab=D1}
+C {lab_pin.sym} 1380 -110 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 1380 -80 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 1380 -50 0 0 {name=l68 lab=P}
+C {lab_pin.sym} 1440 -80 0 0 {name=l69 lab=D2B}
+C {lab_pin.sym} 1480 -110 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 1480 -80 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 1480 -50 0 0 {name=l72 lab=P}
+C {lab_pin.sym} 1340 40 0 0 {name=l73 lab=D1}
+C {lab_pin.sym} 1380 10 0 0 {name=l74 lab=P}
+C {lab_pin.sym} 1380 40 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 1380 70 0 0 {name=l76 lab=NP}
+C {lab_pin.sym} 1340 140 0 0 {name=l77 lab=D2B}
+C {lab_pin.sym} 1380 110 0 0 {name=l78 lab=NP}
+C {lab_pin.sym} 1380 140 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1380 170 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1580 -80 0 0 {name=l81 lab=P}
+C {lab_pin.sym} 1620 -110 0 0 {name=l82 lab=VDD}
+C {lab_pin.sym} 1620 -80 0 0 {name=l83 lab=VDD}
+C {lab_pin.sym} 1620 -50 0 0 {name=l84 lab=RBN}
+C {lab_pin.sym} 1680 -80 0 0 {name=l85 lab=RSTB}
+C {lab_pin.sym} 1720 -110 0 0 {name=l86 lab=VDD}
+C {lab_pin.sym} 1720 -80 0 0 {name=l87 lab=VDD}
+C {lab_pin.sym} 1720 -50 0 0 {name=l88 lab=RBN}
+C {lab_pin.sym} 1580 40 0 0 {name=l89 lab=P}
+C {lab_pin.sym} 1620 10 0 0 {name=l90 lab=RBN}
+C {lab_pin.sym} 1620 40 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 1620 70 0 0 {name=l92 lab=NR}
+C {lab_pin.sym} 1580 140 0 0 {name=l93 lab=RSTB}
+C {lab_pin.sym} 1620 110 0 0 {name=l94 lab=NR}
+C {lab_pin.sym} 1620 140 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 1620 170 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 1820 -80 0 0 {name=l97 lab=RBN}
+C {lab_pin.sym} 1860 -110 0 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 1860 -80 0 0 {name=l99 lab=VDD}
+C {lab_pin.sym} 1860 -50 0 0 {name=l100 lab=RB}
+C {lab_pin.sym} 1820 40 0 0 {name=l101 lab=RBN}
+C {lab_pin.sym} 1860 10 0 0 {name=l102 lab=RB}
+C {lab_pin.sym} 1860 40 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1860 70 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 2020 -80 0 0 {name=l105 lab=RST}
+C {lab_pin.sym} 2060 -110 0 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 2060 -80 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 2060 -50 0 0 {name=l108 lab=RSTB}
+C {lab_pin.sym} 2020 40 0 0 {name=l109 lab=RST}
+C {lab_pin.sym} 2060 10 0 0 {name=l110 lab=RSTB}
+C {lab_pin.sym} 2060 40 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 2060 70 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} -400 430 0 0 {name=l113 lab=CLKB}
+C {lab_pin.sym} -400 490 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} -240 430 0 0 {name=l115 lab=NA}
+C {lab_pin.sym} -240 490 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} -80 430 0 0 {name=l117 lab=NAX}
+C {lab_pin.sym} -80 490 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 80 430 0 0 {name=l119 lab=D1}
+C {lab_pin.sym} 80 490 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 240 430 0 0 {name=l121 lab=NB}
+C {lab_pin.sym} 240 490 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 400 430 0 0 {name=l123 lab=NBX}
+C {lab_pin.sym} 400 490 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 560 430 0 0 {name=l125 lab=NBA}
+C {lab_pin.sym} 560 490 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 720 430 0 0 {name=l127 lab=D2B}
+C {lab_pin.sym} 720 490 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 880 430 0 0 {name=l129 lab=P}
+C {lab_pin.sym} 880 490 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 1040 430 0 0 {name=l131 lab=RBN}
+C {lab_pin.sym} 1040 490 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 1200 430 0 0 {name=l133 lab=RB}
+C {lab_pin.sym} 1200 490 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 1360 430 0 0 {name=l135 lab=RSTB}
+C {lab_pin.sym} 1360 490 0 0 {name=l136 lab=VSS}
+C {ipin.sym} -600 -460 0 0 {name=p1 lab=CLK}
+C {ipin.sym} -600 -420 0 0 {name=p2 lab=RST}
+C {opin.sym} 2240 -460 0 0 {name=p3 lab=CLKB}
+C {opin.sym} 2240 -420 0 0 {name=p4 lab=RB}
+C {opin.sym} 2240 -380 0 0 {name=p5 lab=RSTB}
+C {iopin.sym} 2240 -340 0 0 {name=p6 lab=VDD}
+C {iopin.sym} 2240 -300 0 0 {name=p7 lab=VSS}

@@ -1,0 +1,125 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst     findings against the gadvin plan
+.. ------------------------------------------------------------------------------
+
+=================================
+gadvin design review findings
+=================================
+
+1. Scope
+========
+
+The plan of the macro was reviewed against the specification before design
+work began, by working concrete cases through it at the worst corner with real
+loads. A second reading of the plan added two cases (findings 12 and 13). Each
+finding below names the test or run that covers it. Where that part is not
+built yet, the finding stands on the pending list (``signoff/pending``).
+
+2. Findings
+===========
+
+The findings, their severity, the fix taken and the covering test are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A bare MIM-loaded inverter spreads 2.83 in stage delta from fast to
+       slow, against the 2.46 that a 13 to 32 ps code width allows.
+     - serious
+     - Each segment's first inverter drives its node through a kit rppd
+       resistor of about 3 kohm, the same in start and stop segments, with
+       the MIM at the far end. Typical is centred near 19.9 ps.
+     - lines bench, code_width row at all four corners
+   * - 2
+     - With RB a delayed CLK, a short STOP pulse ended before the arm latch
+       held it, and a -40 ps conversion read a valid 31.
+     - serious
+     - Input inverter and reset-dominant NAND arm latch in each edge buffer.
+       RB is a low pulse from the capture clock.
+     - readout bench with 0.3 ns input pulses at -40 ps and mid-scale
+       (readout row)
+   * - 3
+     - Slow-corner timing rested on minimum-length stages, and the falling
+       deltas of the reset were not budgeted.
+     - serious
+     - Stop stages are budgeted per stage, rising and falling deltas alike,
+       against the timing table of the conversion cycle.
+     - readout bench at slow and cold (readout and reset_time rows)
+   * - 4
+     - An arbiter's load on the line depended on which edge won, which
+       shifts threshold 15 against 16 by up to 0.8 LSB.
+     - serious
+     - Identical two-inverter input stages in the arbiter. The lines bench
+       launches both ways and prints the shift.
+     - lines bench (win_shift_ps)
+   * - 5
+     - MIM plate and via parasitics appear only after extraction, in stages
+       1 to 8 of line 0, and move threshold 15 toward 16.
+     - serious
+     - The segment schematics carry the MIM landing as an estimated wire load.
+       The drawn stage is to be compared with the schematic stage and
+       re-centred once the section is drawn.
+     - lines bench (min_spacing_ps) now; the drawn-section comparison is
+       pending with the layout
+   * - 6
+     - The capture clock was inverted twice, so the flops captured after the
+       lines had reset and every conversion read 0.
+     - serious
+     - CLKB comes from the reset driver alone and feeds the flops directly.
+     - conversions bench (function_typ row)
+   * - 7
+     - Absolute mismatch targets met at typical do not hold at slow, where
+       stage delays grow by 1.5 to 1.7.
+     - serious
+     - Sigma targets are set at slow and cold.
+     - segment40_sigma and segment320_sigma rows at four corners
+   * - 8
+     - One unresolved Gray bit ahead of the xor chain could move every binary
+       bit.
+     - minor
+     - The flops capture the Gray bits, and Gray-to-binary follows them.
+     - encoding proof; readout bench at 320 ps
+   * - 9
+     - TEST_EN gated the bin clock unsynchronised and could give a runt clock.
+     - minor
+     - TEST_EN passes two flops before the gate enable.
+     - logic bench (pending with the test-mode logic)
+   * - 10
+     - The fault that must move a model figure was missing from the CI time
+       budget.
+     - minor
+     - The budget counts it.
+     - CI wall time, recorded with each landing
+   * - 11
+     - The encoding proof had no test.
+     - minor
+     - An Icarus test runs the 32 ideal and 30 swapped states on the
+       equations and on the kit-cell netlist.
+     - encoding proof (``tests/encoding/run.sh``) in CI
+   * - 12
+     - An RB pulse released after the next START holds that START's arm
+       latch, so it launches late and the code reads low. An expected code
+       taken from the tap crossings carries the same error, and a reset
+       margin that looks only at the lines passes.
+     - serious
+     - The readout measure takes its expected code from the interval at the
+       macro's pins and thresholds built from tap-to-tap stage deltas, which
+       a late launch does not move. reset_margin_ns ends at the latest of the
+       RB rise, the lines idle and the arbiters idle.
+     - readout bench (readout and reset_time rows)
+   * - 13
+     - A 25 ps skew in one line's START path swaps thresholds 16 and 17, and
+       neither code width, the function bench nor the model sees it.
+     - serious
+     - A binding project row holds min_spacing_ps, the signed smallest
+       spacing of neighbouring thresholds, at no less than 10 ps at every
+       corner.
+     - lines bench (threshold_spacing row)

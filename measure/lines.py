@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# lines.py     thresholds of the five lines from two launches
+# ------------------------------------------------------------------------------
+
+import sys
+
+from measure import MeasureError, cli, names, taps
+from measure.edges import Signals, ns
+
+# launch classes by interval at the pins
+TOGETHER = 100e-12
+AHEAD    = 1000e-12
+
+
+def launches(signals):
+    """Windows of the STOP-won and the START-won launch."""
+    starts = signals.rises(names.START)
+    stops = signals.rises(names.STOP)
+    if len(starts) != len(stops):
+        raise MeasureError(f"{names.START} rises {len(starts)} times, "
+                           f"{names.STOP} {len(stops)} times")
+
+    together, ahead = [], []
+    for start, stop in zip(starts, stops):
+        interval = stop - start
+        if abs(interval) < TOGETHER:
+            together.append(float(min(start, stop)))
+        elif interval > AHEAD:
+            ahead.append(float(min(start, stop)))
+        else:
+            raise MeasureError(f"launch at {ns(min(start, stop))} has an interval of "
+                               f"{interval * 1e12:.1f} ps")
+    if len(together) != 1 or len(ahead) != 1:
+        raise MeasureError(f"{len(together)} launches with START and STOP together and "
+                           f"{len(ahead)} with START ahead, one of each is needed")
+
+    # each launch ends where the other begins
+    first, second = sorted(together + ahead)
+    end = {first: second, second: float(signals.time[-1])}
+    return (together[0], end[together[0]]), (ahead[0], end[ahead[0]])
+
+
+def measure(waves):
+    signals = Signals(waves)
+    windows = launches(signals)
+    stop_won, start_won = (taps.deltas(signals, *window) for window in windows)
+    stop_skew, start_skew = (taps.skews(signals, *window) for window in windows)
+    skew = {stage: (start_skew[stage] + stop_skew[stage]) / 2 for stage in names.stages()}
+
+    # stages ahead of the deciding one are won by START
+    found = {}
+    for line in names.LINES:
+        total = 0.0
+        for stage in range(1, names.STAGES[line] + 1):
+            found[line, stage] = (total + (start_won[line, stage] + stop_won[line, stage]) / 2
+                                  + skew[line, stage])
+            total += start_won[line, stage]
+
+    ordered = taps.by_number(found)
+    spacing = min(later - earlier for earlier, later in zip(ordered, ordered[1:]))
+    shift = max(abs(start_won[stage] - stop_won[stage]) for stage in names.stages())
+    figures = [("code_width_ps",  (ordered[-1] - ordered[0]) / 30 * 1e12),
+               ("min_spacing_ps", spacing * 1e12),
+               ("win_shift_ps",   shift * 1e12)]
+    return taps.threshold_table(found, skew), figures
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run("lines", measure))

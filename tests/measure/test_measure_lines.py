@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------------
+# test_measure_lines.py     thresholds of the five lines from two launches
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from measure import names
+from synthetic import NS, PS, Bench, figures, launch_taps, run, steps, tables
+
+STOP_DELAYS = {stage: 60 * PS for stage in names.stages()}
+BUFFERS     = (50 * PS, 40 * PS)
+
+# launches: pin edges and the fall of every tap
+TOGETHER = (2 * NS, 2.03 * NS, 6 * NS)
+AHEAD    = (10 * NS, 11.1 * NS, 16 * NS)
+
+
+def lines(shift=None, step=None, launches=(TOGETHER, AHEAD)):
+    """A START-won stage is slower than its step by 60 ps, a STOP-won one by 2 ps more."""
+    shift = {stage: 2 * PS for stage in names.stages()} | (shift or {})
+    step = steps() | (step or {})
+    bench = Bench(20 * NS)
+    for start, stop, fall in launches:
+        won_by_stop = abs(stop - start) < 100 * PS
+        delays = {stage: 60 * PS + step[stage] + won_by_stop * shift[stage]
+                  for stage in names.stages()}
+        bench.pulse(names.START, start, fall)
+        bench.pulse(names.STOP, stop, fall)
+        launch_taps(bench, start, stop, delays, STOP_DELAYS, BUFFERS, fall)
+    return bench
+
+
+def measure(tmp_path, bench, binary=True):
+    bench.write(tmp_path / "waves.raw", binary)
+    return run("lines", folder=tmp_path)
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_clean_run(tmp_path, binary):
+    result = measure(tmp_path, lines(), binary)
+    assert figures(result) == pytest.approx(
+        {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0})
+    thresholds = [float(row[3]) for row in tables(result)["threshold"]]
+    assert thresholds == pytest.approx([20 * n + 1 for n in names.THRESHOLDS], abs=1e-3)
+
+
+def test_launch_order_is_free(tmp_path):
+    late_together = (12 * NS, 12.03 * NS, 16 * NS)
+    early_ahead = (2 * NS, 3.1 * NS, 6 * NS)
+    result = measure(tmp_path, lines(launches=(early_ahead, late_together)))
+    assert figures(result) == pytest.approx(
+        {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0})
+
+
+# The widest shift sits on threshold 1 or 16, the first and last stage listed.
+@pytest.mark.parametrize("stage, width, spacing", [((0, 1), (621 - 23) / 30, 18.0),
+                                                   ((4, 1), 20.0, 18.0)])
+def test_widest_shift(tmp_path, stage, width, spacing):
+    result = measure(tmp_path, lines(shift={stage: 6 * PS}))
+    assert figures(result) == pytest.approx(
+        {"code_width_ps": width, "min_spacing_ps": spacing, "win_shift_ps": 6.0})
+
+
+# Threshold 1 moves above 2 (and line 0 with it), or 30 above 31.
+@pytest.mark.parametrize("stage, step", [((0, 1), 45 * PS), ((1, 8), 105 * PS)])
+def test_swapped_thresholds(tmp_path, stage, step):
+    result = measure(tmp_path, lines(step={stage: step}))
+    assert figures(result)["min_spacing_ps"] == pytest.approx(-5.0)
+
+
+def test_paths_exchanged(tmp_path):
+    bench = lines()
+    pairs = [(names.start_tap(0, 0), names.stop_tap(0, 0))]
+    for stage in names.stages():
+        pairs += [(names.start_tap(*stage), names.stop_tap(*stage)),
+                  (names.start_decision(*stage), names.stop_decision(*stage))]
+    for start, stop in pairs:
+        bench.waves[start], bench.waves[stop] = bench.waves[stop], bench.waves[start]
+    result = measure(tmp_path, bench)
+    assert figures(result)["code_width_ps"] == pytest.approx(-20.0)
+
+
+# ==============================================================================
+# Launches
+# ==============================================================================
+
+@pytest.mark.parametrize("launches", [
+    (TOGETHER,),
+    (AHEAD,),
+    (TOGETHER, (10 * NS, 10.05 * NS, 16 * NS)),
+    (TOGETHER, (10 * NS, 10.5 * NS, 16 * NS)),
+    (TOGETHER, (11.1 * NS, 10 * NS, 16 * NS)),
+])
+def test_launches_rejected(tmp_path, launches):
+    result = measure(tmp_path, lines(launches=launches))
+    assert result.returncode != 0
+    assert len(result.stderr.splitlines()) == 1
+
+
+def test_pins_exchanged(tmp_path):
+    bench = lines()
+    bench.waves[names.START], bench.waves[names.STOP] = \
+        bench.waves[names.STOP], bench.waves[names.START]
+    assert measure(tmp_path, bench).returncode != 0
+
+
+def test_tap_without_edge(tmp_path):
+    bench = lines()
+    bench.waves[names.stop_tap(1, 5)].points = [(0.0, 0.0)]
+    result = measure(tmp_path, bench)
+    assert result.returncode != 0 and names.stop_tap(1, 5) in result.stderr

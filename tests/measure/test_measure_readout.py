@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------
+# test_measure_readout.py     readout errors and reset margin of the core
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from measure import names
+from synthetic import NS, PS, Core, figures, launch_taps, run, steps, tables, threshold_code
+
+# stage delays, and edge buffers with 25 ps of skew in the first conversion
+STOP_DELAYS  = {stage: 60 * PS for stage in names.stages()}
+START_DELAYS = {stage: 60 * PS + step for stage, step in steps().items()}
+SLOWER       = {stage: delay + 3 * PS for stage, delay in START_DELAYS.items()}
+FIRST        = (50 * PS, 25 * PS)
+LATER        = (40 * PS, 25 * PS)
+
+THRESHOLDS = [(25 + 20 * n) * PS for n in names.THRESHOLDS]
+INTERVALS  = [interval * PS for interval in (-40, 20, 100, 180, 260, 340, 420, 500, 580, 660, 1050)]
+
+# reset after the falling CLK edge: pulse, taps, arbiters
+RESET_RISE   = 1.5 * NS
+TAP_FALL     = 1.0 * NS
+ARBITER_FALL = 1.2 * NS
+MARGIN       = 5 * NS - RESET_RISE
+
+
+class Readout(Core):
+    """Conversions in every other period; the widest alone has nominal stage delays."""
+
+    def __init__(self, intervals=INTERVALS, codes=None):
+        super().__init__(2 * len(intervals) + 2)
+        self.intervals = intervals
+        self.codes = list(codes or [threshold_code(interval, THRESHOLDS) for interval in intervals])
+        self.faults = {}
+        self.late = {}
+        self.skews = {}
+        self[names.RESET_PULSE].to(1 * NS, self.vdd)
+
+    def period(self, number):
+        return 2 * number + 1
+
+    def finish(self):
+        widest = max(self.intervals)
+        for number, (interval, code) in enumerate(zip(self.intervals, self.codes)):
+            period = self.period(number)
+            fall = self.fall(period)
+            start, stop = self.convert(period, interval, code, **self.faults.get(number, {}))
+
+            # late signals: name and delay from the falling CLK edge
+            late = {name: fall + delay for name, delay in self.late.get(number, {}).items()}
+            buffers = FIRST if number == 0 else LATER
+            delays = START_DELAYS if interval == widest else SLOWER
+            arrivals = launch_taps(self, start, stop, delays, STOP_DELAYS, buffers,
+                                   fall + TAP_FALL, late, self.skews.get(number))
+
+            # the arbiter decides between SD and RD
+            for line, stage in names.stages():
+                decided = (arrivals["start decision", line, stage],
+                           arrivals["stop decision", line, stage])
+                winner = (names.start_won if decided[0] < decided[1] else names.stop_won)(line, stage)
+                self.pulse(winner, max(decided) + 15 * PS, late.get(winner, fall + ARBITER_FALL))
+
+            self[names.RESET_PULSE].to(fall + 0.1 * NS, 0.0)
+            self[names.RESET_PULSE].to(late.get(names.RESET_PULSE, fall + RESET_RISE), self.vdd)
+        return super().finish()
+
+
+def measure(tmp_path, bench, binary=True):
+    bench.finish().write(tmp_path / "waves.raw", binary)
+    return run("readout", folder=tmp_path)
+
+
+# ==============================================================================
+# Clean runs
+# ==============================================================================
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_clean_run(tmp_path, binary):
+    result = measure(tmp_path, Readout(), binary)
+    assert figures(result) == pytest.approx({"readout_errors": 0, "reset_margin_ns": MARGIN / NS})
+
+    thresholds = [float(row[3]) for row in tables(result)["threshold"]]
+    assert thresholds == pytest.approx([threshold / PS for threshold in THRESHOLDS], abs=1e-3)
+    assert len(tables(result)["conversion"]) == len(INTERVALS)
+    assert "idle periods 13 errors 0" in result.stdout
+
+
+def test_widest_first(tmp_path):
+    result = measure(tmp_path, Readout(INTERVALS[::-1]))
+    assert figures(result) == pytest.approx({"readout_errors": 0, "reset_margin_ns": MARGIN / NS})
+
+
+def test_guard_band(tmp_path):
+    intervals = INTERVALS[:-1] + [106.5 * PS, 107.5 * PS, 1050 * PS]
+    codes = [threshold_code(interval, THRESHOLDS) for interval in INTERVALS[:-1]] + [3, 3, 31]
+    assert figures(measure(tmp_path, Readout(intervals, codes)))["readout_errors"] == 1
+
+
+# ==============================================================================
+# Counted faults
+# ==============================================================================
+
+@pytest.mark.parametrize("offset", [1, -1])
+def test_wrong_code(tmp_path, offset):
+    bench = Readout()
+    bench.codes[4] += offset
+    assert figures(measure(tmp_path, bench))["readout_errors"] == 1
+
+
+@pytest.mark.parametrize("fault", [{"valid": 0}, {"undecided": (3,)}])
+def test_conversion_fault(tmp_path, fault):
+    bench = Readout()
+    bench.faults[5] = fault
+    assert figures(measure(tmp_path, bench))["readout_errors"] == 1
+
+
+@pytest.mark.parametrize("code, valid, undecided", [(0, 1, ()), (4, 0, ()), (0, 0, (1,))])
+def test_idle_fault(tmp_path, code, valid, undecided):
+    bench = Readout()
+    bench.output(bench.period(3) + 1, code, valid, undecided)
+    result = measure(tmp_path, bench)
+    assert figures(result)["readout_errors"] == 1
+    assert "idle periods 13 errors 1" in result.stdout
+
+
+# ==============================================================================
+# Reset margin
+# ==============================================================================
+
+LAST = len(INTERVALS) - 1
+
+
+@pytest.mark.parametrize("number", [0, LAST])
+@pytest.mark.parametrize("kind", ["pulse", "tap", "line input", "arbiter"])
+def test_latest_signal(tmp_path, number, kind):
+    # conversion 0 is won by STOP everywhere, the last one by START
+    signal = {"pulse":      names.RESET_PULSE,
+              "tap":        names.stop_tap(2, 3),
+              "line input": names.START_LINE,
+              "arbiter":    names.start_won(0, 16) if number else names.stop_won(0, 16)}[kind]
+    bench = Readout()
+    bench.late[number] = {signal: 4.0 * NS}
+    assert figures(measure(tmp_path, bench))["reset_margin_ns"] == pytest.approx(1.0)
+
+
+def test_busy_at_clock_edge(tmp_path):
+    bench = Readout()
+    bench.late[3] = {names.stop_won(1, 8): 5.3 * NS}
+    assert figures(measure(tmp_path, bench))["reset_margin_ns"] == pytest.approx(-0.3)
+
+
+# A tap of conversion 0 falls just after the next START edge, the last one never.
+@pytest.mark.parametrize("number, delay", [(0, 15.3 * NS), (LAST, 100 * NS)])
+def test_tap_never_falls(tmp_path, number, delay):
+    bench = Readout()
+    bench.late[number] = {names.start_tap(3, 2): delay}
+    result = measure(tmp_path, bench)
+    assert result.returncode != 0
+    assert names.start_tap(3, 2) in result.stderr
