@@ -51,15 +51,16 @@ xline_stop5 out_stop line_stop5 vdd vss segment_stop
 .tran 5p 17n
 
 * arm delay and skew, 0.3 ns pulse
-.meas tran delay_start trig v(start) val='vdd/2' rise=1 targ v(out_start) val='vdd/2' rise=1
-.meas tran delay_stop  trig v(stop)  val='vdd/2' rise=1 targ v(out_stop)  val='vdd/2' rise=1
+.meas tran delay_start trig v(start) val='vdd/2' td=2.5n rise=1 targ v(out_start) val='vdd/2' td=2.5n rise=1
+.meas tran delay_stop  trig v(stop)  val='vdd/2' td=2.5n rise=1 targ v(out_stop)  val='vdd/2' td=2.5n rise=1
 .meas tran rise_delay_ps param='delay_start*1e12'
 .meas tran skew_ps       param='(delay_stop-delay_start)*1e12'
 
 * same with the 4 ns pulse
-.meas tran long_start trig v(start) val='vdd/2' rise=2 targ v(out_start) val='vdd/2' rise=2
-.meas tran long_stop  trig v(stop)  val='vdd/2' rise=2 targ v(out_stop)  val='vdd/2' rise=2
-.meas tran width_shift_ps param='(max(abs(long_start-delay_start),abs(long_stop-delay_stop)))*1e12'
+.meas tran long_start trig v(start) val='vdd/2' td=9.5n rise=1 targ v(out_start) val='vdd/2' td=9.5n rise=1
+.meas tran long_stop  trig v(stop)  val='vdd/2' td=9.5n rise=1 targ v(out_stop)  val='vdd/2' td=9.5n rise=1
+* rounded to 1 fs, below which the difference is numerical noise
+.meas tran width_shift_ps param='floor(max(abs(long_start-delay_start),abs(long_stop-delay_stop))*1e15+0.5)/1000'
 .meas tran long_skew_ps   param='(long_stop-long_start)*1e12'
 
 * edges at OUT, 10 to 90 percent
@@ -75,17 +76,18 @@ xline_stop5 out_stop line_stop5 vdd vss segment_stop
 .meas tran clear_stop  trig v(rb) val='vdd/2' td=2.5n fall=1 targ v(out_stop)  val='vdd/2' td=2.5n fall=1
 .meas tran clear_delay_ps param='max(clear_start,clear_stop)*1e12'
 
-* levels: held after the short pulse, cleared by RB, cleared with IN high,
-* still low once RB rises again
-.meas tran held_start   find v(out_start) at=5.5n
-.meas tran held_stop    find v(out_stop)  at=5.5n
-.meas tran clear1_start find v(out_start) at=7.5n
-.meas tran clear1_stop  find v(out_stop)  at=7.5n
-.meas tran clear2_start find v(out_start) at=13.8n
-.meas tran clear2_stop  find v(out_stop)  at=13.8n
-.meas tran clear3_start find v(out_start) at=16.8n
-.meas tran clear3_stop  find v(out_stop)  at=16.8n
-.meas tran held    param='(held_start > 0.9*vdd) && (held_stop > 0.9*vdd)'
-.meas tran cleared param='(max(max(clear1_start,clear1_stop),max(clear2_start,clear2_stop)) < 0.1*vdd) && (max(clear3_start,clear3_stop) < 0.1*vdd)'
+* OUT held high from the arm edge until RB falls, for both pulse widths
+.meas tran short_start min v(out_start) from=3.8n  to=5.95n
+.meas tran short_stop  min v(out_stop)  from=3.8n  to=5.95n
+.meas tran long_low_start min v(out_start) from=10.8n to=12.95n
+.meas tran long_low_stop  min v(out_stop)  from=10.8n to=12.95n
+.meas tran held param='min(min(short_start,short_stop),min(long_low_start,long_low_stop)) > 0.9*vdd'
+
+* OUT low while RB is low and after it rises, with IN low (6 ns) and high (13 ns)
+.meas tran clear1_start max v(out_start) from=6.6n  to=9.95n
+.meas tran clear1_stop  max v(out_stop)  from=6.6n  to=9.95n
+.meas tran clear2_start max v(out_start) from=13.6n to=17n
+.meas tran clear2_stop  max v(out_stop)  from=13.6n to=17n
+.meas tran cleared param='max(max(clear1_start,clear1_stop),max(clear2_start,clear2_stop)) < 0.1*vdd'
 
 .end

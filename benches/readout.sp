@@ -25,11 +25,13 @@ vrstsrc rstsrc 0 pwl(0 0 3n 0 3.03n {vdd})
 
 * START on the CLK edge, 0.3 ns pulses. Intervals by period: 1050 ps at 12 ns,
 * -40 ps at 22 ns, 310 ps (mid-scale) at 32 ns, 320 ps at 42 ns, none at 52 ns
-* (idle), 600 ps at 62 ns.
+* (idle), 600 ps at 62 ns. START leaves its source 20 ps after CLK, because the
+* heavier CLK pin would otherwise rise after START and put the conversion in
+* the period before.
 vstartsrc startsrc 0 pwl(0 {vdd}
-+ 12n {vdd} 12.03n 0 12.3n 0 12.33n {vdd} 22n {vdd} 22.03n 0 22.3n 0 22.33n {vdd} 32n {vdd} 32.03n 0 32.3n 0 32.33n {vdd} 42n {vdd} 42.03n 0 42.3n 0 42.33n {vdd} 62n {vdd} 62.03n 0 62.3n 0 62.33n {vdd})
++ 12.02n {vdd} 12.05n 0 12.32n 0 12.35n {vdd} 22.02n {vdd} 22.05n 0 22.32n 0 22.35n {vdd} 32.02n {vdd} 32.05n 0 32.32n 0 32.35n {vdd} 42.02n {vdd} 42.05n 0 42.32n 0 42.35n {vdd} 62.02n {vdd} 62.05n 0 62.32n 0 62.35n {vdd})
 vstopsrc  stopsrc  0 pwl(0 {vdd}
-+ 13.05n {vdd} 13.08n 0 13.35n 0 13.38n {vdd} 21.96n {vdd} 21.99n 0 22.26n 0 22.29n {vdd} 32.31n {vdd} 32.34n 0 32.61n 0 32.64n {vdd} 42.32n {vdd} 42.35n 0 42.62n 0 42.65n {vdd} 62.6n {vdd} 62.63n 0 62.9n 0 62.93n {vdd})
++ 13.07n {vdd} 13.1n 0 13.37n 0 13.4n {vdd} 21.98n {vdd} 22.01n 0 22.28n 0 22.31n {vdd} 32.33n {vdd} 32.36n 0 32.63n 0 32.66n {vdd} 42.34n {vdd} 42.37n 0 42.64n 0 42.67n {vdd} 62.62n {vdd} 62.65n 0 62.92n 0 62.95n {vdd})
 
 xdrvclk   clk   clksrc   vdrv 0 sg13g2_inv_2
 xdrvrst   rst   rstsrc   vdrv 0 sg13g2_inv_2

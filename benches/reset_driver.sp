@@ -64,16 +64,22 @@ xbuf_stop  vss rb out_stop  vdd vss edge_buffer
 .meas tran rb_fall_time_ps param='rb_fall_time*1e12'
 .meas tran rb_rise_time_ps param='rb_rise_time*1e12'
 
-* RB low through power-up and both RST pulses, high again after the second
+* RB low through power-up and the second RST pulse, high again after it
 .meas tran rb_power_up max v(rb) from=1n to=13n
-.meas tran rb_in_rst   find v(rb) at=34.4n
+.meas tran rb_in_rst   max v(rb) from=33.8n to=34.5n
 .meas tran rb_after    find v(rb) at=36n
 .meas tran rb_rst_ok   param='(rb_power_up < 0.1*vdd) && (rb_in_rst < 0.1*vdd) && (rb_after > 0.9*vdd)'
 
+* no RB glitch where CLK rises and the delay stages recover
+.meas tran rb_high_min min v(rb) from=31n to=33.4n
+.meas tran rb_glitch_free param='rb_high_min > 0.9*vdd'
+
+* RSTB
 .meas tran rstb_in_rst find v(rstb) at=34.4n
 .meas tran rstb_after  find v(rstb) at=36n
 .meas tran rstb_ok     param='(rstb_in_rst < 0.1*vdd) && (rstb_after > 0.9*vdd)'
 
+* driver power over one period
 .meas tran supply_avg avg i(VDRV) from=22n to=32n
 .meas tran power_uw   param='-supply_avg*vdd*1e6'
 

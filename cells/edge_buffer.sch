@@ -4,34 +4,50 @@ K {}
 V {}
 S {}
 E {}
-T {edge_buffer  arm latch and line driver} -440 -420 0 0 0.4 0.4 {}
+T {edge_buffer  arm latch and line driver} -440 -440 0 0 0.4 0.4 {}
 T {input inverter
-x} -440 -300 0 0 0.2 0.2 {}
-T {arm latch
-x} -200 -300 0 0 0.2 0.2 {}
-T {chain
-x} 360 -300 0 0 0.2 0.2 {}
-T {dummy
-x} 960 -300 0 0 0.2 0.2 {}
-T {wire
-x} -440 300 0 0 0.2 0.2 {}
-T {out} 400 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -80 0 0 {name=M1 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 40 0 0 {name=M2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -80 0 0 {name=M3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -80 0 0 {name=M4 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 40 0 0 {name=M5 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 140 0 0 {name=M6 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -80 0 0 {name=M7 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -80 0 0 {name=M8 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 40 0 0 {name=M9 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 140 0 0 {name=M10 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 0 {name=M11 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M13 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M14 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=M15 l=0.13u w=20.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 40 0 0 {name=M16 l=0.13u w=10.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+sized as a line input,
+so START and STOP see
+one segment load} -440 -330 0 0 0.2 0.2 {}
+T {arm NAND, A = !(INB B)
+6u pull-up arms the latch:
+off minimum so that its
+mismatch stays out of the
+START to STOP skew} -200 -330 0 0 0.2 0.2 {}
+T {hold NAND, B = !(A RB)
+6u stack pulls B down on
+arm, and RB low forces
+B high whatever IN does} 80 -330 0 0 0.2 0.2 {}
+T {first driver
+light load on B
+keeps the latch fast} 360 -330 0 0 0.2 0.2 {}
+T {second driver
+fanout about 3} 560 -330 0 0 0.2 0.2 {}
+T {OUT driver
+six line inputs and
+5 fF of wire: 25 to
+50 ps edges} 760 -330 0 0 0.2 0.2 {}
+T {dummy line input
+a copy of a stop segment,
+so OUT carries six equal
+loads in both buffers} 960 -330 0 0 0.2 0.2 {}
+T {wire loads, OUT carries the run to the five lines} -440 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -80 0 0 {name=M1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 40 0 0 {name=M2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -80 0 0 {name=M3 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -80 0 0 {name=M4 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 40 0 0 {name=M5 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 140 0 0 {name=M6 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -80 0 0 {name=M7 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -80 0 0 {name=M8 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 40 0 0 {name=M9 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 140 0 0 {name=M10 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 0 {name=M11 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M12 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M13 l=0.13u w=16.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M14 l=0.13u w=8.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=M15 l=0.13u w=32.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 40 0 0 {name=M16 l=0.13u w=16.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -80 0 0 {name=M17 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 40 0 0 {name=M18 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=R1 w=0.5e-6 l=5.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -146,8 +162,8 @@ C {lab_pin.sym} 720 390 0 0 {name=l97 lab=DX}
 C {lab_pin.sym} 720 450 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 880 390 0 0 {name=l99 lab=DO}
 C {lab_pin.sym} 880 450 0 0 {name=l100 lab=VSS}
-C {ipin.sym} -600 -420 0 0 {name=p1 lab=IN}
-C {ipin.sym} -600 -380 0 0 {name=p2 lab=RB}
-C {opin.sym} 1500 -420 0 0 {name=p3 lab=OUT}
-C {iopin.sym} 1500 -380 0 0 {name=p4 lab=VDD}
-C {iopin.sym} 1500 -340 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -600 -440 0 0 {name=p1 lab=IN}
+C {ipin.sym} -600 -400 0 0 {name=p2 lab=RB}
+C {opin.sym} 1500 -440 0 0 {name=p3 lab=OUT}
+C {iopin.sym} 1500 -400 0 0 {name=p4 lab=VDD}
+C {iopin.sym} 1500 -360 0 0 {name=p5 lab=VSS}

@@ -5,14 +5,47 @@ V {}
 S {}
 E {}
 T {reset_driver  capture clock and line reset pulse} -440 -460 0 0 0.4 0.4 {}
-T {clk} -440 -340 0 0 0.2 0.2 {}
-T {d1} -240 -340 0 0 0.2 0.2 {}
-T {rcv} 240 -340 0 0 0.2 0.2 {}
-T {d2} 440 -340 0 0 0.2 0.2 {}
-T {gate} 1320 -340 0 0 0.2 0.2 {}
-T {rst} 2000 -340 0 0 0.2 0.2 {}
-T {wire} -440 340 0 0 0.2 0.2 {}
-T {w2} 1600 340 0 0 0.2 0.2 {}
+T {CLKB inverter
+6u/3u: six flop clock
+pins and 10 fF of wire} -440 -340 0 0 0.2 0.2 {}
+T {early delay
+R1 2.7 kohm into C1 75 fF:
+RB falls 350 ps after
+CLKB at the fast corner,
+the hold margin of the flops} -240 -340 0 0 0.2 0.2 {}
+T {M5 recharges C1
+while CLKB is low} 60 -240 0 0 0.2 0.2 {}
+T {D1 receiver, p/n 2u/1u
+threshold near VDD/2
+at every corner} 240 -340 0 0 0.2 0.2 {}
+T {late delay
+R2 27 kohm into C2 75 fF
+sets the RB width} 440 -340 0 0 0.2 0.2 {}
+T {M10 recharges C2
+while CLKB is low} 740 -240 0 0 0.2 0.2 {}
+T {D2B receiver, p/n 1u/2u
+its threshold rises at
+the slow corners and
+trims the RC spread} 920 -340 0 0 0.2 0.2 {}
+T {restores
+polarity} 1120 -240 0 0 0.2 0.2 {}
+T {pulse gate
+P = !(D1 D2B CLKB)
+CLKB closes it before
+the delays recover, to
+avoid an RB glitch when
+CLK rises} 1320 -340 0 0 0.2 0.2 {}
+T {RST override
+RBN = !(P RSTB)
+RB low while RST
+is high} 1660 -340 0 0 0.2 0.2 {}
+T {RB driver 8u/4u
+two edge buffer RB
+pins and 10 fF wire} 1900 -240 0 0 0.2 0.2 {}
+T {RSTB inverter
+3u/1.5u: six flop
+resets, 10 fF wire} 2100 -340 0 0 0.2 0.2 {}
+T {wire loads, CLKB, RB and RSTB run to the flops and the edge buffers} -440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -80 0 0 {name=M1 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 40 0 0 {name=M2 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -80 0 0 {name=M3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -24,7 +57,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 280 -80 0 0 {name=M6 l=0.13u w=2.0u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 40 0 0 {name=M7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -80 0 0 {name=M8 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 40 0 0 {name=M9 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 640 -20 0 0 {name=R2 w=0.5e-6 l=44.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 -20 0 0 {name=R2 w=0.5e-6 l=53.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 640 160 0 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -80 0 0 {name=M10 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -80 0 0 {name=M11 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -33,16 +66,18 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -80 0 0 {name=M13 l=0.13u w=1.0u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 40 0 0 {name=M14 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -80 0 0 {name=M15 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -80 0 0 {name=M16 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=M17 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 140 0 0 {name=M18 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -80 0 0 {name=M19 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -80 0 0 {name=M20 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 40 0 0 {name=M21 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 140 0 0 {name=M22 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -80 0 0 {name=M23 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 40 0 0 {name=M24 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -80 0 0 {name=M25 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 40 0 0 {name=M26 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -80 0 0 {name=M17 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 140 0 0 {name=M19 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 240 0 0 {name=M20 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -80 0 0 {name=M21 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -80 0 0 {name=M22 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 40 0 0 {name=M23 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=M24 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -80 0 0 {name=M25 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 40 0 0 {name=M26 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -80 0 0 {name=M27 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 40 0 0 {name=M28 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -400 460 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -240 460 0 0 {name=C4 model=cparasitic C=0.3f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -80 460 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
@@ -87,11 +122,11 @@ C {lab_pin.sym} 260 40 0 0 {name=l29 lab=NAX}
 C {lab_pin.sym} 300 10 0 0 {name=l30 lab=D1}
 C {lab_pin.sym} 300 40 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 300 70 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 460 -80 0 0 {name=l33 lab=D1}
+C {lab_pin.sym} 460 -80 0 0 {name=l33 lab=CLKB}
 C {lab_pin.sym} 500 -110 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 500 -80 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 500 -50 0 0 {name=l36 lab=NB}
-C {lab_pin.sym} 460 40 0 0 {name=l37 lab=D1}
+C {lab_pin.sym} 460 40 0 0 {name=l37 lab=CLKB}
 C {lab_pin.sym} 500 10 0 0 {name=l38 lab=NB}
 C {lab_pin.sym} 500 40 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 500 70 0 0 {name=l40 lab=VSS}
@@ -99,7 +134,7 @@ C {lab_pin.sym} 640 -50 0 0 {name=l41 lab=NB}
 C {lab_pin.sym} 640 10 0 0 {name=l42 lab=NBX}
 C {lab_pin.sym} 640 130 0 0 {name=l43 lab=NBX}
 C {lab_pin.sym} 640 190 0 0 {name=l44 lab=VSS}
-C {lab_pin.sym} 760 -80 0 0 {name=l45 lab=D1}
+C {lab_pin.sym} 760 -80 0 0 {name=l45 lab=CLKB}
 C {lab_pin.sym} 800 -110 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 800 -80 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 800 -50 0 0 {name=l48 lab=NBX}
@@ -127,74 +162,82 @@ C {lab_pin.sym} 1440 -80 0 0 {name=l69 lab=D2B}
 C {lab_pin.sym} 1480 -110 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 1480 -80 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 1480 -50 0 0 {name=l72 lab=P}
-C {lab_pin.sym} 1340 40 0 0 {name=l73 lab=D1}
-C {lab_pin.sym} 1380 10 0 0 {name=l74 lab=P}
-C {lab_pin.sym} 1380 40 0 0 {name=l75 lab=VSS}
-C {lab_pin.sym} 1380 70 0 0 {name=l76 lab=NP}
-C {lab_pin.sym} 1340 140 0 0 {name=l77 lab=D2B}
-C {lab_pin.sym} 1380 110 0 0 {name=l78 lab=NP}
-C {lab_pin.sym} 1380 140 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 1380 170 0 0 {name=l80 lab=VSS}
-C {lab_pin.sym} 1580 -80 0 0 {name=l81 lab=P}
-C {lab_pin.sym} 1620 -110 0 0 {name=l82 lab=VDD}
-C {lab_pin.sym} 1620 -80 0 0 {name=l83 lab=VDD}
-C {lab_pin.sym} 1620 -50 0 0 {name=l84 lab=RBN}
-C {lab_pin.sym} 1680 -80 0 0 {name=l85 lab=RSTB}
-C {lab_pin.sym} 1720 -110 0 0 {name=l86 lab=VDD}
-C {lab_pin.sym} 1720 -80 0 0 {name=l87 lab=VDD}
-C {lab_pin.sym} 1720 -50 0 0 {name=l88 lab=RBN}
-C {lab_pin.sym} 1580 40 0 0 {name=l89 lab=P}
-C {lab_pin.sym} 1620 10 0 0 {name=l90 lab=RBN}
-C {lab_pin.sym} 1620 40 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1620 70 0 0 {name=l92 lab=NR}
-C {lab_pin.sym} 1580 140 0 0 {name=l93 lab=RSTB}
-C {lab_pin.sym} 1620 110 0 0 {name=l94 lab=NR}
-C {lab_pin.sym} 1620 140 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 1620 170 0 0 {name=l96 lab=VSS}
-C {lab_pin.sym} 1820 -80 0 0 {name=l97 lab=RBN}
-C {lab_pin.sym} 1860 -110 0 0 {name=l98 lab=VDD}
-C {lab_pin.sym} 1860 -80 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 1860 -50 0 0 {name=l100 lab=RB}
-C {lab_pin.sym} 1820 40 0 0 {name=l101 lab=RBN}
-C {lab_pin.sym} 1860 10 0 0 {name=l102 lab=RB}
-C {lab_pin.sym} 1860 40 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 1860 70 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 2020 -80 0 0 {name=l105 lab=RST}
-C {lab_pin.sym} 2060 -110 0 0 {name=l106 lab=VDD}
-C {lab_pin.sym} 2060 -80 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 2060 -50 0 0 {name=l108 lab=RSTB}
-C {lab_pin.sym} 2020 40 0 0 {name=l109 lab=RST}
-C {lab_pin.sym} 2060 10 0 0 {name=l110 lab=RSTB}
-C {lab_pin.sym} 2060 40 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 2060 70 0 0 {name=l112 lab=VSS}
-C {lab_pin.sym} -400 430 0 0 {name=l113 lab=CLKB}
-C {lab_pin.sym} -400 490 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} -240 430 0 0 {name=l115 lab=NA}
-C {lab_pin.sym} -240 490 0 0 {name=l116 lab=VSS}
-C {lab_pin.sym} -80 430 0 0 {name=l117 lab=NAX}
-C {lab_pin.sym} -80 490 0 0 {name=l118 lab=VSS}
-C {lab_pin.sym} 80 430 0 0 {name=l119 lab=D1}
-C {lab_pin.sym} 80 490 0 0 {name=l120 lab=VSS}
-C {lab_pin.sym} 240 430 0 0 {name=l121 lab=NB}
-C {lab_pin.sym} 240 490 0 0 {name=l122 lab=VSS}
-C {lab_pin.sym} 400 430 0 0 {name=l123 lab=NBX}
-C {lab_pin.sym} 400 490 0 0 {name=l124 lab=VSS}
-C {lab_pin.sym} 560 430 0 0 {name=l125 lab=NBA}
-C {lab_pin.sym} 560 490 0 0 {name=l126 lab=VSS}
-C {lab_pin.sym} 720 430 0 0 {name=l127 lab=D2B}
-C {lab_pin.sym} 720 490 0 0 {name=l128 lab=VSS}
-C {lab_pin.sym} 880 430 0 0 {name=l129 lab=P}
-C {lab_pin.sym} 880 490 0 0 {name=l130 lab=VSS}
-C {lab_pin.sym} 1040 430 0 0 {name=l131 lab=RBN}
-C {lab_pin.sym} 1040 490 0 0 {name=l132 lab=VSS}
-C {lab_pin.sym} 1200 430 0 0 {name=l133 lab=RB}
-C {lab_pin.sym} 1200 490 0 0 {name=l134 lab=VSS}
-C {lab_pin.sym} 1360 430 0 0 {name=l135 lab=RSTB}
-C {lab_pin.sym} 1360 490 0 0 {name=l136 lab=VSS}
+C {lab_pin.sym} 1540 -80 0 0 {name=l73 lab=CLKB}
+C {lab_pin.sym} 1580 -110 0 0 {name=l74 lab=VDD}
+C {lab_pin.sym} 1580 -80 0 0 {name=l75 lab=VDD}
+C {lab_pin.sym} 1580 -50 0 0 {name=l76 lab=P}
+C {lab_pin.sym} 1340 40 0 0 {name=l77 lab=D1}
+C {lab_pin.sym} 1380 10 0 0 {name=l78 lab=P}
+C {lab_pin.sym} 1380 40 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1380 70 0 0 {name=l80 lab=NP1}
+C {lab_pin.sym} 1340 140 0 0 {name=l81 lab=D2B}
+C {lab_pin.sym} 1380 110 0 0 {name=l82 lab=NP1}
+C {lab_pin.sym} 1380 140 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 1380 170 0 0 {name=l84 lab=NP2}
+C {lab_pin.sym} 1340 240 0 0 {name=l85 lab=CLKB}
+C {lab_pin.sym} 1380 210 0 0 {name=l86 lab=NP2}
+C {lab_pin.sym} 1380 240 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 1380 270 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 1680 -80 0 0 {name=l89 lab=P}
+C {lab_pin.sym} 1720 -110 0 0 {name=l90 lab=VDD}
+C {lab_pin.sym} 1720 -80 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 1720 -50 0 0 {name=l92 lab=RBN}
+C {lab_pin.sym} 1780 -80 0 0 {name=l93 lab=RSTB}
+C {lab_pin.sym} 1820 -110 0 0 {name=l94 lab=VDD}
+C {lab_pin.sym} 1820 -80 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 1820 -50 0 0 {name=l96 lab=RBN}
+C {lab_pin.sym} 1680 40 0 0 {name=l97 lab=P}
+C {lab_pin.sym} 1720 10 0 0 {name=l98 lab=RBN}
+C {lab_pin.sym} 1720 40 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 1720 70 0 0 {name=l100 lab=NR}
+C {lab_pin.sym} 1680 140 0 0 {name=l101 lab=RSTB}
+C {lab_pin.sym} 1720 110 0 0 {name=l102 lab=NR}
+C {lab_pin.sym} 1720 140 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 1720 170 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 1920 -80 0 0 {name=l105 lab=RBN}
+C {lab_pin.sym} 1960 -110 0 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 1960 -80 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 1960 -50 0 0 {name=l108 lab=RB}
+C {lab_pin.sym} 1920 40 0 0 {name=l109 lab=RBN}
+C {lab_pin.sym} 1960 10 0 0 {name=l110 lab=RB}
+C {lab_pin.sym} 1960 40 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 1960 70 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 2120 -80 0 0 {name=l113 lab=RST}
+C {lab_pin.sym} 2160 -110 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 2160 -80 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 2160 -50 0 0 {name=l116 lab=RSTB}
+C {lab_pin.sym} 2120 40 0 0 {name=l117 lab=RST}
+C {lab_pin.sym} 2160 10 0 0 {name=l118 lab=RSTB}
+C {lab_pin.sym} 2160 40 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 2160 70 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} -400 430 0 0 {name=l121 lab=CLKB}
+C {lab_pin.sym} -400 490 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} -240 430 0 0 {name=l123 lab=NA}
+C {lab_pin.sym} -240 490 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} -80 430 0 0 {name=l125 lab=NAX}
+C {lab_pin.sym} -80 490 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 80 430 0 0 {name=l127 lab=D1}
+C {lab_pin.sym} 80 490 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 240 430 0 0 {name=l129 lab=NB}
+C {lab_pin.sym} 240 490 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 400 430 0 0 {name=l131 lab=NBX}
+C {lab_pin.sym} 400 490 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 560 430 0 0 {name=l133 lab=NBA}
+C {lab_pin.sym} 560 490 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 720 430 0 0 {name=l135 lab=D2B}
+C {lab_pin.sym} 720 490 0 0 {name=l136 lab=VSS}
+C {lab_pin.sym} 880 430 0 0 {name=l137 lab=P}
+C {lab_pin.sym} 880 490 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 1040 430 0 0 {name=l139 lab=RBN}
+C {lab_pin.sym} 1040 490 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 1200 430 0 0 {name=l141 lab=RB}
+C {lab_pin.sym} 1200 490 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1360 430 0 0 {name=l143 lab=RSTB}
+C {lab_pin.sym} 1360 490 0 0 {name=l144 lab=VSS}
 C {ipin.sym} -600 -460 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -600 -420 0 0 {name=p2 lab=RST}
-C {opin.sym} 2240 -460 0 0 {name=p3 lab=CLKB}
-C {opin.sym} 2240 -420 0 0 {name=p4 lab=RB}
-C {opin.sym} 2240 -380 0 0 {name=p5 lab=RSTB}
-C {iopin.sym} 2240 -340 0 0 {name=p6 lab=VDD}
-C {iopin.sym} 2240 -300 0 0 {name=p7 lab=VSS}
+C {opin.sym} 2340 -460 0 0 {name=p3 lab=CLKB}
+C {opin.sym} 2340 -420 0 0 {name=p4 lab=RB}
+C {opin.sym} 2340 -380 0 0 {name=p5 lab=RSTB}
+C {iopin.sym} 2340 -340 0 0 {name=p6 lab=VDD}
+C {iopin.sym} 2340 -300 0 0 {name=p7 lab=VSS}

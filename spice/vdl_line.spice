@@ -13,8 +13,8 @@
 *   0      1.57u      2.305u     2.315u
 *   1      2.365u     3.46u      3.455u
 *   2      3.515u     5.2u       5.175u
-*   3      5.25u      7.815u
-*   4      7.87u
+*   3      5.235u     7.795u
+*   4      7.83u
 *
 * Every line ends in one dummy stage, so its last stage sees the same load as
 * the others. The dummy MIM is the smallest one: the resistor hides it from the
@@ -128,10 +128,10 @@ xpd p4 pd VDD VSS segment_stop
 * ==============================================================================
 
 .subckt vdl_line3 SIN PIN TS1 TS2 TR1 TR2 VDD VSS
-xs1 SIN s1 VDD VSS segment_start capw=5.25u capl=5.25u
+xs1 SIN s1 VDD VSS segment_start capw=5.235u capl=5.235u
 xp1 PIN p1 VDD VSS segment_stop
 xa1 s1  p1 TS1 TR1 VDD VSS arbiter
-xs2 s1  s2 VDD VSS segment_start capw=7.815u capl=7.815u
+xs2 s1  s2 VDD VSS segment_start capw=7.795u capl=7.795u
 xp2 p1  p2 VDD VSS segment_stop
 xa2 s2  p2 TS2 TR2 VDD VSS arbiter
 
@@ -145,7 +145,7 @@ xpd p2 pd VDD VSS segment_stop
 * ==============================================================================
 
 .subckt vdl_line4 SIN PIN TS1 TR1 VDD VSS
-xs1 SIN s1 VDD VSS segment_start capw=7.87u capl=7.87u
+xs1 SIN s1 VDD VSS segment_start capw=7.83u capl=7.83u
 xp1 PIN p1 VDD VSS segment_stop
 xa1 s1  p1 TS1 TR1 VDD VSS arbiter
 

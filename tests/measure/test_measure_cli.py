@@ -83,6 +83,10 @@ def test_nan(tmp_path, written, program):
     ("readout", names.RESET_PULSE),
     ("readout", names.stop_won(1, 4)),
     ("lines", names.start_tap(0, 9)),
+    ("lines", names.start_decision(2, 2)),
+    ("lines", names.stop_decision(0, 8)),
+    ("readout", names.start_decision(0, 8)),
+    ("readout", names.stop_decision(2, 2)),
 ])
 def test_missing_vector(tmp_path, program, vector):
     target = bench(program)

@@ -88,3 +88,14 @@ def test_taps():
     assert names.start_won(2, 3) == "v(xdut.l2s3)" and names.stop_won(2, 3) == "v(xdut.l2r3)"
     with pytest.raises(ValueError):
         names.start_tap(4, 2)
+
+
+def test_decisions():
+    assert names.start_decision(0, 1) == "v(xdut.xline0.xsection.xa1.sd)"
+    assert names.stop_decision(0, 8) == "v(xdut.xline0.xsection.xa8.rd)"
+    assert names.start_decision(0, 9) == "v(xdut.xline0.xa9.sd)"
+    assert names.stop_decision(1, 8) == "v(xdut.xline1.xa8.rd)"
+    assert names.start_decision(4, 1) == "v(xdut.xline4.xa1.sd)"
+    for line, stage in [(0, 0), (0, 17), (3, 3)]:
+        with pytest.raises(ValueError):
+            names.start_decision(line, stage)

@@ -15,8 +15,9 @@ TOGETHER = (2 * NS, 2.03 * NS, 6 * NS)
 AHEAD    = (10 * NS, 11.1 * NS, 16 * NS)
 
 
-def lines(shift=None, step=None, launches=(TOGETHER, AHEAD)):
-    """A START-won stage is slower than its step by 60 ps, a STOP-won one by 2 ps more."""
+def lines(shift=None, step=None, launches=(TOGETHER, AHEAD), skews=(None, None)):
+    """A START-won stage is slower than its step by 60 ps, a STOP-won one by 2 ps more;
+    skews holds the arbiter skews of the STOP-won and of the START-won launch."""
     shift = {stage: 2 * PS for stage in names.stages()} | (shift or {})
     step = steps() | (step or {})
     bench = Bench(20 * NS)
@@ -26,7 +27,8 @@ def lines(shift=None, step=None, launches=(TOGETHER, AHEAD)):
                   for stage in names.stages()}
         bench.pulse(names.START, start, fall)
         bench.pulse(names.STOP, stop, fall)
-        launch_taps(bench, start, stop, delays, STOP_DELAYS, BUFFERS, fall)
+        launch_taps(bench, start, stop, delays, STOP_DELAYS, BUFFERS, fall,
+                    skew=skews[0 if won_by_stop else 1])
     return bench
 
 
@@ -82,6 +84,44 @@ def test_paths_exchanged(tmp_path):
         bench.waves[start], bench.waves[stop] = bench.waves[stop], bench.waves[start]
     result = measure(tmp_path, bench)
     assert figures(result)["code_width_ps"] == pytest.approx(-20.0)
+
+
+# ==============================================================================
+# Arbiter skew
+# ==============================================================================
+
+# line 2 stage 2 decides threshold 12
+SKEWED = (2, 2)
+
+
+def skewed(stop_won, start_won):
+    return lines(skews=({SKEWED: stop_won * PS}, {SKEWED: start_won * PS}))
+
+
+@pytest.mark.parametrize("stop_won, start_won, moved", [(7, 7, 7), (-7, -7, -7),
+                                                        (7, 0, 3.5), (0, -7, -3.5)])
+def test_arbiter_skew(tmp_path, stop_won, start_won, moved):
+    result = measure(tmp_path, skewed(stop_won, start_won))
+    rows = tables(result)["threshold"]
+    assert [float(row[3]) for row in rows] == pytest.approx(
+        [20 * n + 1 + moved * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
+    assert [float(row[4]) for row in rows] == pytest.approx(
+        [moved * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
+    assert figures(result) == pytest.approx(
+        {"code_width_ps": 20.0, "min_spacing_ps": 20.0 - abs(moved), "win_shift_ps": 2.0})
+
+
+# Threshold 12 moves above 13.
+def test_skew_swaps_thresholds(tmp_path):
+    result = measure(tmp_path, skewed(25, 25))
+    assert figures(result)["min_spacing_ps"] == pytest.approx(-5.0)
+
+
+def test_decision_without_edge(tmp_path):
+    bench = lines()
+    bench.waves[names.stop_decision(0, 8)].points = [(0.0, 0.0)]
+    result = measure(tmp_path, bench)
+    assert result.returncode != 0 and names.stop_decision(0, 8) in result.stderr
 
 
 # ==============================================================================

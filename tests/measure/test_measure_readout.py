@@ -57,7 +57,8 @@ class Readout(Core):
             for line, stage in names.stages():
                 decided = (arrivals["start decision", line, stage],
                            arrivals["stop decision", line, stage])
-                winner = (names.start_won if decided[0] < decided[1] else names.stop_won)(line, stage)
+                won = decided[0] < decided[1]
+                winner = (names.start_won if won else names.stop_won)(line, stage)
                 self.pulse(winner, max(decided) + 15 * PS, late.get(winner, fall + ARBITER_FALL))
 
             self[names.RESET_PULSE].to(fall + 0.1 * NS, 0.0)
@@ -157,3 +158,46 @@ def test_tap_never_falls(tmp_path, number, delay):
     result = measure(tmp_path, bench)
     assert result.returncode != 0
     assert names.start_tap(3, 2) in result.stderr
+
+
+# ==============================================================================
+# Arbiter skew
+# ==============================================================================
+
+# line 2 stage 2 decides threshold 12
+SKEWED = (2, 2)
+
+
+def skewed(skew, numbers=range(len(INTERVALS))):
+    bench = Readout()
+    for number in numbers:
+        bench.skews[number] = {SKEWED: skew}
+    return bench
+
+
+@pytest.mark.parametrize("skew", [7, -7])
+def test_arbiter_skew(tmp_path, skew):
+    result = measure(tmp_path, skewed(skew * PS))
+    assert figures(result) == pytest.approx({"readout_errors": 0, "reset_margin_ns": MARGIN / NS})
+
+    rows = tables(result)["threshold"]
+    assert [float(row[3]) for row in rows] == pytest.approx(
+        [25 + 20 * n + skew * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
+    assert [float(row[4]) for row in rows] == pytest.approx(
+        [skew * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
+
+
+# Only the widest conversion sets the skew.
+@pytest.mark.parametrize("numbers, moved", [(range(LAST), 0), ([LAST], 7)])
+def test_skew_of_widest(tmp_path, numbers, moved):
+    result = measure(tmp_path, skewed(7 * PS, numbers))
+    thresholds = [float(row[3]) for row in tables(result)["threshold"]]
+    assert thresholds[11] == pytest.approx(265 + moved, abs=1e-3)
+
+
+# Threshold 12 falls to 253 ps, so the conversion at 260 ps must give code 12.
+def test_skew_sets_expected_code(tmp_path):
+    result = measure(tmp_path, skewed(-12 * PS))
+    assert figures(result)["readout_errors"] == 1
+    row = next(row for row in tables(result)["conversion"] if row[2] == "260.0")
+    assert row[4:7] == ["11", "1", "12"]
