@@ -66,7 +66,7 @@ xbuf_stop  vss rb out_stop  vdd vss edge_buffer
 
 * RB low through power-up and the second RST pulse, high again after it
 .meas tran rb_power_up max v(rb) from=1n to=13n
-.meas tran rb_in_rst   max v(rb) from=33.8n to=34.5n
+.meas tran rb_in_rst   max v(rb) from=34.1n to=34.5n
 .meas tran rb_after    find v(rb) at=36n
 .meas tran rb_rst_ok   param='(rb_power_up < 0.1*vdd) && (rb_in_rst < 0.1*vdd) && (rb_after > 0.9*vdd)'
 

@@ -10,7 +10,7 @@ T {CLKB inverter
 pins and 10 fF of wire} -440 -340 0 0 0.2 0.2 {}
 T {early delay
 R1 2.7 kohm into C1 75 fF:
-RB falls 350 ps after
+RB falls 360 ps after
 CLKB at the fast corner,
 the hold margin of the flops} -240 -340 0 0 0.2 0.2 {}
 T {M5 recharges C1
@@ -19,8 +19,9 @@ T {D1 receiver, p/n 2u/1u
 threshold near VDD/2
 at every corner} 240 -340 0 0 0.2 0.2 {}
 T {late delay
-R2 27 kohm into C2 75 fF
-sets the RB width} 440 -340 0 0 0.2 0.2 {}
+R2 27 kohm into C2 75 fF.
+RB rises when it ends:
+width 1.6 to 2.4 ns} 440 -340 0 0 0.2 0.2 {}
 T {M10 recharges C2
 while CLKB is low} 740 -240 0 0 0.2 0.2 {}
 T {D2B receiver, p/n 1u/2u

@@ -8,7 +8,7 @@ T {segment_start  start-line stage with its MIM} -200 -260 0 0 0.4 0.4 {}
 T {first inverter
 4x kit inv_1 drive, so the
 rppd edge dominates its delay} -240 -190 0 0 0.2 0.2 {}
-T {rppd 0.5u x 5u: about 4 kohm, so
+T {rppd 0.5u x 5u: 2.7 kohm at typical, so
 most of the start delta is R*C and
 tracks the passives over corners} -20 -190 0 0 0.2 0.2 {}
 T {second inverter
