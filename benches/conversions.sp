@@ -53,8 +53,7 @@ cloadv valid 0 10f
 * Run
 * ==============================================================================
 
-.meas tran macro_current avg i(vmacro) from=12n to=172n
-.meas tran power_mw param='-macro_current*vdd*1e3'
+.meas tran power_mw avg par('-v(vdd)*i(vmacro)*1e3') from=12n to=172n
 
 .save v(vdd) v(clk) v(rst) v(start) v(stop) v(valid)
 + v(code0) v(code1) v(code2) v(code3) v(code4) i(vmacro)

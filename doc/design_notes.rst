@@ -54,26 +54,40 @@ them. The thresholds at typical then lie within 3 ps of a straight line of
 2.4 Arbiter skew does not track temperature
 -------------------------------------------
 
-At the cold corner the start edges slow down more than the stage deltas grow,
-so the thresholds of lines 2 to 4 fall late against line 0: threshold 24 lies
-18 ps and threshold 28 19 ps above the straight line, and the smallest
-spacing of neighbouring thresholds is 8.1 ps (lines bench, cold), against the
-10 ps of the project's threshold_spacing row. The slow corner (same process
-and supply, 105 C) shows no such offset. Sharper start-segment output edges,
+At the cold corner the start edges slow down more than the stage deltas grow.
+The arbiter input skew of the 320 and 640 ps stages grows from 28 ps at
+typical to 50 ps at cold (readout bench, cold), so the thresholds of lines 2
+to 4 fall late against line 0: threshold 24 lies 18 ps and threshold 28 19 ps
+above the straight line, and the smallest spacing of neighbouring thresholds
+is 8.2 ps (lines bench, cold), against the 10 ps of the project's
+threshold_spacing row. At fast it is 10.0 ps, just short of the row. The slow
+corner (same process and supply, 105 C) shows no such offset, and the
+conversions still read monotonic codes at all four corners. Sharper start-segment output edges,
 or an arbiter input stage less sensitive to slope, are the candidate fixes.
 The row is open on the pending list.
 
-2.5 Stage-delta mismatch of the 40 ps segment
+2.5 Reset margin at cold
+-----------------------
+
+The readout bench at cold leaves 0.16 ns between the end of the reset (the
+last line, arbiter or RB edge) and the next CLK rising edge, and 0.27 ns at
+slow. The row is met, with little room. The lines reset in about 4 ns after
+RB falls at 5.9 ns, because the stop stages are slower than their budget
+(note 2.1).
+
+2.6 Stage-delta mismatch of the 40 ps segment
 ---------------------------------------------
 
-The segment40 bench (30 fixed-seed samples, typical, schematic) gave a
-resolution sigma of 2.6 ps, against the 1.2 ps limit. The stop stage alone
+The segment40 bench (30 fixed-seed samples, schematic) gave a resolution
+sigma of 2.57 ps at typical and 3.91 ps at cold, against the 1.2 ps limit.
+The segment320 bench gave 3.69 ps at typical and 6.15 ps at cold, against
+4 ps. The stop stage alone
 has a sigma of 1.5 ps, so the intrinsic delays of the minimum-length
 inverters dominate. The rppd resistor's mismatch acts in ngspice (1.1% sigma
 for 0.5 x 5 um over five samples). Larger devices cost stage delay, which the
 timing budget does not have at cold. The row is open on the pending list.
 
-2.6 Resistor value
+2.7 Resistor value
 ------------------
 
 The rppd of 0.5 x 5 um in each segment is 2.68 kohm at typical, 2.97 kohm at

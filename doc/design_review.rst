@@ -113,13 +113,17 @@ in the following table.
      - The readout measure takes its expected code from the interval at the
        macro's pins and thresholds built from tap-to-tap stage deltas, which
        a late launch does not move. reset_margin_ns ends at the latest of the
-       RB rise, the lines idle and the arbiters idle.
-     - readout bench (readout and reset_time rows)
+       RB rise, the lines idle and the arbiters idle. The case does not
+       hold for the reset driver as built: RB rises 8.3 ns after the CLK edge
+       at cold (reset_driver bench), 1.7 ns ahead of the next START.
+     - readout bench (readout and reset_time rows); reset_release row
    * - 13
      - A 25 ps skew in one line's START path swaps thresholds 16 and 17, and
        neither code width, the function bench nor the model sees it.
      - serious
      - A binding project row holds min_spacing_ps, the signed smallest
        spacing of neighbouring thresholds, at no less than 10 ps at every
-       corner.
+       corner. The row is met at typical and slow and open at cold and fast
+       (design notes, section 2.4). The extracted section is to take its
+       place in line 0 once drawn.
      - lines bench (threshold_spacing row)
