@@ -53,7 +53,10 @@ cloadv valid 0 10f
 * Run
 * ==============================================================================
 
-.meas tran power_mw avg par('-v(vdd)*i(vmacro)*1e3') from=12n to=172n
+* macro supply power over the 16 conversion periods
+.meas tran macro_current avg i(vmacro) from=12n to=172n
+.meas tran macro_supply  avg v(vdd)    from=12n to=172n
+.meas tran power_mw param='-macro_current*macro_supply*1e3'
 
 .save v(vdd) v(clk) v(rst) v(start) v(stop) v(valid)
 + v(code0) v(code1) v(code2) v(code3) v(code4) i(vmacro)
