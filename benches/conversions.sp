@@ -53,17 +53,21 @@ cloadv valid 0 10f
 * Run
 * ==============================================================================
 
-* macro supply power over the 16 conversion periods
-.meas tran macro_current avg i(vmacro) from=12n to=172n
-.meas tran macro_supply  avg v(vdd)    from=12n to=172n
-.meas tran power_mw param='-macro_current*macro_supply*1e3'
-
 .save v(vdd) v(clk) v(rst) v(start) v(stop) v(valid)
 + v(code0) v(code1) v(code2) v(code3) v(code4) i(vmacro)
 
 .control
 set num_threads=1
 tran 20p 172.1n
+
+* macro supply power over the 16 conversion periods; measured here, because
+* ngspice evaluates netlist measures a second time in batch mode and fails
+* on a param measure there
+meas tran macro_current avg i(vmacro) from=12n to=172n
+meas tran macro_supply  avg v(vdd)    from=12n to=172n
+let power_mw = -macro_current * macro_supply * 1e3
+echo "power_mw = $&power_mw"
+
 set filetype=binary
 write waves.raw
 .endc
