@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {segment_stop  stop-line stage, no MIM} -200 -260 0 0 0.4 0.4 {}
-T {first inverter
-4x kit inv_1 drive, so the
-rppd edge dominates its delay} -240 -190 0 0 0.2 0.2 {}
+T {first inverter, n 2u p 4u
+(about 3x kit inv_1): the rppd
+sets the delta, not this drive,
+which narrowed the corner spread} -240 -190 0 0 0.2 0.2 {}
 T {rppd 0.5u x 5u: 2.7 kohm at typical, so
 most of the start delta is R*C and
 tracks the passives over corners} -20 -190 0 0 0.2 0.2 {}
-T {second inverter
-minimum L: a longer one
-widened the corner spread} 200 -190 0 0 0.2 0.2 {}
+T {second inverter, n 1u p 2u
+light load on the RC node;
+0.15u length slowed the stop
+stage and widened the spread} 200 -190 0 0 0.2 0.2 {}
 T {wire loads, equal to the start stage} 10 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -80 0 0 {name=M1 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 40 0 0 {name=M2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
