@@ -94,6 +94,18 @@ The rppd of 0.5 x 5 um in each segment is 2.68 kohm at typical, 2.97 kohm at
 slow and 2.42 kohm at fast, below the 4 kohm of the plan. The spread of the
 code width still meets its target (section 3), so the value was kept.
 
+2.8 Bench faults
+---------------
+
+Two benches failed for reasons of their own, not of the circuit. The power
+measure of the conversions bench was a netlist .meas with a param
+expression; ngspice in batch mode evaluates netlist measures a second time
+after a .control run, and the param measure failed there, so power_mw had no
+value. The bench now measures power in its .control block. In the readout
+bench, START and CLK left their sources together, but the heavier CLK pin rose
+7 ps after START, which placed each conversion in the period before. START
+now leaves its source 20 ps after CLK.
+
 3. Code width over the corners
 ==============================
 
