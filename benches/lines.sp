@@ -12,34 +12,34 @@ gadvin lines: thresholds of the five transistor lines
 * ==============================================================================
 
 * Node names follow gadvin_core, so the taps read alike in every bench.
-.subckt lines_dut START STOP RB G0 G1 G2 G3 G4 VDD VSS
-xstartbuf START RB start_line VDD VSS edge_buffer
-xstopbuf  STOP  RB stop_line  VDD VSS edge_buffer
+.subckt lines_dut START STOP RB RL G0 G1 G2 G3 G4 VDD VSS
+xstartbuf START RB start_line0 start_line1 start_line2 start_line3 start_line4 VDD VSS edge_buffer
+xstopbuf  STOP  RB stop_line0 stop_line1 stop_line2 stop_line3 stop_line4 VDD VSS edge_buffer
 
-xline0 start_line stop_line
+xline0 start_line0 stop_line0
 + l0s1 l0s2 l0s3 l0s4 l0s5 l0s6 l0s7 l0s8 l0s9 l0s10 l0s11 l0s12 l0s13 l0s14 l0s15 l0s16
 + l0r1 l0r2 l0r3 l0r4 l0r5 l0r6 l0r7 l0r8 l0r9 l0r10 l0r11 l0r12 l0r13 l0r14 l0r15 l0r16
-+ done VDD VSS vdl_line0
++ done RL VDD VSS vdl_line0
 
-xline1 start_line stop_line
+xline1 start_line1 stop_line1
 + l1s1 l1s2 l1s3 l1s4 l1s5 l1s6 l1s7 l1s8
 + l1r1 l1r2 l1r3 l1r4 l1r5 l1r6 l1r7 l1r8
-+ VDD VSS vdl_line1
++ RL VDD VSS vdl_line1
 
-xline2 start_line stop_line
+xline2 start_line2 stop_line2
 + l2s1 l2s2 l2s3 l2s4
 + l2r1 l2r2 l2r3 l2r4
-+ VDD VSS vdl_line2
++ RL VDD VSS vdl_line2
 
-xline3 start_line stop_line
+xline3 start_line3 stop_line3
 + l3s1 l3s2
 + l3r1 l3r2
-+ VDD VSS vdl_line3
++ RL VDD VSS vdl_line3
 
-xline4 start_line stop_line
+xline4 start_line4 stop_line4
 + l4s1
 + l4r1
-+ VDD VSS vdl_line4
++ RL VDD VSS vdl_line4
 
 xparity
 + l0s1 l0r2 l0s3 l0r4 l0s5 l0r6 l0s7 l0r8
@@ -65,14 +65,16 @@ vstartsrc startsrc 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0 7n 0 7.03n {vdd}
 vstopsrc  stopsrc  0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0 7n 0 7.03n {vdd}
 + 15.1n {vdd} 15.13n 0 18.1n 0 18.13n {vdd})
 
-* RB low through the ramp, then a 2 ns reset pulse between the launches
-vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.53n 0 9n 0 9.03n {vdd} 11n {vdd} 11.03n 0)
+* RB low through the ramp and 2 ns after it, then a 2 ns reset pulse between
+* the launches
+vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 3n {vdd} 3.03n 0 9n 0 9.03n {vdd} 11n {vdd} 11.03n 0)
 
 xdrvstart start startsrc vdrv 0 sg13g2_inv_2
 xdrvstop  stop  stopsrc  vdrv 0 sg13g2_inv_2
-xdrvrb    rb    rbsrc    vdrv 0 sg13g2_inv_2
+xdrvrb    rb    rbsrc    vdrv 0 sg13g2_inv_4
+xdrvrl    rl    rb       vdrv 0 sg13g2_inv_16
 
-xdut start stop rb g0 g1 g2 g3 g4 vdd 0 lines_dut
+xdut start stop rb rl g0 g1 g2 g3 g4 vdd 0 lines_dut
 
 * ==============================================================================
 * Run
@@ -80,7 +82,8 @@ xdut start stop rb g0 g1 g2 g3 g4 vdd 0 lines_dut
 
 * saved vectors
 .save v(vdd) v(start) v(stop) v(rb)
-+ v(xdut.start_line) v(xdut.stop_line) v(xdut.xline0.xsection.s1) v(xdut.xline0.xsection.p1) v(xdut.xline0.xsection.s2) v(xdut.xline0.xsection.p2)
++ v(xdut.start_line0) v(xdut.start_line1) v(xdut.start_line2) v(xdut.start_line3) v(xdut.start_line4)
++ v(xdut.stop_line0) v(xdut.stop_line1) v(xdut.stop_line2) v(xdut.stop_line3) v(xdut.stop_line4) v(xdut.xline0.xsection.s1) v(xdut.xline0.xsection.p1) v(xdut.xline0.xsection.s2) v(xdut.xline0.xsection.p2)
 + v(xdut.xline0.xsection.s3) v(xdut.xline0.xsection.p3) v(xdut.xline0.xsection.s4) v(xdut.xline0.xsection.p4) v(xdut.xline0.xsection.s5) v(xdut.xline0.xsection.p5)
 + v(xdut.xline0.xsection.s6) v(xdut.xline0.xsection.p6) v(xdut.xline0.xsection.s7) v(xdut.xline0.xsection.p7) v(xdut.xline0.s8) v(xdut.xline0.p8)
 + v(xdut.xline0.s9) v(xdut.xline0.p9) v(xdut.xline0.s10) v(xdut.xline0.p10) v(xdut.xline0.s11) v(xdut.xline0.p11)
@@ -102,22 +105,22 @@ xdut start stop rb g0 g1 g2 g3 g4 vdd 0 lines_dut
 + v(xdut.l2s1) v(xdut.l2r1) v(xdut.l2s2) v(xdut.l2r2) v(xdut.l2s3) v(xdut.l2r3)
 + v(xdut.l2s4) v(xdut.l2r4) v(xdut.l3s1) v(xdut.l3r1) v(xdut.l3s2) v(xdut.l3r2)
 + v(xdut.l4s1) v(xdut.l4r1)
-+ v(xdut.xline0.xsection.xa1.sd) v(xdut.xline0.xsection.xa1.rd) v(xdut.xline0.xsection.xa2.sd) v(xdut.xline0.xsection.xa2.rd)
-+ v(xdut.xline0.xsection.xa3.sd) v(xdut.xline0.xsection.xa3.rd) v(xdut.xline0.xsection.xa4.sd) v(xdut.xline0.xsection.xa4.rd)
-+ v(xdut.xline0.xsection.xa5.sd) v(xdut.xline0.xsection.xa5.rd) v(xdut.xline0.xsection.xa6.sd) v(xdut.xline0.xsection.xa6.rd)
-+ v(xdut.xline0.xsection.xa7.sd) v(xdut.xline0.xsection.xa7.rd) v(xdut.xline0.xsection.xa8.sd) v(xdut.xline0.xsection.xa8.rd)
-+ v(xdut.xline0.xa9.sd) v(xdut.xline0.xa9.rd) v(xdut.xline0.xa10.sd) v(xdut.xline0.xa10.rd)
-+ v(xdut.xline0.xa11.sd) v(xdut.xline0.xa11.rd) v(xdut.xline0.xa12.sd) v(xdut.xline0.xa12.rd)
-+ v(xdut.xline0.xa13.sd) v(xdut.xline0.xa13.rd) v(xdut.xline0.xa14.sd) v(xdut.xline0.xa14.rd)
-+ v(xdut.xline0.xa15.sd) v(xdut.xline0.xa15.rd) v(xdut.xline0.xa16.sd) v(xdut.xline0.xa16.rd)
-+ v(xdut.xline1.xa1.sd) v(xdut.xline1.xa1.rd) v(xdut.xline1.xa2.sd) v(xdut.xline1.xa2.rd)
-+ v(xdut.xline1.xa3.sd) v(xdut.xline1.xa3.rd) v(xdut.xline1.xa4.sd) v(xdut.xline1.xa4.rd)
-+ v(xdut.xline1.xa5.sd) v(xdut.xline1.xa5.rd) v(xdut.xline1.xa6.sd) v(xdut.xline1.xa6.rd)
-+ v(xdut.xline1.xa7.sd) v(xdut.xline1.xa7.rd) v(xdut.xline1.xa8.sd) v(xdut.xline1.xa8.rd)
-+ v(xdut.xline2.xa1.sd) v(xdut.xline2.xa1.rd) v(xdut.xline2.xa2.sd) v(xdut.xline2.xa2.rd)
-+ v(xdut.xline2.xa3.sd) v(xdut.xline2.xa3.rd) v(xdut.xline2.xa4.sd) v(xdut.xline2.xa4.rd)
-+ v(xdut.xline3.xa1.sd) v(xdut.xline3.xa1.rd) v(xdut.xline3.xa2.sd) v(xdut.xline3.xa2.rd)
-+ v(xdut.xline4.xa1.sd) v(xdut.xline4.xa1.rd)
++ v(xdut.xline0.xsection.xa1_sd) v(xdut.xline0.xsection.xa1_rd) v(xdut.xline0.xsection.xa2_sd) v(xdut.xline0.xsection.xa2_rd)
++ v(xdut.xline0.xsection.xa3_sd) v(xdut.xline0.xsection.xa3_rd) v(xdut.xline0.xsection.xa4_sd) v(xdut.xline0.xsection.xa4_rd)
++ v(xdut.xline0.xsection.xa5_sd) v(xdut.xline0.xsection.xa5_rd) v(xdut.xline0.xsection.xa6_sd) v(xdut.xline0.xsection.xa6_rd)
++ v(xdut.xline0.xsection.xa7_sd) v(xdut.xline0.xsection.xa7_rd) v(xdut.xline0.xsection.xa8_sd) v(xdut.xline0.xsection.xa8_rd)
++ v(xdut.xline0.x9.xa.sd) v(xdut.xline0.x9.xa.rd) v(xdut.xline0.x10.xa.sd) v(xdut.xline0.x10.xa.rd)
++ v(xdut.xline0.x11.xa.sd) v(xdut.xline0.x11.xa.rd) v(xdut.xline0.x12.xa.sd) v(xdut.xline0.x12.xa.rd)
++ v(xdut.xline0.x13.xa.sd) v(xdut.xline0.x13.xa.rd) v(xdut.xline0.x14.xa.sd) v(xdut.xline0.x14.xa.rd)
++ v(xdut.xline0.x15.xa.sd) v(xdut.xline0.x15.xa.rd) v(xdut.xline0.x16.xa.sd) v(xdut.xline0.x16.xa.rd)
++ v(xdut.xline1.x1.xa.sd) v(xdut.xline1.x1.xa.rd) v(xdut.xline1.x2.xa.sd) v(xdut.xline1.x2.xa.rd)
++ v(xdut.xline1.x3.xa.sd) v(xdut.xline1.x3.xa.rd) v(xdut.xline1.x4.xa.sd) v(xdut.xline1.x4.xa.rd)
++ v(xdut.xline1.x5.xa.sd) v(xdut.xline1.x5.xa.rd) v(xdut.xline1.x6.xa.sd) v(xdut.xline1.x6.xa.rd)
++ v(xdut.xline1.x7.xa.sd) v(xdut.xline1.x7.xa.rd) v(xdut.xline1.x8.xa.sd) v(xdut.xline1.x8.xa.rd)
++ v(xdut.xline2.x1.xa.sd) v(xdut.xline2.x1.xa.rd) v(xdut.xline2.x2.xa.sd) v(xdut.xline2.x2.xa.rd)
++ v(xdut.xline2.x3.xa.sd) v(xdut.xline2.x3.xa.rd) v(xdut.xline2.x4.xa.sd) v(xdut.xline2.x4.xa.rd)
++ v(xdut.xline3.x1.xa.sd) v(xdut.xline3.x1.xa.rd) v(xdut.xline3.x2.xa.sd) v(xdut.xline3.x2.xa.rd)
++ v(xdut.xline4.x1.xa.sd) v(xdut.xline4.x1.xa.rd)
 
 .control
 set num_threads=1

@@ -60,7 +60,8 @@ cloadv valid 0 10f
 
 .save v(vdd) v(clk) v(rst) v(start) v(stop) v(valid) v(xdut.rb)
 + v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(xdut.start_line) v(xdut.stop_line) v(xdut.xline0.xsection.s1) v(xdut.xline0.xsection.p1) v(xdut.xline0.xsection.s2) v(xdut.xline0.xsection.p2)
++ v(xdut.start_line0) v(xdut.start_line1) v(xdut.start_line2) v(xdut.start_line3) v(xdut.start_line4)
++ v(xdut.stop_line0) v(xdut.stop_line1) v(xdut.stop_line2) v(xdut.stop_line3) v(xdut.stop_line4) v(xdut.xline0.xsection.s1) v(xdut.xline0.xsection.p1) v(xdut.xline0.xsection.s2) v(xdut.xline0.xsection.p2)
 + v(xdut.xline0.xsection.s3) v(xdut.xline0.xsection.p3) v(xdut.xline0.xsection.s4) v(xdut.xline0.xsection.p4) v(xdut.xline0.xsection.s5) v(xdut.xline0.xsection.p5)
 + v(xdut.xline0.xsection.s6) v(xdut.xline0.xsection.p6) v(xdut.xline0.xsection.s7) v(xdut.xline0.xsection.p7) v(xdut.xline0.s8) v(xdut.xline0.p8)
 + v(xdut.xline0.s9) v(xdut.xline0.p9) v(xdut.xline0.s10) v(xdut.xline0.p10) v(xdut.xline0.s11) v(xdut.xline0.p11)
@@ -82,22 +83,22 @@ cloadv valid 0 10f
 + v(xdut.l2s1) v(xdut.l2r1) v(xdut.l2s2) v(xdut.l2r2) v(xdut.l2s3) v(xdut.l2r3)
 + v(xdut.l2s4) v(xdut.l2r4) v(xdut.l3s1) v(xdut.l3r1) v(xdut.l3s2) v(xdut.l3r2)
 + v(xdut.l4s1) v(xdut.l4r1)
-+ v(xdut.xline0.xsection.xa1.sd) v(xdut.xline0.xsection.xa1.rd) v(xdut.xline0.xsection.xa2.sd) v(xdut.xline0.xsection.xa2.rd)
-+ v(xdut.xline0.xsection.xa3.sd) v(xdut.xline0.xsection.xa3.rd) v(xdut.xline0.xsection.xa4.sd) v(xdut.xline0.xsection.xa4.rd)
-+ v(xdut.xline0.xsection.xa5.sd) v(xdut.xline0.xsection.xa5.rd) v(xdut.xline0.xsection.xa6.sd) v(xdut.xline0.xsection.xa6.rd)
-+ v(xdut.xline0.xsection.xa7.sd) v(xdut.xline0.xsection.xa7.rd) v(xdut.xline0.xsection.xa8.sd) v(xdut.xline0.xsection.xa8.rd)
-+ v(xdut.xline0.xa9.sd) v(xdut.xline0.xa9.rd) v(xdut.xline0.xa10.sd) v(xdut.xline0.xa10.rd)
-+ v(xdut.xline0.xa11.sd) v(xdut.xline0.xa11.rd) v(xdut.xline0.xa12.sd) v(xdut.xline0.xa12.rd)
-+ v(xdut.xline0.xa13.sd) v(xdut.xline0.xa13.rd) v(xdut.xline0.xa14.sd) v(xdut.xline0.xa14.rd)
-+ v(xdut.xline0.xa15.sd) v(xdut.xline0.xa15.rd) v(xdut.xline0.xa16.sd) v(xdut.xline0.xa16.rd)
-+ v(xdut.xline1.xa1.sd) v(xdut.xline1.xa1.rd) v(xdut.xline1.xa2.sd) v(xdut.xline1.xa2.rd)
-+ v(xdut.xline1.xa3.sd) v(xdut.xline1.xa3.rd) v(xdut.xline1.xa4.sd) v(xdut.xline1.xa4.rd)
-+ v(xdut.xline1.xa5.sd) v(xdut.xline1.xa5.rd) v(xdut.xline1.xa6.sd) v(xdut.xline1.xa6.rd)
-+ v(xdut.xline1.xa7.sd) v(xdut.xline1.xa7.rd) v(xdut.xline1.xa8.sd) v(xdut.xline1.xa8.rd)
-+ v(xdut.xline2.xa1.sd) v(xdut.xline2.xa1.rd) v(xdut.xline2.xa2.sd) v(xdut.xline2.xa2.rd)
-+ v(xdut.xline2.xa3.sd) v(xdut.xline2.xa3.rd) v(xdut.xline2.xa4.sd) v(xdut.xline2.xa4.rd)
-+ v(xdut.xline3.xa1.sd) v(xdut.xline3.xa1.rd) v(xdut.xline3.xa2.sd) v(xdut.xline3.xa2.rd)
-+ v(xdut.xline4.xa1.sd) v(xdut.xline4.xa1.rd)
++ v(xdut.xline0.xsection.xa1_sd) v(xdut.xline0.xsection.xa1_rd) v(xdut.xline0.xsection.xa2_sd) v(xdut.xline0.xsection.xa2_rd)
++ v(xdut.xline0.xsection.xa3_sd) v(xdut.xline0.xsection.xa3_rd) v(xdut.xline0.xsection.xa4_sd) v(xdut.xline0.xsection.xa4_rd)
++ v(xdut.xline0.xsection.xa5_sd) v(xdut.xline0.xsection.xa5_rd) v(xdut.xline0.xsection.xa6_sd) v(xdut.xline0.xsection.xa6_rd)
++ v(xdut.xline0.xsection.xa7_sd) v(xdut.xline0.xsection.xa7_rd) v(xdut.xline0.xsection.xa8_sd) v(xdut.xline0.xsection.xa8_rd)
++ v(xdut.xline0.x9.xa.sd) v(xdut.xline0.x9.xa.rd) v(xdut.xline0.x10.xa.sd) v(xdut.xline0.x10.xa.rd)
++ v(xdut.xline0.x11.xa.sd) v(xdut.xline0.x11.xa.rd) v(xdut.xline0.x12.xa.sd) v(xdut.xline0.x12.xa.rd)
++ v(xdut.xline0.x13.xa.sd) v(xdut.xline0.x13.xa.rd) v(xdut.xline0.x14.xa.sd) v(xdut.xline0.x14.xa.rd)
++ v(xdut.xline0.x15.xa.sd) v(xdut.xline0.x15.xa.rd) v(xdut.xline0.x16.xa.sd) v(xdut.xline0.x16.xa.rd)
++ v(xdut.xline1.x1.xa.sd) v(xdut.xline1.x1.xa.rd) v(xdut.xline1.x2.xa.sd) v(xdut.xline1.x2.xa.rd)
++ v(xdut.xline1.x3.xa.sd) v(xdut.xline1.x3.xa.rd) v(xdut.xline1.x4.xa.sd) v(xdut.xline1.x4.xa.rd)
++ v(xdut.xline1.x5.xa.sd) v(xdut.xline1.x5.xa.rd) v(xdut.xline1.x6.xa.sd) v(xdut.xline1.x6.xa.rd)
++ v(xdut.xline1.x7.xa.sd) v(xdut.xline1.x7.xa.rd) v(xdut.xline1.x8.xa.sd) v(xdut.xline1.x8.xa.rd)
++ v(xdut.xline2.x1.xa.sd) v(xdut.xline2.x1.xa.rd) v(xdut.xline2.x2.xa.sd) v(xdut.xline2.x2.xa.rd)
++ v(xdut.xline2.x3.xa.sd) v(xdut.xline2.x3.xa.rd) v(xdut.xline2.x4.xa.sd) v(xdut.xline2.x4.xa.rd)
++ v(xdut.xline3.x1.xa.sd) v(xdut.xline3.x1.xa.rd) v(xdut.xline3.x2.xa.sd) v(xdut.xline3.x2.xa.rd)
++ v(xdut.xline4.x1.xa.sd) v(xdut.xline4.x1.xa.rd)
 
 .control
 set num_threads=1

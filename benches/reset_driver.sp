@@ -26,7 +26,11 @@ xrst_drv rst rst_n vdd vss sg13g2_inv_2
 * Reset driver and its loads
 * ==============================================================================
 
-xdut clk rst clkb rb rstb vdd_drv vss reset_driver
+xdut clk rst clkb rb rstb rl vdd_drv vss reset_driver
+
+* RL gates: the X resets of 72 segments and 12 rail switches
+xrlloadn vss rl vss vss sg13_lv_nmos w=2u l=0.13u m=72
+xrlloadp vdd_drv rl vdd_drv vdd_drv sg13_lv_pmos w=40u l=0.13u m=12
 
 * output flops
 xflop1 q1 qn1 clkb vdd rstb vdd vss sg13g2_dfrbp_1
@@ -37,8 +41,8 @@ xflop5 q5 qn5 clkb vdd rstb vdd vss sg13g2_dfrbp_1
 xflop6 q6 qn6 clkb vdd rstb vdd vss sg13g2_dfrbp_1
 
 * START and STOP edge buffers, inputs idle
-xbuf_start vss rb out_start vdd vss edge_buffer
-xbuf_stop  vss rb out_stop  vdd vss edge_buffer
+xbuf_start vss rb out_start0 out_start1 out_start2 out_start3 out_start4 vdd vss edge_buffer
+xbuf_stop  vss rb out_stop0 out_stop1 out_stop2 out_stop3 out_stop4 vdd vss edge_buffer
 
 * ==============================================================================
 * Measurements
@@ -54,6 +58,8 @@ xbuf_stop  vss rb out_stop  vdd vss edge_buffer
 .meas tran rb_rise    when v(rb)='vdd/2' td=25n rise=1
 .meas tran clkb_delay_ps param='clkb_delay*1e12'
 .meas tran rb_delay_ps   param='rb_delay*1e12'
+.meas tran rl_delay trig v(clkb) val='vdd/2' td=25n rise=1 targ v(rl) val='vdd/2' td=25n rise=1
+.meas tran rl_delay_ps   param='rl_delay*1e12'
 .meas tran rb_width_ns   param='(rb_rise-rb_fall)*1e9'
 .meas tran rb_fall_ns    param='(rb_fall-clk_rise)*1e9'
 .meas tran rb_rise_ns    param='(rb_rise-clk_rise)*1e9'

@@ -14,8 +14,13 @@ vlaunch src 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0)
 xdrvs sin src vdrv 0 sg13g2_inv_2
 xdrvp pin src vdrv 0 sg13g2_inv_2
 
+* line reset through the supply ramp
+vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.53n 0)
+xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
+xdrvrl rl rb vdrv 0 sg13g2_inv_16
+
 * line 3 with the parity-gate inputs as load
-xline3 sin pin ts1 ts2 tr1 tr2 vdd 0 vdl_line3
+xline3 sin pin ts1 ts2 tr1 tr2 rl vdd 0 vdl_line3
 xlts1 lts1 ts1 vdd 0 sg13g2_inv_1
 xlts2 lts2 ts2 vdd 0 sg13g2_inv_1
 xltr1 ltr1 tr1 vdd 0 sg13g2_inv_1

@@ -4,6 +4,7 @@ gadvin segment40: delta of stage 4 of the 40 ps section
 * ------------------------------------------------------------------------------
 
 .include $ROOT/build/spice/line40_section.spice
+.include $ROOT/spice/vdl_line.spice
 
 * supplies
 vmacro vdd  0 pwl(0 0 1n {vdd})
@@ -14,11 +15,17 @@ vlaunch src 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0)
 xdrvs sin src vdrv 0 sg13g2_inv_2
 xdrvp pin src vdrv 0 sg13g2_inv_2
 
+* line reset through the supply ramp
+vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.53n 0)
+xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
+xdrvrl rl rb vdrv 0 sg13g2_inv_16
+
 * section, its next stage and the parity-gate inputs
 xsec sin pin sout pout ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8
-+ tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 vdd 0 line40_section
-xnexts sout nexts vdd 0 segment_start capw=2.34u capl=2.34u
-xnextp pout nextp vdd 0 segment_stop
++ tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 rl vdd 0 line40_section
+xrails vps rl vdd vdl_rail
+xrailp vpp rl vdd vdl_rail
+xnext sout pout nexts nextp tsn trn vps vpp rl vdd 0 vdl_stage capw=4.255u
 xlts1 lts1 ts1 vdd 0 sg13g2_inv_1
 xlts2 lts2 ts2 vdd 0 sg13g2_inv_1
 xlts3 lts3 ts3 vdd 0 sg13g2_inv_1

@@ -28,6 +28,7 @@ B 5 97.5 97.5 102.5 102.5 {name=TR5 dir=out}
 B 5 97.5 117.5 102.5 122.5 {name=TR6 dir=out}
 B 5 97.5 137.5 102.5 142.5 {name=TR7 dir=out}
 B 5 97.5 157.5 102.5 162.5 {name=TR8 dir=out}
+B 5 -102.5 -2.5 -97.5 2.5 {name=RL dir=in}
 B 5 -2.5 -202.5 2.5 -197.5 {name=VDD dir=inout}
 B 5 -2.5 197.5 2.5 202.5 {name=VSS dir=inout}
 T {@symname} -60 -5 0 0 0.2 0.2 {}

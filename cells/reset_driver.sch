@@ -242,3 +242,21 @@ C {opin.sym} 2340 -420 0 0 {name=p4 lab=RB}
 C {opin.sym} 2340 -380 0 0 {name=p5 lab=RSTB}
 C {iopin.sym} 2340 -340 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 2340 -300 0 0 {name=p7 lab=VSS}
+T {RL inverter 16u/8u:
+active-high line reset,
+72 X resets and 12 rail
+switches, about 1 pF} 2300 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -80 0 0 {name=M29 l=0.13u w=16.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -50 0 0 {name=l201 lab=RL}
+C {lab_pin.sym} 2320 -80 0 0 {name=l202 lab=RB}
+C {lab_pin.sym} 2360 -110 0 0 {name=l203 lab=VDD}
+C {lab_pin.sym} 2360 -80 0 0 {name=l204 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 40 0 0 {name=M30 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 10 0 0 {name=l205 lab=RL}
+C {lab_pin.sym} 2320 40 0 0 {name=l206 lab=RB}
+C {lab_pin.sym} 2360 70 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 2360 40 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1520 460 0 0 {name=C15 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1520 430 0 0 {name=l209 lab=RL}
+C {lab_pin.sym} 1520 490 0 0 {name=l210 lab=VSS}
+C {opin.sym} 2500 -200 0 0 {name=p20 lab=RL}

@@ -11,9 +11,13 @@ gadvin design review findings
 
 The plan of the macro was reviewed against the specification before design
 work began, by working concrete cases through it at the worst corner with real
-loads. A second reading of the plan added two cases (findings 12 and 13). Each
-finding below names the test or run that covers it. Where that part is not
-built yet, the finding stands on the pending list (``signoff/pending``).
+loads. A second reading of the plan added two cases (findings 12 and 13). The
+review of the first transistor core added findings 14 to 18, and the changed
+plan of the segment, arbiter and line reset (section 3) was reviewed again
+from the specification and that plan alone, which added findings 19 to 23.
+Each finding below names the test or run that covers it. Where that part is
+not built yet, or the row is open, the finding stands on the pending list
+(``signoff/pending``).
 
 2. Findings
 ===========
@@ -127,3 +131,81 @@ in the following table.
        (design notes, section 2.4). The extracted section is to take its
        place in line 0 once drawn.
      - lines bench (threshold_spacing row)
+   * - 14
+     - Systematic INL from the arbiter input skew: a start segment's output
+       edge followed the RC ramp of its MIM, and the arbiter turned it into a
+       skew of 28 ps at typical and 50 ps at cold on the 320 and 640 ps
+       stages; threshold 24 lay 0.75 LSB off the line at cold before any
+       mismatch.
+     - serious
+     - The segment now starts with its resistor, driven by the previous
+       stage's driver, and the arbiter takes the receiver output (TAP), so
+       every arbiter and every next stage sees a buffered edge. The skew at
+       the latch inputs is 0.1 to 6 ps at every corner.
+     - lines bench, threshold_spacing, systematic_dnl and systematic_inl
+       rows at every corner (the last two are open, design notes section 4)
+   * - 15
+     - Parallel lines add each line's accumulated error, so the widest code
+       width has a sigma of about 4.7 times the stage sigma.
+     - serious
+     - Stage sigma cut at its cause: devices split into separate instances,
+       a receiver sized for its trip point, a 39 um2 rppd.
+     - segment40_sigma and segment320_sigma rows at every corner; the
+       model rows when the model is built
+   * - 16
+     - The four inverters held 95% of the stage variance; the kit's 2 nm
+       length error is drawn once per instance.
+     - serious
+     - Eight separate receiver and driver instances per segment; the sigma
+       budget of the design as it lands is in the design notes, section 3.
+     - segment40_sigma, segment320_sigma
+   * - 17
+     - The reset rippled down the lines and left 0.16 ns of margin at cold.
+     - serious
+     - Parallel line reset: RL clears every MIM node and opens the drivers'
+       rail at once.
+     - readout bench, reset_time row at slow and cold (1.31 ns at cold)
+   * - 18
+     - The edge buffers' START-STOP skew (2.4 ps sigma at typical) shifts
+       every threshold alike.
+     - minor
+     - Carried by the model as an offset.
+     - model rows (pending with the model)
+   * - 19
+     - The reset pulled each MIM node low against the previous stage's high
+       OUT through the rppd; at 105 C the line could stay all high, and the
+       fight drew 3.26 mW at typical.
+     - serious
+     - The drivers of a line take their source from a rail that RL opens, so
+       no stage drives its resistor during the reset; X is then emptied by a
+       2 um switch.
+     - readout bench (reset_time at slow and cold); conversions bench
+       (power, open)
+   * - 20
+     - One shared 64 um buffer stage drove the five first resistors, so the
+       first stages did not track the later ones over corners.
+     - serious
+     - The edge buffer ends in one copy of the segment driver for each line
+       and the dummy.
+     - lines bench, threshold_spacing and systematic rows at every corner
+   * - 21
+     - Power above 1.5 mW from the switched capacitance of 72 segments.
+     - serious
+     - Reset fight removed (finding 19). The row is still open at 2.12 mW.
+     - conversions bench, power row (open, design notes section 4)
+   * - 22
+     - The 320 ps stage sigma rests on the receiver trip point on a slow
+       ramp, estimated at 4.2 ps at cold.
+     - serious
+     - Lines 3 and 4 take a receiver of 8 x 1.5 um / 0.45 um.
+     - segment320_sigma row at every corner
+   * - 23
+     - A receiver trip that follows the nmos threshold moves the code width
+       over corners; residual voltage on a large MIM after reset.
+     - minor
+     - The balanced receiver was simulated and tracked the lines worse over
+       corners than the skewed one, so the skewed one stays (design notes,
+       section 2.13). The X switch empties the largest MIM in about 0.2 ns
+       of a reset pulse of 1.9 ns.
+     - lines bench, code_width at every corner; crossings record
+

@@ -59,9 +59,12 @@ def measure(waves):
     ordered = taps.by_number(found)
     spacing = min(later - earlier for earlier, later in zip(ordered, ordered[1:]))
     shift = max(abs(start_won[stage] - stop_won[stage]) for stage in names.stages())
+    dnl, inl = taps.linearity(ordered)
     figures = [("code_width_ps",  (ordered[-1] - ordered[0]) / 30 * 1e12),
                ("min_spacing_ps", spacing * 1e12),
-               ("win_shift_ps",   shift * 1e12)]
+               ("win_shift_ps",   shift * 1e12),
+               ("dnl_lsb",        dnl),
+               ("inl_lsb",        inl)]
     return taps.threshold_table(found, skew), figures
 
 

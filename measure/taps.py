@@ -1,17 +1,18 @@
 # ------------------------------------------------------------------------------
-# taps.py     stage deltas, arbiter skews and threshold tables
+# taps.py     stage deltas, arbiter skews, threshold tables and linearity
 # ------------------------------------------------------------------------------
 
-from measure import names
+import math
+
+from measure import MeasureError, names
 from measure.cli import table
 
 
 def rises(signals, tap, after, before):
     """First rise of every tap of one path after a launch, by (line, stage)."""
-    common = signals.first_rise(tap(0, 0), after, before)
     found = {}
     for line in names.LINES:
-        found[line, 0] = common
+        found[line, 0] = signals.first_rise(tap(line, 0), after, before)
         for stage in range(1, names.STAGES[line] + 1):
             found[line, stage] = signals.first_rise(tap(line, stage), after, before)
     return found
@@ -42,6 +43,24 @@ def skews(signals, after, before):
 def by_number(thresholds):
     """Thresholds by stage in order of n = 1..31."""
     return [thresholds[names.threshold_stage(n)] for n in names.THRESHOLDS]
+
+
+def linearity(ordered):
+    """Largest |DNL| and |INL| in LSB of thresholds 1..31, against the endpoint line."""
+    if len(ordered) != len(names.THRESHOLDS):
+        raise MeasureError(f"{len(ordered)} thresholds, {len(names.THRESHOLDS)} are needed")
+    for n, threshold in zip(names.THRESHOLDS, ordered):
+        if not math.isfinite(threshold):
+            raise MeasureError(f"threshold {n} is {threshold}")
+
+    lsb = (ordered[-1] - ordered[0]) / (len(ordered) - 1)
+    if not math.isfinite(lsb) or lsb == 0:
+        raise MeasureError(f"LSB from threshold 1 to {len(ordered)} is {lsb * 1e12:g} ps")
+
+    dnl = max(abs((later - earlier) / lsb - 1) for earlier, later in zip(ordered, ordered[1:]))
+    inl = max(abs((threshold - ordered[0]) / lsb - index)
+              for index, threshold in enumerate(ordered))
+    return dnl, inl
 
 
 def threshold_table(thresholds, skews):

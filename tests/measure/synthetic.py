@@ -178,8 +178,8 @@ def launch_taps(bench, start, stop, start_delays, stop_delays, buffers, fall, la
     for path, tap, decision, pin, delays, buffer in (
             ("start", names.start_tap, names.start_decision, start, start_delays, buffers[0]),
             ("stop", names.stop_tap, names.stop_decision, stop, stop_delays, buffers[1])):
-        bench.pulse(tap(0, 0), pin + buffer, late.get(tap(0, 0), fall))
         for line in names.LINES:
+            bench.pulse(tap(line, 0), pin + buffer, late.get(tap(line, 0), fall))
             time = pin + buffer
             for stage in range(1, names.STAGES[line] + 1):
                 time += delays[line, stage]

@@ -79,8 +79,8 @@ def test_threshold_stages():
 
 
 def test_taps():
-    assert names.start_tap(0, 0) == "v(xdut.start_line)"
-    assert names.stop_tap(2, 0) == "v(xdut.stop_line)"
+    assert names.start_tap(0, 0) == "v(xdut.start_line0)"
+    assert names.stop_tap(2, 0) == "v(xdut.stop_line2)"
     assert names.start_tap(0, 7) == "v(xdut.xline0.xsection.s7)"
     assert names.stop_tap(0, 1) == "v(xdut.xline0.xsection.p1)"
     assert names.start_tap(0, 8) == "v(xdut.xline0.s8)"
@@ -91,11 +91,11 @@ def test_taps():
 
 
 def test_decisions():
-    assert names.start_decision(0, 1) == "v(xdut.xline0.xsection.xa1.sd)"
-    assert names.stop_decision(0, 8) == "v(xdut.xline0.xsection.xa8.rd)"
-    assert names.start_decision(0, 9) == "v(xdut.xline0.xa9.sd)"
-    assert names.stop_decision(1, 8) == "v(xdut.xline1.xa8.rd)"
-    assert names.start_decision(4, 1) == "v(xdut.xline4.xa1.sd)"
+    assert names.start_decision(0, 1) == "v(xdut.xline0.xsection.xa1_sd)"
+    assert names.stop_decision(0, 8) == "v(xdut.xline0.xsection.xa8_rd)"
+    assert names.start_decision(0, 9) == "v(xdut.xline0.x9.xa.sd)"
+    assert names.stop_decision(1, 8) == "v(xdut.xline1.x8.xa.rd)"
+    assert names.start_decision(4, 1) == "v(xdut.xline4.x1.xa.sd)"
     for line, stage in [(0, 0), (0, 17), (3, 3)]:
         with pytest.raises(ValueError):
             names.start_decision(line, stage)

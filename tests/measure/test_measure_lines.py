@@ -2,9 +2,11 @@
 # test_measure_lines.py     thresholds of the five lines from two launches
 # ------------------------------------------------------------------------------
 
+import math
+
 import pytest
 
-from measure import names
+from measure import MeasureError, names, taps
 from synthetic import NS, PS, Bench, figures, launch_taps, run, steps, tables
 
 STOP_DELAYS = {stage: 60 * PS for stage in names.stages()}
@@ -44,8 +46,11 @@ def measure(tmp_path, bench, binary=True):
 @pytest.mark.parametrize("binary", [True, False])
 def test_clean_run(tmp_path, binary):
     result = measure(tmp_path, lines(), binary)
+    assert list(figures(result)) == ["code_width_ps", "min_spacing_ps", "win_shift_ps",
+                                     "dnl_lsb", "inl_lsb"]
     assert figures(result) == pytest.approx(
-        {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0})
+        {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0,
+         "dnl_lsb": 0.0, "inl_lsb": 0.0}, abs=1e-9)
     thresholds = [float(row[3]) for row in tables(result)["threshold"]]
     assert thresholds == pytest.approx([20 * n + 1 for n in names.THRESHOLDS], abs=1e-3)
 
@@ -55,16 +60,21 @@ def test_launch_order_is_free(tmp_path):
     early_ahead = (2 * NS, 3.1 * NS, 6 * NS)
     result = measure(tmp_path, lines(launches=(early_ahead, late_together)))
     assert figures(result) == pytest.approx(
-        {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0})
+        {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0,
+         "dnl_lsb": 0.0, "inl_lsb": 0.0}, abs=1e-9)
 
 
 # The widest shift sits on threshold 1 or 16, the first and last stage listed.
-@pytest.mark.parametrize("stage, width, spacing", [((0, 1), (621 - 23) / 30, 18.0),
-                                                   ((4, 1), 20.0, 18.0)])
-def test_widest_shift(tmp_path, stage, width, spacing):
+# Threshold 1 moves the endpoint line, so code 1 is 18 ps of a 598/30 ps LSB.
+@pytest.mark.parametrize("stage, width, spacing, error", [
+    ((0, 1), (621 - 23) / 30, 18.0, 1 - 18 / ((621 - 23) / 30)),
+    ((4, 1), 20.0, 18.0, 2 / 20),
+])
+def test_widest_shift(tmp_path, stage, width, spacing, error):
     result = measure(tmp_path, lines(shift={stage: 6 * PS}))
     assert figures(result) == pytest.approx(
-        {"code_width_ps": width, "min_spacing_ps": spacing, "win_shift_ps": 6.0})
+        {"code_width_ps": width, "min_spacing_ps": spacing, "win_shift_ps": 6.0,
+         "dnl_lsb": error, "inl_lsb": error})
 
 
 # Threshold 1 moves above 2 (and line 0 with it), or 30 above 31.
@@ -76,7 +86,7 @@ def test_swapped_thresholds(tmp_path, stage, step):
 
 def test_paths_exchanged(tmp_path):
     bench = lines()
-    pairs = [(names.start_tap(0, 0), names.stop_tap(0, 0))]
+    pairs = [(names.start_tap(line, 0), names.stop_tap(line, 0)) for line in names.LINES]
     for stage in names.stages():
         pairs += [(names.start_tap(*stage), names.stop_tap(*stage)),
                   (names.start_decision(*stage), names.stop_decision(*stage))]
@@ -108,7 +118,8 @@ def test_arbiter_skew(tmp_path, stop_won, start_won, moved):
     assert [float(row[4]) for row in rows] == pytest.approx(
         [moved * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
     assert figures(result) == pytest.approx(
-        {"code_width_ps": 20.0, "min_spacing_ps": 20.0 - abs(moved), "win_shift_ps": 2.0})
+        {"code_width_ps": 20.0, "min_spacing_ps": 20.0 - abs(moved), "win_shift_ps": 2.0,
+         "dnl_lsb": abs(moved) / 20, "inl_lsb": abs(moved) / 20})
 
 
 # Threshold 12 moves above 13.
@@ -122,6 +133,82 @@ def test_decision_without_edge(tmp_path):
     bench.waves[names.stop_decision(0, 8)].points = [(0.0, 0.0)]
     result = measure(tmp_path, bench)
     assert result.returncode != 0 and names.stop_decision(0, 8) in result.stderr
+
+
+# ==============================================================================
+# Linearity
+# ==============================================================================
+
+def straight(moved=None):
+    """Thresholds 1..31 on a line of 20 ps a code, threshold n moved[n] ps off it."""
+    moved = moved or {}
+    return [(20 * n + 1 + moved.get(n, 0)) * PS for n in names.THRESHOLDS]
+
+
+def widths(errors):
+    """Thresholds 1..31 from codes of 20 ps, code n errors[n] ps wider."""
+    thresholds = [1 * PS]
+    for code in range(1, 31):
+        thresholds.append(thresholds[-1] + (20 + errors.get(code, 0)) * PS)
+    return thresholds
+
+
+# Codes 10 to 14 are 4 ps wider than an LSB and 15 to 19 as much narrower, so
+# threshold 15 sits one LSB off the line while no code is off by more than 0.2.
+@pytest.mark.parametrize("thresholds, dnl, inl", [
+    (straight(), 0.0, 0.0),
+    (straight({12: 5}), 0.25, 0.25),
+    (straight({12: -5}), 0.25, 0.25),
+    (widths({code: 4 if code < 15 else -4 for code in range(10, 20)}), 0.2, 1.0),
+    (widths({code: -4 if code < 15 else 4 for code in range(10, 20)}), 0.2, 1.0),
+])
+def test_linearity(thresholds, dnl, inl):
+    assert taps.linearity(thresholds) == pytest.approx((dnl, inl), abs=1e-9)
+
+
+# The narrow code is the worst whichever comes first, and the worst threshold sits
+# above the line in one order and below it in the other. The +2 ps code keeps the
+# endpoints, so the LSB stays 20 ps.
+@pytest.mark.parametrize("errors", [{5: 4, 15: 2, 25: -6}, {5: -6, 15: 2, 25: 4}])
+def test_linearity_worst_either_order(errors):
+    assert taps.linearity(widths(errors)) == pytest.approx((0.3, 0.3))
+
+
+# Threshold 5 (line 0 stage 3) and 25 (line 0 stage 13) move apart.
+@pytest.mark.parametrize("early, late", [(4, -6), (-6, 4)])
+def test_linearity_measured_either_order(tmp_path, early, late):
+    skews = {(0, 3): early * PS, (0, 13): late * PS}
+    result = measure(tmp_path, lines(skews=(skews, skews)))
+    assert figures(result) == pytest.approx(
+        {"code_width_ps": 20.0, "min_spacing_ps": 14.0, "win_shift_ps": 2.0,
+         "dnl_lsb": 0.3, "inl_lsb": 0.3})
+
+
+@pytest.mark.parametrize("thresholds, words", [
+    (straight()[:30], "30 thresholds"),
+    (straight() + [641 * PS], "32 thresholds"),
+    (straight()[:12] + [math.nan] + straight()[13:], "threshold 13 is nan"),
+    (straight()[:30] + [math.inf], "threshold 31 is inf"),
+    ([1 * PS] * 31, "LSB"),
+    ([-1e308] + straight()[1:30] + [1e308], "LSB"),
+])
+def test_linearity_rejected(thresholds, words):
+    with pytest.raises(MeasureError, match=words):
+        taps.linearity(thresholds)
+
+
+# The last value of the ascii data is no number, or NaN.
+@pytest.mark.parametrize("value, words", [("garbled", "cannot parse"), ("nan", "NaN")])
+def test_garbled_value(tmp_path, value, words):
+    path = lines().write(tmp_path / "waves.raw", binary=False)
+    rows = path.read_text().split("\n")
+    last = max(index for index, row in enumerate(rows) if row.startswith("\t"))
+    rows[last] = f"\t{value}"
+    path.write_text("\n".join(rows))
+
+    result = run("lines", folder=tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1 and words in result.stderr
 
 
 # ==============================================================================

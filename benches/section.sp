@@ -1,0 +1,59 @@
+gadvin section: stage-4 delta of the drawn 40 ps section
+* ------------------------------------------------------------------------------
+* section.sp     stage-4 delta of the extracted line40_section
+* ------------------------------------------------------------------------------
+
+.include $ROOT/build/spice/line40_section.spice
+.include $ROOT/build/cells/segment_start.spice
+.include $ROOT/build/cells/segment_stop.spice
+.include $ROOT/build/cells/arbiter.spice
+.include $ROOT/spice/vdl_line.spice
+
+* supplies
+vmacro vdd  0 pwl(0 0 1n {vdd})
+vdrv   vdrv 0 pwl(0 0 1n {vdd})
+
+* launch, both lines together
+vlaunch src 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0)
+xdrvs sin src vdrv 0 sg13g2_inv_2
+xdrvp pin src vdrv 0 sg13g2_inv_2
+
+* line reset through the supply ramp; RL has the switch and reset gates
+vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.53n 0)
+xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
+xdrvrl rl rb vdrv 0 sg13g2_inv_16
+
+* section, and its next stage on rails of its own
+xsec sin pin sout pout ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8
++ tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 rl vdd 0 line40_section
+xrails nextvps rl vdd vdl_rail
+xrailp nextvpp rl vdd vdl_rail
+xnext sout pout nexts nextp tsn trn nextvps nextvpp rl vdd 0 vdl_stage capw=4.440u
+
+* parity-gate inputs on the arbiter outputs
+xlts1 lts1 ts1 vdd 0 sg13g2_inv_1
+xlts2 lts2 ts2 vdd 0 sg13g2_inv_1
+xlts3 lts3 ts3 vdd 0 sg13g2_inv_1
+xlts4 lts4 ts4 vdd 0 sg13g2_inv_1
+xlts5 lts5 ts5 vdd 0 sg13g2_inv_1
+xlts6 lts6 ts6 vdd 0 sg13g2_inv_1
+xlts7 lts7 ts7 vdd 0 sg13g2_inv_1
+xlts8 lts8 ts8 vdd 0 sg13g2_inv_1
+xltr1 ltr1 tr1 vdd 0 sg13g2_inv_1
+xltr2 ltr2 tr2 vdd 0 sg13g2_inv_1
+xltr3 ltr3 tr3 vdd 0 sg13g2_inv_1
+xltr4 ltr4 tr4 vdd 0 sg13g2_inv_1
+xltr5 ltr5 tr5 vdd 0 sg13g2_inv_1
+xltr6 ltr6 tr6 vdd 0 sg13g2_inv_1
+xltr7 ltr7 tr7 vdd 0 sg13g2_inv_1
+xltr8 ltr8 tr8 vdd 0 sg13g2_inv_1
+
+* stage 4 delta
+.meas tran start3 when v(xsec.s3)='vdd/2' rise=1 td=3.8n
+.meas tran start4 when v(xsec.s4)='vdd/2' rise=1 td=3.8n
+.meas tran stop3  when v(xsec.p3)='vdd/2' rise=1 td=3.8n
+.meas tran stop4  when v(xsec.p4)='vdd/2' rise=1 td=3.8n
+.meas tran stage4_delta_ps param='((start4-start3)-(stop4-stop3))*1e12'
+
+.tran 10p 7n
+.end
