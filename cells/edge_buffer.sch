@@ -22,8 +22,9 @@ T {first driver
 light load on B
 keeps the latch fast} 360 -330 0 0 0.2 0.2 {}
 T {second driver
-p 12u, n 16u: the falling
-X2 edge is the active one} 560 -330 0 0 0.2 0.2 {}
+n 16u drives the launch;
+p 24u lets RB clear OUT
+within 0.45 ns at slow} 560 -330 0 0 0.2 0.2 {}
 T {line drivers
 p 8 x 1.25u as the segment
 driver, one for each line and
@@ -50,7 +51,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 120 40 0 0 {name=M9 l=0.13u w=6.0u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 140 0 0 {name=M10 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 0 {name=M11 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M12 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M13 l=0.13u w=12.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M13 l=0.13u w=24.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M14 l=0.13u w=16.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=R1 w=2.0e-6 l=10.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -80 0 0 {name=M19[1:0] l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

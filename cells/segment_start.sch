@@ -28,9 +28,9 @@ C {lab_pin.sym} -20 -90 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=VDD}
 T {receiver of the X ramp: n 8 x
 recw/recl, 1.5u/0.2u in lines
-0 to 2,
-each its own instance, so the
-2 nm length errors average.
+0 to 2, each its own instance,
+so the 2 nm length errors
+average.
 The long lines take 1.5u/0.45u:
 the trip point offset on their
 slow ramps needs the area} -110 -300 0 0 0.2 0.2 {}

@@ -11,9 +11,14 @@ gadvin design notes
 
 Each note records a failure met while the macro was designed, its cause and
 the fix or the reason it is still open. Figures name the bench and corner that
-made them. Every figure here is from the schematic netlists (xschem leaf cells
-with estimated wire loads, hand-written SPICE above them); nothing has been
-drawn or extracted yet.
+made them, from ``signoff sim signoff/gadvin.toml BENCH --corner C`` unless a
+note says otherwise. Notes 2.1 to 2.8 concern the first transistor core, in
+which every block was a schematic. From note 2.9 on, the segment is the
+resistor-first segment of section 2.9, and stages 1 to 8 of line 0 are drawn:
+every bench that holds them (segment40, lines, readout, conversions) simulates
+their capacitance-only extraction, and the rest stays schematic with estimated
+wire loads. Exploration runs of a six-stage chain of segments are named as
+such; they are no sign-off bench.
 
 2. Notes
 ========
@@ -106,20 +111,216 @@ bench, START and CLK left their sources together, but the heavier CLK pin rose
 7 ps after START, which placed each conversion in the period before. START
 now leaves its source 20 ps after CLK.
 
-3. Code width over the corners
+2.9 Arbiter skew from the MIM ramp (review finding 14)
+-----------------------------------------------------
+
+The skew of note 2.4 came from the segment's second inverter, which took the
+RC ramp of its own MIM and drove both the next stage and the arbiter with an
+edge whose slope followed the MIM. The segment was re-cut: the previous
+stage's driver feeds the rppd, the MIM node X feeds a receiver (TAP), and the
+receiver feeds the driver of the next rppd. The arbiter takes TAP through one
+input inverter a side, so neither the arbiter nor the next stage sees an edge
+shaped by the MIM. The skew at the latch inputs fell to 0.1 to 6 ps at every
+corner (lines bench, skew column of the threshold table).
+
+2.10 Stage sigma from the inverters (review findings 15 and 16)
+----------------------------------------------------------------
+
+The kit draws its 2 nm length error once per instance, 1.5% of drive at
+0.13 um whatever the width. The receiver and driver are therefore built of
+eight separate instances each, which the layout draws as separate devices
+and the extraction keeps apart. The receiver's trip point on the X ramp then
+dominated (0.94 ps of 1.08 ps in the exploration chain at 2.6 kohm, typical).
+Its offset turns into time at the slope of X, so the rppd went back from
+2.6 kohm to 1.3 kohm (2.8 um by 14 um, 0.25% mismatch) and the receiver nmos
+to 8 x 1.5u/0.2u. The 40 ps stage then gave 1.02 ps at cold and 0.95 ps at
+slow on the extracted section (segment40, 30 samples).
+
+2.11 The 320 ps stage on its slow ramp (review finding 22)
+-----------------------------------------------------------
+
+With the line-0 receiver, segment320 gave 5.03 ps at cold (30 samples),
+against 4 ps. On a 0.5 ns ramp the receiver's trip offset sets the sigma.
+Lines 3 and 4 take a receiver of 8 x 1.5u/0.45u, which gave 2.64 ps and, in
+the design as it lands, 3.05 ps at cold and 2.87 ps at slow.
+
+2.12 Line latched high at 105 C (review finding 19)
+-----------------------------------------------------
+
+A non-inverting line has two stable states. The first parallel reset pulled
+X low with an nmos against the previous stage's high OUT through the rppd; at
+the slow corner X stayed above the receiver's trip point, and the lines bench
+found the stop line high from start-up. A 6u switch cured it but the fight
+drew 3.26 mW at typical (conversions). The drivers of a line now take their
+source from a rail that RL opens (4 x 10u pmos a rail), so no stage drives its
+rppd during the reset, and a 2u switch empties X. The lines reset in about
+1 ns at slow and cold (reset exploration deck), and the readout bench left
+1.31 ns of margin at cold. The benches drive RL from a kit inv_16, as strong
+as the reset driver's 16u/8u output, because RL carries about 1 pF.
+
+2.13 Corner tracking of the long stages (review finding 23)
+------------------------------------------------------------
+
+The ratio of a 320 ps delta to a 40 ps delta moves by +2.2% at cold and -1.5%
+at slow against typical (exploration chain), because the receiver's delay
+after its trip depends on the slope of X. A balanced receiver (pmos twice the
+nmos) moved it by -3.2% and -3.8% and slowed the stop stage by half, so the
+skewed receiver stays. A 2.6 kohm rppd and a series switch in every driver
+each added transistor resistance to the stage and widened the code width
+spread to 2.5 (32.85 ps at cold), so both were dropped. The lines bench
+remains the judge of the tracking, section 4.
+
+2.14 Shared edge-buffer stage (review finding 20)
+--------------------------------------------------
+
+One 64 um stage drove the five first resistors; the start buffer drooped
+while it charged five MIMs, and line 4's first threshold moved by +0.58 LSB at
+fast and -0.23 LSB at cold against typical. The edge buffer now ends in one
+copy of the segment driver a line, plus one for a dummy line input.
+
+2.15 Power of the switched capacitance (review finding 21)
+-----------------------------------------------------------
+
+Without the reset fight the macro still draws 2.12 mW at typical
+(conversions, the design as it lands), against 1.5 mW. About 8 pF switch each
+conversion: 72 segments of about 110 fF (the receiver gate alone is 45 fF),
+2.1 pF of MIM, the arbiters and the RL line. The 2.6 kohm version drew
+1.45 mW but missed the code width and the 40 ps sigma (notes 2.10 and 2.13).
+
+2.16 Benches that needed the extraction's names
+-------------------------------------------------
+
+The extracted section is flat, so an arbiter node xa1.sd is the net xa1_sd.
+The lines and readout decks save, and the measures read, those names. Two
+signoff runs started at once on the same configuration's extraction raced,
+and one of them simulated the schematic; runs that need the extraction are
+started one after the other.
+
+3. Sigma budget
+===============
+
+The budget of the first core, measured on the schematic netlists with the
+kit's mismatch switched off outside one group (segment40, stage 4, 30 samples),
+is given in the following table.
+
+=======================================  ==========  ===========
+Group with mismatch on                   typ (ps)    cold (ps)
+=======================================  ==========  ===========
+start first inverter                     1.11        2.05
+start rppd                               0.55        0.72
+start MIM                                0.14        0.18
+start second inverter                    1.76        2.38
+stop first inverter                      0.93        1.74
+stop rppd                                0.22        0.30
+stop second inverter                     1.45        2.03
+arbiter, loads, drivers                  0.19        0.39
+all (resolution_ps)                      2.57        3.91
+=======================================  ==========  ===========
+
+The budget of the design as it lands was measured the same way on the
+schematic netlists (the drawn section not extracted), with 20 fixed-seed
+samples a configuration and the kit standard cells of the benches left with
+their mismatch in every row. It is given in the following table. With 20
+samples a sigma is known to about -25% and +45%, so differences under about
+30% between rows are noise.
+
+=================================  =========  ==========  ==========  ===========
+Group with mismatch on             40 typ     40 cold     320 typ     320 cold
+=================================  =========  ==========  ==========  ===========
+start receiver                     0.55 ps    0.86 ps     1.23 ps     1.93 ps
+stop receiver                      0.36 ps    0.54 ps     0.31 ps     0.41 ps
+start driver                       0.26 ps    0.34 ps     0.51 ps     0.93 ps
+stop driver                        0.26 ps    0.36 ps     0.26 ps     0.29 ps
+rppd of both segments              0.27 ps    0.39 ps     0.70 ps     1.05 ps
+MIM                                0.18 ps    0.26 ps     0.27 ps     0.45 ps
+arbiters, resets, rails, buffers   0.18 ps    0.24 ps     0.31 ps     0.45 ps
+kit cells of the bench only        0.15 ps    0.23 ps     0.17 ps     0.16 ps
+all (resolution_ps)                0.83 ps    1.22 ps     2.16 ps     3.27 ps
+=================================  =========  ==========  ==========  ===========
+
+The start receiver, which meets the slow MIM ramp, holds about 45% of the
+40 ps variance and a third of the 320 ps variance. On the 320 ps stage the
+groups add up to about 75% of the whole, at the edge of the sampling noise.
+The sign-off row judges the 40 ps stage on the extracted section with 30
+samples.
+
+4. Attempts on the open rows
+============================
+
+Each open row is listed with its attempts, their sizes and figures. The rows
+stay on the pending list with their best figure.
+
+4.1 Power
+---------
+
+The attempts are listed in the following table (conversions bench, typical).
+
+===  ==========================================================  ==========
+No.  Design                                                      power (mW)
+===  ==========================================================  ==========
+1    first core, ripple reset, minimum-length pairs              0.97
+2    resistor-first segment, X switch fighting the rppd          3.26
+3    2.6 kohm rppd, driver switch in every segment               1.59
+4    2.6 kohm rppd, smaller switches                             1.45
+5    1.3 kohm rppd, rail switches, 8 x 1.5u receiver (landed)    2.12
+===  ==========================================================  ==========
+
+Attempt 1 missed the 40 ps sigma by a factor of three at cold, and attempt 4
+missed the code width at cold (32.85 ps) and gave 0.98 ps of 40 ps sigma at
+typical in the exploration chain. The landed design keeps the sigma and code
+width rows and leaves power open. The receiver gate (45 fF in each of 72
+segments) and the MIMs (2.1 pF) are the largest parts.
+
+4.2 Systematic DNL and threshold spacing
+----------------------------------------
+
+The attempts are listed in the following table (lines bench, no mismatch,
+largest DNL magnitude in LSB, smallest threshold spacing in ps).
+
+===  ======================================================  =====  =====  =====  =====  ========
+No.  Design and MIM setting                                  typ    slow   cold   fast   spacing
+===  ======================================================  =====  =====  =====  =====  ========
+1    first core, MIMs on typical                             n/a    n/a    0.72   n/a    8.24 cold
+2    resistor-first, shared buffer stage, on typical         0.03   fail   0.31   0.60   5.5 fast
+3    one driver a line, on typical                           0.06   0.51   0.38   0.23   10.3 fast
+4    rail switches, long-line receiver, on typical           0.06   0.58   0.57   0.22   10.3 fast
+5    as 4, MIMs centred between the corners (landed)         0.21   0.42   0.39   0.37   8.33 fast
+===  ======================================================  =====  =====  =====  =====  ========
+
+In attempt 1 only the cold figure was derived (threshold 24 against 25). In
+attempt 2 the slow run stayed latched (note 2.12). Attempt 5 sets each MIM
+so that its threshold lies midway between its corner extremes of attempt 4;
+that lowers the worst DNL from 0.58 to 0.42 LSB and the worst INL from 0.55
+to 0.40 LSB, and costs the spacing at fast. The cause, the tracking of note
+2.13, is not removed.
+
+4.3 Segment sigma
+-----------------
+
+The 40 ps stage went from 3.91 ps at cold (first core) to 1.35 ps (rail
+switches, 1.25u receiver, schematic), then to 1.15 ps (1.5u receiver,
+schematic) and 1.02 ps on the extracted section; the 320 ps stage from
+6.15 ps (first core) to 5.03 ps (1.3 kohm, line-0 receiver) and 3.05 ps
+(long-line receiver). Both rows are met at the corners run (segment40 and
+segment320, 30 samples); the sign-off run holds them at all four.
+
+5. Code width over the corners
 ==============================
 
-The mean code width from the lines bench at the four corners is given in the
-following table, against the design target of a spread of at most 2.3.
+The mean code width from the lines bench (extracted section, the landed MIMs)
+is given in the following table, against the design target of a spread of at
+most 2.3.
 
-======  =============  =================
-Corner  Code width     Source
-======  =============  =================
-typ     19.89 ps       lines, schematic
-slow    28.69 ps       lines, schematic
-cold    29.73 ps       lines, schematic
-fast    14.17 ps       lines, schematic
-======  =============  =================
+======  ==========  ========  ========  ===========
+Corner  Code width  DNL       INL       Spacing
+======  ==========  ========  ========  ===========
+typ     19.50 ps    0.21 LSB  0.15 LSB  15.64 ps
+slow    28.56 ps    0.42 LSB  0.41 LSB  16.62 ps
+cold    31.11 ps    0.39 LSB  0.36 LSB  19.34 ps
+fast    13.22 ps    0.37 LSB  0.40 LSB   8.33 ps
+======  ==========  ========  ========  ===========
 
-The spread from fast to cold is 2.10, within the 2.3 target and the 13 to
-32 ps of the specification at every corner.
+The spread from fast to cold is 2.35, above the 2.3 target and within the 13
+to 32 ps of the specification at every corner. The 1.3 kohm rppd carries less
+of the stage than a MIM-loaded inverter would, but the receiver's slope term
+and the drivers still scale with the transistors.

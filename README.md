@@ -13,9 +13,14 @@ devices only, from 1.08 to 1.32 V and -20 to 105 C.
 Five parallel Vernier delay lines of binary-weighted resolution (40, 80, 160,
 320 and 640 ps a segment, set only by a cap_cmim load on each start segment)
 each give one Gray bit. Every line's first segment has half its resolution, so
-exactly one line fires at each code step. The Gray bits are captured on the
-falling CLK edge and converted to binary after the flops. A code-density test
-mode for production test is planned and not built yet.
+exactly one line fires at each code step. A segment is a kit rppd driven by
+the previous stage, the MIM node behind it, a receiver whose output feeds the
+stage's arbiter, and a driver for the next rppd; start and stop segments
+differ only by the MIM. An active-high line reset (RL) clears every MIM node
+and opens the drivers' rail at once, so the lines do not reset as a ripple.
+The Gray bits are captured on the falling CLK edge and converted to binary
+after the flops. A code-density test mode for production test is planned and
+not built yet.
 
 ## 1. Block diagram
 
@@ -37,7 +42,11 @@ Leaf cells (edge_buffer, segment_start, segment_stop, arbiter, reset_driver)
 and the drawn section of line 0 (line40_section) are xschem schematics in
 `cells/`. The levels above them are hand-written SPICE in `spice/`, with the
 kit's sg13g2 standard cells for the parity gates, the flops and the
-Gray-to-binary gates, simulated as transistors.
+Gray-to-binary gates, simulated as transistors. Stages 1 to 8 of line 0, with
+their arbiters and a dummy stage at each end, are drawn by the Magic Tcl
+script `layout/line40_section.tcl`; every bench that holds them simulates
+their capacitance-only extraction. The layout is signed off on its own by
+`signoff/line40_section.toml` (DRC, LVS, extraction and one row).
 
 ## 2. Results
 
@@ -79,8 +88,8 @@ corners that go with them.
 ## 3. Use
 
 The sign-off tool `signoff` is a tool this project needs: it must be on PATH,
-with ngspice, xschem, Icarus Verilog and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While
+with ngspice, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While
 rows stand on the pending list, a run ends in SIGNOFF OPEN.
 
 One typical conversion run, which prints the 16 codes of the sweep from -40
@@ -92,7 +101,10 @@ The project's tests, then sign-off of every configuration in `signoff/`:
 
     make check
 
-`.ci/run` runs the same, after it installs what it needs.
+`.ci/run` runs the same, after it installs what it needs. `make layout`
+draws the section into `build/layout`, and `make crossings` runs each block's
+shortest bench at the crossing corners outside CI and writes
+`doc/crossings.rst`.
 
 ## 4. Layout of the repository
 
@@ -101,10 +113,13 @@ The folders of the project are listed in the following table.
 | Folder      | Contents |
 |-------------|----------|
 | `cells/`    | xschem leaf cells with symbols, and line40_section |
+| `layout/`   | Magic Tcl script of the drawn section |
 | `spice/`    | hand-written SPICE: lines, parity gates, flops, Gray-to-binary, core |
 | `benches/`  | ngspice decks, one per bench |
 | `measure/`  | Python measurements that turn bench waveforms into figures |
 | `rtl/`      | SystemVerilog: the encoding equations |
-| `tests/`    | own tests: the measurements, the encoding proof |
+| `tests/`    | own tests: the measurements, the encoding proof; planted faults |
+| `crossings/`| configuration of the crossing runs, outside CI |
+| `scripts/`  | netlisting of the cells, the crossing runs |
 | `signoff/`  | sign-off configuration, the locked limits and the pending list |
-| `doc/`      | design review findings and design notes |
+| `doc/`      | design review findings, design notes, crossing record |
