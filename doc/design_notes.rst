@@ -292,7 +292,9 @@ attempt 2 the slow run stayed latched (note 2.12). Attempt 5 sets each MIM
 so that its threshold lies midway between its corner extremes of attempt 4;
 that lowers the worst DNL from 0.58 to 0.42 LSB and the worst INL from 0.55
 to 0.40 LSB, and costs the spacing at fast. The cause, the tracking of note
-2.13, is not removed.
+2.13, is not removed. The crossing runs show it at its worst at ff, 1.08 V and
+105 C: 2.76 ps of spacing and 0.83 LSB of DNL (crossing record, section 3),
+while the code width stays within 15.1 and 31.1 ps at every crossing.
 
 4.3 Segment sigma
 -----------------

@@ -34,8 +34,12 @@ done
 
 # one run
 run() {
-    local bench=$1 corner=$2
+    local bench=$1 corner=$2 delay=$3
     local out=$work/runs/$corner.$bench
+
+    # Every run extracts the drawn section to the same file, and two that
+    # start together can simulate the schematic instead, so starts are spread.
+    sleep "$delay"
     /usr/bin/time -f '%U %S %e' -o "$out.time" \
         signoff sim "$work/crossings_$corner.toml" "$bench" --corner "$corner" --samples 0 \
         > "$out.log" 2>&1
@@ -48,11 +52,13 @@ export work
 # all runs, the longest benches first
 # The configuration lists the benches from the shortest to the longest.
 started=$(date +%s)
+job=0
 for bench in $(tr ',' '\n' <<< "$benches" | tac); do
     for corner in ${corners//,/ }; do
-        echo "$bench $corner"
+        echo "$bench $corner $(( job < workers ? 30 * job : 0 ))"
+        job=$(( job + 1 ))
     done
-done | xargs -P "$workers" -n 2 bash -c 'run "$@"' run
+done | xargs -P "$workers" -n 3 bash -c 'run "$@"' run
 wall=$(( $(date +%s) - started ))
 
 # document

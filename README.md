@@ -51,35 +51,41 @@ their capacitance-only extraction. The layout is signed off on its own by
 ## 2. Results
 
 The rows of the specification and the project's own rows are listed below
-with their figures at each corner. Every figure is from the schematic netlists
-(nothing is drawn or extracted yet), made by `signoff run
-signoff/gadvin.toml` with the bench that the table names. A dash marks a
-corner that the row does not name.
+with their worst figure over the corners that each row names, from the CI run
+of this version on a clean clone (`signoff run signoff/gadvin.toml`, 1583 s of
+wall time on 8 cores). Stages 1 to 8 of line 0 are simulated from their
+extracted layout in every bench that holds them; the rest is schematic.
 
-| Row               | Bench, figure                   | Limit        | typ   | slow  | cold  | fast  | Status |
-|-------------------|---------------------------------|--------------|-------|-------|-------|-------|--------|
-| function_typ      | conversions, function_errors    | 0            | 0     | -     | -     | -     | met |
-| function          | conversions, function_errors    | 0            | 0     | 0     | 0     | 0     | met |
-| power             | conversions, power_mw           | 1.5 mW       | 0.97  | -     | -     | -     | met |
-| power_stretch     | conversions, power_mw           | 1.0 mW       | 0.97  | -     | -     | -     | met (stretch) |
-| code_width        | lines, code_width_ps            | 13 to 32 ps  | 19.89 | 28.66 | 29.73 | 14.18 | met |
-| threshold_spacing | lines, min_spacing_ps           | 10 ps min    | 18.34 | 24.85 | 8.24  | 9.99  | open at cold and fast |
-| segment40_sigma   | segment40, resolution_ps sigma  | 1.2 ps       | 2.57  | 3.74  | 3.91  | 1.88  | open |
-| segment320_sigma  | segment320, resolution_ps sigma | 4 ps         | 3.69  | 5.50  | 6.15  | 2.74  | open at slow and cold |
-| readout           | readout, readout_errors         | 0            | -     | 0     | 0     | -     | met |
-| reset_time        | readout, reset_margin_ns        | 0 ns min     | -     | 0.27  | 0.16  | -     | met |
-| encoder           | encoder, encoder_errors         | 0            | 0     | 0     | 0     | 0     | met |
-| reset_hold        | reset_driver, rb_delay_ps       | 200 ps min   | 523   | 814   | 842   | 364   | met |
-| reset_release     | reset_driver, rb_rise_ns        | 6.2 ns min   | 7.47  | 8.22  | 8.31  | 6.96  | met |
-| reset_during_rst  | reset_driver, rb_rst_ok         | 1            | 1     | 1     | 1     | 1     | met |
-| arm_hold          | edge_buffer, held               | 1            | 1     | 1     | 1     | 1     | met |
-| arm_clear         | edge_buffer, cleared            | 1            | 1     | 1     | 1     | 1     | met |
+| Row               | Bench, figure                   | Limit        | Worst          | Status |
+|-------------------|---------------------------------|--------------|----------------|--------|
+| function_typ      | conversions, function_errors    | 0            | 0 (typ)        | met |
+| function          | conversions, function_errors    | 0            | 0              | met |
+| power             | conversions, power_mw           | 1.5 mW       | 2.13 (typ)     | open |
+| power_stretch     | conversions, power_mw           | 1.0 mW       | 2.13 (typ)     | missed (stretch) |
+| code_width        | lines, code_width_ps            | 13 to 32 ps  | 13.22 to 31.14 | met |
+| segment40_sigma   | segment40, extracted, sigma     | 1.2 ps       | 1.02 (cold)    | met |
+| segment320_sigma  | segment320, sigma               | 4 ps         | 3.05 (cold)    | met |
+| readout           | readout, readout_errors         | 0            | 0              | met |
+| reset_time        | readout, reset_margin_ns        | 0 ns min     | 1.32 (slow)    | met |
+| threshold_spacing | lines, min_spacing_ps           | 10 ps min    | 8.36 (fast)    | open |
+| systematic_dnl    | lines, dnl_lsb                  | 0.3 LSB      | 0.41 (slow)    | open |
+| systematic_inl    | lines, inl_lsb                  | 0.5 LSB      | 0.42 (slow)    | met |
+| encoder           | encoder, encoder_errors         | 0            | 0              | met |
+| reset_hold        | reset_driver, rb_delay_ps       | 200 ps min   | 376 (fast)     | met |
+| line_reset_hold   | reset_driver, rl_delay_ps       | 200 ps min   | 547 (fast)     | met |
+| reset_release     | reset_driver, rb_rise_ns        | 6.2 ns min   | 6.97 (fast)    | met |
+| reset_during_rst  | reset_driver, rb_rst_ok         | 1            | 1              | met |
+| arm_hold          | edge_buffer, held               | 1            | 1              | met |
+| arm_clear         | edge_buffer, cleared            | 1            | 1              | met |
 
-The sigma rows use 30 fixed-seed mismatch samples at each corner. The model
-rows (missing codes, DNL, INL, histogram DNL, model agreement), the test-mode
-logic rows and the flow rows have no bench yet, because the model, the
-test-mode logic and its flow are not built. They stand on the pending list
-with the open rows above, so a run ends in SIGNOFF OPEN.
+The sigma rows use 30 fixed-seed mismatch samples at each corner. The drawn
+section passes its own configuration (zero DRC errors, LVS match, stage-4
+delta 26.6 to 57.5 ps against 26 to 64 ps). The planted faults (a MIM row slip
+in line 0, and a missing TopVia1 on the stage-1 MIM of the section) are caught.
+The model rows, the test-mode logic rows and the flow rows have no bench yet.
+The open rows and their attempts are in the design notes, section 4, and on
+the pending list, so a run ends in SIGNOFF OPEN. The crossing runs of
+`make crossings` are recorded in `doc/crossings.rst`.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss,
 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with the resistor and capacitor
