@@ -24,7 +24,6 @@ LINES      = range(len(STAGES))
 THRESHOLDS = range(1, 32)
 
 
-
 def start_line(line):
     return f"v(xdut.start_line{line})"
 
