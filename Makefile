@@ -5,8 +5,10 @@
 CELLS   := edge_buffer segment_start segment_stop arbiter reset_driver
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/gadvin.sim.conversions/spec/conversions/typ
+QUICK   := build/signoff/gadvin.sim.conversions_short/spec/conversions_short/typ
 
-.PHONY: all cells layout test check signoff conversion crossings clean
+.PHONY: all cells layout test check signoff conversion conversion-full crossings logic flow \
+        jitter model-instances plots clean
 
 all: cells layout
 
@@ -59,14 +61,84 @@ signoff: cells layout
 
 check: test signoff
 
-# one typical conversion run, with its codes
-conversion: cells layout
-	signoff sim signoff/gadvin.toml conversions --corner typ --samples 0
-	python3 -m measure.conversions $(RUN)/waves.raw
+# signoff sim is silent until it ends, so the run's latest "simulated" note is
+# printed every 30 s. The reporter runs in the background, so that Ctrl-C
+# reaches signoff and ngspice. The codes are printed even when signoff fails,
+# as it does while a row such as power is missed; its status is kept.
+# arguments: bench, run folder, minutes expected
+define simulate
+bench=$(1); run=$(2); stamp=build/$(1).started; shell=$$$$; \
+touch $$stamp; started=$$(date +%s); \
+( \
+    next=30; \
+    while sleep 2 && kill -0 $$shell 2> /dev/null; do \
+        elapsed=$$(( $$(date +%s) - started )); \
+        [ $$elapsed -ge $$next ] || continue; \
+        next=$$(( next + 30 )); \
+        if [ ! $$run/run.log -nt $$stamp ]; then \
+            state="extracting the section"; \
+        else \
+            state=$$(grep -a '^simulated ' $$run/run.log | tail -n 1); \
+            state=$${state:-simulating, about $(3) minutes in all}; \
+        fi; \
+        printf '%6s  %s\n' $$(( elapsed / 60 )):$$(printf %02d $$(( elapsed % 60 ))) "$$state"; \
+    done \
+) & reporter=$$!; \
+signoff sim signoff/gadvin.toml $$bench --corner typ --samples 0 > build/$$bench.sim.log 2>&1; \
+status=$$?; \
+kill $$reporter 2> /dev/null; \
+rm -f $$stamp; \
+cat build/$$bench.sim.log; \
+python3 -m measure.conversions $$run/waves.raw || exit 1; \
+exit $$status
+endef
+
+# four typical conversions with their codes, in about 3 minutes
+conversion:
+	@echo "==== netlisting the cells"
+	@$(MAKE) -s --no-print-directory cells
+	@echo "==== drawing the section"
+	@$(MAKE) -s --no-print-directory layout
+	@echo "==== extracting the section, simulating 4 conversions at typ (about 3 minutes)"
+	@$(call simulate,conversions_short,$(QUICK),3)
+
+# the 16 conversions of the function rows, in about 9 minutes
+conversion-full:
+	@echo "==== netlisting the cells"
+	@$(MAKE) -s --no-print-directory cells
+	@echo "==== drawing the section"
+	@$(MAKE) -s --no-print-directory layout
+	@echo "==== extracting the section, simulating 16 conversions at typ (about 9 minutes)"
+	@$(call simulate,conversions,$(RUN),9)
 
 # block benches at the crossing corners, outside CI
 crossings: cells layout
 	scripts/crossings.sh
+
+# bins, shift-out and reset of the test-mode logic, around the model
+logic:
+	mkdir -p build/logic
+	scripts/logic.sh | tee build/logic/figures.txt
+	! grep -qv ' = 0$$' build/logic/figures.txt
+
+# stock OpenROAD flow of the test-mode logic, slack at slow and fast
+flow:
+	flow/run.sh
+
+# segment jitter, estimated from .noise, at the typical corner
+jitter: cells layout
+	signoff sim signoff/gadvin.toml jitter --corner typ
+
+# 200 model instances at the worst corner, recorded in the datasheet
+model-instances: cells layout
+	python3 scripts/model_instances.py --corner cold --sample 1 --instances 200
+
+# datasheet plots; plot_results reads a finished signoff run
+plots: doc/plots/line40_section.png
+	python3 scripts/plot_results.py build/signoff/gadvin
+
+doc/plots/line40_section.png: build/layout/line40_section.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 clean:
 	rm -rf build

@@ -58,6 +58,10 @@ cloadv valid 0 10f
 
 .control
 set num_threads=1
+
+* The codes lie 70 ps apart and power is a charge, so a relative tolerance
+* of 1e-3 serves here; it runs about three times faster than 1e-4.
+option reltol=1e-3
 tran 20p 172.1n
 
 * macro supply power over the 16 conversion periods; measured here, because

@@ -196,6 +196,50 @@ signoff runs started at once on the same configuration's extraction raced,
 and one of them simulated the schematic; runs that need the extraction are
 started one after the other.
 
+2.17 Model stage deck: drive delay into a dummy
+-----------------------------------------------
+
+The model bench measures each class of stage on short chains behind two
+pairs of edge buffers (model stage deck). In its first form the last stage
+of every chain drove the chain's dummy, whose MIM is the smallest, and the
+line 1 and line 2 later stages came out 1.7 ps and 2 ps short of the same
+stages in the lines bench at typical. The rppd does not hide the next MIM
+from the driver: the drive delay grows with the MIM behind the next
+resistor. A drive delay is now taken only where the next stage is the class
+that follows in a line, each chain carries one more later stage, and front
+end 2's line 0 starts with an unmeasured stage, so that its measured later
+stages see a segment driver's edge.
+
+2.18 Model thresholds at the TAP
+--------------------------------
+
+With arbiter offsets referenced to the TAPs, the model's first-stage
+thresholds lay 5% below the lines bench (17 ps on line 4, 8 ps on line 3) at
+typical. The start TAP falls more slowly than the stop TAP, the more so
+behind a larger MIM, so the arbiters' input inverters add a skew that grows
+with the MIM (the review's finding 1). Each segment now carries a latch delay
+from its TAP through the arbiter's input inverter, and the arbiter offset is
+bisected at the latch inputs. The model's thresholds then lie within 2 ps of
+the lines bench at typical, and its mean code width within 0.3%.
+
+2.19 Arbiter bisection at cold
+------------------------------
+
+The bisection first searched a source skew of 10 ps either way. At cold, one
+sample needed 9.1 ps to bring its latch inputs together (driver and input
+inverter mismatch), and the bench failed on its own range check. The range
+is now 40 ps either way, with the decision read 850 ps after the edges, so
+that a latch near balance settles before it is read. Moving the edge with
+alter instead of alterparam and reset kept the old breakpoints and moved the
+decisions by up to 1.5 ps, so the bisection reloads the circuit each time.
+
+2.20 Model run time
+-------------------
+
+The first model evaluated 31 arbiter functions a conversion and took 36 s of
+Icarus for 65,536 conversions. Arrival times summed once at time 0, and one
+integer threshold an arbiter, brought the code-density run to about 4 s.
+
 3. Sigma budget
 ===============
 

@@ -71,8 +71,8 @@ in the following table.
      - The segment schematics carry the MIM landing as an estimated wire load.
        The drawn stage is to be compared with the schematic stage and
        re-centred once the section is drawn.
-     - lines bench (min_spacing_ps) now; the drawn-section comparison is
-       pending with the layout
+     - lines bench (min_spacing_ps) on the extracted section; the section's
+       own row in signoff/line40_section.toml
    * - 6
      - The capture clock was inverted twice, so the flops captured after the
        lines had reset and every conversion read 0.
@@ -94,14 +94,17 @@ in the following table.
    * - 9
      - TEST_EN gated the bin clock unsynchronised and could give a runt clock.
      - minor
-     - TEST_EN passes two flops before the gate enable.
-     - logic bench (pending with the test-mode logic)
+     - TEST_EN passes two flops before it enables the bins. The clock gate
+       itself is not built (pending list), so no gated clock exists.
+     - logic bench, with TEST_EN toggled during conversions (logic_bench row)
    * - 10
      - The fault that must move a model figure was missing from the CI time
        budget.
      - minor
-     - The budget counts it.
-     - CI wall time, recorded with each landing
+     - The budget counts it. The fault is aimed at the agreement row, which
+       runs once a corner, not at the 80-run mismatch rows.
+     - planted fault on model_agreement; CI CPU time, recorded with each
+       landing
    * - 11
      - The encoding proof had no test.
      - minor
@@ -151,7 +154,7 @@ in the following table.
      - Stage sigma cut at its cause: devices split into separate instances,
        a receiver sized for its trip point, a 39 um2 rppd.
      - segment40_sigma and segment320_sigma rows at every corner; the
-       model rows when the model is built
+       model rows (model_missing_codes, model_dnl, model_inl) at every corner
    * - 16
      - The four inverters held 95% of the stage variance; the kit's 2 nm
        length error is drawn once per instance.
@@ -169,8 +172,10 @@ in the following table.
      - The edge buffers' START-STOP skew (2.4 ps sigma at typical) shifts
        every threshold alike.
      - minor
-     - Carried by the model as an offset.
-     - model rows (pending with the model)
+     - The model draws a START and a STOP buffer delay common to the five
+       lines, and a small branch delay for each line, from the model bench's
+       two pairs of edge buffers.
+     - model rows at every corner
    * - 19
      - The reset pulled each MIM node low against the previous stage's high
        OUT through the rppd; at 105 C the line could stay all high, and the

@@ -2,15 +2,12 @@
 * vdl_line.spice     the five Vernier delay lines
 * ------------------------------------------------------------------------------
 *
-* MIM sizes (square, w = l), set on the thresholds at the arbiter latch inputs
-* from the lines bench at typical.
-*
-*   line   stage 1    stage 2    later
-*   0      2.850u     4.405u     4.390u   
-*   1      4.485u     6.680u     6.545u   
-*   2      6.675u     9.785u     9.610u   
-*   3      10.430u    15.325u  
-*   4      15.555u  
+* MIM sizes (square, w = l) are set on the thresholds at the arbiter latch
+* inputs from the lines bench, centred between the corners. Each line has a
+* first, a second and a later class of stage, and the model's stage deck sizes
+* its stages from the same table. Stages 1 to 8 of line 0 are the drawn
+* section, whose MIMs (2.850u, 4.405u, then 4.390u) are set in its schematic
+* and layout.
 *
 * Lines 3 and 4 use a receiver of 8 x 1.5u/0.45u (recw, recl): on their
 * slow MIM ramps the receiver's trip-point offset sets the stage sigma.
@@ -19,6 +16,19 @@
 * resistor. Every line ends in one dummy stage, so its last stage drives the
 * same resistor load as the others. The dummy MIM is the smallest one: the
 * resistor hides it from the stage driver. RL clears every MIM node at once.
+
+* ==============================================================================
+* MIM sizes
+* ==============================================================================
+
+.param mim_l0_later  = 4.515u
+.param mim_l1_first  = 4.485u  mim_l1_second = 6.680u  mim_l1_later = 6.545u
+.param mim_l2_first  = 6.675u  mim_l2_second = 9.785u  mim_l2_later = 9.610u
+.param mim_l3_first  = 10.430u mim_l3_second = 15.325u
+.param mim_l4_first  = 15.555u
+
+* receiver length of lines 3 and 4
+.param rec_long = 0.45u
 
 * ==============================================================================
 * Stage and dummy stage with their estimated wire loads
@@ -84,14 +94,14 @@ xsection SIN PIN s8 p8 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8
 xrails vps RL VDD vdl_rail
 xrailp vpp RL VDD vdl_rail
 
-x9 s8 p8 s9 p9 TS9 TR9 vps vpp RL VDD VSS vdl_stage capw=4.515u
-x10 s9 p9 s10 p10 TS10 TR10 vps vpp RL VDD VSS vdl_stage capw=4.515u
-x11 s10 p10 s11 p11 TS11 TR11 vps vpp RL VDD VSS vdl_stage capw=4.515u
-x12 s11 p11 s12 p12 TS12 TR12 vps vpp RL VDD VSS vdl_stage capw=4.515u
-x13 s12 p12 s13 p13 TS13 TR13 vps vpp RL VDD VSS vdl_stage capw=4.515u
-x14 s13 p13 s14 p14 TS14 TR14 vps vpp RL VDD VSS vdl_stage capw=4.515u
-x15 s14 p14 s15 p15 TS15 TR15 vps vpp RL VDD VSS vdl_stage capw=4.515u
-x16 s15 p15 s16 p16 TS16 TR16 vps vpp RL VDD VSS vdl_stage capw=4.515u
+x9 s8 p8 s9 p9 TS9 TR9 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+x10 s9 p9 s10 p10 TS10 TR10 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+x11 s10 p10 s11 p11 TS11 TR11 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+x12 s11 p11 s12 p12 TS12 TR12 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+x13 s12 p12 s13 p13 TS13 TR13 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+x14 s13 p13 s14 p14 TS14 TR14 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+x15 s14 p14 s15 p15 TS15 TR15 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+x16 s15 p15 s16 p16 TS16 TR16 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
 
 * dummy stage; its start output is DONE, the end of the start path
 xd s16 p16 DONE pd vps vpp RL VDD VSS vdl_dummy
@@ -108,14 +118,14 @@ xd s16 p16 DONE pd vps vpp RL VDD VSS vdl_dummy
 xrails vps RL VDD vdl_rail
 xrailp vpp RL VDD vdl_rail
 
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw=4.485u
-x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw=6.680u
-x3 s2 p2 s3 p3 TS3 TR3 vps vpp RL VDD VSS vdl_stage capw=6.545u
-x4 s3 p3 s4 p4 TS4 TR4 vps vpp RL VDD VSS vdl_stage capw=6.545u
-x5 s4 p4 s5 p5 TS5 TR5 vps vpp RL VDD VSS vdl_stage capw=6.545u
-x6 s5 p5 s6 p6 TS6 TR6 vps vpp RL VDD VSS vdl_stage capw=6.545u
-x7 s6 p6 s7 p7 TS7 TR7 vps vpp RL VDD VSS vdl_stage capw=6.545u
-x8 s7 p7 s8 p8 TS8 TR8 vps vpp RL VDD VSS vdl_stage capw=6.545u
+x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l1_first}
+x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw={mim_l1_second}
+x3 s2 p2 s3 p3 TS3 TR3 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
+x4 s3 p3 s4 p4 TS4 TR4 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
+x5 s4 p4 s5 p5 TS5 TR5 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
+x6 s5 p5 s6 p6 TS6 TR6 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
+x7 s6 p6 s7 p7 TS7 TR7 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
+x8 s7 p7 s8 p8 TS8 TR8 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
 
 * dummy stage
 xd s8 p8 sd pd vps vpp RL VDD VSS vdl_dummy
@@ -132,10 +142,10 @@ xd s8 p8 sd pd vps vpp RL VDD VSS vdl_dummy
 xrails vps RL VDD vdl_rail
 xrailp vpp RL VDD vdl_rail
 
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw=6.675u
-x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw=9.785u
-x3 s2 p2 s3 p3 TS3 TR3 vps vpp RL VDD VSS vdl_stage capw=9.610u
-x4 s3 p3 s4 p4 TS4 TR4 vps vpp RL VDD VSS vdl_stage capw=9.610u
+x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l2_first}
+x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw={mim_l2_second}
+x3 s2 p2 s3 p3 TS3 TR3 vps vpp RL VDD VSS vdl_stage capw={mim_l2_later}
+x4 s3 p3 s4 p4 TS4 TR4 vps vpp RL VDD VSS vdl_stage capw={mim_l2_later}
 
 * dummy stage
 xd s4 p4 sd pd vps vpp RL VDD VSS vdl_dummy
@@ -152,11 +162,11 @@ xd s4 p4 sd pd vps vpp RL VDD VSS vdl_dummy
 xrails vps RL VDD vdl_rail
 xrailp vpp RL VDD vdl_rail
 
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw=10.430u recw=1.5u recl=0.45u
-x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw=15.325u recw=1.5u recl=0.45u
+x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l3_first} recw=1.5u recl={rec_long}
+x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw={mim_l3_second} recw=1.5u recl={rec_long}
 
 * dummy stage
-xd s2 p2 sd pd vps vpp RL VDD VSS vdl_dummy recw=1.5u recl=0.45u
+xd s2 p2 sd pd vps vpp RL VDD VSS vdl_dummy recw=1.5u recl={rec_long}
 .ends vdl_line3
 
 * ==============================================================================
@@ -170,8 +180,8 @@ xd s2 p2 sd pd vps vpp RL VDD VSS vdl_dummy recw=1.5u recl=0.45u
 xrails vps RL VDD vdl_rail
 xrailp vpp RL VDD vdl_rail
 
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw=15.555u recw=1.5u recl=0.45u
+x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l4_first} recw=1.5u recl={rec_long}
 
 * dummy stage
-xd s1 p1 sd pd vps vpp RL VDD VSS vdl_dummy recw=1.5u recl=0.45u
+xd s1 p1 sd pd vps vpp RL VDD VSS vdl_dummy recw=1.5u recl={rec_long}
 .ends vdl_line4

@@ -2,6 +2,9 @@
 # test_measure_raw.py     ngspice raw file reader
 # ------------------------------------------------------------------------------
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -95,3 +98,69 @@ def test_time_backwards(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         raw.read(tmp_path / "none.raw")
+
+
+# ==============================================================================
+# Files written by ngspice
+# ==============================================================================
+
+# A short RC run, written in both formats, then rerun so that a third file
+# holds two plots. The subcircuit net takes the flat name of an extracted net.
+DECK = """raw reader check
+vin in 0 pwl(0 0 1n 1.2)
+xdut in 0 stage
+.subckt stage a b
+r1 a xa1_sd 1k
+c1 xa1_sd b 1p
+.ends
+.control
+set num_threads=1
+set numdgt=10
+tran 10p 2n
+meas tran level avg v(in) from=0 to=2n
+print v(xdut.xa1_sd)[100] > printed.txt
+set filetype=binary
+write binary.raw
+set filetype=ascii
+write ascii.raw
+tran 20p 3n
+set filetype=binary
+write plots.raw tran1.v(in) tran2.v(in) tran2.v(xdut.xa1_sd)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def ngspice_files(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("ngspice")
+    (folder / "check.sp").write_text(DECK)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def test_ngspice_formats(ngspice_files):
+    binary = raw.read(ngspice_files / "binary.raw")
+    ascii = raw.read(ngspice_files / "ascii.raw")
+    assert binary.names == ["time", "v(in)", "level", "i(vin)", "v(xdut.xa1_sd)"]
+    assert ascii.names == binary.names
+    assert np.allclose(ascii.data, binary.data, rtol=1e-14, atol=0)
+
+    # ngspice pads a scalar to the length of the plot with zeros
+    assert binary["level"][0] == pytest.approx(0.9, rel=1e-9)
+    assert not binary["level"][1:].any()
+
+    ramp = binary.time <= 1e-9
+    assert np.allclose(binary["v(in)"][ramp], 1.2e9 * binary.time[ramp], rtol=1e-9, atol=1e-12)
+
+    printed = (ngspice_files / "printed.txt").read_text().split("=")[1]
+    assert binary["v(xdut.xa1_sd)"][100] == pytest.approx(float(printed), rel=1e-9)
+
+
+def test_ngspice_plots(ngspice_files):
+    waves = raw.read(ngspice_files / "plots.raw")
+    assert waves.names == ["time", "v(tran2.v(in))", "v(tran2.v(xdut.xa1_sd))"]
+    assert waves.time[-1] == pytest.approx(3e-9)

@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------------
+# bench.py     model bench: stage classes on transistors, model in Icarus
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import MeasureError, cli, lines, model, raw
+
+ROOT = Path(__file__).resolve().parents[1]
+
+ARBITERS      = 5
+CONVERSIONS   = 65536
+SWEEP_FROM_FS = -60_000
+SWEEP_TO_FS   = 1_100_000
+SWEEP_STEP_FS = 200
+TIMEOUT_S     = 1800
+
+# the sign-off netlist holds these cells, so a deck's own copies are dropped
+OWN_CELLS = re.compile(r"^\.include\s+\S*(build/cells/|build/spice/line40_section)", re.I)
+FAILED    = re.compile(r"^\s*(error\b|error:|fatal\b)|simulation\(s\) aborted|"
+                       r"interrupted due to error|timestep too small|no such command",
+                       re.I | re.M)
+
+
+def say(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in needed}
+
+
+# ==============================================================================
+# ngspice
+# ==============================================================================
+
+def spice(deck, folder, settings):
+    """Runs one deck with the sign-off header and netlist; returns its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck.read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", settings["PDK_ROOT"])
+            for line in text[1:] if not OWN_CELLS.match(line)]
+    run = folder / "run.sp"
+    run.write_text("\n".join([text[0],
+                              f".include {settings['SIGNOFF_HEADER']}",
+                              f".include {settings['SIGNOFF_NETLIST']}",
+                              f".include {settings['PDK_ROOT']}/ihp-sg13g2/libs.ref/"
+                              "sg13g2_stdcell/spice/sg13g2_stdcell.spice"] + body) + "\n")
+    say(f"ngspice {deck.name} in {folder}")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, text=True,
+                                capture_output=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice on {deck.name} ran out of time") from None
+    except OSError as error:
+        raise MeasureError(f"cannot run ngspice: {error.strerror}") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or FAILED.search(log):
+        raise MeasureError(f"ngspice failed on {deck.name}, see {folder / 'run.log'}")
+    return log
+
+
+# ==============================================================================
+# Icarus
+# ==============================================================================
+
+def icarus(name, sources, arguments, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / f"{name}.vvp"
+    say(f"Icarus {name}")
+    try:
+        built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                               text=True, capture_output=True, timeout=TIMEOUT_S)
+        if built.returncode != 0:
+            raise MeasureError(f"iverilog failed on {name}: {built.stderr.strip()}")
+        result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder,
+                                text=True, capture_output=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name} ran out of time") from None
+    except OSError as error:
+        raise MeasureError(f"cannot run Icarus: {error.strerror}") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or result.stderr.strip():
+        raise MeasureError(f"{name} failed: {(result.stderr or result.stdout).strip()[-300:]}")
+    return result.stdout
+
+
+# ==============================================================================
+# Bench
+# ==============================================================================
+
+def main():
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"])
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    figures = []
+
+    # stage classes and arbiters on transistors
+    spice(ROOT / "model/stages.sp", folder / "stages", settings)
+    segments, buffers = model.stage_delays(raw.read(folder / "stages/waves.raw"))
+    log = spice(ROOT / "model/arbiters.sp", folder / "arbiters", settings)
+    offsets = model.arbiter_offsets(log, ARBITERS)
+    rows = model.parameters(segments, buffers, offsets)
+    parameters = folder / "model.params"
+    parameters.write_text(model.parameter_file(rows))
+
+    # one model instance: direct sweep and code-density run
+    draw = [f"+model_params={parameters}", f"+model_seed={seed or 1}"]
+    rtl = [ROOT / "rtl/gadvin_encode.sv", ROOT / "model/gadvin_model.sv"]
+    conversions = model.sweep(icarus(
+        "sweep", rtl + [ROOT / "model/sweep_tb.sv"],
+        draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
+                f"+step_fs={SWEEP_STEP_FS}"], folder))
+    direct = model.linearity(conversions)
+    bins = model.histogram(icarus(
+        "histogram", rtl + [ROOT / "rtl/gadvin_test.sv", ROOT / "model/histogram_tb.sv"],
+        draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
+                f"+conversions={CONVERSIONS}"], folder), CONVERSIONS)
+
+    figures += [("missing_codes",       direct["missing_codes"]),
+                ("dnl_lsb",             direct["dnl_lsb"]),
+                ("inl_lsb",             direct["inl_lsb"]),
+                ("histogram_error_lsb", model.histogram_error(bins, direct["dnl"])),
+                ("code_width_ps",       direct["lsb_ps"])]
+
+    # the five transistor lines, in the run without mismatch
+    if not seed:
+        spice(ROOT / "benches/lines.sp", folder / "lines", settings)
+        _, found = lines.measure(raw.read(folder / "lines/waves.raw"))
+        transistor = dict(found)["code_width_ps"]
+        figures += [("lines_code_width_ps",  transistor),
+                    ("code_width_error_pct", model.agreement(direct["lsb_ps"], transistor))]
+
+    print("\n".join(model.parameter_table(rows)))
+    print("\n".join(cli.figure(name, value) for name, value in figures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        say(" ".join(str(error).split()))
+        sys.exit(1)

@@ -98,10 +98,28 @@ with ngspice, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit
 under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While
 rows stand on the pending list, a run ends in SIGNOFF OPEN.
 
-One typical conversion run, which prints the 16 codes of the sweep from -40
-to 1050 ps:
+A quick conversion run at the typical corner netlists the cells, draws and
+extracts the section, and simulates four conversions of the whole core, at
+intervals of -40, 200, 440 and 1050 ps. The simulated time is reported every
+30 s, and the codes (0, 10, 23 and 31) and function_errors follow. It took
+2.5 minutes on one core from a clean clone:
 
     make conversion
+
+The 16 conversions of the function rows, from -40 to 1050 ps, are run by the
+target below, which took 8.4 minutes on one core. That bench reports no
+simulated time, so only the elapsed time is printed. Its codes are printed
+even while the power row is missed, and make then ends in an error:
+
+    make conversion-full
+
+The measurements read ngspice's raw files with their own reader,
+`measure/raw.py`. spicelib 1.6.4 was tried in its place. It read every vector
+of five bench files (conversions, readout and three lines runs) exactly as the
+own reader does, and files with two plots. It read an ASCII file whose last
+value (0.3) was cut to `3.00000000000000` as 3.0, however, accepted trailing
+data and misnumbered variable lines, and raised IndexError, KeyError or
+ValueError on damaged headers, so the own reader is kept.
 
 The project's tests, then sign-off of every configuration in `signoff/`:
 
