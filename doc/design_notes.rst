@@ -240,6 +240,17 @@ The first model evaluated 31 arbiter functions a conversion and took 36 s of
 Icarus for 65,536 conversions. Arrival times summed once at time 0, and one
 integer threshold an arbiter, brought the code-density run to about 4 s.
 
+2.21 CI time of the conversions bench
+-------------------------------------
+
+The four conversions runs took 85 of the 160 CPU minutes of a sign-off run
+at a relative tolerance of 1e-4. The conversions bench judges codes 70 ps
+apart and a supply charge, so it now runs at 1e-3, in about a third of the
+time (cold: 7 minutes against 22). Two of its 16 conversions at cold moved up
+one code, and function_errors stayed 0. The stage, segment, lines and readout
+benches keep 1e-4, because their figures are picoseconds: at 1e-3 the stage
+deltas of the model's stage deck moved by up to 3 ps.
+
 3. Sigma budget
 ===============
 
@@ -349,6 +360,33 @@ schematic) and 1.02 ps on the extracted section; the 320 ps stage from
 6.15 ps (first core) to 5.03 ps (1.3 kohm, line-0 receiver) and 3.05 ps
 (long-line receiver). Both rows are met at the corners run (segment40 and
 segment320, 30 samples); the sign-off run holds them at all four.
+
+4.4 Model DNL
+-------------
+
+The attempts are listed in the following table (model bench, worst largest
+DNL over the instances run; the figures are from the model).
+
+===  ==========================================================  ==================
+No.  Model                                                       DNL (LSB)
+===  ==========================================================  ==================
+1    tap-referenced offsets, one front end per class pair        1.20 typ, 3 runs
+2    latch delays, sigma within each class                       0.97 cold, 3 runs
+3    latch delays, sigma of twin stages, arbiter read after      1.00 cold, 0.96
+     its edges (landed)                                          fast, 20 runs
+===  ==========================================================  ==================
+
+Attempt 1 placed the first-stage thresholds 5% low (note 2.18). Attempt 2
+counted the place of a stage along its chain as mismatch (about 1 ps at cold
+without mismatch) and read some arbiter offsets from a rise during the supply
+ramp, which gave sigmas of 2 to 8 ps and missing codes at fast in the first
+sign-off run. Attempt 3 compares twin stages of the two front ends and reads
+the latch inputs only after the edges; the arbiter offset sigma is then 0.3
+to 0.5 ps. The row stays open. Each instance starts from the circuit's own
+systematic DNL (0.38 LSB at cold, 0.37 at fast, section 4.2), and without
+mismatch the model adds about 0.3 LSB at cold over the lines bench, because
+one mean stands for the stages of a class that differ by their place in a
+line.
 
 5. Code width over the corners
 ==============================

@@ -205,6 +205,7 @@ def parameter_table(rows):
 # ==============================================================================
 
 OFFSET = re.compile(r"^offset(\d+)_ps = (\S+)$")
+LARGEST_OFFSET_PS = 40
 FOUND  = re.compile(r"^offsets_found = (\S+)$")
 
 
@@ -227,8 +228,8 @@ def arbiter_offsets(text, instances):
     if sorted(offsets) != list(range(1, instances + 1)):
         raise MeasureError(f"offsets of instances {sorted(offsets)}, {instances} expected")
     values = [offsets[index] for index in range(1, instances + 1)]
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"an offset is not a number: {values}")
+    if not all(math.isfinite(value) and abs(value) < LARGEST_OFFSET_PS for value in values):
+        raise MeasureError(f"an offset is not a number of ps within the range: {values}")
     return values
 
 

@@ -152,24 +152,24 @@ end
 echo "offsets_found = $&found"
 
 * the last run's latch-input skew less its source skew, on the bisected skew
-meas tran rise_s1 when v(xa1.sd)=$&half rise=1
-meas tran rise_r1 when v(xa1.rd)=$&half rise=1
+meas tran rise_s1 when v(xa1.sd)=$&half rise=1 td=0.7n
+meas tran rise_r1 when v(xa1.rd)=$&half rise=1 td=0.7n
 let offset1 = ((low1 + high1) / 2 + rise_s1 - rise_r1 - skew1) * 1e12
 echo "offset1_ps = $&offset1"
-meas tran rise_s2 when v(xa2.sd)=$&half rise=1
-meas tran rise_r2 when v(xa2.rd)=$&half rise=1
+meas tran rise_s2 when v(xa2.sd)=$&half rise=1 td=0.7n
+meas tran rise_r2 when v(xa2.rd)=$&half rise=1 td=0.7n
 let offset2 = ((low2 + high2) / 2 + rise_s2 - rise_r2 - skew2) * 1e12
 echo "offset2_ps = $&offset2"
-meas tran rise_s3 when v(xa3.sd)=$&half rise=1
-meas tran rise_r3 when v(xa3.rd)=$&half rise=1
+meas tran rise_s3 when v(xa3.sd)=$&half rise=1 td=0.7n
+meas tran rise_r3 when v(xa3.rd)=$&half rise=1 td=0.7n
 let offset3 = ((low3 + high3) / 2 + rise_s3 - rise_r3 - skew3) * 1e12
 echo "offset3_ps = $&offset3"
-meas tran rise_s4 when v(xa4.sd)=$&half rise=1
-meas tran rise_r4 when v(xa4.rd)=$&half rise=1
+meas tran rise_s4 when v(xa4.sd)=$&half rise=1 td=0.7n
+meas tran rise_r4 when v(xa4.rd)=$&half rise=1 td=0.7n
 let offset4 = ((low4 + high4) / 2 + rise_s4 - rise_r4 - skew4) * 1e12
 echo "offset4_ps = $&offset4"
-meas tran rise_s5 when v(xa5.sd)=$&half rise=1
-meas tran rise_r5 when v(xa5.rd)=$&half rise=1
+meas tran rise_s5 when v(xa5.sd)=$&half rise=1 td=0.7n
+meas tran rise_r5 when v(xa5.rd)=$&half rise=1 td=0.7n
 let offset5 = ((low5 + high5) / 2 + rise_s5 - rise_r5 - skew5) * 1e12
 echo "offset5_ps = $&offset5"
 .endc

@@ -177,7 +177,7 @@ x2l4d f2l4s1 f2l4p1 f2l4sd f2l4pd f2l4vps f2l4vpp rl vdd 0 vdl_dummy recw=1.5u r
 
 .control
 set num_threads=1
-tran 10p 5.2n 0 100p
+tran 10p 6n 0 100p
 set filetype=binary
 write waves.raw
 .endc

@@ -152,6 +152,7 @@ def test_offsets_read_in_order():
     offsets_text([0.1, 0.2, 0.3]).replace("offsets_found = 1\n", ""),
     offsets_text([0.1, 0.2, 0.3]).replace("offset2_ps = 0.2", "offset2_ps = "),
     offsets_text([0.1, 0.2, "nan"]),
+    offsets_text([0.1, 0.2, 133.3]),
 ])
 def test_incomplete_offsets_fail(text):
     with pytest.raises(MeasureError):

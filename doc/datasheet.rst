@@ -1,0 +1,259 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst     gadvin 5-bit Vernier TDC macro datasheet
+.. ------------------------------------------------------------------------------
+
+=====================================================
+gadvin: 5-bit Vernier time-to-digital converter macro
+=====================================================
+
+1. Description
+==============
+
+gadvin converts the interval between a launch edge (START) and the edge
+returning from a replica critical path (STOP) into a 5-bit code, at a nominal
+20 ps a code over 620 ps and 100 MS/s, without trimming. It serves a
+processor's timing-margin monitor, where a one-code change of the reported
+slack must be real. The macro uses only sg13_lv devices of IHP SG13G2, from
+1.08 to 1.32 V and -20 to 105 C.
+
+Five Vernier delay lines of binary-weighted resolution (40, 80, 160, 320 and
+640 ps a stage) run in parallel. Each stage is a start segment and a stop
+segment that differ only by the cap_cmim behind the start segment's rppd
+resistor, and an SR-latch arbiter. Each line's first stage has half the
+line's resolution, so exactly one line fires at each code step, and each
+line's thermometer parity gives one Gray bit. The Gray bits are captured on
+the falling CLK edge and converted to binary after the flops. A code-density
+test mode bins the conversions into 32 saturating 16-bit counters and shifts
+them out for production test.
+
+The block diagram is shown below.
+
+::
+
+          +---------+  start   +------------------------------+  T(31)  +--------+  G   +--------+ GQ,DONE +--------+
+  START ->| edge    |--------->| line 0  40 ps  16 stages     |-------->| parity |----->| output |-------->| Gray   |--> CODE[4:0]
+          | buffers |   (x5)   | line 1  80 ps   8 stages     |         | gates  |      | flops  |         | to     |--> VALID
+  STOP  ->|         |--------->| line 2 160 ps   4 stages     |         +--------+      +--------+         | binary |
+          +---------+   stop   | line 3 320 ps   2 stages     |                            ^             +--------+
+               ^ RB            | line 4 640 ps   1 stage      |--- DONE (end of line 0) ---+                  |
+               |               +------------------------------+                            | CLKB            v
+  CLK ---------+--------------------------------------------------- reset driver ----------+       +----------------+
+  RST -------------------------------------------------------------/                               | test-mode logic|--> SOUT
+  TEST_EN, SCLK ---------------------------------------------------------------------------------->| 32 x 16 bins   |
+                                                                                                   +----------------+
+
+2. Pins
+=======
+
+The pins of the macro are listed in the following table.
+
+=========  =========  =========================================================
+Pin        Direction  Function
+=========  =========  =========================================================
+START      input      rising edge starts the interval; a pulse of 0.3 ns or
+                      more, low again before RB rises
+STOP       input      rising edge ends the interval; the same pulse rules
+RST        input      asynchronous reset, active high; released after a CLK
+                      rising edge
+CLK        input      readout clock, 100 MHz, 50% duty
+TEST_EN    input      high bins every valid conversion; synchronised to CLK
+SCLK       input      scan clock of the shift-out, at most CLK/4
+CODE[4:0]  output     binary code, valid from the falling CLK edge plus the
+                      Gray-to-binary delay, for one period
+VALID      output     a conversion completed in this period
+SOUT       output     serial histogram, bin 0 first, MSB first
+VDD, VSS   supply     1.08 to 1.32 V
+=========  =========  =========================================================
+
+3. Operating conditions
+=======================
+
+The conditions over which the characteristics of section 6 hold are listed in
+the following table. The sign-off corners combine them as typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 105 C), cold (ss, 1.08 V, -20 C) and fast (ff,
+1.32 V, -20 C), with the resistor and capacitor corners that go with them.
+
+==========================  =============  ===========  =============
+Parameter                   Min            Typ          Max
+==========================  =============  ===========  =============
+Supply VDD                  1.08 V         1.2 V        1.32 V
+Junction temperature        -20 C          27 C         105 C
+CLK frequency               ..             100 MHz      100 MHz
+STOP after START            -40 ps         ..           1050 ps
+START after CLK rising      0 ns           ..           0.5 ns
+START, STOP pulse width     0.3 ns         ..           low by 6.2 ns
+SCLK frequency              ..             ..           CLK/4
+==========================  =============  ===========  =============
+
+4. Conversion cycle
+===================
+
+A conversion takes one CLK period. START rises 0 to 0.5 ns after a CLK
+rising edge, and STOP follows by -40 to 1050 ps. Each edge buffer sets a
+reset-dominant latch, which holds its five line inputs high for as long as
+RB stays high. The output flops capture the Gray bits and DONE on the falling
+CLK edge. RB then falls and clears the arm latches, and RL opens the drivers'
+rail of every line and empties every MIM node at once, so the lines do not
+reset as a ripple. START and STOP must be low before RB rises again and must
+not rise while it is low. A period without START reads VALID low and CODE 0.
+RST clears the output flops and holds RB low.
+
+The timing of the cycle is given in the following table, from the reset
+driver bench (schematic) and the readout bench (schematic with the extracted
+section) of the sign-off run named in section 6.
+
+===========================================  ==========================
+Event                                        After the CLK rising edge
+===========================================  ==========================
+START at the pins                            0 to 0.5 ns
+STOP at the pins                             START - 40 ps to + 1050 ps
+capture of the Gray bits and DONE            5.0 ns (falling CLK edge)
+RB falls (hold margin of the flops)          5.4 to 5.9 ns (376 to 862 ps after capture)
+RL rises (hold margin of the arbiters)       547 to 1215 ps after capture
+START and STOP low again                     by 6.2 ns
+RB rises                                     7.0 to 8.3 ns
+reset margin before the next rising edge     1.32 ns at slow, 1.47 ns at cold
+===========================================  ==========================
+
+5. Test mode
+============
+
+TEST_EN passes two flops before it enables the bins, so the first conversion
+counted is the one captured on the third CLK rising edge after TEST_EN rises.
+While it is high, every CLK period with VALID adds one to bin CODE, and a bin
+stops at 65,535. While TEST_EN is low, each rising SCLK edge, taken through
+two flops and an edge detector, shifts the 512-bit chain of bins one bit
+toward SOUT, with zeros shifted in. RST clears every bin. All of the logic
+runs on CLK.
+
+The serial format is given in the following table. SOUT holds the first bit
+before the first SCLK edge, and each rising SCLK edge presents the next bit
+two to three CLK periods later.
+
+==============  ===================================================
+Bits            Content
+==============  ===================================================
+1 to 16         bin 0 (code 0), MSB first
+17 to 32        bin 1, MSB first
+...             ...
+497 to 512      bin 31, MSB first
+after 512       zeros
+==============  ===================================================
+
+The code-density DNL of a bin k is its count over the mean count of bins 1
+to 30, less one; bins 0 and 31 collect every interval beyond the ends and are
+left out. With 65,536 conversions spread evenly from -60 to 1100 ps, the
+code-density DNL of the model lies within HIST_ERR LSB of its direct-sweep
+DNL at every corner (section 6).
+
+The logic passes the stock OpenROAD flow of the kit (flow/run.sh): FLOW_ROUTE
+routing violations, setup slack FLOW_SETUP ns and hold slack FLOW_HOLD ns at
+the slow (1.08 V, 125 C Liberty) and fast (1.32 V, -40 C Liberty) corners with
+a 5% derate. The logic has no clock gate yet, so its clock tree runs with the
+test mode off.
+
+6. Electrical characteristics
+=============================
+
+The characteristics at each corner are listed in the following table. Every
+figure comes from the sign-off run of this version on a clean clone
+(``signoff run signoff/gadvin.toml``, named RUN_NAME), and the source column
+says whether it comes from the schematic with the extracted section of line
+0 (stages 1 to 8 drawn and extracted, the rest schematic with estimated wire
+loads), or from the model. Model rows give the worst of 20 mismatch
+instances at each corner.
+
+================================  ==========  ========  ========  ========  ========  ===================
+Characteristic                    Limit       typ       slow      cold      fast      Source
+================================  ==========  ========  ========  ========  ========  ===================
+Function, 16 conversions (errors) 0           0         0         0         0         conversions, sch+ext
+Mean code width (ps)              13 to 32    19.50     28.56     31.14     13.22     lines, sch+ext
+Systematic DNL (LSB)              0.3         0.22      0.41      0.38      0.37      lines, sch+ext
+Systematic endpoint INL (LSB)     0.5         0.16      0.42      0.34      0.40      lines, sch+ext
+Smallest threshold spacing (ps)   10 min      15.57     17.15     20.08     8.36      lines, sch+ext
+40 ps stage sigma (ps)            1.2         0.70      0.95      1.02      0.46      segment40, extracted
+320 ps stage sigma (ps)           4           1.96      2.88      3.05      1.38      segment320, sch
+Supply power (mW)                 1.5         2.14      ..        ..        ..        conversions, sch+ext
+Readout errors                    0           ..        0         0         ..        readout, sch+ext
+Reset margin (ns)                 0 min       ..        1.32      1.47      ..        readout, sch+ext
+RB after capture (ps)             200 min     538       837       862       376       reset_driver, sch
+RL after capture (ps)             200 min     787       1212      1215      547       reset_driver, sch
+RB rise after CLK rising (ns)     6.2 min     7.49      8.25      8.33      6.97      reset_driver, sch
+Model missing codes               0           MISS_TYP  MISS_SLW  MISS_CLD  MISS_FST  model, 20 instances
+Model DNL (LSB)                   0.9         DNL_TYP   DNL_SLW   DNL_CLD   DNL_FST   model, 20 instances
+Model endpoint INL (LSB)          1.2         INL_TYP   INL_SLW   INL_CLD   INL_FST   model, 20 instances
+Histogram DNL error (LSB)         0.2         HST_TYP   HST_SLW   HST_CLD   HST_FST   model, 20 instances
+Model code width error (%)        5           AGR_TYP   AGR_SLW   AGR_CLD   AGR_FST   model and lines
+================================  ==========  ========  ========  ========  ========  ===================
+
+The source "sch+ext" is the schematic with the extracted section; "sch" is
+the schematic alone. A ".." marks a corner that the row does not name. The
+power row and the stage sigmas use fixed seeds: the sigma rows are the
+standard deviation over 30 mismatch samples.
+
+The rows that the design does not meet stand on the project's pending list,
+with their attempts in the design notes, section 4: the power, the threshold
+spacing at fast and the systematic DNL at slow, cold and fast.
+
+7. Linearity of the model
+=========================
+
+The model draws every segment delay and arbiter offset of one instance from
+the means and sigmas that the model bench measures on transistors at the same
+corner and mismatch sample. Its thresholds lie within 2 ps of the lines bench
+at typical, and its mean code width within 5% of the transistor lines at every
+corner (model_agreement row).
+
+MODEL_INSTANCES
+
+The DNL and INL of the instances, and the transfer curve of one of them, are
+shown below (model, worst corner; generated by scripts/model_instances.py).
+
+.. image:: plots/model_linearity.png
+
+.. image:: plots/model_transfer.png
+
+The code width over the corners (lines bench, transistors) and a code-density
+histogram of the model at typical are shown below (generated by
+scripts/plot_results.py from the sign-off run).
+
+.. image:: plots/code_width.png
+
+.. image:: plots/histogram.png
+
+8. Jitter
+=========
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the jitter is an estimate from .noise (jitter bench, typical,
+schematic). Each crossing is held at half supply by a DC input, its output
+noise is integrated from 10 MHz to 100 GHz and divided by the slope of the
+same node in a transient of line 0. The estimates are given in the following
+table.
+
+====================================  =========  ==========
+Crossing                              Start      Stop
+====================================  =========  ==========
+TAP, receiver held at its trip point  0.10 ps    0.08 ps
+OUT, both inverters held (bound)      0.55 ps    0.45 ps
+one stage, both crossings (bound)     0.72 ps
+threshold 31, 15 stages and a TAP     2.8 ps (bound), 0.40 ps from the TAPs alone
+====================================  =========  ==========
+
+The output crossing held at DC carries the receiver's noise through the gain
+of both inverters, so its figure is an upper bound. Even the bound puts
+threshold 31 at a small part of an LSB, below the mismatch of a single stage.
+
+9. Layout
+=========
+
+Stages 1 to 8 of line 0, with their arbiters and a dummy stage at each end,
+are drawn by layout/line40_section.tcl with the kit's device generators
+(159.0 by 37.0 um). The MIMs are matched: one size for each variant, one
+orientation, equal surroundings and dummies at both ends of the row. The
+section passes its own sign-off (signoff/line40_section.toml: DRC, LVS and a
+row on its stage-4 delta), and every bench that holds it simulates its
+capacitance-only extraction. The plot below is generated by
+scripts/plot_layout.py from the drawn GDS.
+
+.. image:: plots/line40_section.png

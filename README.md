@@ -19,8 +19,9 @@ stage's arbiter, and a driver for the next rppd; start and stop segments
 differ only by the MIM. An active-high line reset (RL) clears every MIM node
 and opens the drivers' rail at once, so the lines do not reset as a ripple.
 The Gray bits are captured on the falling CLK edge and converted to binary
-after the flops. A code-density test mode for production test is planned and
-not built yet.
+after the flops. A code-density test mode for production test bins the
+conversions into 32 saturating 16-bit counters and shifts them out on SOUT.
+The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -35,7 +36,8 @@ STOP  ->| edge    |--------->| line 2 160 ps   4 stages       |         +-------
         +---------+          | line 4 640 ps   1 stage        |--- DONE (end of line 0) -+    |  VALID --------------->
              ^ RB            +--------------------------------+                               | CLKB, RSTB
 CLK ---------+-----------------+ reset driver +-----------------------------------------------+
-RST ---------------------------+              |
+RST ---------------------------+              |                                          CODE, VALID
+TEST_EN, SCLK ------------------------------------------------------------> test-mode logic (32 x 16 bins) --> SOUT
 ```
 
 Leaf cells (edge_buffer, segment_start, segment_stop, arbiter, reset_driver)
@@ -47,6 +49,14 @@ their arbiters and a dummy stage at each end, are drawn by the Magic Tcl
 script `layout/line40_section.tcl`; every bench that holds them simulates
 their capacitance-only extraction. The layout is signed off on its own by
 `signoff/line40_section.toml` (DRC, LVS, extraction and one row).
+
+The test-mode logic `rtl/gadvin_test.sv` is synthesisable SystemVerilog, taken
+through the kit's stock OpenROAD flow by `flow/run.sh`. The timed model
+`model/gadvin_model.sv` has the ports of the core. Its model bench measures
+every class of stage, the edge buffers and the arbiters on transistors at the
+same corner and mismatch sample, draws one model instance from those means
+and sigmas, and runs it in Icarus for a direct sweep and for 65,536
+conversions through the test-mode logic.
 
 ## 2. Results
 
@@ -94,8 +104,9 @@ corners that go with them.
 ## 3. Use
 
 The sign-off tool `signoff` is a tool this project needs: it must be on PATH,
-with ngspice, xschem, Magic, KLayout, Icarus Verilog and the IHP SG13G2 kit
-under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While
+with ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD, the
+IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with its
+ihp-sg13g2 platform under `$FLOW_HOME`. Only a run whose last line reads SIGNOFF PASS is signed off. While
 rows stand on the pending list, a run ends in SIGNOFF OPEN.
 
 A quick conversion run at the typical corner netlists the cells, draws and
@@ -128,7 +139,16 @@ The project's tests, then sign-off of every configuration in `signoff/`:
 `.ci/run` runs the same, after it installs what it needs. `make layout`
 draws the section into `build/layout`, and `make crossings` runs each block's
 shortest bench at the crossing corners outside CI and writes
-`doc/crossings.rst`.
+`doc/crossings.rst`. Further targets are listed in the following table; the
+plot scripts need matplotlib (`python3 -m pip install matplotlib`).
+
+| Target                 | What it runs |
+|------------------------|--------------|
+| `make logic`           | the self-checking bench and the reset test of the test-mode logic, in Icarus |
+| `make flow`            | the stock OpenROAD flow of the test-mode logic, with its slack at the slow and fast corners |
+| `make jitter`          | the segment jitter estimate from .noise, at typical |
+| `make model-instances` | 200 model instances at the cold corner; writes `doc/model_instances.rst` and two plots |
+| `make plots`           | the layout plot, and the code width and histogram plots from the last sign-off run |
 
 ## 4. Layout of the repository
 
@@ -141,9 +161,11 @@ The folders of the project are listed in the following table.
 | `spice/`    | hand-written SPICE: lines, parity gates, flops, Gray-to-binary, core |
 | `benches/`  | ngspice decks, one per bench |
 | `measure/`  | Python measurements that turn bench waveforms into figures |
-| `rtl/`      | SystemVerilog: the encoding equations |
-| `tests/`    | own tests: the measurements, the encoding proof; planted faults |
+| `rtl/`      | SystemVerilog: the encoding equations, the test-mode logic |
+| `model/`    | timed model, its testbenches and the model bench's decks and command |
+| `flow/`     | stock OpenROAD flow script and settings of the test-mode logic |
+| `tests/`    | own tests: the measurements, the encoding proof, the logic benches; planted faults |
 | `crossings/`| configuration of the crossing runs, outside CI |
-| `scripts/`  | netlisting of the cells, the crossing runs |
+| `scripts/`  | netlisting of the cells, the crossing runs, the logic run, plot generators |
 | `signoff/`  | sign-off configuration, the locked limits and the pending list |
-| `doc/`      | design review findings, design notes, crossing record |
+| `doc/`      | datasheet and its plots, design review findings, design notes, crossing record |
