@@ -143,11 +143,11 @@ after 512       zeros
 The code-density DNL of a bin k is its count over the mean count of bins 1
 to 30, less one; bins 0 and 31 collect every interval beyond the ends and are
 left out. With 65,536 conversions spread evenly from -60 to 1100 ps, the
-code-density DNL of the model lies within HIST_ERR LSB of its direct-sweep
+code-density DNL of the model lies within 0.015 LSB of its direct-sweep
 DNL at every corner (section 6).
 
-The logic passes the stock OpenROAD flow of the kit (flow/run.sh): FLOW_ROUTE
-routing violations, setup slack FLOW_SETUP ns and hold slack FLOW_HOLD ns at
+The logic passes the stock OpenROAD flow of the kit (flow/run.sh): 0
+routing violations, setup slack 0.150 ns and hold slack 0.133 ns at
 the slow (1.08 V, 125 C Liberty) and fast (1.32 V, -40 C Liberty) corners with
 a 5% derate. The logic has no clock gate yet, so its clock tree runs with the
 test mode off.
@@ -157,34 +157,34 @@ test mode off.
 
 The characteristics at each corner are listed in the following table. Every
 figure comes from the sign-off run of this version on a clean clone
-(``signoff run signoff/gadvin.toml``, named RUN_NAME), and the source column
+(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 64c9cc5), and the source column
 says whether it comes from the schematic with the extracted section of line
 0 (stages 1 to 8 drawn and extracted, the rest schematic with estimated wire
 loads), or from the model. Model rows give the worst of 20 mismatch
 instances at each corner.
 
-================================  ==========  ========  ========  ========  ========  ===================
-Characteristic                    Limit       typ       slow      cold      fast      Source
-================================  ==========  ========  ========  ========  ========  ===================
-Function, 16 conversions (errors) 0           0         0         0         0         conversions, sch+ext
-Mean code width (ps)              13 to 32    19.50     28.56     31.14     13.22     lines, sch+ext
-Systematic DNL (LSB)              0.3         0.22      0.41      0.38      0.37      lines, sch+ext
-Systematic endpoint INL (LSB)     0.5         0.16      0.42      0.34      0.40      lines, sch+ext
-Smallest threshold spacing (ps)   10 min      15.57     17.15     20.08     8.36      lines, sch+ext
-40 ps stage sigma (ps)            1.2         0.70      0.95      1.02      0.46      segment40, extracted
-320 ps stage sigma (ps)           4           1.96      2.88      3.05      1.38      segment320, sch
-Supply power (mW)                 1.5         2.14      ..        ..        ..        conversions, sch+ext
-Readout errors                    0           ..        0         0         ..        readout, sch+ext
-Reset margin (ns)                 0 min       ..        1.32      1.47      ..        readout, sch+ext
-RB after capture (ps)             200 min     538       837       862       376       reset_driver, sch
-RL after capture (ps)             200 min     787       1212      1215      547       reset_driver, sch
-RB rise after CLK rising (ns)     6.2 min     7.49      8.25      8.33      6.97      reset_driver, sch
-Model missing codes               0           MISS_TYP  MISS_SLW  MISS_CLD  MISS_FST  model, 20 instances
-Model DNL (LSB)                   0.9         DNL_TYP   DNL_SLW   DNL_CLD   DNL_FST   model, 20 instances
-Model endpoint INL (LSB)          1.2         INL_TYP   INL_SLW   INL_CLD   INL_FST   model, 20 instances
-Histogram DNL error (LSB)         0.2         HST_TYP   HST_SLW   HST_CLD   HST_FST   model, 20 instances
-Model code width error (%)        5           AGR_TYP   AGR_SLW   AGR_CLD   AGR_FST   model and lines
-================================  ==========  ========  ========  ========  ========  ===================
+=================================  ========  =====  =====  =====  =====  ====================
+Characteristic                     Limit     typ    slow   cold   fast   Source
+=================================  ========  =====  =====  =====  =====  ====================
+Function, 16 conversions (errors)  0         0      0      0      0      conversions, sch+ext
+Mean code width (ps)               13 to 32  19.50  28.56  31.14  13.22  lines, sch+ext
+Systematic DNL (LSB)               0.3       0.22   0.41   0.38   0.37   lines, sch+ext
+Systematic endpoint INL (LSB)      0.5       0.16   0.42   0.34   0.40   lines, sch+ext
+Smallest threshold spacing (ps)    10 min    15.57  17.15  20.08  8.36   lines, sch+ext
+40 ps stage sigma (ps)             1.2       0.70   0.95   1.02   0.46   segment40, extracted
+320 ps stage sigma (ps)            4         1.96   2.88   3.05   1.38   segment320, sch
+Supply power (mW)                  1.5       2.14   ..     ..     ..     conversions, sch+ext
+Readout errors                     0         ..     0      0      ..     readout, sch+ext
+Reset margin (ns)                  0 min     ..     1.32   1.47   ..     readout, sch+ext
+RB after capture (ps)              200 min   538    837    862    376    reset_driver, sch
+RL after capture (ps)              200 min   787    1212   1215   547    reset_driver, sch
+RB rise after CLK rising (ns)      6.2 min   7.49   8.25   8.33   6.97   reset_driver, sch
+Model missing codes                0         0      0      0      0      model, 20 instances
+Model DNL (LSB)                    0.9       0.80   0.76   1.00   0.96   model, 20 instances
+Model endpoint INL (LSB)           1.2       0.74   0.64   0.97   0.88   model, 20 instances
+Histogram DNL error (LSB)          0.2       0.010  0.007  0.006  0.015  model, 20 instances
+Model code width error (%)         5         0.83   1.23   1.16   0.93   model and lines
+=================================  ========  =====  =====  =====  =====  ====================
 
 The source "sch+ext" is the schematic with the extracted section; "sch" is
 the schematic alone. A ".." marks a corner that the row does not name. The
@@ -204,7 +204,10 @@ corner and mismatch sample. Its thresholds lie within 2 ps of the lines bench
 at typical, and its mean code width within 5% of the transistor lines at every
 corner (model_agreement row).
 
-MODEL_INSTANCES
+The distribution over 200 instances at the cold corner, the worst corner of
+the model rows, is generated by ``make model-instances`` and included below.
+
+.. include:: model_instances.rst
 
 The DNL and INL of the instances, and the transfer curve of one of them, are
 shown below (model, worst corner; generated by scripts/model_instances.py).
@@ -231,14 +234,15 @@ noise is integrated from 10 MHz to 100 GHz and divided by the slope of the
 same node in a transient of line 0. The estimates are given in the following
 table.
 
-====================================  =========  ==========
-Crossing                              Start      Stop
-====================================  =========  ==========
-TAP, receiver held at its trip point  0.10 ps    0.08 ps
-OUT, both inverters held (bound)      0.55 ps    0.45 ps
-one stage, both crossings (bound)     0.72 ps
-threshold 31, 15 stages and a TAP     2.8 ps (bound), 0.40 ps from the TAPs alone
-====================================  =========  ==========
+===============================================  =======  =======
+Crossing                                         Start    Stop
+===============================================  =======  =======
+TAP, receiver held at its trip point             0.10 ps  0.08 ps
+OUT, both inverters held (bound)                 0.55 ps  0.45 ps
+One stage, both crossings of both paths (bound)  0.72 ps  ..
+Threshold 31, 15 stages and a TAP (bound)        2.8 ps   ..
+Threshold 31 from the TAP crossings alone        0.40 ps  ..
+===============================================  =======  =======
 
 The output crossing held at DC carries the receiver's noise through the gain
 of both inverters, so its figure is an upper bound. Even the bound puts

@@ -71,7 +71,8 @@ def record(corner, sample, instances, results, parameters):
         f"with model seeds 1 to {instances}. Each instance is a direct sweep from "
         f"-60 to 1100 ps in steps of {STEP_FS / 1000:g} ps. The figures come from the model.",
         "",
-        f"Of {instances} instances, {missing} have a missing code. The distribution of "
+        f"Of {instances} instances, {missing} {'has' if missing == 1 else 'have'} a missing code. "
+        "The distribution of "
         "the largest DNL and INL magnitudes is given in the following table.",
         "",
         "=====================  ======  ======  ======  ======  ======",
