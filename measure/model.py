@@ -180,10 +180,10 @@ def parameters(segments, buffers, offsets):
                                       for delay in segments[other, side]] for other in group])
                 rows.append((f"{name}_{side}_{quantity}", _mean(values), sigma))
 
-    # arbiters
+    # arbiters, whose offsets are read in ps
+    rows = [(name, mean * 1e12, sigma * 1e12) for name, mean, sigma in rows]
     rows.append(("arbiter", _mean(offsets), _sigma(offsets)))
-    return [(name, mean * 1e12 if name != "arbiter" else mean,
-             sigma * 1e12 if name != "arbiter" else sigma) for name, mean, sigma in rows]
+    return rows
 
 
 def parameter_file(rows):

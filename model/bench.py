@@ -78,7 +78,8 @@ def icarus(name, sources, arguments, folder):
     binary = folder / f"{name}.vvp"
     say(f"Icarus {name}")
     try:
-        built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+        built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary),
+                                *map(str, sources)],
                                text=True, capture_output=True, timeout=TIMEOUT_S)
         if built.returncode != 0:
             raise MeasureError(f"iverilog failed on {name}: {built.stderr.strip()}")

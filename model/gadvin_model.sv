@@ -6,16 +6,17 @@
 
 // Each segment has a tap delay (input to its TAP), a drive delay (TAP to the
 // next segment's input) and a latch delay (TAP through the arbiter's input
-// inverter to the latch), for the start and the stop path. The edge buffers add a delay common to the five lines and a branch
-// delay for each line. Every delay and every arbiter offset of one instance is
-// drawn once, at time 0, from the normal distributions of its stage class in
-// the parameter file (+model_params), with the seed +model_seed.
+// inverter to the latch), for the start and the stop path. The edge buffers
+// add a delay common to the five lines and a branch delay for each line.
+// Every delay and every arbiter offset of one instance is drawn once, at time
+// 0, from the normal distributions of its stage class in the parameter file
+// (+model_params), with the seed +model_seed.
 //
 // An arbiter passes (START won) when START reaches its latch earlier than
-// STOP does, by more than the latch's offset. The states are captured on the falling CLK edge, as the
-// circuit's output flops do; VALID is the start path reaching the end of
-// line 0 by then. RB then clears the arm latches and the lines, and edges
-// are ignored until it rises RESET_FS later.
+// STOP does, by more than the latch's offset. The states are captured on the
+// falling CLK edge, as the circuit's output flops do; VALID is the start path
+// reaching the end of line 0 by then. RB then clears the arm latches and the
+// lines, and edges are ignored until it rises RESET_FS later.
 
 module gadvin_model (
     input  logic       START,
@@ -50,11 +51,11 @@ module gadvin_model (
     longint  start_time, stop_time;
     logic    started, stopped;
 
-    logic [16:1] line0, state0;
-    logic [8:1]  line1, state1;
-    logic [4:1]  line2, state2;
-    logic [2:1]  line3, state3;
-    logic [1:1]  line4, state4;
+    logic [16:1] state0;
+    logic [8:1]  state1;
+    logic [4:1]  state2;
+    logic [2:1]  state3;
+    logic [1:1]  state4;
     logic [4:0]  gray, code;
     logic        done;
 
@@ -209,20 +210,12 @@ module gadvin_model (
     // Lines and arbiters at the capture edge
     // ==========================================================================
 
-    always_comb begin
-        line0 = state0;
-        line1 = state1;
-        line2 = state2;
-        line3 = state3;
-        line4 = state4;
-    end
-
     gadvin_encode encode (
-        .line0 (line0),
-        .line1 (line1),
-        .line2 (line2),
-        .line3 (line3),
-        .line4 (line4),
+        .line0 (state0),
+        .line1 (state1),
+        .line2 (state2),
+        .line3 (state3),
+        .line4 (state4),
         .gray  (gray),
         .code  (code)
     );

@@ -11,10 +11,6 @@
 
 module histogram_tb;
 
-    localparam longint HALF_PERIOD = 5_000_000;     // 100 MHz
-    localparam longint LAUNCH      = 300_000;
-    localparam longint PULSE       = 1_000_000;
-
     logic       START, STOP, RST, CLK, TEST_EN, SCLK, SOUT;
     logic [4:0] CODE;
     logic       VALID;
@@ -35,18 +31,7 @@ module histogram_tb;
         .SOUT    (SOUT)
     );
 
-    initial CLK = 1'b0;
-    always #(HALF_PERIOD) CLK = !CLK;
-
-    task automatic convert(input longint gap);
-        longint first, second;
-        first  = gap < 0 ? -gap : 0;
-        second = gap < 0 ? 0 : gap;
-        fork
-            begin #(LAUNCH + first)  START = 1'b1; #(PULSE) START = 1'b0; end
-            begin #(LAUNCH + second) STOP  = 1'b1; #(PULSE) STOP  = 1'b0; end
-        join
-    endtask
+    `include "launch.svh"
 
     // VALID as the logic samples it
     always @(posedge CLK)

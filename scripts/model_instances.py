@@ -145,7 +145,7 @@ def main():
     parameters = transistor_run(options.corner, options.sample)
     binary = ROOT / "build/model_instances/sweep.vvp"
     binary.parent.mkdir(parents=True, exist_ok=True)
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary),
                             str(ROOT / "rtl/gadvin_encode.sv"), str(ROOT / "model/gadvin_model.sv"),
                             str(ROOT / "model/sweep_tb.sv")], text=True, capture_output=True)
     if built.returncode != 0:
