@@ -232,6 +232,12 @@ is now 40 ps either way, with the decision read 850 ps after the edges, so
 that a latch near balance settles before it is read. Moving the edge with
 alter instead of alterparam and reset kept the old breakpoints and moved the
 decisions by up to 1.5 ps, so the bisection reloads the circuit each time.
+In the first sign-off run with the model, some latch inputs were read at a
+rise during the supply ramp, which gave arbiter sigmas of 2 to 8 ps and
+missing codes at fast; the latch inputs are now read only after the edges.
+The same run showed that the stage deck ended 50 ps after the last stop
+latch input at cold, and three cold samples lost it; the deck now runs to
+6 ns.
 
 2.20 Model run time
 -------------------
