@@ -131,7 +131,7 @@ jitter: cells layout
 
 # 200 model instances at the worst corner, recorded in the datasheet
 model-instances: cells layout
-	python3 scripts/model_instances.py --corner cold --sample 1 --instances 200
+	python3 scripts/model_instances.py --corner cold --samples 20 --instances 200
 
 # datasheet plots; plot_results reads a finished signoff run
 plots: doc/plots/line40_section.png

@@ -257,6 +257,41 @@ one code, and function_errors stayed 0. The stage, segment, lines and readout
 benches keep 1e-4, because their figures are picoseconds: at 1e-3 the stage
 deltas of the model's stage deck moved by up to 3 ps.
 
+2.22 Sparse solver
+------------------
+
+The KLU solver of ngspice reproduced the default solver's results at
+typical: every delay of the model's stage deck to within 0.001 ps, the lines
+bench's figures to within 2e-6 ps, and the conversions bench's codes, supply
+current and power exactly. It took 60 s against 68 s on the stage deck,
+202 s against 237 s on the lines bench and 10.4 against 11.4 CPU minutes on
+the conversions bench, so both configurations select it for every simulation.
+
+2.23 Model stages by place, and the spread drawn
+------------------------------------------------
+
+The model bench's stage deck held short chains, and one class mean stood for
+every later stage of a line. At cold without mismatch the model's line 0 was
+about 1% short of the lines bench, and its DNL read 0.69 LSB against 0.38 LSB,
+because stages 11 to 15 of line 0 run 0.6 to 1.3 ps slower than stages 10
+and 11 of a four-stage chain: they share their rail with more drivers, and
+the last stage of a line, which drives the dummy, is faster again. Front end
+1 of the stage deck now carries lines 0 to 2 whole, with the start edge
+1.1 ns ahead of the stop edge, and each place of those lines has its own
+class. Front end 2 keeps the twins that give each group its sigma.
+
+Each model instance takes its means from its own mismatch sample, so a class
+mean already carries that sample's mismatch over the square root of its
+instance count. Drawing the whole sigma about it again counted the mismatch
+of a single-instance class twice. An instance now draws sigma times
+sqrt(1 - 1/n) about a mean of n instances, which keeps the measured delay of
+a class of one. At cold the worst DNL of 20 instances went from 1.00 LSB to
+0.90 LSB with the classes by place and to 0.88 LSB with the drawn spread, and
+at fast from 0.96 to 0.95 and 0.78 LSB (model bench on a copy of this version,
+section 4.4). The mean code width agrees with the lines bench
+within 0.43% at cold and 0.02% at fast. The stage deck holds eight more
+stages and runs 0.5 ns longer.
+
 3. Sigma budget
 ===============
 
@@ -357,6 +392,34 @@ to 0.40 LSB, and costs the spacing at fast. The cause, the tracking of note
 105 C: 2.76 ps of spacing and 0.83 LSB of DNL (crossing record, section 3),
 while the code width stays within 15.1 and 31.1 ps at every crossing.
 
+Four further runs looked for the cause of that tracking error. Each ran the
+lines bench at the four corners (extracted section, the landed MIMs) on a copy
+of the netlist with one change, and took the ratio of a later stage's delta
+in line k to 2^k times the mean delta of stages 2 to 16 of line 0. The MIMs
+were not re-centred, so only the spread of each ratio over the four corners
+is compared, in the following table (percent, largest less smallest).
+
+===  ===========================================  =====  =====  =====  =====
+No.  Change against attempt 5                     L1.5   L2.3   L3.2   L4.1
+===  ===========================================  =====  =====  =====  =====
+5    none (landed)                                1.1    2.5    2.6    4.2
+6    receiver length 0.3 um on lines 1 to 4       1.3    1.3    4.5    4.6
+7    0.45 um on lines 1 and 2, 0.6 um on 3 and 4  3.0    1.7    2.4    3.7
+8    rail switches of 12 x 10u, not 4 x 10u       1.1    2.9    5.3    3.2
+9    rails tied to the supply (exploration only)  1.6    3.1    3.5    3.0
+===  ===========================================  =====  =====  =====  =====
+
+The receiver length moves the ratio of the 320 ps stages at cold (from +2.1%
+at 0.3 um to -1.9% at 0.6 um against typical) but leaves it 2.2 to 3.3% low
+at slow at every length. The start rails of lines 2 to 4 droop by 43 to
+64 mV at slow while their stop rails droop by 3 to 27 mV (attempt 5), yet
+stiffer rails, and even rails tied to the supply, leave the slow error in
+place. It therefore lies in the delay of a segment against its MIM at ss and
+105 C. A spread of 3 to 4% on threshold 16 or 24 is 0.5 to 0.6 LSB between
+slow and fast, against the 0.54 LSB that a DNL of 0.3 LSB at slow and a
+spacing of 10 ps at fast leave together, so no MIM setting meets both rows.
+Attempts 6 to 9 were not adopted, and the rows keep the figures of attempt 5.
+
 4.3 Segment sigma
 -----------------
 
@@ -379,7 +442,11 @@ No.  Model                                                       DNL (LSB)
 1    tap-referenced offsets, one front end per class pair        1.20 typ, 3 runs
 2    latch delays, sigma within each class                       0.97 cold, 3 runs
 3    latch delays, sigma of twin stages, arbiter read after      1.00 cold, 0.96
-     its edges (landed)                                          fast, 20 runs
+     its edges                                                   fast, 20 runs
+4    as 3, a class for each place of lines 0 to 2                0.90 cold, 0.95
+                                                                 fast, 20 runs
+5    as 4, each instance draws the spread left about the means   0.88 cold, 0.78
+     of its own transistor run (landed)                          fast, 20 runs
 ===  ==========================================================  ==================
 
 Attempt 1 placed the first-stage thresholds 5% low (note 2.18). Attempt 2
@@ -388,11 +455,8 @@ without mismatch) and read some arbiter offsets from a rise during the supply
 ramp, which gave sigmas of 2 to 8 ps and missing codes at fast in the first
 sign-off run. Attempt 3 compares twin stages of the two front ends and reads
 the latch inputs only after the edges; the arbiter offset sigma is then 0.3
-to 0.5 ps. The row stays open. Each instance starts from the circuit's own
-systematic DNL (0.38 LSB at cold, 0.37 at fast, section 4.2), and without
-mismatch the model adds about 0.3 LSB at cold over the lines bench, because
-one mean stands for the stages of a class that differ by their place in a
-line.
+to 0.5 ps. Attempts 4 and 5 are described in note 2.23. Attempts 4 and 5 ran
+at cold and fast only, on the netlists of this version.
 
 5. Code width over the corners
 ==============================

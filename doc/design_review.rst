@@ -94,9 +94,11 @@ in the following table.
    * - 9
      - TEST_EN gated the bin clock unsynchronised and could give a runt clock.
      - minor
-     - TEST_EN passes two flops before it enables the bins. The clock gate
-       itself is not built (pending list), so no gated clock exists.
-     - logic bench, with TEST_EN toggled during conversions (logic_bench row)
+     - TEST_EN passes two flops before it enables the bins. Each bin has a
+       latch-based clock gate (the kit's sg13g2_lgcp_1 in synthesis) whose
+       enable comes from flops on the free CLK.
+     - logic bench, with TEST_EN toggled during conversions and gated-clock
+       edges counted (logic_bench row); flow setup and hold rows
    * - 10
      - The fault that must move a model figure was missing from the CI time
        budget.

@@ -13,27 +13,29 @@ from measure.edges import Signals, ns
 # Stage deck
 # ==============================================================================
 
-# measured stages of each line's chain in the stage deck, by front end. A
-# chain of lines 0 to 2 ends in one more stage, which loads the last measured
-# one as a line does. Front end 2's line 0 starts with stage 9, which only
-# gives stage 10 a segment driver's edge.
+# measured stages of each line's chain in the stage deck, by front end. Front
+# end 1 carries lines 0 to 2 whole, so each stage has its own class with the
+# rail and the next stage that it has in the core. Front end 2 gives twins of
+# stages 10 and 11 of line 0 and 1 to 3 of line 1; its stage 9 only gives
+# stage 10 a segment driver's edge, and the last stage of each of these two
+# chains, which drives the dummy, is a load.
 CHAINS = {
-    1: {0: range(1, 12),  1: range(1, 4), 2: range(1, 4), 3: range(1, 3), 4: range(1, 2)},
-    2: {0: range(10, 12), 1: range(1, 4), 2: range(1, 4), 3: range(1, 3), 4: range(1, 2)},
+    1: {0: range(1, 17),  1: range(1, 9), 2: range(1, 5), 3: range(1, 3), 4: range(1, 2)},
+    2: {0: range(10, 12), 1: range(1, 4), 2: range(1, 5), 3: range(1, 3), 4: range(1, 2)},
 }
 SECTION_STAGES = range(1, 9)
 LINES          = range(5)
 SIDES          = ("start", "stop")
 
-# Classes whose instances share one sigma. The drawn first and second stages
-# and stage 9, the first schematic stage after the section, have a single
-# instance each and take the sigma of their group. Schematic groups take it
-# from twins in the two front ends, the drawn group from its stages.
+# Classes whose instances share one sigma. A class with a single instance
+# takes the sigma of its group. Schematic groups take it from twins in the two
+# front ends, the drawn group from its stages.
 GROUPS = {
     "l0_drawn_first": "drawn", "l0_drawn_second": "drawn", "l0_drawn": "drawn",
-    "l0_joint": "line0", "l0_later": "line0",
-    "l1_first": "line1", "l1_second": "line1", "l1_later": "line1",
-    "l2_first": "line2", "l2_second": "line2", "l2_later": "line2",
+    **{f"l0_stage{stage}": "line0" for stage in range(9, 17)},
+    "l1_first": "line1", "l1_second": "line1",
+    **{f"l1_stage{stage}": "line1" for stage in range(3, 9)},
+    "l2_first": "line2", "l2_second": "line2", "l2_stage3": "line2", "l2_stage4": "line2",
     "l3_first": "long", "l3_second": "long", "l4_first": "long",
 }
 
@@ -44,10 +46,12 @@ def stage_class(line, stage):
             return "l0_drawn_first"
         if stage == 2:
             return "l0_drawn_second"
-        if stage <= 8:
-            return "l0_drawn"
-        return "l0_joint" if stage == 9 else "l0_later"
-    return f"l{line}_" + ("first" if stage == 1 else "second" if stage == 2 else "later")
+        return "l0_drawn" if stage <= 8 else f"l0_stage{stage}"
+    if stage == 1:
+        return f"l{line}_first"
+    if stage == 2:
+        return f"l{line}_second"
+    return f"l{line}_stage{stage}"
 
 
 def _nodes(front, line, stage, side):
@@ -149,18 +153,31 @@ def _paired(classes):
     return math.sqrt(squares / (2 * pairs))
 
 
+def _left(sigma, count):
+    """Sigma left to draw about a mean of count instances of this run.
+
+    The mean already carries sigma / sqrt(count) of this run's mismatch, so an
+    instance drawn about it takes the rest; a class of one instance keeps the
+    delay measured.
+    """
+    if count < 1:
+        raise MeasureError("a class needs one or more instances")
+    return sigma * math.sqrt(1 - 1 / count)
+
+
 def parameters(segments, buffers, offsets):
-    """Rows of name, mean and sigma in ps for the model's parameter file."""
+    """Rows of name, mean and sigma in ps for the model's parameter file; the
+    sigma is the part left to draw about the mean of this run."""
     if len(buffers) < 2 or any(len(delays) != len(LINES) for delays in buffers):
         raise MeasureError("the edge buffers need two or more instances of five delays")
     rows = []
 
     # buffers: a delay common to the five lines and a branch for each
     common = [_mean(delays) for delays in buffers]
-    rows.append(("buffer", _mean(common), _sigma(common)))
+    rows.append(("buffer", _mean(common), _left(_sigma(common), len(common))))
     for line in LINES:
         branch = [delays[line] - shared for delays, shared in zip(buffers, common)]
-        rows.append((f"buffer_line{line}", _mean(branch), _sigma(branch)))
+        rows.append((f"buffer_line{line}", _mean(branch), _left(_sigma(branch), len(branch))))
 
     # segments
     missing = sorted(set((name, side) for name in GROUPS for side in SIDES) - set(segments))
@@ -178,16 +195,18 @@ def parameters(segments, buffers, offsets):
                 else:
                     sigma = _paired([[(delay[0], delay[1], delay[column])
                                       for delay in segments[other, side]] for other in group])
-                rows.append((f"{name}_{side}_{quantity}", _mean(values), sigma))
+                rows.append((f"{name}_{side}_{quantity}", _mean(values),
+                             _left(sigma, len(values))))
 
     # arbiters, whose offsets are read in ps
     rows = [(name, mean * 1e12, sigma * 1e12) for name, mean, sigma in rows]
-    rows.append(("arbiter", _mean(offsets), _sigma(offsets)))
+    rows.append(("arbiter", _mean(offsets), _left(_sigma(offsets), len(offsets))))
     return rows
 
 
 def parameter_file(rows):
-    lines = ["# name                        mean_ps   sigma_ps"]
+    lines = ["# sigma: the spread left to draw about the mean of this run",
+             "# name                        mean_ps   sigma_ps"]
     for name, mean, sigma in rows:
         if not (math.isfinite(mean) and math.isfinite(sigma)):
             raise MeasureError(f"{name} is {mean} +- {sigma}")

@@ -73,12 +73,11 @@ module gadvin_model (
             if (stage == 1) return "l0_drawn_first";
             if (stage == 2) return "l0_drawn_second";
             if (stage <= 8) return "l0_drawn";
-            if (stage == 9) return "l0_joint";
-            return "l0_later";
+            return $sformatf("l0_stage%0d", stage);
         end
         if (stage == 1) return $sformatf("l%0d_first", line);
         if (stage == 2) return $sformatf("l%0d_second", line);
-        return $sformatf("l%0d_later", line);
+        return $sformatf("l%0d_stage%0d", line, stage);
     endfunction
 
     string  names  [$];

@@ -1,6 +1,6 @@
 gadvin model stages: delays of every stage class on transistors
 * ------------------------------------------------------------------------------
-* stages.sp     stage classes, edge buffers, three front ends
+* stages.sp     stage classes, edge buffers, two front ends
 * ------------------------------------------------------------------------------
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -12,10 +12,10 @@ gadvin model stages: delays of every stage class on transistors
 * its group of classes, under that run's mismatch. Each chain ends in a dummy
 * stage, as a line does.
 *
-* A stage's delays depend on the MIM behind the next resistor, so the last
-* stage of the chains of lines 0 to 2 is a load, not measured: it gives the
-* stage before it the next stage that a line gives. Lines 3 and 4 end in
-* their dummy, as in the core.
+* A stage's delays depend on the MIM behind the next resistor and on the
+* drivers before it on its rail, so front end 1 carries every line whole, as
+* in the core. Front end 2 carries twins of the first stages; the last stage
+* of its chains of lines 0 and 1 is a load, not measured.
 
 * ==============================================================================
 * Supplies, reset and launch
@@ -24,11 +24,11 @@ gadvin model stages: delays of every stage class on transistors
 vmacro vdd  0 pwl(0 0 0.5n {vdd})
 vdrv   vdrv 0 pwl(0 0 0.5n {vdd})
 
-* START at 2.5 ns and STOP 0.9 ns later, beyond the last threshold of every
+* START at 2.5 ns and STOP 1.1 ns later, beyond the last threshold of every
 * chain at cold, so START wins every arbiter, as it does in the stages ahead
 * of the deciding one
 vstartsrc startsrc 0 pwl(0 0 0.5n {vdd} 2.5n {vdd} 2.53n 0)
-vstopsrc  stopsrc  0 pwl(0 0 0.5n {vdd} 3.4n {vdd} 3.43n 0)
+vstopsrc  stopsrc  0 pwl(0 0 0.5n {vdd} 3.6n {vdd} 3.63n 0)
 vrbsrc    rbsrc    0 pwl(0 0 0.5n {vdd} 1.5n {vdd} 1.53n 0)
 
 xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
@@ -52,7 +52,11 @@ x1l0n9 f1l0s8 f1l0p8 f1l0s9 f1l0p9 f1l0ts9 f1l0tr9 f1l0vps f1l0vpp rl vdd 0 vdl_
 x1l0n10 f1l0s9 f1l0p9 f1l0s10 f1l0p10 f1l0ts10 f1l0tr10 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
 x1l0n11 f1l0s10 f1l0p10 f1l0s11 f1l0p11 f1l0ts11 f1l0tr11 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
 x1l0n12 f1l0s11 f1l0p11 f1l0s12 f1l0p12 f1l0ts12 f1l0tr12 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0d f1l0s12 f1l0p12 f1l0sd f1l0pd f1l0vps f1l0vpp rl vdd 0 vdl_dummy
+x1l0n13 f1l0s12 f1l0p12 f1l0s13 f1l0p13 f1l0ts13 f1l0tr13 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
+x1l0n14 f1l0s13 f1l0p13 f1l0s14 f1l0p14 f1l0ts14 f1l0tr14 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
+x1l0n15 f1l0s14 f1l0p14 f1l0s15 f1l0p15 f1l0ts15 f1l0tr15 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
+x1l0n16 f1l0s15 f1l0p15 f1l0s16 f1l0p16 f1l0ts16 f1l0tr16 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
+x1l0d f1l0s16 f1l0p16 f1l0sd f1l0pd f1l0vps f1l0vpp rl vdd 0 vdl_dummy
 
 * line 1
 xrs1l1 f1l1vps rl vdd vdl_rail
@@ -61,7 +65,11 @@ x1l1n1 f1l1s0 f1l1p0 f1l1s1 f1l1p1 f1l1ts1 f1l1tr1 f1l1vps f1l1vpp rl vdd 0 vdl_
 x1l1n2 f1l1s1 f1l1p1 f1l1s2 f1l1p2 f1l1ts2 f1l1tr2 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_second}
 x1l1n3 f1l1s2 f1l1p2 f1l1s3 f1l1p3 f1l1ts3 f1l1tr3 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
 x1l1n4 f1l1s3 f1l1p3 f1l1s4 f1l1p4 f1l1ts4 f1l1tr4 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x1l1d f1l1s4 f1l1p4 f1l1sd f1l1pd f1l1vps f1l1vpp rl vdd 0 vdl_dummy
+x1l1n5 f1l1s4 f1l1p4 f1l1s5 f1l1p5 f1l1ts5 f1l1tr5 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
+x1l1n6 f1l1s5 f1l1p5 f1l1s6 f1l1p6 f1l1ts6 f1l1tr6 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
+x1l1n7 f1l1s6 f1l1p6 f1l1s7 f1l1p7 f1l1ts7 f1l1tr7 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
+x1l1n8 f1l1s7 f1l1p7 f1l1s8 f1l1p8 f1l1ts8 f1l1tr8 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
+x1l1d f1l1s8 f1l1p8 f1l1sd f1l1pd f1l1vps f1l1vpp rl vdd 0 vdl_dummy
 
 * line 2
 xrs1l2 f1l2vps rl vdd vdl_rail
@@ -174,10 +182,19 @@ x2l4d f2l4s1 f2l4p1 f2l4sd f2l4pd f2l4vps f2l4vpp rl vdd 0 vdl_dummy recw=1.5u r
 + v(x2l3n1.xa.sd) v(x2l3n1.yp) v(x2l3n1.xa.rd) v(f2l3s2) v(f2l3p2) v(x2l3n2.ys) v(x2l3n2.xa.sd)
 + v(x2l3n2.yp) v(x2l3n2.xa.rd) v(f2l4s1) v(f2l4p1) v(x2l4n1.ys) v(x2l4n1.xa.sd) v(x2l4n1.yp)
 + v(x2l4n1.xa.rd)
++ v(f1l0s12) v(f1l0p12) v(x1l0n12.ys) v(x1l0n12.xa.sd) v(x1l0n12.yp) v(x1l0n12.xa.rd)
++ v(f1l0s13) v(f1l0p13) v(x1l0n13.ys) v(x1l0n13.xa.sd) v(x1l0n13.yp) v(x1l0n13.xa.rd)
++ v(f1l0s14) v(f1l0p14) v(x1l0n14.ys) v(x1l0n14.xa.sd) v(x1l0n14.yp) v(x1l0n14.xa.rd)
++ v(f1l0s15) v(f1l0p15) v(x1l0n15.ys) v(x1l0n15.xa.sd) v(x1l0n15.yp) v(x1l0n15.xa.rd)
++ v(f1l0s16) v(f1l0p16) v(x1l0n16.ys) v(x1l0n16.xa.sd) v(x1l0n16.yp) v(x1l0n16.xa.rd)
++ v(f1l1s5) v(f1l1p5) v(x1l1n5.ys) v(x1l1n5.xa.sd) v(x1l1n5.yp) v(x1l1n5.xa.rd)
++ v(f1l1s6) v(f1l1p6) v(x1l1n6.ys) v(x1l1n6.xa.sd) v(x1l1n6.yp) v(x1l1n6.xa.rd)
++ v(f1l1s7) v(f1l1p7) v(x1l1n7.ys) v(x1l1n7.xa.sd) v(x1l1n7.yp) v(x1l1n7.xa.rd)
++ v(f1l1s8) v(f1l1p8) v(x1l1n8.ys) v(x1l1n8.xa.sd) v(x1l1n8.yp) v(x1l1n8.xa.rd)
 
 .control
 set num_threads=1
-tran 10p 6n 0 100p
+tran 10p 6.5n 0 100p
 set filetype=binary
 write waves.raw
 .endc

@@ -21,6 +21,7 @@ module gadvin_test (
     logic [1:0]       test_sync;
     logic [2:0]       sclk_sync;
     logic             counting, shift;
+    logic [BINS-1:0]  bin_enables, bin_clocks;
     logic [WIDTH-1:0] counts [0:BINS-1];
     logic [WIDTH-1:0] selected, incremented;
     logic             full;
@@ -43,6 +44,23 @@ module gadvin_test (
     assign shift    = !counting && sclk_sync[1] && !sclk_sync[2];
 
     // ==========================================================================
+    // Bin clock gates
+    // ==========================================================================
+
+    // A bin's clock runs only in a period where that bin counts or the chain
+    // shifts, so the bins take no enable muxes and stay still while the mode
+    // is off.
+    for (genvar bin = 0; bin < BINS; bin++) begin : gates
+        assign bin_enables[bin] = (counting && VALID && CODE == bin) || shift;
+
+        gadvin_clock_gate gate (
+            .CLK       (CLK),
+            .ENABLE    (bin_enables[bin]),
+            .GATED_CLK (bin_clocks[bin])
+        );
+    end
+
+    // ==========================================================================
     // Shared saturating incrementer
     // ==========================================================================
 
@@ -56,19 +74,59 @@ module gadvin_test (
 
     // Bin 0's MSB is SOUT. A shift moves each bin's MSB into the LSB of the
     // bin before it; bin 31 takes a zero.
-    always_ff @(posedge CLK or posedge RST)
-        if (RST) begin
-            for (int i = 0; i < BINS; i++)
-                counts[i] <= '0;
-        end else if (counting) begin
-            if (VALID)
-                counts[CODE] <= incremented;
-        end else if (shift) begin
-            for (int i = 0; i < BINS - 1; i++)
-                counts[i] <= {counts[i][WIDTH-2:0], counts[i+1][WIDTH-1]};
-            counts[BINS-1] <= {counts[BINS-1][WIDTH-2:0], 1'b0};
+    for (genvar bin = 0; bin < BINS; bin++) begin : counters
+        logic shift_in;
+
+        if (bin == BINS - 1) begin : last
+            assign shift_in = 1'b0;
+        end else begin : next
+            assign shift_in = counts[bin + 1][WIDTH-1];
         end
 
+        always_ff @(posedge bin_clocks[bin] or posedge RST)
+            if (RST)
+                counts[bin] <= '0;
+            else if (counting)
+                counts[bin] <= incremented;
+            else
+                counts[bin] <= {counts[bin][WIDTH-2:0], shift_in};
+    end
+
     assign SOUT = counts[0][WIDTH-1];
+
+endmodule
+
+// ==============================================================================
+// Clock gate
+// ==============================================================================
+
+// Synthesis takes the kit's integrated gate, which the flow times and builds
+// its clock tree through as a clock gate. Simulation takes the same function:
+// a latch open while CLK is low, then an AND.
+module gadvin_clock_gate (
+    input  logic CLK,
+    input  logic ENABLE,
+    output logic GATED_CLK
+);
+
+`ifdef SYNTHESIS
+
+    sg13g2_lgcp_1 gate (
+        .CLK  (CLK),
+        .GATE (ENABLE),
+        .GCLK (GATED_CLK)
+    );
+
+`else
+
+    logic enable_latched;
+
+    always_latch
+        if (!CLK)
+            enable_latched <= ENABLE;
+
+    assign GATED_CLK = CLK && enable_latched;
+
+`endif
 
 endmodule

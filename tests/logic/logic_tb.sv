@@ -13,7 +13,7 @@ module logic_tb;
     localparam int  PERIOD   = 10000;       // ps, 100 MHz CLK
     localparam int  SHIFTS   = 5;
     localparam int  TALLIES  = 5;
-    localparam int  SINGLES  = 4;
+    localparam int  SINGLES  = 7;
     localparam int  EXPECTED = SHIFTS * BITS + TALLIES + SINGLES;
     localparam time LIMIT    = 3_000_000_000;   // ps of simulated time
 
@@ -26,6 +26,7 @@ module logic_tb;
     int unsigned conversions [0:BINS-1];
     logic        enable_first, enable_second;
     int unsigned driven, sampled, unknown;
+    int unsigned gated_edges;
 
     int checks, failures, shift_number;
 
@@ -54,6 +55,12 @@ module logic_tb;
 
     always #(PERIOD / 2) CLK = ~CLK;
 
+    // rising edges of every bin's gated clock
+    for (genvar bin = 0; bin < BINS; bin++) begin : gated
+        always @(posedge dut.bin_clocks[bin])
+            gated_edges++;
+    end
+
     // ==========================================================================
     // Scoreboard
     // ==========================================================================
@@ -77,6 +84,12 @@ module logic_tb;
             enable_first  <= TEST_EN;
             enable_second <= enable_first;
         end
+
+    function automatic int unsigned counted;
+        counted = 0;
+        for (int bin = 0; bin < BINS; bin++)
+            counted += conversions[bin];
+    endfunction
 
     function automatic logic [WIDTH-1:0] expected_bin(input int bin);
         return conversions[bin] > FULL ? WIDTH'(FULL) : WIDTH'(conversions[bin]);
@@ -270,7 +283,15 @@ module logic_tb;
         #1000 RST = 1'b0;
         repeat (4) @(posedge CLK);
 
-        // random codes and idle periods
+        // gated clocks still with the mode off, conversions running
+        gated_edges = 0;
+        convert_random(300);
+        repeat (3) @(posedge CLK);
+        check(gated_edges == 0,
+              $sformatf("%0d gated clock edges with TEST_EN low and SCLK still", gated_edges));
+
+        // random codes and idle periods, one gated edge a counted code
+        gated_edges = 0;
         enable(1'b1);
         convert_random(3000);
         enable(1'b0);
@@ -280,7 +301,13 @@ module logic_tb;
                 seen++;
         check(seen == BINS, $sformatf("%0d of %0d codes seen with TEST_EN high", seen, BINS));
         tally("random codes");
+        check(gated_edges == counted() && counted() > 0,
+              $sformatf("%0d gated clock edges for %0d counted codes", gated_edges, counted()));
+        gated_edges = 0;
         shift_out(-1);
+        check(gated_edges == BINS * BITS,
+              $sformatf("%0d gated clock edges in a shift-out, %0d expected", gated_edges,
+                        BINS * BITS));
 
         // TEST_EN toggled, conversions continue through the next shift-out
         fork

@@ -181,12 +181,27 @@ BUFFERS = [[200 * PS] * 5, [204 * PS] * 5]
 
 def test_parameters_give_mean_and_sigma():
     found = rows(model.parameters(segments(), BUFFERS, [0.5, 1.5]))
-    # twins at stage 1 differ by 4 ps
-    assert found["l1_later_start_tap"] == pytest.approx((62, math.sqrt(8)))
-    assert found["l1_later_start_drive"] == pytest.approx((30, 0))
-    assert found["buffer"] == pytest.approx((202, math.sqrt(8)))
+    # twins at stage 1 differ by 4 ps; a mean of three keeps 1/3 of the variance
+    assert found["l1_stage3_start_tap"] == pytest.approx((62, math.sqrt(8 * 2 / 3)))
+    assert found["l1_stage3_start_drive"] == pytest.approx((30, 0))
+    assert found["buffer"] == pytest.approx((202, 2))
     assert found["buffer_line3"] == pytest.approx((0, 0))
-    assert found["arbiter"] == pytest.approx((1.0, math.sqrt(0.5)))
+    assert found["arbiter"] == pytest.approx((1.0, 0.5))
+
+
+def test_sigma_left_to_draw():
+    assert model._left(2.0, 1) == 0
+    assert model._left(2.0, 4) == pytest.approx(math.sqrt(3))
+    assert model._left(2.0, 2) == pytest.approx(math.sqrt(2))
+    with pytest.raises(MeasureError):
+        model._left(2.0, 0)
+
+
+def test_single_instance_keeps_its_delay():
+    delays = segments()
+    delays["l0_stage13", "start"] = [(1, 13, 70 * PS, 30 * PS, 20 * PS)]
+    found = rows(model.parameters(delays, BUFFERS, [0.0, 1.0]))
+    assert found["l0_stage13_start_tap"] == pytest.approx((70, 0))
 
 
 @pytest.mark.parametrize("taps", [(60, 62, 61), (61, 62, 60)])
@@ -194,7 +209,7 @@ def test_paired_sigma_in_both_orders(taps):
     delays = segments(tap_ps=taps)
     found = rows(model.parameters(delays, BUFFERS, [0.0, 1.0]))
     # three classes a group, each with one twin pair 1 ps apart
-    assert found["l2_first_stop_tap"][1] == pytest.approx(math.sqrt(0.5))
+    assert found["l2_first_stop_tap"][1] == pytest.approx(math.sqrt(0.5 * 2 / 3))
     assert found["l2_first_stop_tap"][0] == pytest.approx(61)
 
 
@@ -211,12 +226,12 @@ def test_drawn_group_pools_its_stages():
     found = rows(model.parameters(delays, BUFFERS, [0.0, 1.0]))
     assert found["l0_drawn_start_tap"][0] == pytest.approx(101)
     # squares 6 + 8 + 8 over 5 + 2 + 2 degrees of freedom
-    assert found["l0_drawn_first_start_tap"][1] == pytest.approx(math.sqrt(22 / 9))
+    assert found["l0_drawn_first_start_tap"][1] == pytest.approx(math.sqrt(22 / 9 * 2 / 3))
 
 
 def test_group_without_twins_fails():
     delays = segments()
-    for name in ("l1_first", "l1_second", "l1_later"):
+    for name in [name for name in model.GROUPS if model.GROUPS[name] == "line1"]:
         delays[name, "stop"] = [instance for instance in delays[name, "stop"] if instance[0] == 1]
     with pytest.raises(MeasureError):
         model.parameters(delays, BUFFERS, [0.0, 1.0])
@@ -289,9 +304,20 @@ def test_stage_delays_from_waves(tmp_path):
     assert len(buffers) == 4
     assert buffers[0][4] == pytest.approx(204 * PS, abs=0.01 * PS)
     assert buffers[1][0] == pytest.approx(203 * PS, abs=0.01 * PS)
-    assert len(found["l0_later", "start"]) == 4
-    assert len(found["l0_joint", "stop"]) == 1
+    assert [(front, stage) for front, stage, *_ in found["l0_stage10", "start"]] == [(1, 10), (2, 10)]
+    assert [(front, stage) for front, stage, *_ in found["l0_stage16", "stop"]] == [(1, 16)]
+    assert [(front, stage) for front, stage, *_ in found["l1_stage8", "start"]] == [(1, 8)]
+    assert [(front, stage) for front, stage, *_ in found["l2_stage4", "stop"]] == [(1, 4), (2, 4)]
+    assert len(found["l0_stage9", "stop"]) == 1
     assert found["l4_first", "stop"][0][3] == pytest.approx(STOP_DRIVE, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("line, stage, name", [
+    (0, 2, "l0_drawn_second"), (0, 8, "l0_drawn"), (0, 9, "l0_stage9"), (0, 16, "l0_stage16"),
+    (1, 8, "l1_stage8"), (2, 4, "l2_stage4"), (3, 2, "l3_second"), (4, 1, "l4_first"),
+])
+def test_stage_classes_of_the_chains(line, stage, name):
+    assert model.stage_class(line, stage) == name
 
 
 def test_stage_wave_missing_fails(tmp_path):
