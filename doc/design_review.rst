@@ -132,9 +132,9 @@ in the following table.
      - serious
      - A binding project row holds min_spacing_ps, the signed smallest
        spacing of neighbouring thresholds, at no less than 10 ps at every
-       corner. The row is met at typical and slow and open at cold and fast
-       (design notes, section 2.4). The extracted section is to take its
-       place in line 0 once drawn.
+       corner. The row is met at typical, slow and cold and open at fast
+       (design notes, sections 2.4 and 4.2), on the lines bench with the
+       extracted section in line 0.
      - lines bench (threshold_spacing row)
    * - 14
      - Systematic INL from the arbiter input skew: a start segment's output
@@ -148,7 +148,8 @@ in the following table.
        every arbiter and every next stage sees a buffered edge. The skew at
        the latch inputs is 0.1 to 6 ps at every corner.
      - lines bench, threshold_spacing, systematic_dnl and systematic_inl
-       rows at every corner (the last two are open, design notes section 4)
+       rows at every corner (threshold_spacing and systematic_dnl are open,
+       design notes section 4.2)
    * - 15
      - Parallel lines add each line's accumulated error, so the widest code
        width has a sigma of about 4.7 times the stage sigma.

@@ -53,9 +53,11 @@ their capacitance-only extraction. The layout is signed off on its own by
 The test-mode logic `rtl/gadvin_test.sv` is synthesisable SystemVerilog, taken
 through the kit's stock OpenROAD flow by `flow/run.sh`. The timed model
 `model/gadvin_model.sv` has the ports of the core. Its model bench measures
-every class of stage, the edge buffers and the arbiters on transistors at the
-same corner and mismatch sample, draws one model instance from those means
-and sigmas, and runs it in Icarus for a direct sweep and for 65,536
+each place of lines 0 to 2, the stage classes of lines 3 and 4, the edge
+buffers and the arbiters on transistors at the same corner and mismatch
+sample, draws one model instance about those means with the part of each
+sigma that they do not already carry, and runs it in Icarus for a direct
+sweep and for 65,536
 conversions through the test-mode logic.
 
 ## 2. Results
@@ -63,7 +65,8 @@ conversions through the test-mode logic.
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from the CI run
 of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run`, 2395 s of wall time on 8 cores). Stages 1 to 8 of line 0 are simulated from their extracted layout
+`.ci/run` at commit 0a7640c, 3215 s of wall time on 8 cores with
+`make model-instances` running beside it). Stages 1 to 8 of line 0 are simulated from their extracted layout
 in every bench that holds them; the rest is schematic. Model rows are the
 worst of 20 model instances at each corner, each drawn from the model bench's
 own transistor run of that corner and mismatch sample.
@@ -80,16 +83,16 @@ own transistor run of that corner and mismatch sample.
 | readout             | readout, readout_errors         | 0            | 0               | met |
 | reset_time          | readout, reset_margin_ns        | 0 ns min     | 1.32 (slow)     | met |
 | model_missing_codes | model, missing_codes            | 0            | 0               | met |
-| model_dnl           | model, dnl_lsb                  | 0.9 LSB      | 1.00 (cold) | open |
-| model_dnl_stretch   | model, dnl_lsb                  | 0.6 LSB      | 1.00 (cold) | missed (stretch) |
-| model_inl           | model, inl_lsb                  | 1.2 LSB      | 0.97 (cold) | met |
+| model_dnl           | model, dnl_lsb                  | 0.9 LSB      | 0.88 (cold) | met |
+| model_dnl_stretch   | model, dnl_lsb                  | 0.6 LSB      | 0.88 (cold) | missed (stretch) |
+| model_inl           | model, inl_lsb                  | 1.2 LSB      | 0.74 (slow) | met |
 | histogram_dnl       | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast) | met |
-| model_agreement     | model, code_width_error_pct     | 5%           | 1.23 (slow) | met |
+| model_agreement     | model, code_width_error_pct     | 5%           | 0.43 (cold) | met |
 | logic_bench         | logic, failures                 | 0            | 0               | met |
 | logic_reset         | logic, unknown_outputs          | 0            | 0               | met |
 | flow_routing        | flow, route_violations          | 0            | 0               | met |
-| flow_setup          | flow, setup_slack_ns            | 0 ns min     | 0.150           | met |
-| flow_hold           | flow, hold_slack_ns             | 0 ns min     | 0.133           | met |
+| flow_setup          | flow, setup_slack_ns            | 0 ns min     | 0.270           | met |
+| flow_hold           | flow, hold_slack_ns             | 0 ns min     | 0.097           | met |
 | threshold_spacing   | lines, min_spacing_ps           | 10 ps min    | 8.36 (fast)     | open |
 | systematic_dnl      | lines, dnl_lsb                  | 0.3 LSB      | 0.41 (slow)     | open |
 | systematic_inl      | lines, inl_lsb                  | 0.5 LSB      | 0.42 (slow)     | met |
