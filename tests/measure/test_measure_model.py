@@ -181,7 +181,8 @@ BUFFERS = [[200 * PS] * 5, [204 * PS] * 5]
 
 def test_parameters_give_mean_and_sigma():
     found = rows(model.parameters(segments(), BUFFERS, [0.5, 1.5]))
-    # twins at stage 1 differ by 4 ps; a mean of three keeps 1/3 of the variance
+    # twins at stage 1 differ by 4 ps; a mean of three already carries a third
+    # of the variance, so two thirds are left to draw
     assert found["l1_stage3_start_tap"] == pytest.approx((62, math.sqrt(8 * 2 / 3)))
     assert found["l1_stage3_start_drive"] == pytest.approx((30, 0))
     assert found["buffer"] == pytest.approx((202, 2))
