@@ -6,9 +6,10 @@ CELLS   := edge_buffer segment_start segment_stop arbiter reset_driver
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/gadvin.sim.conversions/spec/conversions/typ
 QUICK   := build/signoff/gadvin.sim.conversions_short/spec/conversions_short/typ
+BUDGET  := build/signoff/gadvin.sim.power_budget/spec/power_budget/typ
 
 .PHONY: all cells layout test check signoff conversion conversion-full crossings logic flow \
-        jitter model-instances plots clean
+        jitter power-budget model-instances plots clean
 
 all: cells layout
 
@@ -16,7 +17,8 @@ all: cells layout
 # Netlists
 # ==============================================================================
 
-cells: $(CELLS:%=build/cells/%.spice) build/spice/line40_section.spice
+cells: $(CELLS:%=build/cells/%.spice) build/spice/line40_section.spice \
+       build/spice/gadvin_core_supplies.spice
 
 build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $* build/cells
@@ -24,6 +26,9 @@ build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 build/spice/line40_section.spice: cells/line40_section.sch cells/line40_section.sym \
 		$(CELLS:%=cells/%.sym) scripts/netlist_cell.sh
 	scripts/netlist_cell.sh line40_section build/spice own
+
+build/spice/gadvin_core_supplies.spice: spice/gadvin_core.spice scripts/split_supplies.py
+	python3 scripts/split_supplies.py $< -o $@
 
 # ==============================================================================
 # Layout
@@ -45,7 +50,7 @@ build/layout/line40_section.gds: layout/line40_section.tcl
 # ==============================================================================
 
 test: cells
-	python3 -m pytest -q -p no:cacheprovider tests/measure
+	python3 -m pytest -q -p no:cacheprovider tests/measure tests/netlist
 	tests/encoding/run.sh
 
 # ==============================================================================
@@ -65,7 +70,7 @@ check: test signoff
 # printed every 30 s. The reporter runs in the background, so that Ctrl-C
 # reaches signoff and ngspice. The codes are printed even when signoff fails,
 # as it does while a row such as power is missed; its status is kept.
-# arguments: bench, run folder, minutes expected
+# arguments: bench, run folder, minutes expected, measure
 define simulate
 bench=$(1); run=$(2); stamp=build/$(1).started; shell=$$$$; \
 touch $$stamp; started=$$(date +%s); \
@@ -89,7 +94,7 @@ status=$$?; \
 kill $$reporter 2> /dev/null; \
 rm -f $$stamp; \
 cat build/$$bench.sim.log; \
-python3 -m measure.conversions $$run/waves.raw || exit 1; \
+python3 -m measure.$(4) $$run/waves.raw || exit 1; \
 exit $$status
 endef
 
@@ -100,7 +105,7 @@ conversion:
 	@echo "==== drawing the section"
 	@$(MAKE) -s --no-print-directory layout
 	@echo "==== extracting the section, simulating 4 conversions at typ (about 3 minutes)"
-	@$(call simulate,conversions_short,$(QUICK),3)
+	@$(call simulate,conversions_short,$(QUICK),3,conversions)
 
 # the 16 conversions of the function rows, in about 9 minutes
 conversion-full:
@@ -109,7 +114,7 @@ conversion-full:
 	@echo "==== drawing the section"
 	@$(MAKE) -s --no-print-directory layout
 	@echo "==== extracting the section, simulating 16 conversions at typ (about 9 minutes)"
-	@$(call simulate,conversions,$(RUN),9)
+	@$(call simulate,conversions,$(RUN),9,conversions)
 
 # block benches at the crossing corners, outside CI
 crossings: cells layout
@@ -128,6 +133,11 @@ flow:
 # segment jitter, estimated from .noise, at the typical corner
 jitter: cells layout
 	signoff sim signoff/gadvin.toml jitter --corner typ
+
+# energy of each block a conversion at typ, outside CI
+power-budget: cells layout
+	@echo "==== simulating 4 conversions at typ, a supply branch for each block"
+	@$(call simulate,power_budget,$(BUDGET),5,power_budget)
 
 # 200 model instances at the worst corner, recorded in the datasheet
 model-instances: cells layout

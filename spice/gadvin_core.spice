@@ -4,6 +4,10 @@
 *
 * Arbiter outputs are named l<line>s<stage> (START won) and l<line>r<stage>
 * (STOP won). The parity gates read TS of odd stages and TR of even ones.
+*
+* scripts/split_supplies.py writes gadvin_core_supplies from this subcircuit,
+* with a supply port for each block, for the power budget. A new instance
+* needs its supply in that script's table.
 
 .subckt gadvin_core START STOP RST CLK CODE0 CODE1 CODE2 CODE3 CODE4 VALID VDD VSS
 

@@ -163,6 +163,7 @@ plot scripts need matplotlib (`python3 -m pip install matplotlib`).
 | `make logic`           | the self-checking bench and the reset test of the test-mode logic, in Icarus |
 | `make flow`            | the stock OpenROAD flow of the test-mode logic, with its slack at the slow and fast corners |
 | `make jitter`          | the segment jitter estimate from .noise, at typical |
+| `make power-budget`    | the energy a conversion of each block, on its own supply branch, over four conversions at typical |
 | `make model-instances` | 200 model instances at the cold corner; writes `doc/model_instances.rst` and two plots |
 | `make plots`           | the layout plot, and the code width and histogram plots from the last sign-off run |
 
@@ -175,13 +176,13 @@ The folders of the project are listed in the following table.
 | `cells/`    | xschem leaf cells with symbols, and line40_section |
 | `layout/`   | Magic Tcl script of the drawn section |
 | `spice/`    | hand-written SPICE: lines, parity gates, flops, Gray-to-binary, core |
-| `benches/`  | ngspice decks, one per bench |
+| `benches/`  | ngspice decks, one per bench, and the stimulus shared by conversions_short and power_budget |
 | `measure/`  | Python measurements that turn bench waveforms into figures |
 | `rtl/`      | SystemVerilog: the encoding equations, the test-mode logic |
 | `model/`    | timed model, its testbenches and the model bench's decks and command |
 | `flow/`     | stock OpenROAD flow script and settings of the test-mode logic |
-| `tests/`    | own tests: the measurements, the encoding proof, the logic benches; planted faults |
+| `tests/`    | own tests: the measurements, the supply split of the core, the encoding proof, the logic benches; planted faults |
 | `crossings/`| configuration of the crossing runs, outside CI |
-| `scripts/`  | netlisting of the cells, the crossing runs, the logic run, plot generators |
+| `scripts/`  | netlisting of the cells, the supply split of the core, the crossing runs, the logic run, plot generators |
 | `signoff/`  | sign-off configuration, the locked limits and the pending list |
 | `doc/`      | datasheet and its plots, design review findings, design notes, crossing record |
