@@ -102,13 +102,14 @@ conversion:
 	@echo "==== extracting the section, simulating 4 conversions at typ (about 3 minutes)"
 	@$(call simulate,conversions_short,$(QUICK),3)
 
-# the 16 conversions of the function rows, in about 9 minutes
+# a period interrupted by RST, then the 16 conversions of the function rows,
+# in about 9 minutes
 conversion-full:
 	@echo "==== netlisting the cells"
 	@$(MAKE) -s --no-print-directory cells
 	@echo "==== drawing the section"
 	@$(MAKE) -s --no-print-directory layout
-	@echo "==== extracting the section, simulating 16 conversions at typ (about 9 minutes)"
+	@echo "==== extracting the section, simulating an interrupted period and 16 conversions at typ (about 9 minutes)"
 	@$(call simulate,conversions,$(RUN),9)
 
 # block benches at the crossing corners, outside CI

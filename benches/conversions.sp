@@ -1,4 +1,4 @@
-gadvin conversions: 16 conversions at 100 MS/s, -40 to 1050 ps
+gadvin conversions: 16 conversions at 100 MS/s, -40 to 1050 ps, after one interrupted by RST
 * ------------------------------------------------------------------------------
 * conversions.sp     whole-core conversions and supply power
 * ------------------------------------------------------------------------------
@@ -21,12 +21,19 @@ vdrv   vdrv 0 pwl(0 0 1n {vdd})
 * CLK rises at 2 ns + k * 10 ns; RST falls at 3 ns. The sources are
 * inverted by the kit inverters that drive the pins.
 vclksrc clksrc 0 pulse({vdd} 0 2n 30p 30p 4.97n 10n)
-vrstsrc rstsrc 0 pwl(0 0 3n 0 3.03n {vdd})
 
-* START 0.2 ns after each CLK edge from 12 ns. STOP runs with a period 1090/15 ps
-* longer, so the interval steps evenly from -40 ps to 1050 ps over 16 periods.
+* The period at 12 ns is interrupted. RST is high from 12.6 to 13.6 ns, after
+* START and STOP have launched and before the capture, and is released while
+* both inputs are still high. That period must read no VALID.
+vrstsrc rstsrc 0 pwl(0 0 3n 0 3.03n {vdd} 12.6n {vdd} 12.63n 0 13.6n 0 13.63n {vdd})
+
+* START 0.2 ns after each CLK edge from 12 ns, STOP 0.2 ns after it in the
+* interrupted period. From 22 ns STOP runs with a period 1090/15 ps longer, so
+* the interval steps evenly from -40 ps to 1050 ps over 16 conversions. The
+* second STOP source is in series and takes the interrupted pulse alone.
 vstartsrc startsrc 0 pulse({vdd} 0 12.2n 30p 30p 2.97n 10n)
-vstopsrc  stopsrc  0 pulse({vdd} 0 12.16n 30p 30p 2.97n {10n+1090p/15})
+vstopsrc  stopsrc  stopmid pulse({vdd} 0 22.16n 30p 30p 2.97n {10n+1090p/15})
+vstopint  stopmid  0 pwl(0 0 12.4n 0 12.43n {-vdd} 15.4n {-vdd} 15.43n 0)
 
 xdrvclk   clk   clksrc   vdrv 0 sg13g2_inv_2
 xdrvrst   rst   rstsrc   vdrv 0 sg13g2_inv_2
@@ -62,13 +69,13 @@ set num_threads=1
 * The codes lie 70 ps apart and power is a charge, so a relative tolerance
 * of 1e-3 serves here; it runs about three times faster than 1e-4.
 option reltol=1e-3
-tran 20p 172.1n
+tran 20p 182.1n
 
-* macro supply power over the 16 conversion periods; measured here, because
-* ngspice evaluates netlist measures a second time in batch mode and fails
-* on a param measure there
-meas tran macro_current avg i(vmacro) from=12n to=172n
-meas tran macro_supply  avg v(vdd)    from=12n to=172n
+* macro supply power over the 16 conversion periods, without the interrupted
+* one; measured here, because ngspice evaluates netlist measures a second time
+* in batch mode and fails on a param measure there
+meas tran macro_current avg i(vmacro) from=22n to=182n
+meas tran macro_supply  avg v(vdd)    from=22n to=182n
 let power_mw = -macro_current * macro_supply * 1e3
 echo "power_mw = $&power_mw"
 

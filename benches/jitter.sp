@@ -57,6 +57,11 @@ xhparb vddh hp_tap hp_ts hp_tr vddh 0 arbiter
 .control
 set num_threads=1
 
+* The configuration selects KLU, and ngspice stops a noise analysis under it.
+* The default solver is restored before the first analysis, so that the
+* slopes and the noise come from the same solver.
+option sparse
+
 * slopes at half supply, from the 40% and 60% crossings
 tran 10p 5n 0 50p
 meas tran level find v(vdd) at=2n

@@ -16,7 +16,8 @@ VSS  vss     0 0
 VCLK clk_n 0 pulse({vdd} 0 2n 30p 30p 4.97n 10n)
 
 * RST high from power-up to 13 ns, then again from 33.5 to 34.5 ns,
-* inside the CLK high phase where RB is normally high
+* inside the CLK high phase where RB is normally high. RB stays low after
+* each release until the reset pulse of the next falling CLK edge ends.
 VRST rst_n 0 pwl(0 0 13n 0 13.03n {vdd} 33.5n {vdd} 33.53n 0 34.5n 0 34.53n {vdd})
 
 xclk_drv clk clk_n vdd vss sg13g2_inv_2
@@ -48,7 +49,7 @@ xbuf_stop  vss rb out_stop0 out_stop1 out_stop2 out_stop3 out_stop4 vdd vss edge
 * Measurements
 * ==============================================================================
 
-.tran 10p 40n
+.tran 10p 45n
 
 * period from the CLK rising edge at 22 ns
 .meas tran clk_rise   when v(clk)='vdd/2' td=21n rise=1
@@ -70,11 +71,17 @@ xbuf_stop  vss rb out_stop0 out_stop1 out_stop2 out_stop3 out_stop4 vdd vss edge
 .meas tran rb_fall_time_ps param='rb_fall_time*1e12'
 .meas tran rb_rise_time_ps param='rb_rise_time*1e12'
 
-* RB low through power-up and the second RST pulse, high again after it
+* RB low through power-up and the second RST pulse, high again once the
+* reset pulse after it has ended
 .meas tran rb_power_up max v(rb) from=1n to=13n
 .meas tran rb_in_rst   max v(rb) from=34.1n to=34.5n
-.meas tran rb_after    find v(rb) at=36n
+.meas tran rb_after    find v(rb) at=41.8n
 .meas tran rb_rst_ok   param='(rb_power_up < 0.1*vdd) && (rb_in_rst < 0.1*vdd) && (rb_after > 0.9*vdd)'
+
+* RB still low from the release of RST to the reset pulse, so that inputs
+* still high at the release launch nothing
+.meas tran rb_released max v(rb) from=34.6n to=37.5n
+.meas tran rb_hold_ok  param='rb_released < 0.1*vdd'
 
 * no RB glitch where CLK rises and the delay stages recover
 .meas tran rb_high_min min v(rb) from=31n to=33.4n

@@ -37,9 +37,9 @@ the delays recover, to
 avoid an RB glitch when
 CLK rises} 1320 -340 0 0 0.2 0.2 {}
 T {RST override
-RBN = !(P RSTB)
-RB low while RST
-is high} 1660 -340 0 0 0.2 0.2 {}
+RBN = !(P RSTB HOLDB)
+RB low while RST is
+high or HOLD is set} 1660 -340 0 0 0.2 0.2 {}
 T {RB driver 8u/4u
 two edge buffer RB
 pins and 10 fF wire} 1900 -240 0 0 0.2 0.2 {}
@@ -73,8 +73,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 140 0 0 {name=M19 l=0.13u w=1.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 240 0 0 {name=M20 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -80 0 0 {name=M21 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -80 0 0 {name=M22 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 40 0 0 {name=M23 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=M24 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 40 0 0 {name=M23 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=M24 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -80 0 0 {name=M25 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 40 0 0 {name=M26 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -80 0 0 {name=M27 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 1720 70 0 0 {name=l100 lab=NR}
 C {lab_pin.sym} 1680 140 0 0 {name=l101 lab=RSTB}
 C {lab_pin.sym} 1720 110 0 0 {name=l102 lab=NR}
 C {lab_pin.sym} 1720 140 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 1720 170 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 1720 170 0 0 {name=l104 lab=NR2}
 C {lab_pin.sym} 1920 -80 0 0 {name=l105 lab=RBN}
 C {lab_pin.sym} 1960 -110 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 1960 -80 0 0 {name=l107 lab=VDD}
@@ -260,3 +260,75 @@ C {sg13g2_pr/cap_cpara.sym} 1520 460 0 0 {name=C15 model=cparasitic C=20f spicep
 C {lab_pin.sym} 1520 430 0 0 {name=l209 lab=RL}
 C {lab_pin.sym} 1520 490 0 0 {name=l210 lab=VSS}
 C {opin.sym} 2500 -200 0 0 {name=p20 lab=RL}
+T {third RBN input
+M31 1u: holds RBN high
+once RST is low, RSTB
+has pulled it up already
+M32, M23, M24 3u: three
+in series pull RBN down
+as fast as two of 2u} 2660 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -80 0 0 {name=M31 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 -80 0 0 {name=l300 lab=HOLDB}
+C {lab_pin.sym} 2720 -110 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} 2720 -80 0 0 {name=l302 lab=VDD}
+C {lab_pin.sym} 2720 -50 0 0 {name=l303 lab=RBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 40 0 0 {name=M32 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 40 0 0 {name=l304 lab=HOLDB}
+C {lab_pin.sym} 2720 10 0 0 {name=l305 lab=NR2}
+C {lab_pin.sym} 2720 40 0 0 {name=l306 lab=VSS}
+C {lab_pin.sym} 2720 70 0 0 {name=l307 lab=VSS}
+T {RST hold latch
+HOLD = !(RSTB HOLDB)
+HOLDB = !(P HOLD)
+RST sets it, the first
+RB pulse after RST clears
+it, so no line launches in
+the period RST ends in} 2880 -340 0 0 0.2 0.2 {}
+T {1u/1u: only RST and P
+switch it, a few fF a node} 2880 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -80 0 0 {name=M33 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 -80 0 0 {name=l308 lab=RSTB}
+C {lab_pin.sym} 2920 -110 0 0 {name=l309 lab=VDD}
+C {lab_pin.sym} 2920 -80 0 0 {name=l310 lab=VDD}
+C {lab_pin.sym} 2920 -50 0 0 {name=l311 lab=HOLD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -80 0 0 {name=M34 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 -80 0 0 {name=l312 lab=HOLDB}
+C {lab_pin.sym} 3020 -110 0 0 {name=l313 lab=VDD}
+C {lab_pin.sym} 3020 -80 0 0 {name=l314 lab=VDD}
+C {lab_pin.sym} 3020 -50 0 0 {name=l315 lab=HOLD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 40 0 0 {name=M35 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 40 0 0 {name=l316 lab=RSTB}
+C {lab_pin.sym} 2920 10 0 0 {name=l317 lab=HOLD}
+C {lab_pin.sym} 2920 40 0 0 {name=l318 lab=VSS}
+C {lab_pin.sym} 2920 70 0 0 {name=l319 lab=NH1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 140 0 0 {name=M36 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 140 0 0 {name=l320 lab=HOLDB}
+C {lab_pin.sym} 2920 110 0 0 {name=l321 lab=NH1}
+C {lab_pin.sym} 2920 140 0 0 {name=l322 lab=VSS}
+C {lab_pin.sym} 2920 170 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -80 0 0 {name=M37 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3180 -80 0 0 {name=l324 lab=P}
+C {lab_pin.sym} 3220 -110 0 0 {name=l325 lab=VDD}
+C {lab_pin.sym} 3220 -80 0 0 {name=l326 lab=VDD}
+C {lab_pin.sym} 3220 -50 0 0 {name=l327 lab=HOLDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -80 0 0 {name=M38 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 -80 0 0 {name=l328 lab=HOLD}
+C {lab_pin.sym} 3320 -110 0 0 {name=l329 lab=VDD}
+C {lab_pin.sym} 3320 -80 0 0 {name=l330 lab=VDD}
+C {lab_pin.sym} 3320 -50 0 0 {name=l331 lab=HOLDB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 40 0 0 {name=M39 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 40 0 0 {name=l332 lab=P}
+C {lab_pin.sym} 3220 10 0 0 {name=l333 lab=HOLDB}
+C {lab_pin.sym} 3220 40 0 0 {name=l334 lab=VSS}
+C {lab_pin.sym} 3220 70 0 0 {name=l335 lab=NH2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 140 0 0 {name=M40 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 140 0 0 {name=l336 lab=HOLD}
+C {lab_pin.sym} 3220 110 0 0 {name=l337 lab=NH2}
+C {lab_pin.sym} 3220 140 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 3220 170 0 0 {name=l339 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1680 460 0 0 {name=C16 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1680 430 0 0 {name=l340 lab=HOLD}
+C {lab_pin.sym} 1680 490 0 0 {name=l341 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1840 460 0 0 {name=C17 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1840 430 0 0 {name=l342 lab=HOLDB}
+C {lab_pin.sym} 1840 490 0 0 {name=l343 lab=VSS}

@@ -2,10 +2,11 @@
 # conversions.py     function errors of the clocked core
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import sys
 
-from measure import cli, cycles
-from measure.edges import Signals
+from measure import MeasureError, cli, cycles, names
+from measure.edges import Signals, ns
 
 FULL_SCALE = 31
 
@@ -34,10 +35,57 @@ def function_errors(converting):
     return errors
 
 
+# ==============================================================================
+# Conversions interrupted by RST
+# ==============================================================================
+
+def interrupted(signals, conversion):
+    """RST is high at some moment of the conversion's period."""
+    period = conversion.period
+    if signals.value(names.RESET, period.begin) > signals.half:
+        return True
+    return len(signals.rises(names.RESET, period.begin, period.end)) > 0
+
+
+def interrupted_valid(interrupting):
+    """VALID read in interrupted periods; an undecided VALID counts as read."""
+    return sum(conversion.sample.valid != 0 for conversion in interrupting)
+
+
+def interrupted_lines(interrupting):
+    lines = []
+    for conversion in interrupting:
+        valid = conversion.sample.valid
+        lines.append(f"interrupted period at {ns(conversion.period.begin)}, "
+                     f"START at {ns(conversion.start)}: bits {conversion.sample.pattern}, "
+                     f"valid {'x' if valid is None else valid}")
+    return lines
+
+
+# ==============================================================================
+# Measurement
+# ==============================================================================
+
 def measure(waves):
     signals = Signals(waves)
-    converting, _ = cycles.conversions(signals, cycles.periods(signals))
-    return cycles.conversion_table(converting), [("function_errors", function_errors(converting))]
+    found, _ = cycles.conversions(signals, cycles.periods(signals))
+    interrupting = []
+    converting = []
+    for conversion in found:
+        if interrupted(signals, conversion):
+            interrupting.append(conversion)
+        else:
+            converting.append(dataclasses.replace(conversion, number=len(converting) + 1))
+    if not converting:
+        raise MeasureError("every conversion is interrupted by RST")
+
+    lines = cycles.conversion_table(converting) + interrupted_lines(interrupting)
+    figures = [("function_errors", function_errors(converting))]
+
+    # a bench without an interrupted period has no such figure, and a row on it fails
+    if interrupting:
+        figures.append(("interrupted_valid", interrupted_valid(interrupting)))
+    return lines, figures
 
 
 if __name__ == "__main__":

@@ -109,7 +109,8 @@ def _plot(time, columns, binary, title):
 # ==============================================================================
 
 class Core(Bench):
-    """CLK at 100 MS/s; a period's code and VALID hold from its falling edge."""
+    """CLK at 100 MS/s; a period's code and VALID hold from its falling edge.
+    RST is high from power-up to 1 ns after the first CLK edge."""
 
     FIRST = 2 * NS
 
@@ -118,6 +119,7 @@ class Core(Bench):
         self.periods = periods
         self.results = {}
         self.launches = []
+        self.resets = []
 
     def rise(self, period):
         return self.FIRST + period * PERIOD
@@ -130,6 +132,10 @@ class Core(Bench):
         self.launches.append((period, begin, begin + interval))
         self.output(period, code, valid, undecided)
         return begin, begin + interval
+
+    def reset(self, period, begin, end):
+        """RST pulse, its edges given from the period's rising CLK edge."""
+        self.resets.append((self.rise(period) + begin, self.rise(period) + end))
 
     def output(self, period, code, valid=1, undecided=()):
         levels = [self.vdd * (code >> bit & 1) for bit in range(5)]
@@ -144,6 +150,10 @@ class Core(Bench):
         for period, start, stop in self.launches:
             self.pulse(names.START, start, start + 3 * NS)
             self.pulse(names.STOP, stop, stop + 3 * NS)
+
+        self.waves[names.RESET] = Wave(self.vdd).to(self.FIRST + 1 * NS, 0.0)
+        for begin, end in sorted(self.resets):
+            self.pulse(names.RESET, begin, end)
 
         outputs = [*names.CODE, names.VALID]
         for period in range(self.periods):
