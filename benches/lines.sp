@@ -122,8 +122,17 @@ xdut start stop rb rl g0 g1 g2 g3 g4 vdd 0 lines_dut
 + v(xdut.xline3.x1.xa.sd) v(xdut.xline3.x1.xa.rd) v(xdut.xline3.x2.xa.sd) v(xdut.xline3.x2.xa.rd)
 + v(xdut.xline4.x1.xa.sd) v(xdut.xline4.x1.xa.rd)
 
+* level at which an edge has passed
+.csparam edge_level = {0.9 * vdd}
+
 .control
 set num_threads=1
+
+* The run ends once launch B has left stage 16 of line 0 on both paths, the
+* last taps and arbiter inputs read. The guard time is a corner of the STOP
+* source, so it adds no breakpoint and every step up to the end is the one of
+* the whole run.
+stop when time > 15.1n when v(xdut.xline0.s16) > $&edge_level when v(xdut.xline0.x16.xa.sd) > $&edge_level when v(xdut.xline0.p16) > $&edge_level when v(xdut.xline0.x16.xa.rd) > $&edge_level
 tran 10p 23n
 set filetype=binary
 write waves.raw

@@ -55,5 +55,22 @@ xltr8 ltr8 tr8 vdd 0 sg13g2_inv_1
 .meas tran stop4  when v(xsec.p4)='vdd/2' rise=1 td=3.8n
 .meas tran stage4_delta_ps param='((start4-start3)-(stop4-stop3))*1e12'
 
-.tran 10p 7n
+* saved vectors
+.save v(xsec.s3) v(xsec.s4) v(xsec.p3) v(xsec.p4)
+
+* level at which an edge has passed
+.csparam edge_level = {0.9 * vdd}
+
+.control
+set num_threads=1
+
+* The run ends once both edges have left stage 4, the last ones measured.
+* The guard time is a corner of the launch source, so it adds no breakpoint
+* and every step up to the end is the one of the whole run. The measurements
+* run on the stopped analysis. Batch mode would run them again at the end of
+* the script and print the param measurements as failed, so quit ends it.
+stop when time > 4.03n when v(xsec.s4) > $&edge_level when v(xsec.p4) > $&edge_level
+tran 10p 7n
+quit
+.endc
 .end

@@ -33,5 +33,22 @@ xltr2 ltr2 tr2 vdd 0 sg13g2_inv_1
 .meas tran stop2  when v(xline3.p2)='vdd/2' rise=1 td=3.8n
 .meas tran resolution_ps param='((start2-start1)-(stop2-stop1))*1e12'
 
-.tran 10p 7n
+* saved vectors
+.save v(xline3.s1) v(xline3.s2) v(xline3.p1) v(xline3.p2)
+
+* level at which an edge has passed
+.csparam edge_level = {0.9 * vdd}
+
+.control
+set num_threads=1
+
+* The run ends once both edges have left stage 2, the last ones measured.
+* The guard time is a corner of the launch source, so it adds no breakpoint
+* and every step up to the end is the one of the whole run. The measurements
+* run on the stopped analysis. Batch mode would run them again at the end of
+* the script and print the param measurements as failed, so quit ends it.
+stop when time > 4.03n when v(xline3.s2) > $&edge_level when v(xline3.p2) > $&edge_level
+tran 10p 7n
+quit
+.endc
 .end

@@ -192,8 +192,16 @@ x2l4d f2l4s1 f2l4p1 f2l4sd f2l4pd f2l4vps f2l4vpp rl vdd 0 vdl_dummy recw=1.5u r
 + v(f1l1s7) v(f1l1p7) v(x1l1n7.ys) v(x1l1n7.xa.sd) v(x1l1n7.yp) v(x1l1n7.xa.rd)
 + v(f1l1s8) v(f1l1p8) v(x1l1n8.ys) v(x1l1n8.xa.sd) v(x1l1n8.yp) v(x1l1n8.xa.rd)
 
+* level at which an edge has passed
+.csparam edge_level = {0.9 * vdd}
+
 .control
 set num_threads=1
+
+* The run ends once both edges have left stage 16 of line 0, the last stage
+* that the model reads. The guard time is a corner of the STOP source, so it
+* adds no breakpoint and every step up to the end is the one of the whole run.
+stop when time > 3.6n when v(f1l0s16) > $&edge_level when v(x1l0n16.xa.sd) > $&edge_level when v(f1l0p16) > $&edge_level when v(x1l0n16.xa.rd) > $&edge_level
 tran 10p 6.5n 0 100p
 set filetype=binary
 write waves.raw
