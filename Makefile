@@ -8,7 +8,7 @@ RUN     := build/signoff/gadvin.sim.conversions/spec/conversions/typ
 QUICK   := build/signoff/gadvin.sim.conversions_short/spec/conversions_short/typ
 BUDGET  := build/signoff/gadvin.sim.power_budget/spec/power_budget/typ
 
-.PHONY: all cells layout test check signoff conversion conversion-full crossings logic flow \
+.PHONY: all cells layout model-sim test check signoff conversion conversion-full crossings logic flow \
         jitter power-budget model-instances plots clean
 
 all: cells layout
@@ -46,6 +46,15 @@ build/layout/line40_section.gds: layout/line40_section.tcl
 	test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
 
 # ==============================================================================
+# Model testbenches
+# ==============================================================================
+
+# Verilator builds the sweep and histogram testbenches once for their sources;
+# every run of the model bench shares them.
+model-sim:
+	python3 -m model.bench --build
+
+# ==============================================================================
 # Own tests
 # ==============================================================================
 
@@ -57,7 +66,7 @@ test: cells
 # Sign-off
 # ==============================================================================
 
-signoff: cells layout
+signoff: cells layout model-sim
 	@for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
 	    tail -n 1 build/$$(basename $$config .toml).signoff.log \

@@ -69,7 +69,11 @@ set num_threads=1
 * The codes lie 70 ps apart and power is a charge, so a relative tolerance
 * of 1e-3 serves here; it runs about three times faster than 1e-4.
 option reltol=1e-3
-tran 20p 182.1n
+
+* Without a step limit ngspice takes the 20 ps print step as one, also while
+* the core is idle; 100 ps gave the same codes and power at typical in 16%
+* less CPU time.
+tran 20p 182.1n 0 100p
 
 * macro supply power over the 16 conversion periods, without the interrupted
 * one; measured here, because ngspice evaluates netlist measures a second time

@@ -178,7 +178,8 @@ vexpect expect 0 pwl
 
 bwrong  wrong 0 v = abs(v(word) - v(expect)) > 0.5
 
-.tran 20p 115n
+* step limit for the idle stretches: the delays moved by up to 0.5 ps at cold
+.tran 20p 115n 0 200p
 
 * every code 2 ns after its capture and again 0.2 ns before the next one
 .meas tran wrong0_early find v(wrong) at=17n

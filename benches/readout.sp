@@ -102,7 +102,14 @@ cloadv valid 0 10f
 
 .control
 set num_threads=1
-tran 20p 72.2n
+
+* A code is judged against the thresholds measured in the same run, and the
+* reset margin is in ns, so a relative tolerance of 1e-3 serves here, as in
+* the conversions bench, with a 100 ps step limit for the idle stretches. At
+* cold it gave the same codes and VALID, a reset margin 12 ps smaller
+* (1.419 ns) and thresholds up to 3% shorter, in 38% of the CPU time.
+option reltol=1e-3
+tran 20p 72.2n 0 100p
 set filetype=binary
 write waves.raw
 .endc

@@ -49,7 +49,8 @@ xbuf_stop  vss rb out_stop0 out_stop1 out_stop2 out_stop3 out_stop4 vdd vss edge
 * Measurements
 * ==============================================================================
 
-.tran 10p 45n
+* step limit for the idle stretches: the delays moved by up to 1.5 ps at cold
+.tran 10p 45n 0 100p
 
 * period from the CLK rising edge at 22 ns
 .meas tran clk_rise   when v(clk)='vdd/2' td=21n rise=1

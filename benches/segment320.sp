@@ -5,17 +5,20 @@ gadvin segment320: delta of the 320 ps stage of line 3
 
 .include $ROOT/spice/vdl_line.spice
 
-* supplies
-vmacro vdd  0 pwl(0 0 1n {vdd})
-vdrv   vdrv 0 pwl(0 0 1n {vdd})
+* supplies, on from the operating point
+vmacro vdd  0 {vdd}
+vdrv   vdrv 0 {vdd}
 
-* launch, both lines together
-vlaunch src 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0)
+* launch, both lines together, 0.2 ns in
+vlaunch src 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)
 xdrvs sin src vdrv 0 sg13g2_inv_2
 xdrvp pin src vdrv 0 sg13g2_inv_2
 
-* line reset through the supply ramp
-vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.53n 0)
+* Lines armed from the operating point, RB high. Every node is
+* held by the inputs, so the operating point is the idle line that a reset
+* pulse leaves. Launched 2.5 ns after a reset pulse, the stage delta was the
+* same to 1 fs (62.528 ps at cold), on the same 10 ps steps.
+vrbsrc rbsrc 0 0
 xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
 xdrvrl rl rb vdrv 0 sg13g2_inv_16
 
@@ -27,10 +30,10 @@ xltr1 ltr1 tr1 vdd 0 sg13g2_inv_1
 xltr2 ltr2 tr2 vdd 0 sg13g2_inv_1
 
 * stage 2 delta
-.meas tran start1 when v(xline3.s1)='vdd/2' rise=1 td=3.8n
-.meas tran start2 when v(xline3.s2)='vdd/2' rise=1 td=3.8n
-.meas tran stop1  when v(xline3.p1)='vdd/2' rise=1 td=3.8n
-.meas tran stop2  when v(xline3.p2)='vdd/2' rise=1 td=3.8n
+.meas tran start1 when v(xline3.s1)='vdd/2' rise=1 td=0.1n
+.meas tran start2 when v(xline3.s2)='vdd/2' rise=1 td=0.1n
+.meas tran stop1  when v(xline3.p1)='vdd/2' rise=1 td=0.1n
+.meas tran stop2  when v(xline3.p2)='vdd/2' rise=1 td=0.1n
 .meas tran resolution_ps param='((start2-start1)-(stop2-stop1))*1e12'
 
 * saved vectors
@@ -47,7 +50,7 @@ set num_threads=1
 * and every step up to the end is the one of the whole run. The measurements
 * run on the stopped analysis. Batch mode would run them again at the end of
 * the script and print the param measurements as failed, so quit ends it.
-stop when time > 4.03n when v(xline3.s2) > $&edge_level when v(xline3.p2) > $&edge_level
+stop when time > 0.23n when v(xline3.s2) > $&edge_level when v(xline3.p2) > $&edge_level
 tran 10p 7n
 quit
 .endc

@@ -54,7 +54,9 @@ START      input      rising edge starts the interval; a pulse of 0.3 ns or
                       more, low again before RB rises
 STOP       input      rising edge ends the interval; the same pulse rules
 RST        input      asynchronous reset, active high; released after a CLK
-                      rising edge
+                      rising edge; the period in which it falls reads no
+                      VALID, and so does the next one if it falls after
+                      the capture
 CLK        input      readout clock, 100 MHz, 50% duty
 TEST_EN    input      high bins every valid conversion; synchronised to CLK
 SCLK       input      scan clock of the shift-out, at most CLK/4
@@ -81,7 +83,7 @@ Junction temperature        -20 C          27 C         105 C
 CLK frequency               ..             100 MHz      100 MHz
 STOP after START            -40 ps         ..           1050 ps
 START after CLK rising      0 ns           ..           0.5 ns
-START, STOP pulse width     0.3 ns         ..           low by 6.2 ns
+START, STOP pulse width     0.3 ns         ..           low by 6.6 ns
 SCLK frequency              ..             ..           CLK/4
 ==========================  =============  ===========  =============
 
@@ -96,7 +98,10 @@ CLK edge. RB then falls and clears the arm latches, and RL opens the drivers'
 rail of every line and empties every MIM node at once, so the lines do not
 reset as a ripple. START and STOP must be low before RB rises again and must
 not rise while it is low. A period without START reads VALID low and CODE 0.
-RST clears the output flops and holds RB low.
+RST clears the output flops and holds RB low, and RB stays low until the end
+of the first reset pulse after RST falls. Nothing can launch in the period in
+which RST is released, so a conversion interrupted by RST reads no VALID,
+whatever START and STOP do after the release.
 
 The timing of the cycle is given in the following table, from the reset
 driver bench (schematic) and the readout bench (schematic with the extracted
@@ -110,7 +115,7 @@ STOP at the pins                             START - 40 ps to + 1050 ps
 capture of the Gray bits and DONE            5.0 ns (falling CLK edge)
 RB falls (hold margin of the flops)          5.4 to 5.9 ns (376 to 862 ps after capture)
 RL rises (hold margin of the arbiters)       547 to 1215 ps after capture
-START and STOP low again                     by 6.2 ns
+START and STOP low again                     by 6.6 ns
 RB rises                                     7.0 to 8.3 ns
 reset margin before the next rising edge     1.32 ns at slow, 1.47 ns at cold
 ===========================================  ==========================
@@ -236,8 +241,9 @@ scripts/plot_results.py from the sign-off run).
 =========
 
 ngspice has no periodic noise analysis, and its devices are silent in a
-transient, so the jitter is an estimate from .noise (jitter bench, typical,
-schematic). Each crossing is held at half supply by a DC input, its output
+transient, so the jitter is an estimate from .noise (``make jitter``: the
+jitter bench at typical, schematic, run on ngspice's default solver because
+its KLU solver refuses .noise). Each crossing is held at half supply by a DC input, its output
 noise is integrated from 10 MHz to 100 GHz and divided by the slope of the
 same node in a transient of line 0. The estimates are given in the following
 table.

@@ -292,6 +292,82 @@ section 4.4). The mean code width agrees with the lines bench
 within 0.43% at cold and 0.02% at fast. The stage deck holds eight more
 stages and runs 0.5 ns longer.
 
+2.24 Energy of each block
+-------------------------
+
+The supply energy of each block is measured by ``make power-budget``
+(power_budget bench, typical). It runs the four conversions of the quick
+conversion deck on gadvin_core_supplies, which ``scripts/split_supplies.py``
+writes from gadvin_core with one supply port for each block, and feeds each
+block from the macro supply through its own 0 V source at the top level of
+the deck. The bench runs on the default solver, because under KLU it stopped
+on a timestep too small at 1.7 ns. The energies are the mean of conversions 2
+to 4, split at the falling CLK edge that captures the code, and their sum
+equals the single-supply energy. The run of this version, with the extracted
+section, gave the following table, in pJ a conversion.
+
+=========================================  =======  ================  =====================
+Block                                      Energy   START to capture  Capture to next CLK
+=========================================  =======  ================  =====================
+line 0 (16 stages and a dummy)             7.01     4.38              2.64
+line 1 (8 stages and a dummy)              3.76     2.51              1.24
+line 2 (4 stages and a dummy)              2.34     1.57              0.77
+line 3 (2 stages and a dummy)              1.70     1.19              0.52
+line 4 (1 stage and a dummy)               0.70     0.36              0.34
+start edge buffer, with the first MIMs     2.10     1.77              0.33
+stop edge buffer                           1.18     0.85              0.33
+reset driver, with RL and the rail gates   2.28     0.27              2.01
+parity gates, flops, Gray to binary        0.47     0.12              0.35
+macro                                      21.54    13.02             8.52
+=========================================  =======  ================  =====================
+
+With the schematic section the macro draws 21.05 pJ, and the extraction adds
+its 0.45 pJ in line 0. The five lines draw 70% of the energy. The attempts on
+the power row that follow from this split are in section 4.1.
+
+2.25 RST released in the middle of a conversion
+-----------------------------------------------
+
+With RST high from 0.4 to 1.4 ns after a START, while START and STOP were
+still high, the period read VALID with code 0 at typical. RB was low only
+while RST was high, so when RST fell both arm latches set again at once, both
+lines launched together and line 0's end reached the flops before the
+capture. At cold the same period read no VALID, because the lines were slower.
+The reset driver now has a NAND latch that RST sets and the next reset pulse
+clears. RB and RL stay asserted until that pulse ends, so nothing launches in
+the period in which RST is released, and when RST falls after the capture the
+next period reads no VALID either. The conversions bench carries such a
+period ahead of its 16 conversions (row rst_interrupt at every corner), and
+the first of the 16 conversions follows it. On the conversions bench at
+typical the old reset driver gave interrupted_valid = 1 and the new one 0,
+with the 16 codes unchanged; at cold it gave 0.
+
+2.26 Jitter bench under KLU
+---------------------------
+
+ngspice refuses .noise with the KLU solver that the configuration selects
+("Noise simulation is not (yet) supported with 'option KLU'"), so the jitter
+bench stopped as configured. The deck selects the default solver at the top
+of its control block, so that its slopes and its noise come from the same
+solver. ``make jitter`` then gives the table of the datasheet, section 8
+(jitter bench, typical, schematic, an estimate from .noise).
+
+2.27 CPU time of the sign-off run
+---------------------------------
+
+A later CI machine may have two cores, so one sign-off run must stay within
+about 170 CPU minutes of simulation. The stage, lines, segment and section
+decks now stop once the last edge that their measure reads has passed 90% of
+the supply. The stop condition waits for a guard time at a corner of the
+launch source, so it adds no breakpoint, and the waveforms are an exact
+prefix of the whole run: every figure, the model's parameter table included,
+was unchanged at cold and at fast with seed 7. The segment and section decks
+save only the taps that they measure. At cold a lines run took 146 s against
+199 s and a segment40 run 13 s against 21 s. The stage deck gained only 3%,
+because its 100 ps step limit already made the tail after the last edge
+cheap. Launching the lines earlier after RB rises moved their thresholds by
+up to 1.1 ps, so the launches stay where they are.
+
 3. Sigma budget
 ===============
 
@@ -366,6 +442,70 @@ missed the code width at cold (32.85 ps) and gave 0.98 ps of 40 ps sigma at
 typical in the exploration chain. The landed design keeps the sigma and code
 width rows and leaves power open. The receiver gate (45 fF in each of 72
 segments) and the MIMs (2.1 pF) are the largest parts.
+
+Attempts 6 to 13 took the levers that the energy split of note 2.24 points
+to, each on a copy of the landed design. Energy is the mean of the last three
+of the four conversions of the quick conversion deck at typical (sch: the
+schematic section, ext: the extracted section; the landed design draws
+21.05 pJ sch and 21.53 pJ ext). Each copy's linearity was judged on the lines
+bench at the four corners and at ff, 1.08 V, 105 C, with the MIMs of its 13
+classes fitted to the thresholds by a search that minimises the largest ratio
+of a DNL, INL or spacing figure to the landed design's figure at the same
+condition. The same search on the landed design's own runs gives 1.02, so a
+ratio above about 1.03 means that some figure gets worse whatever the MIMs.
+The attempts are listed in the following table.
+
+===  ====================================================  ===========  ========================================
+No.  Design against the landed one                         Energy (pJ)  Result
+===  ====================================================  ===========  ========================================
+6    receivers of lines 0 to 2 at 8 x 0.75u/0.2u, light    17.33 sch    ratio 1.46: DNL 0.60 at slow, spacing
+     ends on lines 1 to 4, rail switches 2 x 10u                        6.5 ps at fast
+7    as 6, with a segment driver of 8 x 0.625u, the        14.0 sch,    code width 44.2 ps at cold against
+     arbiter at half width and the long-line receivers     estimated    17.1 ps at fast (spread 2.59), 40 ps
+     at half width                                                      sigma 2.37 ps and 320 ps sigma 4.73 ps
+                                                                        at cold
+8    rail switches 2 x 10u, arbiter latch at half width,   19.29 ext    ratio 1.43: the input skew of lines 2
+     light ends on lines 1 to 4                                         and 3 at slow grew from 8 to 18 ps
+9    as 8 without the arbiter change                       ..           ratio 1.44: the start rails of the long
+                                                                        lines droop twice as far at slow
+10   light ends on lines 1 to 4 alone                      20.62 ext    ratio 1.07: spacing 8.06 ps at fast
+                                                                        with the landed MIMs
+11   receivers of lines 0 to 2 at 8 x 0.75u/0.2u, light    18.59 ext    ratio 1.17: DNL 0.48 LSB at slow and
+     ends on lines 1 to 4, line 0's whole dummy kept                    0.44 LSB at cold
+12   as 11, long-line receivers at 8 x 0.75u/0.45u         18.1 ext,    ratio 1.05; 320 ps sigma 3.99 ps at
+                                                           estimated    cold
+13   as 11, long-line receivers at 8 x 1.06u/0.64u         18.28 ext    fit ratio 1.03, then on the extracted
+                                                                        lines DNL 0.45 LSB at cold; 40 ps sigma
+                                                                        1.38 ps at cold against 1.2 ps
+===  ====================================================  ===========  ========================================
+
+In attempt 7 the energies of its three changes were measured one at a time
+on top of attempt 6 (driver -1.94 pJ, arbiter -0.85 pJ, long-line receivers
+-0.49 pJ) and added, and attempt 12 takes the last of them from attempt 11.
+Attempt 13 was applied in full: the section was drawn
+again with the smaller receiver and its MIMs (DRC and LVS clean), the MIMs
+were fitted twice on the extracted lines bench, and it drew 18.28 pJ
+(1.83 mW). After the second fit its lines met every figure of the landed
+design at typical, slow, fast and ff, 1.08 V, 105 C (DNL 0.38 LSB at slow,
+DNL 0.32 LSB and spacing 9.2 ps at fast, DNL 0.68 LSB and spacing 5.3 ps at
+the hot low-supply point, against 0.41 LSB, 0.37 LSB, 8.36 ps, 0.83 LSB and
+2.76 ps), and the 320 ps sigma held at 3.03 ps at cold. The cold DNL rose to
+0.45 LSB against 0.38 LSB, however, and the 40 ps stage sigma of the
+extracted section to 1.38 ps at cold, a locked row that the landed design
+meets at 1.02 ps (lines, segment40 and segment320 benches).
+None of the attempts is adopted, and the row stays open at 2.14 mW.
+
+The receiver is where the energy, the sigma and the tracking meet. Halving
+it lowers the stop segment's trip-offset error, as expected, but its TAP load
+(the driver gate and the arbiter input) stays, so its lag after the trip
+point grows and carries more of the stage's delay and mismatch. The driver
+cannot shrink without a wider code-width spread, the rails without more droop
+on the long lines, nor the arbiter latch without a larger input skew. What is
+left is structural: a stop line shared by the five lines removes 19 of the 72
+segments and four rails (about 3.5 pJ, to 18 pJ) without changing any
+segment, and the 15 pJ of the row then also needs a segment whose receiver
+drives a light node ahead of the driver, so that a smaller receiver no longer
+costs sigma or tracking.
 
 4.2 Systematic DNL and threshold spacing
 ----------------------------------------

@@ -15,6 +15,9 @@ loads. A second reading of the plan added two cases (findings 12 and 13). The
 review of the first transistor core added findings 14 to 18, and the changed
 plan of the segment, arbiter and line reset (section 3) was reviewed again
 from the specification and that plan alone, which added findings 19 to 23.
+The review of the core that met both sigma rows added findings 24 to 27, and
+the changed plan for energy, line ends and the reset hold was reviewed from
+the specification and that plan alone, which added findings 28 to 34.
 Each finding below names the test or run that covers it. Where that part is
 not built yet, or the row is open, the finding stands on the pending list
 (``signoff/pending``).
@@ -216,4 +219,97 @@ in the following table.
        section 2.13). The X switch empties the largest MIM in about 0.2 ns
        of a reset pulse of 1.9 ns.
      - lines bench, code_width at every corner; crossings record
+   * - 24
+     - The segment sized for matching draws 21.5 pJ a conversion at typical
+       (2.14 mW against 1.5 mW); the five lines take 15.5 pJ of it, and
+       8.5 pJ flow while the lines reset.
+     - serious
+     - The energy is split by block (design notes, note 2.24). Eight
+       attempts on the receivers, line ends, rails, arbiter and driver each
+       cost a sigma, code-width or linearity figure (design notes, section
+       4.1), so none is adopted; the row stays open at 2.14 mW with what is
+       left, a shared stop line and a receiver that drives a light node.
+     - conversions bench, power row at typical (open); make power-budget
+   * - 25
+     - One sign-off run simulates about 250 CPU minutes, so a machine of two
+       cores needs more than its 120 minutes.
+     - serious
+     - Decks stop once the last edge that they read has passed, save only
+       the taps that they measure, and the conversions deck takes a 100 ps
+       step limit (design notes, note 2.27). The sum is still above 170 CPU
+       minutes and stands on the pending list.
+     - the CPU minutes of the clean-clone CI run, in the closing record
+   * - 26
+     - The configuration selects KLU, and ngspice refuses .noise with KLU, so
+       the jitter bench stopped and no command repeated the datasheet's
+       jitter table.
+     - minor
+     - The jitter deck selects the default solver before its analyses.
+     - make jitter (jitter bench, typical), datasheet section 8
+   * - 27
+     - RST released between START and the capture, with both inputs still
+       high: both lines launch at the release, and the period reads VALID
+       with code 0 at typical.
+     - serious
+     - A NAND latch in the reset driver, set by RST and cleared by the next
+       reset pulse, holds RB low until that pulse ends.
+     - conversions bench, row rst_interrupt at every corner; reset_driver
+       bench, rb_hold_ok
+   * - 28
+     - The planned energy changes add up to 16.6 pJ (schematic) or 17.0 pJ
+       (extracted), 1.6 to 2.0 pJ above the 15 pJ of the power row.
+     - serious
+     - None within the plan. A stop line shared by the five lines is the
+       lever left; the row stays open (design notes, section 4.1).
+     - conversions bench, power row (open)
+   * - 29
+     - Line 0's start dummy stays a whole segment for DONE while its stop
+       dummy is light, so T31 moves by more than 1 LSB at every corner in a
+       stand-in deck.
+     - serious
+     - Taken into attempts 11 to 13: line 0 kept a whole dummy stage on both
+       sides. No light end is adopted.
+     - lines bench, systematic_dnl, systematic_inl and threshold_spacing at
+       every corner
+   * - 30
+     - A light end takes the receiver output and its load away from behind
+       the last stage, which moved the last stop stage by 3 ps in a stand-in
+       deck.
+     - serious
+     - The light end of attempt 10 kept the rppd and the receiver gates on
+       both sides. With the landed MIMs the lines bench moved no DNL or INL
+       by more than 0.03 LSB, but the spacing at fast fell from 8.36 to
+       8.06 ps, so no light end is adopted (design notes, section 4.1).
+     - lines bench at the four corners and at ff, 1.08 V, 105 C
+   * - 31
+     - A halved arbiter input pull-up raises the arbiter offset sigma at
+       cold from 1.2 to 1.6 ps.
+     - minor
+     - The arbiter is kept as it was; halving its latch alone doubled the
+       input skew of lines 2 and 3 at slow (attempt 8).
+     - model bench, arbiter offsets
+   * - 32
+     - Changes 1 and 4 alter the receivers and arbiters of the drawn
+       section, and a line 0 that mixed old drawn and new schematic stages
+       would build up more than 1 LSB by T31.
+     - minor
+     - In attempt 13 the section was drawn again with the new receivers and
+       MIMs and passed DRC and LVS; the attempt is not adopted, so the landed
+       section stands.
+     - line40_section configuration; lines bench with the extracted section
+   * - 33
+     - With the reset hold, the period in which RST falls reads no VALID, and
+       so does the next one when RST falls after the capture.
+     - minor
+     - Stated in the datasheet. The benches release RST 1 ns after a CLK
+       rising edge and convert from the next period on.
+     - conversions bench, rst_interrupt and function rows
+   * - 34
+     - START at 0.5 ns with a 50% launch clock falls at 5.5 ns and a STOP
+       1.05 ns later at 6.55 ns, after the 6.2 ns that the reset_release
+       row asks of RB.
+     - minor
+     - A row reset_after_inputs asks RB to rise at 6.6 ns or later; it rises
+       at 6.98 ns at fast.
+     - reset_driver bench, reset_after_inputs at every corner
 

@@ -253,12 +253,13 @@ def arbiter_offsets(text, instances):
 
 
 # ==============================================================================
-# Sweep and histogram of the model in Icarus
+# Sweep and histogram of the model
 # ==============================================================================
 
 CODES  = range(32)
 INNER  = range(1, 31)
-FINISH = re.compile(r"^\S+: \$finish called at \d+ \(\w+\)$")
+# the line that ends a run, in Icarus and in Verilator
+FINISH = re.compile(r"^(\S+: \$finish called at \d+ \(\w+\)|- \S+: Verilog \$finish)$")
 
 
 def _rows(text, program):

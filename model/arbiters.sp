@@ -9,8 +9,11 @@ gadvin model arbiters: offsets of separate arbiter instances
 * S falls skew_k after R. A run keeps its mismatch across alterparam and
 * reset, so the bisection finds each instance's own offset: the skew of the
 * latch inputs (SD - RD, after the input inverters) at which START stops
-* winning. The model carries the input inverters in the segments' latch delay. Moving the edge with alter instead
-* left the breakpoints behind and moved the decisions by up to 1.5 ps.
+* winning. The model carries the input inverters in the segments' latch
+* delay. Moving the edge with alter instead left the breakpoints behind and
+* moved the decisions by up to 1.5 ps. The supplies are on from the operating
+* point, where S and R high hold both latch nodes high, so the edges come
+* 0.2 ns in and each run reads its decision 0.85 ns after them.
 
 * ==============================================================================
 * Arbiters
@@ -18,11 +21,11 @@ gadvin model arbiters: offsets of separate arbiter instances
 
 .param skew1=0 skew2=0 skew3=0 skew4=0 skew5=0
 
-vmacro vdd  0 pwl(0 0 0.3n {vdd})
-vdrv   vdrv 0 pwl(0 0 0.3n {vdd})
-vrsrc  rsrc 0 pwl(0 0 0.8n 0 0.83n {vdd})
+vmacro vdd  0 {vdd}
+vdrv   vdrv 0 {vdd}
+vrsrc  rsrc 0 pwl(0 0 0.2n 0 0.23n {vdd})
 
-vssrc1 ssrc1 0 pwl(0 0 {0.8n + skew1} 0 {0.83n + skew1} {vdd})
+vssrc1 ssrc1 0 pwl(0 0 {0.2n + skew1} 0 {0.23n + skew1} {vdd})
 xdrvs1 s1 ssrc1 vdrv 0 sg13g2_inv_1
 xdrvr1 r1 rsrc    vdrv 0 sg13g2_inv_1
 xcs1 s1 0 cparasitic C=12f
@@ -31,7 +34,7 @@ xa1 s1 r1 ts1 tr1 vdd 0 arbiter
 xcts1 ts1 0 cparasitic C=3f
 xctr1 tr1 0 cparasitic C=3f
 
-vssrc2 ssrc2 0 pwl(0 0 {0.8n + skew2} 0 {0.83n + skew2} {vdd})
+vssrc2 ssrc2 0 pwl(0 0 {0.2n + skew2} 0 {0.23n + skew2} {vdd})
 xdrvs2 s2 ssrc2 vdrv 0 sg13g2_inv_1
 xdrvr2 r2 rsrc    vdrv 0 sg13g2_inv_1
 xcs2 s2 0 cparasitic C=12f
@@ -40,7 +43,7 @@ xa2 s2 r2 ts2 tr2 vdd 0 arbiter
 xcts2 ts2 0 cparasitic C=3f
 xctr2 tr2 0 cparasitic C=3f
 
-vssrc3 ssrc3 0 pwl(0 0 {0.8n + skew3} 0 {0.83n + skew3} {vdd})
+vssrc3 ssrc3 0 pwl(0 0 {0.2n + skew3} 0 {0.23n + skew3} {vdd})
 xdrvs3 s3 ssrc3 vdrv 0 sg13g2_inv_1
 xdrvr3 r3 rsrc    vdrv 0 sg13g2_inv_1
 xcs3 s3 0 cparasitic C=12f
@@ -49,7 +52,7 @@ xa3 s3 r3 ts3 tr3 vdd 0 arbiter
 xcts3 ts3 0 cparasitic C=3f
 xctr3 tr3 0 cparasitic C=3f
 
-vssrc4 ssrc4 0 pwl(0 0 {0.8n + skew4} 0 {0.83n + skew4} {vdd})
+vssrc4 ssrc4 0 pwl(0 0 {0.2n + skew4} 0 {0.23n + skew4} {vdd})
 xdrvs4 s4 ssrc4 vdrv 0 sg13g2_inv_1
 xdrvr4 r4 rsrc    vdrv 0 sg13g2_inv_1
 xcs4 s4 0 cparasitic C=12f
@@ -58,7 +61,7 @@ xa4 s4 r4 ts4 tr4 vdd 0 arbiter
 xcts4 ts4 0 cparasitic C=3f
 xctr4 tr4 0 cparasitic C=3f
 
-vssrc5 ssrc5 0 pwl(0 0 {0.8n + skew5} 0 {0.83n + skew5} {vdd})
+vssrc5 ssrc5 0 pwl(0 0 {0.2n + skew5} 0 {0.23n + skew5} {vdd})
 xdrvs5 s5 ssrc5 vdrv 0 sg13g2_inv_1
 xdrvr5 r5 rsrc    vdrv 0 sg13g2_inv_1
 xcs5 s5 0 cparasitic C=12f
@@ -97,34 +100,34 @@ repeat 11
   let skew5 = (low5 + high5) / 2
   alterparam skew5 = $&skew5
   reset
-  tran 10p 1.7n
-  meas tran supply find v(vdd) at=1.65n
+  tran 10p 1.1n
+  meas tran supply find v(vdd) at=1.05n
   let half = supply / 2
-  meas tran won1 find v(ts1) at=1.65n
+  meas tran won1 find v(ts1) at=1.05n
   if won1 > half
     let low1 = skew1
   else
     let high1 = skew1
   end
-  meas tran won2 find v(ts2) at=1.65n
+  meas tran won2 find v(ts2) at=1.05n
   if won2 > half
     let low2 = skew2
   else
     let high2 = skew2
   end
-  meas tran won3 find v(ts3) at=1.65n
+  meas tran won3 find v(ts3) at=1.05n
   if won3 > half
     let low3 = skew3
   else
     let high3 = skew3
   end
-  meas tran won4 find v(ts4) at=1.65n
+  meas tran won4 find v(ts4) at=1.05n
   if won4 > half
     let low4 = skew4
   else
     let high4 = skew4
   end
-  meas tran won5 find v(ts5) at=1.65n
+  meas tran won5 find v(ts5) at=1.05n
   if won5 > half
     let low5 = skew5
   else
@@ -152,24 +155,24 @@ end
 echo "offsets_found = $&found"
 
 * the last run's latch-input skew less its source skew, on the bisected skew
-meas tran rise_s1 when v(xa1.sd)=$&half rise=1 td=0.7n
-meas tran rise_r1 when v(xa1.rd)=$&half rise=1 td=0.7n
+meas tran rise_s1 when v(xa1.sd)=$&half rise=1 td=0.1n
+meas tran rise_r1 when v(xa1.rd)=$&half rise=1 td=0.1n
 let offset1 = ((low1 + high1) / 2 + rise_s1 - rise_r1 - skew1) * 1e12
 echo "offset1_ps = $&offset1"
-meas tran rise_s2 when v(xa2.sd)=$&half rise=1 td=0.7n
-meas tran rise_r2 when v(xa2.rd)=$&half rise=1 td=0.7n
+meas tran rise_s2 when v(xa2.sd)=$&half rise=1 td=0.1n
+meas tran rise_r2 when v(xa2.rd)=$&half rise=1 td=0.1n
 let offset2 = ((low2 + high2) / 2 + rise_s2 - rise_r2 - skew2) * 1e12
 echo "offset2_ps = $&offset2"
-meas tran rise_s3 when v(xa3.sd)=$&half rise=1 td=0.7n
-meas tran rise_r3 when v(xa3.rd)=$&half rise=1 td=0.7n
+meas tran rise_s3 when v(xa3.sd)=$&half rise=1 td=0.1n
+meas tran rise_r3 when v(xa3.rd)=$&half rise=1 td=0.1n
 let offset3 = ((low3 + high3) / 2 + rise_s3 - rise_r3 - skew3) * 1e12
 echo "offset3_ps = $&offset3"
-meas tran rise_s4 when v(xa4.sd)=$&half rise=1 td=0.7n
-meas tran rise_r4 when v(xa4.rd)=$&half rise=1 td=0.7n
+meas tran rise_s4 when v(xa4.sd)=$&half rise=1 td=0.1n
+meas tran rise_r4 when v(xa4.rd)=$&half rise=1 td=0.1n
 let offset4 = ((low4 + high4) / 2 + rise_s4 - rise_r4 - skew4) * 1e12
 echo "offset4_ps = $&offset4"
-meas tran rise_s5 when v(xa5.sd)=$&half rise=1 td=0.7n
-meas tran rise_r5 when v(xa5.rd)=$&half rise=1 td=0.7n
+meas tran rise_s5 when v(xa5.sd)=$&half rise=1 td=0.1n
+meas tran rise_r5 when v(xa5.rd)=$&half rise=1 td=0.1n
 let offset5 = ((low5 + high5) / 2 + rise_s5 - rise_r5 - skew5) * 1e12
 echo "offset5_ps = $&offset5"
 .endc

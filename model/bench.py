@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
-# bench.py     model bench: stage classes on transistors, model in Icarus
+# bench.py     model bench: stage classes on transistors, model in Verilator
 # ------------------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from measure import MeasureError, cli, lines, model, raw
@@ -70,25 +73,74 @@ def spice(deck, folder, settings):
 
 
 # ==============================================================================
-# Icarus
+# Verilator
 # ==============================================================================
 
-def icarus(name, sources, arguments, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / f"{name}.vvp"
-    say(f"Icarus {name}")
+# Verilator prints the same sweep and bins as Icarus, and draws the same
+# instance, in about 1/30 of the time: 0.4 s against 11 s for the 65,536
+# conversions. A testbench is built once for its sources, into a folder named
+# by their digest, and every run of the bench shares it.
+TESTBENCHES = {
+    "sweep":     ["rtl/gadvin_encode.sv", "model/gadvin_model.sv", "model/sweep_tb.sv"],
+    "histogram": ["rtl/gadvin_encode.sv", "model/gadvin_model.sv", "rtl/gadvin_test.sv",
+                  "model/histogram_tb.sv"],
+}
+INCLUDED = ["model/launch.svh"]
+VERILATOR = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+             "-j", "1", "-I" + str(ROOT / "model")]
+BUILT = ROOT / "build/model"
+
+
+def testbench(name):
+    """Path of the built testbench NAME, built here if its sources changed."""
+    digest = hashlib.sha256()
     try:
-        built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary),
-                                *map(str, sources)],
-                               text=True, capture_output=True, timeout=TIMEOUT_S)
-        if built.returncode != 0:
-            raise MeasureError(f"iverilog failed on {name}: {built.stderr.strip()}")
-        result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder,
+        version = subprocess.run(["verilator", "--version"], text=True, capture_output=True,
+                                 timeout=TIMEOUT_S).stdout
+        digest.update(" ".join(VERILATOR + [version]).encode())
+        for source in TESTBENCHES[name] + INCLUDED:
+            digest.update(source.encode() + b"\0" + (ROOT / source).read_bytes())
+    except OSError as error:
+        raise MeasureError(f"cannot hash the sources of {name}: {error}") from None
+    folder = BUILT / f"{name}-{digest.hexdigest()[:16]}"
+    binary = folder / name
+    if binary.exists():
+        return binary
+    BUILT.mkdir(parents=True, exist_ok=True)
+    # one build at a time; a run that waited finds the binary built
+    with open(BUILT / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if binary.exists():
+            return binary
+        say(f"Verilator builds {name}")
+        work = Path(tempfile.mkdtemp(dir=BUILT, prefix=f"{name}-building-"))
+        try:
+            built = subprocess.run(VERILATOR + ["--top-module", f"{name}_tb", "--Mdir", str(work),
+                                                "-o", name,
+                                                *(str(ROOT / source) for source in TESTBENCHES[name])],
+                                   text=True, capture_output=True, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"Verilator ran out of time on {name}") from None
+        except OSError as error:
+            raise MeasureError(f"cannot run Verilator: {error.strerror}") from None
+        (work / "build.log").write_text(built.stdout + built.stderr)
+        if built.returncode != 0 or not (work / name).exists():
+            raise MeasureError(f"Verilator failed on {name}, see {work / 'build.log'}")
+        os.rename(work, folder)
+    return binary
+
+
+def simulate(name, arguments, folder):
+    """Runs testbench NAME in FOLDER; returns what it printed."""
+    binary = testbench(name)
+    say(f"Verilator {name}")
+    try:
+        result = subprocess.run([str(binary), "+verilator+quiet", *arguments], cwd=folder,
                                 text=True, capture_output=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name} ran out of time") from None
     except OSError as error:
-        raise MeasureError(f"cannot run Icarus: {error.strerror}") from None
+        raise MeasureError(f"cannot run {binary}: {error.strerror}") from None
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or result.stderr.strip():
         raise MeasureError(f"{name} failed: {(result.stderr or result.stdout).strip()[-300:]}")
@@ -116,16 +168,13 @@ def main():
 
     # one model instance: direct sweep and code-density run
     draw = [f"+model_params={parameters}", f"+model_seed={seed or 1}"]
-    rtl = [ROOT / "rtl/gadvin_encode.sv", ROOT / "model/gadvin_model.sv"]
-    conversions = model.sweep(icarus(
-        "sweep", rtl + [ROOT / "model/sweep_tb.sv"],
-        draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
-                f"+step_fs={SWEEP_STEP_FS}"], folder))
+    conversions = model.sweep(simulate(
+        "sweep", draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
+                         f"+step_fs={SWEEP_STEP_FS}"], folder))
     direct = model.linearity(conversions)
-    bins = model.histogram(icarus(
-        "histogram", rtl + [ROOT / "rtl/gadvin_test.sv", ROOT / "model/histogram_tb.sv"],
-        draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
-                f"+conversions={CONVERSIONS}"], folder), CONVERSIONS)
+    bins = model.histogram(simulate(
+        "histogram", draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
+                             f"+conversions={CONVERSIONS}"], folder), CONVERSIONS)
 
     figures += [("missing_codes",       direct["missing_codes"]),
                 ("dnl_lsb",             direct["dnl_lsb"]),
@@ -147,7 +196,11 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--build"]:
+            for testbench_name in TESTBENCHES:
+                testbench(testbench_name)
+        else:
+            main()
     except MeasureError as error:
         say(" ".join(str(error).split()))
         sys.exit(1)

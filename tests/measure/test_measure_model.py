@@ -10,6 +10,7 @@ from measure import MeasureError, model, raw
 from synthetic import NS, PS, Bench
 
 FINISH = "model/sweep_tb.sv:60: $finish called at 1 (1fs)"
+VERILATOR_FINISH = "- model/sweep_tb.sv:38: Verilog $finish"
 
 
 # ==============================================================================
@@ -60,6 +61,13 @@ def test_missing_code_counts_and_reads_minus_one():
     assert found["dnl_lsb"] == pytest.approx(1)
 
 
+def test_verilator_end_line_is_skipped():
+    text = sweep_text({5: 30, 6: 10}).replace(FINISH, VERILATOR_FINISH)
+    found = model.linearity(model.sweep(text))
+    assert found["dnl_lsb"] == pytest.approx(0.5)
+    assert found["lsb_ps"] == pytest.approx(20)
+
+
 def test_lsb_follows_the_step():
     found = model.linearity(model.sweep(sweep_text({}, step_fs=500)))
     assert found["lsb_ps"] == pytest.approx(20)
@@ -74,6 +82,8 @@ def test_lsb_follows_the_step():
     "-60000 0 1\n-59000 1 1\n-57000 2 1\n",
     "-60000 0 1\n-59000 1 0\n",
     "-60000 0 1 4\n-59000 1 1\n",
+    VERILATOR_FINISH + "\n",
+    "-60000 0 1\n- sweep_tb.sv:38: Verilog $stop\n-59000 1 1\n",
 ])
 def test_garbled_sweep_fails(text):
     with pytest.raises(MeasureError):
