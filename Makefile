@@ -9,7 +9,7 @@ QUICK   := build/signoff/gadvin.sim.conversions_short/spec/conversions_short/typ
 BUDGET  := build/signoff/gadvin.sim.power_budget/spec/power_budget/typ
 
 .PHONY: all cells layout model-sim test check signoff conversion conversion-full crossings logic flow \
-        jitter power-budget model-instances plots clean
+        jitter power-budget lines-mc receiver-lag model-instances plots clean
 
 all: cells layout
 
@@ -148,6 +148,21 @@ jitter: cells layout
 power-budget: cells layout
 	@echo "==== simulating 4 conversions at typ, a supply branch for each block"
 	@$(call simulate,power_budget,$(BUDGET),5,power_budget)
+
+# receiver lag of each line's stage at the four corners and at ff, 1.08 V,
+# 105 C, outside CI
+receiver-lag: cells
+	@for corner in typ slow cold fast; do \
+	    signoff sim signoff/gadvin.toml receiver_lag --corner $$corner --samples 0 \
+	        --out build/receiver_lag/$$corner || exit 1; \
+	done
+	signoff sim signoff/gadvin.toml receiver_lag --corner fast --at vdd=1.08 --at temp=105 \
+	    --samples 0 --out build/receiver_lag/ff_hot_low
+
+# lines bench and model over the 20 fixed seeds at cold, slow and ff, 1.08 V,
+# 105 C, outside CI: about 260 CPU minutes
+lines-mc: cells layout model-sim
+	python3 scripts/lines_mc.py --samples 20
 
 # 200 model instances at the worst corner, recorded in the datasheet
 model-instances: cells layout

@@ -72,7 +72,7 @@ or an arbiter input stage less sensitive to slope, are the candidate fixes.
 The row is open on the pending list.
 
 2.5 Reset margin at cold
------------------------
+------------------------
 
 The readout bench at cold leaves 0.16 ns between the end of the reset (the
 last line, arbiter or RB edge) and the next CLK rising edge, and 0.27 ns at
@@ -100,7 +100,7 @@ slow and 2.42 kohm at fast, below the 4 kohm of the plan. The spread of the
 code width still meets its target (section 3), so the value was kept.
 
 2.8 Bench faults
----------------
+----------------
 
 Two benches failed for reasons of their own, not of the circuit. The power
 measure of the conversions bench was a netlist .meas with a param
@@ -112,7 +112,7 @@ bench, START and CLK left their sources together, but the heavier CLK pin rose
 now leaves its source 20 ps after CLK.
 
 2.9 Arbiter skew from the MIM ramp (review finding 14)
------------------------------------------------------
+------------------------------------------------------
 
 The skew of note 2.4 came from the segment's second inverter, which took the
 RC ramp of its own MIM and drove both the next stage and the arbiter with an
@@ -368,6 +368,66 @@ because its 100 ps step limit already made the tail after the last edge
 cheap. Launching the lines earlier after RB rises moved their thresholds by
 up to 1.1 ps, so the launches stay where they are.
 
+2.28 Receiver lag by line and corner (linearity review, finding 4)
+------------------------------------------------------------------
+
+The review of the linearity issue proposed that a receiver on a fast ramp
+switches later after its static trip point than one on a slow ramp, and that
+this lag, a larger part of the 40 ps stage than of the long ones, moves with
+the corner. ``make receiver-lag`` runs benches/receiver_lag.sp (schematic,
+outside CI) at the four corners and at ff, 1.08 V, 105 C: a chain of three
+stages and a dummy for each line, stage C measured, and the receivers alone
+for their static trip points (TAP equal to X). The lag of a segment runs from
+X crossing the trip point to TAP's half swing. The results, from the five
+signoff sim runs that make receiver-lag makes, run one by one on this
+version, are given in the following table; "ratio k" is the delta of line k's stage over that of line
+0's, and the chains use the later stages' MIMs, so the ratios are not the
+lines' own.
+
+==========  ===========  ==========  ==========  ==========  =======  =======  =======
+Point       trip short   lag start   lag start   lag stop    ratio 2  ratio 3  ratio 4
+            (V, of VDD)  line 0      line 2      line 0
+==========  ===========  ==========  ==========  ==========  =======  =======  =======
+typ         0.404, 0.34  57.4 ps     90.9 ps     43.2 ps     3.966    8.316    8.535
+slow        0.370, 0.34  81.7 ps     134.6 ps    59.5 ps     3.940    8.258    8.473
+cold        0.431, 0.40  81.8 ps     140.4 ps    58.3 ps     4.042    8.353    8.580
+fast        0.420, 0.32  41.9 ps     63.4 ps     32.8 ps     3.987    8.338    8.567
+ff, 1.08 V  0.313, 0.29  55.3 ps     84.0 ps     43.5 ps     3.903    8.247    8.460
+==========  ===========  ==========  ==========  ==========  =======  =======  =======
+
+The lag is not small on a slow ramp: it grows with the MIM (57 ps on line 0,
+91 ps on line 2 and 172 ps on the long receivers of line 3 at typ), because
+the skewed receiver (eight 1.5/0.2 um nmos against two 0.5 um pmos) slews
+with its input rather than switching at its trip point. The lag difference
+of start and stop is 30 to 40% of every line's delta, so the premise of the
+hypothesis does not hold as stated. What moves with the ratios is the trip
+point as a part of the supply: it follows the nmos threshold, 0.29 of VDD at
+ff, 1.08 V, 105 C and 0.40 at cold, and the ratios of lines 2 to 4 are
+lowest and highest at those two points (3.90 and 4.04 for line 2, a spread of
+3.5%). The driver's edge adds a part of each stage that does not scale with
+the MIM, and the trip point sets how much of it a stage carries.
+
+The same five runs were repeated with the receivers' two pmos widened from
+0.5 um to 1.5 um and to 3.0 um, in copies of the run folders with the cell
+netlists edited by hand (schematic chains only; not adopted). The spread of
+each ratio over the five points is given in the following table.
+
+===========  ================  ========  ========  ========
+pmos width   trip, of VDD      ratio 2   ratio 3   ratio 4
+===========  ================  ========  ========  ========
+0.5 um       0.29 to 0.40      3.5%      1.3%      1.4%
+1.5 um       0.34 to 0.43      2.9%      2.6%      2.7%
+3.0 um       0.38 to 0.44      1.7%      3.0%      3.0%
+===========  ================  ========  ========  ========
+
+A wider pmos halves the spread of line 2's ratio and doubles that of the
+long receivers' lines 3 and 4, whose order over the corners turns round
+(cold highest at 0.5 um, lowest at 3.0 um). Lines 0 to 2 with wide pmos and
+lines 3 and 4 as they are would hold every ratio within 1.7% over the five
+points, at the cost of about 8 fF more on each X node of lines 0 to 2, and
+of new MIMs for every line. That is the next attempt on the systematic DNL
+and spacing rows; it is not built in this version.
+
 3. Sigma budget
 ===============
 
@@ -597,6 +657,63 @@ sign-off run. Attempt 3 compares twin stages of the two front ends and reads
 the latch inputs only after the edges; the arbiter offset sigma is then 0.3
 to 0.5 ps. Attempts 4 and 5 are described in note 2.23. Attempts 4 and 5 ran
 at cold and fast only, on the netlists of this version.
+
+4.5 CPU time of the sign-off run
+--------------------------------
+
+A CI machine of two cores must finish one run within 120 minutes, so the
+simulation of one sign-off run must stay within 170 CPU minutes. The review
+of the power issue measured about 250. The attempts are listed in the
+following table; each gives its change and what it did to the figures, from
+single runs of one bench at one corner on this version (CPU seconds of one
+run, before and after).
+
+===  ==================================================  ===============  ===================================
+No.  Change                                              CPU (s)          Figures
+===  ==================================================  ===============  ===================================
+1    decks stop after the last edge read; only the taps  lines 199 to     unchanged at cold and fast
+     measured are saved (note 2.27)                      146, segment40
+                                                         21 to 13
+2    conversions deck with a 100 ps step limit           1131 to 956      same codes and power at typ
+3a   model sweep and histogram in Verilator, built once  histogram 11.2   sweep and bins identical (typ,
+     for their sources (make model-sim)                  to 0.4           sample 1, seed 1)
+3b   arbiter deck from the operating point, runs of      11 to 6          offsets identical to 0.1 fs (typ,
+     1.1 ns in place of 1.7 ns                                            nominal, samples 1 and 2)
+3c   segment40, segment320 and section decks from the    segment40 14.1   segment40 62.528 ps and section
+     armed operating point, launched at 0.2 ns           to 4.8 (cold)    57.512 ps identical; segment320
+                                                                          499.13 to 499.02 ps (cold)
+3d   readout at a tolerance of 1e-3 and a 100 ps step    657 to 248       codes and VALID unchanged; reset
+     limit, as the conversions bench                     (cold)           margin 1.431 to 1.419 ns;
+                                                                          thresholds up to 3% shorter
+3e   step limits on the reset-driver and encoder decks   46 to 18 and     delays within 1.5 ps
+                                                         75 to 37 (cold)
+===  ==================================================  ===============  ===================================
+
+Tried and not adopted, because they moved figures that rows rest on:
+
+- The stage deck from the operating point cut its run by 12%, but its
+  steps then differ, the stage delays moved by 0.04 ps rms (0.23 ps at
+  most), and the model DNL of typ sample 1 went from 0.477 to 0.497 LSB. The
+  model DNL at cold is 0.875 LSB against 0.9, so the stage deck stays as it
+  is.
+- The trapezoidal rule cut the stage deck by 26% and moved its delays by
+  0.18 ps rms; a tolerance of 1e-3 cut it by 58% and moved them by up to
+  4.3 ps; a maximum order of 3 or 4 for Gear changed nothing.
+- A 100 ps step limit on the lines deck saved 5% and moved the smallest
+  spacing by 0.4 ps; the lines deck started 2.5 ns earlier from the reset
+  state saved 9% and moved the INL at typ from 0.163 to 0.173 LSB; a 100 ps
+  limit on the segment40 deck moved its delta by 0.36 ps.
+
+What is left: every stage-deck run of the model bench takes about 100 CPU
+seconds at every corner, and it runs 84 times (20 samples and the nominal run
+at four corners) and four more times under the model-moving fault, about 150
+CPU minutes by itself. 92% of a run is the kit's transistor models evaluated
+at 2800 Newton iterations, so no solver setting that keeps the delays helps.
+The budget needs a model bench that characterises the stage classes once a
+corner, over enough mismatch samples, and draws its 20 instances from that
+record; it changes how the model's instances are drawn and so every model
+row, and is the next step. The row stays on the pending list with the CPU
+time of the clean-clone run.
 
 5. Code width over the corners
 ==============================

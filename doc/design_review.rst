@@ -18,6 +18,7 @@ from the specification and that plan alone, which added findings 19 to 23.
 The review of the core that met both sigma rows added findings 24 to 27, and
 the changed plan for energy, line ends and the reset hold was reviewed from
 the specification and that plan alone, which added findings 28 to 34.
+The review of the transistor linearity added findings 35 to 38.
 Each finding below names the test or run that covers it. Where that part is
 not built yet, or the row is open, the finding stands on the pending list
 (``signoff/pending``).
@@ -236,9 +237,14 @@ in the following table.
      - serious
      - Decks stop once the last edge that they read has passed, save only
        the taps that they measure, and the conversions deck takes a 100 ps
-       step limit (design notes, note 2.27). The sum is still above 170 CPU
+       step limit (design notes, note 2.27). The model's sweep and histogram
+       run in Verilator, the arbiter, segment and section decks start from
+       the operating point, and the readout takes the conversions bench's
+       tolerance (design notes, section 4.5). The model bench's 84 stage-deck
+       runs alone take about 150 CPU minutes, so the sum stays above 170 CPU
        minutes and stands on the pending list.
-     - the CPU minutes of the clean-clone CI run, in the closing record
+     - the CPU time that .ci/run prints for the sign-off, and the design
+       notes, section 4.5
    * - 26
      - The configuration selects KLU, and ngspice refuses .noise with KLU, so
        the jitter bench stopped and no command repeated the datasheet's
@@ -312,4 +318,37 @@ in the following table.
      - A row reset_after_inputs asks RB to rise at 6.6 ns or later; it rises
        at 6.98 ns at fast.
      - reset_driver bench, reset_after_inputs at every corner
+   * - 35
+     - At ff, 1.08 V, 105 C, inside the specification's ranges and none of
+       the four corners, the lines leave a systematic DNL of 0.83 LSB and
+       two thresholds 2.76 ps apart.
+     - serious
+     - Rows threshold_spacing_ff_low and systematic_dnl_ff_low on the fast
+       corner at 1.08 V and 105 C. Not mended in this version; both stand on
+       the pending list.
+     - lines bench at fast, 1.08 V, 105 C in the sign-off run
+   * - 36
+     - Over the model's 20 fixed seeds at cold, one transistor sample swaps
+       thresholds 28 and 29, a missing code that the model keeps apart.
+     - serious
+     - make lines-mc runs the lines bench and the model over the same seeds
+       at cold, slow and ff, 1.08 V, 105 C and records every sample. Not
+       mended in this version.
+     - make lines-mc (datasheet, section 7)
+   * - 37
+     - The transistor code-width sigma grows along the scale, and the widest
+       codes sit where the systematic DNL is largest.
+     - serious
+     - The same run compares the model's width sigma with the transistors'
+       on the ten widest codes at cold.
+     - make lines-mc (datasheet, section 7)
+   * - 38
+     - Proposed cause of the long stages' tracking error: a receiver lag
+       that is a larger part of the 40 ps stage and moves with the corner.
+     - minor
+     - Measured: the lag grows with the MIM and is 30 to 40% of every
+       line's delta, so the premise does not hold as stated; the ratios
+       follow the receiver's trip point as a part of the supply (design
+       notes, note 2.28). No change made.
+     - make receiver-lag, at the four corners and at ff, 1.08 V, 105 C
 

@@ -40,8 +40,8 @@ def launches(signals):
     return (together[0], end[together[0]]), (ahead[0], end[ahead[0]])
 
 
-def measure(waves):
-    signals = Signals(waves)
+def thresholds(signals):
+    """Thresholds and arbiter skews by stage, and the deltas of both launches."""
     windows = launches(signals)
     stop_won, start_won = (taps.deltas(signals, *window) for window in windows)
     stop_skew, start_skew = (taps.skews(signals, *window) for window in windows)
@@ -55,7 +55,11 @@ def measure(waves):
             found[line, stage] = (total + (start_won[line, stage] + stop_won[line, stage]) / 2
                                   + skew[line, stage])
             total += start_won[line, stage]
+    return found, skew, start_won, stop_won
 
+
+def measure(waves):
+    found, skew, start_won, stop_won = thresholds(Signals(waves))
     ordered = taps.by_number(found)
     spacing = min(later - earlier for earlier, later in zip(ordered, ordered[1:]))
     shift = max(abs(start_won[stage] - stop_won[stage]) for stage in names.stages())

@@ -56,9 +56,9 @@ through the kit's stock OpenROAD flow by `flow/run.sh`. The timed model
 each place of lines 0 to 2, the stage classes of lines 3 and 4, the edge
 buffers and the arbiters on transistors at the same corner and mismatch
 sample, draws one model instance about those means with the part of each
-sigma that they do not already carry, and runs it in Icarus for a direct
-sweep and for 65,536
-conversions through the test-mode logic.
+sigma that they do not already carry, and runs it in Verilator for a direct
+sweep and for 65,536 conversions through the test-mode logic (`make
+model-sim` builds the two testbenches once for their sources).
 
 ## 2. Results
 
@@ -120,7 +120,8 @@ corners that go with them.
 ## 3. Use
 
 The sign-off tool `signoff` is a tool this project needs: it must be on PATH,
-with ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD, the
+with ngspice, xschem, Magic, KLayout, Icarus Verilog, Verilator with a C++
+compiler, Yosys, OpenROAD, the
 IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts with its
 ihp-sg13g2 platform under `$FLOW_HOME`. Only a run whose last line reads SIGNOFF PASS is signed off. While
 rows stand on the pending list, a run ends in SIGNOFF OPEN.
@@ -164,6 +165,9 @@ plot scripts need matplotlib (`python3 -m pip install matplotlib`).
 | `make flow`            | the stock OpenROAD flow of the test-mode logic, with its slack at the slow and fast corners |
 | `make jitter`          | the segment jitter estimate from .noise, at typical |
 | `make power-budget`    | the energy a conversion of each block, on its own supply branch, over four conversions at typical |
+| `make model-sim`       | builds the model's sweep and histogram testbenches in Verilator, once for their sources |
+| `make lines-mc`        | the lines bench and the model over the 20 fixed seeds at cold, slow and ff, 1.08 V, 105 C (about 260 CPU minutes); writes `doc/lines_mc.rst` and a plot |
+| `make receiver-lag`    | the receiver lag and stage-delta ratios of each line at the four corners and at ff, 1.08 V, 105 C |
 | `make model-instances` | 200 model instances at the cold corner; writes `doc/model_instances.rst` and two plots |
 | `make plots`           | the layout plot, and the code width and histogram plots from the last sign-off run |
 
