@@ -113,11 +113,11 @@ Event                                        After the CLK rising edge
 START at the pins                            0 to 0.5 ns
 STOP at the pins                             START - 40 ps to + 1050 ps
 capture of the Gray bits and DONE            5.0 ns (falling CLK edge)
-RB falls (hold margin of the flops)          5.4 to 5.9 ns (376 to 862 ps after capture)
-RL rises (hold margin of the arbiters)       547 to 1215 ps after capture
+RB falls (hold margin of the flops)          5.4 to 5.9 ns (393 to 902 ps after capture)
+RL rises (hold margin of the arbiters)       565 to 1257 ps after capture
 START and STOP low again                     by 6.6 ns
-RB rises                                     7.0 to 8.3 ns
-reset margin before the next rising edge     1.32 ns at slow, 1.47 ns at cold
+RB rises                                     7.0 to 8.4 ns
+reset margin before the next rising edge     1.27 ns at slow, 1.42 ns at cold
 ===========================================  ==========================
 
 5. Test mode
@@ -163,7 +163,7 @@ OpenROAD flow of the kit (flow/run.sh): 0 routing violations, setup slack
 
 The characteristics at each corner are listed in the following table. Every
 figure comes from the sign-off run of this version on a clean clone
-(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 0a7640c), and the source column
+(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 5e7d2a6), and the source column
 says whether it comes from the schematic with the extracted section of line
 0 (stages 1 to 8 drawn and extracted, the rest schematic with estimated wire
 loads), or from the model. Model rows give the worst of 20 mismatch
@@ -177,14 +177,15 @@ Mean code width (ps)               13 to 32  19.50  28.56  31.14  13.22  lines, 
 Systematic DNL (LSB)               0.3       0.22   0.41   0.38   0.37   lines, sch+ext
 Systematic endpoint INL (LSB)      0.5       0.16   0.42   0.34   0.40   lines, sch+ext
 Smallest threshold spacing (ps)    10 min    15.57  17.15  20.08  8.36   lines, sch+ext
-40 ps stage sigma (ps)             1.2       0.70   0.95   1.02   0.46   segment40, extracted
-320 ps stage sigma (ps)            4         1.96   2.88   3.05   1.38   segment320, sch
+40 ps stage sigma (ps)             1.2       0.72   0.99   1.00   0.47   segment40, extracted
+320 ps stage sigma (ps)            4         1.97   2.88   3.05   1.37   segment320, sch
 Supply power (mW)                  1.5       2.14   ..     ..     ..     conversions, sch+ext
 Readout errors                     0         ..     0      0      ..     readout, sch+ext
-Reset margin (ns)                  0 min     ..     1.32   1.47   ..     readout, sch+ext
-RB after capture (ps)              200 min   538    837    862    376    reset_driver, sch
-RL after capture (ps)              200 min   787    1212   1215   547    reset_driver, sch
-RB rise after CLK rising (ns)      6.2 min   7.49   8.25   8.33   6.97   reset_driver, sch
+Reset margin (ns)                  0 min     ..     1.27   1.42   ..     readout, sch+ext
+RB after capture (ps)              200 min   562    877    902    393    reset_driver, sch
+RL after capture (ps)              200 min   811    1254   1257   565    reset_driver, sch
+RB rise after CLK rising (ns)      6.6 min   7.50   8.27   8.36   6.98   reset_driver, sch
+Interrupted period read VALID      0         0      0      0      0      conversions, sch+ext
 Model missing codes                0         0      0      0      0      model, 20 instances
 Model DNL (LSB)                    0.9       0.53   0.73   0.88   0.78   model, 20 instances
 Model endpoint INL (LSB)           1.2       0.45   0.74   0.73   0.69   model, 20 instances
@@ -197,9 +198,16 @@ the schematic alone. A ".." marks a corner that the row does not name. The
 power row and the stage sigmas use fixed seeds: the sigma rows are the
 standard deviation over 30 mismatch samples.
 
+At ff, 1.08 V, 105 C, inside the operating range and none of the four
+corners, the same run gives a systematic DNL of 0.83 LSB and a smallest
+threshold spacing of 2.76 ps (lines bench, sch+ext).
+
 The rows that the design does not meet stand on the project's pending list,
 with their attempts in the design notes, section 4: the power, the threshold
-spacing at fast and the systematic DNL at slow, cold and fast.
+spacing at fast, the systematic DNL at slow, cold and fast, and both rows at
+ff, 1.08 V, 105 C. The reset margin comes from the readout bench at a
+relative tolerance of 1e-3 from this version on; the 1e-4 run of the earlier
+version gave 1.32 ns at slow (design notes, section 4.5).
 
 6.1 Energy by block
 -------------------

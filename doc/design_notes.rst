@@ -704,16 +704,49 @@ Tried and not adopted, because they moved figures that rows rest on:
   state saved 9% and moved the INL at typ from 0.163 to 0.173 LSB; a 100 ps
   limit on the segment40 deck moved its delta by 0.36 ps.
 
+The clean-clone CI run of this version (commit 5e7d2a6, 8 cores) took
+2399 s of wall time, and GNU time gave 222 CPU minutes for the whole
+sign-off (13,275 s user and 49 s system), flow, extraction and faults
+included. The share of each bench, summed from its run folders' first and
+last file times (each run one thread, eight at a time), is given in the
+following table; the sum of the folders is 221 minutes.
+
+=============================================  ====  ===========  =====
+Bench                                          Runs  CPU minutes  Share
+=============================================  ====  ===========  =====
+model                                          84    123.7        56%
+conversions                                    4     37.7         17%
+model under the model-moving fault             4     12.2         6%
+lines (four corners and ff, 1.08 V, 105 C)     5     10.3         5%
+flow                                           1     10.3         5%
+segment40                                      120   8.2          4%
+lines under the MIM row fault                  4     6.8          3%
+readout                                        2     6.0          3%
+segment320                                     120   2.0          1%
+encoder, edge_buffer, reset_driver             12    3.4          2%
+logic, with its fault                          2     0.4          0%
+=============================================  ====  ===========  =====
+
+The review of the power issue measured about 250 CPU minutes in the same
+way; the previous run's folders summed to 334 minutes. Against the CI run of
+0a7640c, the figures that moved are the 40 ps sigma (0.72, 0.99, 1.00 and
+0.47 ps at typ, slow, cold and fast, against 0.70, 0.95, 1.02 and 0.46), the
+320 ps sigma by at most 0.01 ps, and the reset margin (1.27 ns at slow and
+1.42 ns at cold, against 1.32 and 1.47, from the readout's looser
+tolerance). The segment decks' nominal deltas were compared and found equal;
+their mismatch samples were not compared one by one.
+
 What is left: every stage-deck run of the model bench takes about 100 CPU
 seconds at every corner, and it runs 84 times (20 samples and the nominal run
-at four corners) and four more times under the model-moving fault, about 150
-CPU minutes by itself. 92% of a run is the kit's transistor models evaluated
+at four corners) and four more times under the model-moving fault, about 135
+CPU minutes with its arbiter deck and its lines run. 92% of a run is the kit's transistor models evaluated
 at 2800 Newton iterations, so no solver setting that keeps the delays helps.
 The budget needs a model bench that characterises the stage classes once a
 corner, over enough mismatch samples, and draws its 20 instances from that
 record; it changes how the model's instances are drawn and so every model
-row, and is the next step. The row stays on the pending list with the CPU
-time of the clean-clone run.
+row, and is the next step; the conversions bench's 38 minutes would then be
+the next share. The row stays on the pending list with the CPU time of the
+clean-clone run.
 
 5. Code width over the corners
 ==============================

@@ -240,9 +240,9 @@ in the following table.
        step limit (design notes, note 2.27). The model's sweep and histogram
        run in Verilator, the arbiter, segment and section decks start from
        the operating point, and the readout takes the conversions bench's
-       tolerance (design notes, section 4.5). The model bench's 84 stage-deck
-       runs alone take about 150 CPU minutes, so the sum stays above 170 CPU
-       minutes and stands on the pending list.
+       tolerance (design notes, section 4.5). The clean-clone run took 222
+       CPU minutes, 136 of them in the model bench, so the sum stays above
+       170 CPU minutes and stands on the pending list.
      - the CPU time that .ci/run prints for the sign-off, and the design
        notes, section 4.5
    * - 26

@@ -65,44 +65,48 @@ model-sim` builds the two testbenches once for their sources).
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from the CI run
 of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit 0a7640c, 3215 s of wall time on 8 cores with
-`make model-instances` running beside it). Stages 1 to 8 of line 0 are simulated from their extracted layout
-in every bench that holds them; the rest is schematic. Model rows are the
-worst of 20 model instances at each corner, each drawn from the model bench's
-own transistor run of that corner and mismatch sample.
+`.ci/run` at commit 5e7d2a6, 2399 s of wall time on 8 cores, 222 CPU minutes
+for the sign-off). Stages 1 to 8 of line 0 are simulated from their extracted
+layout in every bench that holds them; the rest is schematic. Model rows are
+the worst of 20 model instances at each corner, each drawn from the model
+bench's own transistor run of that corner and mismatch sample.
 
-| Row                 | Bench, figure                   | Limit        | Worst           | Status |
-|---------------------|---------------------------------|--------------|-----------------|--------|
-| function_typ        | conversions, function_errors    | 0            | 0 (typ)         | met |
-| function            | conversions, function_errors    | 0            | 0               | met |
-| power               | conversions, power_mw           | 1.5 mW       | 2.14 (typ)      | open |
-| power_stretch       | conversions, power_mw           | 1.0 mW       | 2.14 (typ)      | missed (stretch) |
-| code_width          | lines, code_width_ps            | 13 to 32 ps  | 13.22 to 31.14  | met |
-| segment40_sigma     | segment40, extracted, sigma     | 1.2 ps       | 1.02 (cold)     | met |
-| segment320_sigma    | segment320, sigma               | 4 ps         | 3.05 (cold)     | met |
-| readout             | readout, readout_errors         | 0            | 0               | met |
-| reset_time          | readout, reset_margin_ns        | 0 ns min     | 1.32 (slow)     | met |
-| model_missing_codes | model, missing_codes            | 0            | 0               | met |
-| model_dnl           | model, dnl_lsb                  | 0.9 LSB      | 0.88 (cold) | met |
-| model_dnl_stretch   | model, dnl_lsb                  | 0.6 LSB      | 0.88 (cold) | missed (stretch) |
-| model_inl           | model, inl_lsb                  | 1.2 LSB      | 0.74 (slow) | met |
-| histogram_dnl       | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast) | met |
-| model_agreement     | model, code_width_error_pct     | 5%           | 0.43 (cold) | met |
-| logic_bench         | logic, failures                 | 0            | 0               | met |
-| logic_reset         | logic, unknown_outputs          | 0            | 0               | met |
-| flow_routing        | flow, route_violations          | 0            | 0               | met |
-| flow_setup          | flow, setup_slack_ns            | 0 ns min     | 0.270           | met |
-| flow_hold           | flow, hold_slack_ns             | 0 ns min     | 0.097           | met |
-| threshold_spacing   | lines, min_spacing_ps           | 10 ps min    | 8.36 (fast)     | open |
-| systematic_dnl      | lines, dnl_lsb                  | 0.3 LSB      | 0.41 (slow)     | open |
-| systematic_inl      | lines, inl_lsb                  | 0.5 LSB      | 0.42 (slow)     | met |
-| encoder             | encoder, encoder_errors         | 0            | 0               | met |
-| reset_hold          | reset_driver, rb_delay_ps       | 200 ps min   | 376 (fast)      | met |
-| line_reset_hold     | reset_driver, rl_delay_ps       | 200 ps min   | 547 (fast)      | met |
-| reset_release       | reset_driver, rb_rise_ns        | 6.2 ns min   | 6.97 (fast)     | met |
-| reset_during_rst    | reset_driver, rb_rst_ok         | 1            | 1               | met |
-| arm_hold            | edge_buffer, held               | 1            | 1               | met |
-| arm_clear           | edge_buffer, cleared            | 1            | 1               | met |
+| Row                      | Bench, figure                   | Limit        | Worst           | Status |
+|--------------------------|---------------------------------|--------------|-----------------|--------|
+| function_typ             | conversions, function_errors    | 0            | 0 (typ)         | met |
+| function                 | conversions, function_errors    | 0            | 0               | met |
+| power                    | conversions, power_mw           | 1.5 mW       | 2.14 (typ)      | open |
+| power_stretch            | conversions, power_mw           | 1.0 mW       | 2.14 (typ)      | missed (stretch) |
+| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.22 to 31.14  | met |
+| segment40_sigma          | segment40, extracted, sigma     | 1.2 ps       | 1.00 (cold)     | met |
+| segment320_sigma         | segment320, sigma               | 4 ps         | 3.05 (cold)     | met |
+| readout                  | readout, readout_errors         | 0            | 0               | met |
+| reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.27 (slow)     | met |
+| model_missing_codes      | model, missing_codes            | 0            | 0               | met |
+| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.88 (cold)     | met |
+| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.88 (cold)     | missed (stretch) |
+| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.74 (slow)     | met |
+| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast)    | met |
+| model_agreement          | model, code_width_error_pct     | 5%           | 0.43 (cold)     | met |
+| logic_bench              | logic, failures                 | 0            | 0               | met |
+| logic_reset              | logic, unknown_outputs          | 0            | 0               | met |
+| flow_routing             | flow, route_violations          | 0            | 0               | met |
+| flow_setup               | flow, setup_slack_ns            | 0 ns min     | 0.270           | met |
+| flow_hold                | flow, hold_slack_ns             | 0 ns min     | 0.097           | met |
+| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 8.36 (fast)     | open |
+| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.41 (slow)     | open |
+| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.42 (slow)     | met |
+| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 2.76            | open |
+| systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.83            | open |
+| encoder                  | encoder, encoder_errors         | 0            | 0               | met |
+| reset_hold               | reset_driver, rb_delay_ps       | 200 ps min   | 393 (fast)      | met |
+| line_reset_hold          | reset_driver, rl_delay_ps       | 200 ps min   | 565 (fast)      | met |
+| reset_release            | reset_driver, rb_rise_ns        | 6.2 ns min   | 6.98 (fast)     | met |
+| reset_after_inputs       | reset_driver, rb_rise_ns        | 6.6 ns min   | 6.98 (fast)     | met |
+| reset_during_rst         | reset_driver, rb_rst_ok         | 1            | 1               | met |
+| rst_interrupt            | conversions, interrupted_valid  | 0            | 0               | met |
+| arm_hold                 | edge_buffer, held               | 1            | 1               | met |
+| arm_clear                | edge_buffer, cleared            | 1            | 1               | met |
 
 The sigma rows use 30 fixed-seed mismatch samples at each corner. The drawn
 section passes its own configuration (zero DRC errors, LVS match, stage-4
@@ -110,7 +114,10 @@ delta 26.6 to 57.5 ps against 26 to 64 ps). The four planted faults (a MIM
 row slip in line 0, one stage of line 0 at line 1's MIM, a bin that wraps
 instead of stopping, and a missing TopVia1 on the stage-1 MIM of the section)
 are caught. The open rows and their attempts are in the design notes,
-section 4, and on the pending list, so a run ends in SIGNOFF OPEN. The
+section 4, and on the pending list, so a run ends in SIGNOFF OPEN. One
+sign-off run takes 222 CPU minutes, above the 170 that a CI machine of two
+cores allows; that budget stands on the pending list too (design notes,
+section 4.5). The
 crossing runs of `make crossings` are recorded in `doc/crossings.rst`.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss,
