@@ -31,22 +31,11 @@ def model_widths(found):
     return [(error + 1) * lsb for error in dnl]
 
 
-def linearity(widths):
-    """Largest |DNL| and |INL| in LSB, and the count of negative widths."""
+def swapped(widths):
+    """Count of negative widths: pairs of thresholds out of order."""
     if len(widths) != len(CODES) or not all(math.isfinite(width) for width in widths):
         raise MeasureError(f"{len(widths)} widths, or one is not a number")
-    lsb = sum(widths) / len(widths)
-    if lsb <= 0:
-        raise MeasureError(f"mean code width {lsb:g} ps")
-    dnl = [width / lsb - 1 for width in widths]
-    inl, total = [0.0], 0.0
-    for error in dnl:
-        total += error
-        inl.append(total)
-    return {"dnl_lsb": max(abs(error) for error in dnl),
-            "inl_lsb": max(abs(error) for error in inl),
-            "swapped": sum(1 for width in widths if width < 0),
-            "lsb_ps": lsb}
+    return sum(1 for width in widths if width < 0)
 
 
 def width_sigma(samples):

@@ -48,17 +48,17 @@ def simulate(point, bench, samples):
 
 def transistor_sample(folder):
     found, _, _, _ = lines.thresholds(Signals(raw.read(folder / "waves.raw")))
-    widths = lines_mc.code_widths(taps.by_number(found))
-    return widths, lines_mc.linearity(widths)
+    ordered = taps.by_number(found)
+    widths = lines_mc.code_widths(ordered)
+    dnl, inl = taps.linearity(ordered)
+    return widths, {"dnl_lsb": dnl, "inl_lsb": inl, "swapped": lines_mc.swapped(widths)}
 
 
 def model_sample(folder):
-    text = (folder / "sweep.log").read_text()
-    found = model.linearity(model.sweep(text))
-    widths = lines_mc.model_widths(found)
-    result = lines_mc.linearity(widths)
-    result["missing"] = found["missing_codes"]
-    return widths, result
+    found = model.linearity(model.sweep((folder / "sweep.log").read_text()))
+    return lines_mc.model_widths(found), {"dnl_lsb": found["dnl_lsb"],
+                                          "inl_lsb": found["inl_lsb"],
+                                          "missing": found["missing_codes"]}
 
 
 def collect(point, samples):

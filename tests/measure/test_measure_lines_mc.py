@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from measure import MeasureError, lines_mc
+from measure import MeasureError, lines_mc, taps
 
 PS = 1e-12
 
@@ -35,18 +35,25 @@ def test_widths_from_thresholds():
 def test_swapped_pair_is_a_negative_width():
     ordered = thresholds()
     ordered[27], ordered[28] = ordered[28], ordered[27]
-    found = lines_mc.linearity(lines_mc.code_widths(ordered))
-    assert found["swapped"] == 1
-    assert found["dnl_lsb"] == pytest.approx(2)
+    assert lines_mc.swapped(lines_mc.code_widths(ordered)) == 1
+    assert taps.linearity(ordered)[0] == pytest.approx(2)
 
 
 def test_linearity_of_a_wide_and_a_narrow_code_in_both_orders():
     for wide, narrow in ((5, 6), (6, 5)):
-        found = lines_mc.linearity(lines_mc.code_widths(thresholds({wide: 30, narrow: 10})))
-        assert found["dnl_lsb"] == pytest.approx(0.5)
-        assert found["inl_lsb"] == pytest.approx(0.5)
-        assert found["swapped"] == 0
-        assert found["lsb_ps"] == pytest.approx(20)
+        ordered = thresholds({wide: 30, narrow: 10})
+        widths = lines_mc.code_widths(ordered)
+        dnl, inl = taps.linearity(ordered)
+        assert dnl == pytest.approx(0.5)
+        assert inl == pytest.approx(0.5)
+        assert lines_mc.swapped(widths) == 0
+        assert sum(widths) / len(widths) == pytest.approx(20)
+
+
+@pytest.mark.parametrize("widths", [[20.0] * 29, [20.0] * 29 + [math.nan]])
+def test_garbled_widths_fail(widths):
+    with pytest.raises(MeasureError):
+        lines_mc.swapped(widths)
 
 
 def test_model_widths_from_dnl():
