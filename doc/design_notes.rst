@@ -704,6 +704,28 @@ Tried and not adopted, because they moved figures that rows rest on:
   state saved 9% and moved the INL at typ from 0.163 to 0.173 LSB; a 100 ps
   limit on the segment40 deck moved its delta by 0.36 ps.
 
+Two further attempts on the model bench's stage deck were run at cold
+alone (signoff sim of the model bench, 20 samples and the nominal run, on
+the working tree of 3314c31), and neither is adopted yet:
+
+- Front end 1 alone, from the operating point with RB low and released at
+  0.1 ns, START at 0.6 ns; front end 2 dropped, so every schematic stage
+  keeps its transistor sample. One run took 48 CPU seconds against 87 at
+  typical (sample 1); the stage delays of front end 1 moved by 0.10 ps rms
+  (0.41 ps at most), since its mismatch draws come first in the netlist and
+  stay the same. The model DNL at cold reached 0.969 LSB (sample 14, twelve
+  samples above 0.6 LSB), so it misses the model DNL row that the design
+  meets today, and is not adopted.
+- The same stage deck with front end 2 in a deck of its own (the twins
+  deck), so the twin classes keep their mean of two and their paired sigma.
+  Front end 2's mismatch draws then differ from those of the single deck.
+  The model DNL at cold was 0.816 LSB at worst (sample 13, six samples above
+  0.6 LSB), and the agreement 0.28%. The CPU time of the two decks at cold
+  (sample 13, one at a time) was 44 and 15 seconds against 76 for the single
+  deck, a cut of 22%, about 25 CPU minutes over the 88 runs. It has not
+  been run at typical, slow and fast, nor in CI, so it is kept off the main
+  line.
+
 The clean-clone CI run of this version (commit 5e7d2a6, 8 cores) took
 2399 s of wall time, and GNU time gave 222 CPU minutes for the whole
 sign-off (13,275 s user and 49 s system), flow, extraction and faults
