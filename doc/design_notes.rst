@@ -704,11 +704,11 @@ Tried and not adopted, because they moved figures that rows rest on:
   state saved 9% and moved the INL at typ from 0.163 to 0.173 LSB; a 100 ps
   limit on the segment40 deck moved its delta by 0.36 ps.
 
-Two further attempts on the model bench's stage deck were run at cold
+Attempts 4 and 5, on the model bench's stage deck, were run at cold
 alone (signoff sim of the model bench, 20 samples and the nominal run, on
 the working tree of 3314c31), and neither is adopted yet:
 
-- Front end 1 alone, from the operating point with RB low and released at
+- 4: front end 1 alone, from the operating point with RB low and released at
   0.1 ns, START at 0.6 ns; front end 2 dropped, so every schematic stage
   keeps its transistor sample. One run took 48 CPU seconds against 87 at
   typical (sample 1); the stage delays of front end 1 moved by 0.10 ps rms
@@ -716,7 +716,7 @@ the working tree of 3314c31), and neither is adopted yet:
   stay the same. The model DNL at cold reached 0.969 LSB (sample 14, twelve
   samples above 0.6 LSB), so it misses the model DNL row that the design
   meets today, and is not adopted.
-- The same stage deck with front end 2 in a deck of its own (the twins
+- 5: the same stage deck with front end 2 in a deck of its own (the twins
   deck), so the twin classes keep their mean of two and their paired sigma.
   Front end 2's mismatch draws then differ from those of the single deck.
   The model DNL at cold was 0.816 LSB at worst (sample 13, six samples above
