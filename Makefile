@@ -59,7 +59,7 @@ model-sim:
 # ==============================================================================
 
 test: cells
-	python3 -m pytest -q -p no:cacheprovider tests/measure tests/netlist
+	python3 -m pytest -q -p no:cacheprovider tests/measure tests/netlist tests/model
 	tests/encoding/run.sh
 
 # ==============================================================================

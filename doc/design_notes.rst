@@ -726,6 +726,56 @@ the working tree of 3314c31), and neither is adopted yet:
   been run at typical, slow and fast, nor in CI, so it is kept off the main
   line.
 
+Attempt 6 is adopted. The model bench no longer runs its stage deck under
+each sample's mismatch. It runs the stage deck (front end 1 of attempt 4,
+from the operating point) and the arbiter deck once a corner without mismatch,
+for the means, and under eight fixed characterisation seeds (101 to 108), for
+the sigmas, as the specification describes the model: each segment's delays
+drawn from normal distributions whose means and sigmas come from the corner
+and mismatch runs. The records are kept under a digest of the corner's header
+and of every source that they depend on, and each is made by the first run of
+the corner that reaches it; the other runs wait for it. A sigma is the spread
+of a group's stages about their own delays without mismatch, pooled over the
+eight seeds: start segments by MIM and receiver (the delta that their delay
+carries), stop segments by receiver. A run without a seed draws with every
+sigma zero, so its model is the circuit without mismatch, which the
+model_agreement row compares with the lines bench.
+
+The model bench at each corner (signoff sim of the model bench, 20 samples
+and the nominal run, working tree of 9401eef with this change) gave the
+following figures; the cold run took 712 CPU seconds for its 21 runs, against
+about 1,850 before (a quarter of the model bench's 123.7 CPU minutes in the
+CI run of 5e7d2a6).
+
+======  ===============  ===============  ==========  =========
+Corner  model DNL worst  model INL worst  nominal     agreement
+======  ===============  ===============  ==========  =========
+typ     0.649 LSB (13)   0.536 LSB (13)   0.259 LSB   0.23%
+slow    0.674 LSB (4)    0.672 LSB (19)   0.356 LSB   0.20%
+cold    0.899 LSB (1)    0.874 LSB (1)    0.478 LSB   0.09%
+fast    0.835 LSB (5)    0.759 LSB (5)    0.478 LSB   0.33%
+======  ===============  ===============  ==========  =========
+
+No sample misses a code. The model DNL row holds at every corner, at cold by
+0.001 LSB. Before, the instances of the model took the means of the sample's
+own transistors, and the worst at cold was 0.875 LSB (sample 14); the same
+records with the sigma pooled over the five groups of the previous bench
+(drawn, line 0, line 1, line 2, long) gave 0.860 LSB. The grouping by MIM is
+kept, because the sigma of a start segment grows with the MIM that sets its
+delay: at cold the start TAP delay's sigma is 0.79 ps for the 40 ps MIM,
+1.94 ps for line 2's 160 ps MIM and 2.83 ps for the 320 ps MIM of lines 3
+and 4, where the five groups gave 2.48 ps to line 3's first stage and line 4
+alike. The transistor lines at cold reach 1.08 LSB in one of the 20 samples
+(datasheet, section 7.1), so the model row's margin is the design's, and it
+rests on the linearity of the lines (section 4.2).
+
+A line-common part of the mismatch, which a per-stage draw would leave out,
+was looked for in the cold records: the sigma of a line's mean stage deviation
+over the eight seeds is 0.27 ps on line 0's start side against 0.26 ps for
+independent stages, and on no line and side of lines 0 to 2 more than
+0.05 ps above the independent figure, so the rail switches add no common part
+that the model misses.
+
 The clean-clone CI run of this version (commit 5e7d2a6, 8 cores) took
 2399 s of wall time, and GNU time gave 222 CPU minutes for the whole
 sign-off (13,275 s user and 49 s system), flow, extraction and faults

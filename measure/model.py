@@ -13,30 +13,32 @@ from measure.edges import Signals, ns
 # Stage deck
 # ==============================================================================
 
-# measured stages of each line's chain in the stage deck, by front end. Front
-# end 1 carries lines 0 to 2 whole, so each stage has its own class with the
-# rail and the next stage that it has in the core. Front end 2 gives twins of
-# stages 10 and 11 of line 0 and 1 to 3 of line 1; its stage 9 only gives
-# stage 10 a segment driver's edge, and the last stage of each of these two
-# chains, which drives the dummy, is a load.
-CHAINS = {
-    1: {0: range(1, 17),  1: range(1, 9), 2: range(1, 5), 3: range(1, 3), 4: range(1, 2)},
-    2: {0: range(10, 12), 1: range(1, 4), 2: range(1, 5), 3: range(1, 3), 4: range(1, 2)},
-}
+# measured stages of each line's chain: the five lines whole, so each stage
+# has its own class with the rail and the next stage that it has in the core
+CHAINS = {0: range(1, 17), 1: range(1, 9), 2: range(1, 5), 3: range(1, 3), 4: range(1, 2)}
 SECTION_STAGES = range(1, 9)
 LINES          = range(5)
 SIDES          = ("start", "stop")
+QUANTITIES     = ("tap", "drive", "latch")
 
-# Classes whose instances share one sigma. A class with a single instance
-# takes the sigma of its group. Schematic groups take it from twins in the two
-# front ends, the drawn group from its stages.
+# Classes and the groups that share one sigma. The mean of a class is the
+# mean of its stages without mismatch; the sigma of a group comes from every
+# stage of the group over the characterisation seeds. A start segment's group
+# is its MIM and receiver (the delta that its delay carries); every stop
+# segment is the same cell, so the stop side groups by receiver alone.
+SHORT, LONG = "short", "long"
 GROUPS = {
-    "l0_drawn_first": "drawn", "l0_drawn_second": "drawn", "l0_drawn": "drawn",
-    **{f"l0_stage{stage}": "line0" for stage in range(9, 17)},
-    "l1_first": "line1", "l1_second": "line1",
-    **{f"l1_stage{stage}": "line1" for stage in range(3, 9)},
-    "l2_first": "line2", "l2_second": "line2", "l2_stage3": "line2", "l2_stage4": "line2",
-    "l3_first": "long", "l3_second": "long", "l4_first": "long",
+    "l0_drawn_first":  ("half40", SHORT),
+    "l0_drawn_second": ("mim40", SHORT), "l0_drawn": ("mim40", SHORT),
+    **{f"l0_stage{stage}": ("mim40", SHORT) for stage in range(9, 17)},
+    "l1_first":  ("mim40", SHORT),
+    "l1_second": ("mim80", SHORT),
+    **{f"l1_stage{stage}": ("mim80", SHORT) for stage in range(3, 9)},
+    "l2_first":  ("mim80", SHORT),
+    "l2_second": ("mim160", SHORT), "l2_stage3": ("mim160", SHORT),
+    "l2_stage4": ("mim160", SHORT),
+    "l3_first":  ("long160", LONG),
+    "l3_second": ("long320", LONG), "l4_first": ("long320", LONG),
 }
 
 
@@ -54,18 +56,16 @@ def stage_class(line, stage):
     return f"l{line}_stage{stage}"
 
 
-def _nodes(front, line, stage, side):
+def _nodes(line, stage, side):
     """Input, TAP, output and arbiter latch input of one segment of the stage deck."""
     out = "s" if side == "start" else "p"
     latch = "sd" if side == "start" else "rd"
-    if front == 2 and line == 0:
-        stage -= 8
-    if front == 1 and line == 0 and stage in SECTION_STAGES:
+    if line == 0 and stage in SECTION_STAGES:
         before = f"v(f1l0{out}0)" if stage == 1 else f"v(xsec1.{out}{stage - 1})"
         after = f"v(f1l0{out}8)" if stage == 8 else f"v(xsec1.{out}{stage})"
         return before, f"v(xsec1.y{out}{stage})", after, f"v(xsec1.xa{stage}_{latch})"
-    return (f"v(f{front}l{line}{out}{stage - 1})", f"v(x{front}l{line}n{stage}.y{out})",
-            f"v(f{front}l{line}{out}{stage})", f"v(x{front}l{line}n{stage}.xa.{latch})")
+    return (f"v(f1l{line}{out}{stage - 1})", f"v(x1l{line}n{stage}.y{out})",
+            f"v(f1l{line}{out}{stage})", f"v(x1l{line}n{stage}.xa.{latch})")
 
 
 def _first_fall(signals, name, after):
@@ -76,33 +76,40 @@ def _first_fall(signals, name, after):
 
 
 def stage_delays(waves):
-    """Front end, stage, and tap, drive and latch delays of every segment, by
-    class and side; and the edge buffer delays.
+    """Tap, drive and latch delays in s of every segment of the stage deck,
+    by line, stage and side; and the two edge buffers' delays to the five
+    lines, by side.
 
     The tap delay runs from the segment's input to its TAP, the drive delay on
     to the next segment's input, and the latch delay from the TAP through the
     arbiter's input inverter to the latch.
     """
     signals = Signals(waves)
-    segments = {}
-    buffers = []
-    for front in CHAINS:
-        pins = {"start": f"v(start{front})", "stop": f"v(stop{front})"}
-        for side in SIDES:
-            launch = signals.first_rise(pins[side], 0.0)
-            buffers.append([signals.first_rise(f"v(f{front}l{line}{'s' if side == 'start' else 'p'}0)",
-                                               launch) - launch for line in LINES])
-            for line in LINES:
-                for stage in CHAINS[front][line]:
-                    before, tap, after, latch = _nodes(front, line, stage, side)
-                    arrive = signals.first_rise(before, launch)
-                    fall = _first_fall(signals, tap, arrive)
-                    leave = signals.first_rise(after, fall)
-                    latched = signals.first_rise(latch, fall)
-                    key = (stage_class(line, stage), side)
-                    segments.setdefault(key, []).append(
-                        (front, stage, fall - arrive, leave - fall, latched - fall))
-    return segments, buffers
+    pins = {"start": "v(start1)", "stop": "v(stop1)"}
+    segments, buffers = {}, {}
+    for side in SIDES:
+        launch = signals.first_rise(pins[side], 0.0)
+        buffers[side] = [signals.first_rise(f"v(f1l{line}{'s' if side == 'start' else 'p'}0)",
+                                            launch) - launch for line in LINES]
+        for line in LINES:
+            for stage in CHAINS[line]:
+                before, tap, after, latch = _nodes(line, stage, side)
+                arrive = signals.first_rise(before, launch)
+                fall = _first_fall(signals, tap, arrive)
+                leave = signals.first_rise(after, fall)
+                latched = signals.first_rise(latch, fall)
+                segments[f"l{line}_{stage}_{side}"] = [fall - arrive, leave - fall,
+                                                       latched - fall]
+    return {"segments": segments, "buffers": buffers}
+
+
+def record(delays, offsets):
+    """One run of the stage and arbiter decks, in ps, as the bench keeps it."""
+    return {"segments": {key: [value * 1e12 for value in values]
+                         for key, values in delays["segments"].items()},
+            "buffers": {side: [value * 1e12 for value in values]
+                        for side, values in delays["buffers"].items()},
+            "offsets": list(offsets)}
 
 
 # ==============================================================================
@@ -113,99 +120,98 @@ def _mean(values):
     return sum(values) / len(values)
 
 
-def _sigma(values):
-    if len(values) < 2:
-        raise MeasureError(f"a sigma needs two or more values, not {len(values)}")
-    mean = _mean(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+def _spread(deviations):
+    """Sigma of deviations from a known mean of zero."""
+    if len(deviations) < 2:
+        raise MeasureError(f"a sigma needs two or more deviations, not {len(deviations)}")
+    return math.sqrt(sum(value ** 2 for value in deviations) / len(deviations))
 
 
-def _pooled(classes):
-    """Sigma pooled over classes, each about its own mean."""
-    squares, freedom = 0.0, 0
-    for values in classes:
-        mean = _mean(values)
-        squares += sum((value - mean) ** 2 for value in values)
-        freedom += len(values) - 1
-    if freedom < 1:
-        raise MeasureError("a pooled sigma needs a class of two or more instances")
-    return math.sqrt(squares / freedom)
+def _check(run, nominal):
+    """A characterisation run holds the same stages, buffers and arbiters as
+    the run without mismatch."""
+    for part in ("segments", "buffers"):
+        if sorted(run.get(part, {})) != sorted(nominal[part]):
+            raise MeasureError(f"a characterisation run lacks {part} of the nominal run")
+        for key, values in run[part].items():
+            if len(values) != len(nominal[part][key]):
+                raise MeasureError(f"{part} {key} has {len(values)} values, "
+                                   f"{len(nominal[part][key])} expected")
+    if len(run.get("offsets", [])) != len(nominal["offsets"]):
+        raise MeasureError("a characterisation run lacks an arbiter offset")
 
 
-def _paired(classes):
-    """Sigma from the differences of one stage in the two front ends.
+def parameters(nominal, runs):
+    """Rows of name, mean and sigma in ps for the model's parameter file.
 
-    A chain's stages differ by their place in it, on the order of 1 ps at cold
-    without mismatch, so only twins of one place are compared.
+    NOMINAL is the record of the run without mismatch, and gives every mean.
+    RUNS are the records of the characterisation seeds: each sigma is the
+    spread of the same stages, buffers or arbiters about their nominal
+    delays, pooled over its group and the seeds. Without runs every sigma is
+    zero, and the model is the circuit without mismatch.
     """
-    squares, pairs = 0.0, 0
-    for instances in classes:
-        places = {}
-        for front, stage, value in instances:
-            places.setdefault(stage, {})[front] = value
-        for twins in places.values():
-            if len(twins) == 2:
-                first, second = twins.values()
-                squares += (first - second) ** 2
-                pairs += 1
-    if pairs < 1:
-        raise MeasureError("a paired sigma needs one stage in both front ends")
-    return math.sqrt(squares / (2 * pairs))
+    for part in ("segments", "buffers", "offsets"):
+        if part not in nominal:
+            raise MeasureError(f"the nominal record has no {part}")
+    if sorted(nominal["buffers"]) != sorted(SIDES) or any(
+            len(nominal["buffers"][side]) != len(LINES) for side in SIDES):
+        raise MeasureError("the edge buffers need five delays on each side")
+    if len(nominal["offsets"]) < 2:
+        raise MeasureError("the arbiters need two or more offsets")
+    if len(runs) == 1:
+        raise MeasureError("a sigma needs two or more characterisation seeds")
+    for run in runs:
+        _check(run, nominal)
 
+    def sigma(deviations):
+        return _spread(deviations) if runs else 0.0
 
-def _left(sigma, count):
-    """Sigma left to draw about a mean of count instances of this run.
-
-    The mean already carries sigma / sqrt(count) of this run's mismatch, so an
-    instance drawn about it takes the rest; a class of one instance keeps the
-    delay measured.
-    """
-    if count < 1:
-        raise MeasureError("a class needs one or more instances")
-    return sigma * math.sqrt(1 - 1 / count)
-
-
-def parameters(segments, buffers, offsets):
-    """Rows of name, mean and sigma in ps for the model's parameter file; the
-    sigma is the part left to draw about the mean of this run."""
-    if len(buffers) < 2 or any(len(delays) != len(LINES) for delays in buffers):
-        raise MeasureError("the edge buffers need two or more instances of five delays")
     rows = []
 
     # buffers: a delay common to the five lines and a branch for each
-    common = [_mean(delays) for delays in buffers]
-    rows.append(("buffer", _mean(common), _left(_sigma(common), len(common))))
+    def common(record, side):
+        return _mean(record["buffers"][side])
+
+    rows.append(("buffer", _mean([common(nominal, side) for side in SIDES]),
+                 sigma([common(run, side) - common(nominal, side)
+                        for run in runs for side in SIDES])))
     for line in LINES:
-        branch = [delays[line] - shared for delays, shared in zip(buffers, common)]
-        rows.append((f"buffer_line{line}", _mean(branch), _left(_sigma(branch), len(branch))))
+        def branch(record, side):
+            return record["buffers"][side][line] - common(record, side)
+        rows.append((f"buffer_line{line}", _mean([branch(nominal, side) for side in SIDES]),
+                     sigma([branch(run, side) - branch(nominal, side)
+                            for run in runs for side in SIDES])))
 
     # segments
-    missing = sorted(set((name, side) for name in GROUPS for side in SIDES) - set(segments))
+    places = {}
+    for line in LINES:
+        for stage in CHAINS[line]:
+            places.setdefault(stage_class(line, stage), []).append(f"l{line}_{stage}")
+    missing = [key for name in GROUPS for key in places[name]
+               for side in SIDES if f"{key}_{side}" not in nominal["segments"]]
     if missing:
-        raise MeasureError(f"no instance of {missing[0][0]} on the {missing[0][1]} side")
+        raise MeasureError(f"no delays of segment {missing[0]}")
     for name in GROUPS:
-        for side in SIDES:
-            for column, quantity in enumerate(("tap", "drive", "latch"), 2):
-                group = [other for other in GROUPS if GROUPS[other] == GROUPS[name]]
-                values = [delay[column] for delay in segments[name, side]]
-                if GROUPS[name] == "drawn":
-                    # one section, so its stages stand for each other
-                    sigma = _pooled([[delay[column] for delay in segments[other, side]]
-                                     for other in group])
-                else:
-                    sigma = _paired([[(delay[0], delay[1], delay[column])
-                                      for delay in segments[other, side]] for other in group])
-                rows.append((f"{name}_{side}_{quantity}", _mean(values),
-                             _left(sigma, len(values))))
+        for index, side in enumerate(SIDES):
+            group = [key for other in GROUPS if GROUPS[other][index] == GROUPS[name][index]
+                     for key in places[other]]
+            for column, quantity in enumerate(QUANTITIES):
+                mean = _mean([nominal["segments"][f"{key}_{side}"][column]
+                              for key in places[name]])
+                spread = sigma([run["segments"][f"{key}_{side}"][column]
+                                - nominal["segments"][f"{key}_{side}"][column]
+                                for run in runs for key in group])
+                rows.append((f"{name}_{side}_{quantity}", mean, spread))
 
-    # arbiters, whose offsets are read in ps
-    rows = [(name, mean * 1e12, sigma * 1e12) for name, mean, sigma in rows]
-    rows.append(("arbiter", _mean(offsets), _left(_sigma(offsets), len(offsets))))
+    # arbiters
+    rows.append(("arbiter", _mean(nominal["offsets"]),
+                 sigma([offset - centre for run in runs
+                        for offset, centre in zip(run["offsets"], nominal["offsets"])])))
     return rows
 
 
 def parameter_file(rows):
-    lines = ["# sigma: the spread left to draw about the mean of this run",
+    lines = ["# mean: without mismatch; sigma: over the characterisation seeds",
              "# name                        mean_ps   sigma_ps"]
     for name, mean, sigma in rows:
         if not (math.isfinite(mean) and math.isfinite(sigma)):

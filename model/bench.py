@@ -4,6 +4,7 @@
 
 import fcntl
 import hashlib
+import json
 import os
 import re
 import subprocess
@@ -16,6 +17,8 @@ from measure import MeasureError, cli, lines, model, raw
 ROOT = Path(__file__).resolve().parents[1]
 
 ARBITERS      = 5
+# fixed seeds of the characterisation runs, apart from the samples' seeds
+SEEDS         = range(101, 109)
 CONVERSIONS   = 65536
 SWEEP_FROM_FS = -60_000
 SWEEP_TO_FS   = 1_100_000
@@ -45,15 +48,16 @@ def environment():
 # ngspice
 # ==============================================================================
 
-def spice(deck, folder, settings):
-    """Runs one deck with the sign-off header and netlist; returns its log."""
+def spice(deck, folder, settings, header):
+    """Runs one deck with HEADER and the sign-off netlist; returns its log."""
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
     text = deck.read_text().splitlines()
     body = [line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", settings["PDK_ROOT"])
             for line in text[1:] if not OWN_CELLS.match(line)]
     run = folder / "run.sp"
     run.write_text("\n".join([text[0],
-                              f".include {settings['SIGNOFF_HEADER']}",
+                              f".include {folder / 'header.spice'}",
                               f".include {settings['SIGNOFF_NETLIST']}",
                               f".include {settings['PDK_ROOT']}/ihp-sg13g2/libs.ref/"
                               "sg13g2_stdcell/spice/sg13g2_stdcell.spice"] + body) + "\n")
@@ -148,6 +152,118 @@ def simulate(name, arguments, folder):
 
 
 # ==============================================================================
+# Corner records
+# ==============================================================================
+
+# The stage and arbiter decks run once a corner without mismatch, for the
+# means, and once for each characterisation seed, for the sigmas. Every run of
+# the bench at that corner shares these records, kept under a digest of the
+# corner and of every source that they depend on; each record is made by the
+# first run that reaches it, and the others wait for it.
+LIB    = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.I)
+SEED   = re.compile(r"\bseed=\d+\b", re.I)
+SOURCES = ["model/stages.sp", "model/arbiters.sp", "model/bench.py", "spice/*.spice",
+           "measure/*.py"]
+
+
+def _has_section(path, section):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    return re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$", text, re.I | re.M) is not None
+
+
+def corner_header(header, seed=None):
+    """The sign-off header of this corner without mismatch (SEED None), or with
+    the kit's mismatch under SEED."""
+    lines, seeds = [], 0
+    for line in header.splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        match = LIB.match(line)
+        if match:
+            path, section = match.groups()
+            base = section[:-len("_mismatch")] if section.lower().endswith("_mismatch") else section
+            if not _has_section(path, base):
+                raise MeasureError(f"{path} has no section {base}")
+            if seed is not None and _has_section(path, base + "_mismatch"):
+                base += "_mismatch"
+            line = f".lib {path} {base}"
+        elif line.lower().startswith(".option"):
+            found = len(SEED.findall(line))
+            if found != 1:
+                raise MeasureError(f"option line with {found} seeds: {line}")
+            seeds += 1
+            line = SEED.sub(f"seed={seed or 1}", line)
+        lines.append(line)
+    if seeds != 1:
+        raise MeasureError(f"the header has {seeds} option lines with a seed, 1 expected")
+    return "\n".join(lines) + "\n"
+
+
+def corner_folder(header, settings):
+    """Folder of this corner's records, named by the digest of what they depend on."""
+    digest = hashlib.sha256(corner_header(header).encode())
+    try:
+        digest.update(Path(settings["SIGNOFF_NETLIST"]).read_bytes())
+        for pattern in SOURCES:
+            for path in sorted(ROOT.glob(pattern)):
+                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
+    except OSError as error:
+        raise MeasureError(f"cannot hash the sources of the corner records: {error}") from None
+    return BUILT / f"corner-{digest.hexdigest()[:16]}"
+
+
+def characterise(header, folder, settings):
+    """Record of one run of the stage and arbiter decks under HEADER."""
+    spice(ROOT / "model/stages.sp", folder / "stages", settings, header)
+    delays = model.stage_delays(raw.read(folder / "stages/waves.raw"))
+    log = spice(ROOT / "model/arbiters.sp", folder / "arbiters", settings, header)
+    return model.record(delays, model.arbiter_offsets(log, ARBITERS))
+
+
+def _make(path, make, wait):
+    """The record at PATH, made here if no other run has made it. Without WAIT,
+    None if another run is making it."""
+    if path.exists():
+        return json.loads(path.read_text())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            return None
+        if not path.exists():
+            made = make()
+            partial = path.with_suffix(f".{os.getpid()}.part")
+            partial.write_text(json.dumps(made))
+            os.replace(partial, path)
+        return json.loads(path.read_text())
+
+
+def corner_records(header, folder, settings, seed):
+    """The corner's record without mismatch, and those of the characterisation
+    seeds when SEED is set. A run starts with the seed after its own sample's
+    place, so the runs of a corner share the work."""
+    records = corner_folder(header, settings)
+    nominal = _make(records / "nominal.json",
+                    lambda: characterise(corner_header(header), folder / "nominal", settings), True)
+    if not seed:
+        return nominal, []
+
+    def make(one):
+        return lambda: characterise(corner_header(header, one), folder / f"seed{one}", settings)
+
+    order = list(SEEDS)
+    first = int(seed) % len(order)
+    order = order[first:] + order[:first]
+    for one in order:
+        _make(records / f"seed{one}.json", make(one), False)
+    return nominal, [_make(records / f"seed{one}.json", make(one), True) for one in SEEDS]
+
+
+# ==============================================================================
 # Bench
 # ==============================================================================
 
@@ -155,14 +271,17 @@ def main():
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
     seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed and not seed.isdigit():
+        raise MeasureError(f"SIGNOFF_SEED is {seed}, not a number")
+    try:
+        header = Path(settings["SIGNOFF_HEADER"]).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the sign-off header: {error.strerror}") from None
     figures = []
 
-    # stage classes and arbiters on transistors
-    spice(ROOT / "model/stages.sp", folder / "stages", settings)
-    segments, buffers = model.stage_delays(raw.read(folder / "stages/waves.raw"))
-    log = spice(ROOT / "model/arbiters.sp", folder / "arbiters", settings)
-    offsets = model.arbiter_offsets(log, ARBITERS)
-    rows = model.parameters(segments, buffers, offsets)
+    # stage classes and arbiters on transistors, once a corner
+    nominal, runs = corner_records(header, folder, settings, seed)
+    rows = model.parameters(nominal, runs)
     parameters = folder / "model.params"
     parameters.write_text(model.parameter_file(rows))
 
@@ -184,7 +303,7 @@ def main():
 
     # the five transistor lines, in the run without mismatch
     if not seed:
-        spice(ROOT / "benches/lines.sp", folder / "lines", settings)
+        spice(ROOT / "benches/lines.sp", folder / "lines", settings, header)
         _, found = lines.measure(raw.read(folder / "lines/waves.raw"))
         transistor = dict(found)["code_width_ps"]
         figures += [("lines_code_width_ps",  transistor),

@@ -1,41 +1,40 @@
 gadvin model stages: delays of every stage class on transistors
 * ------------------------------------------------------------------------------
-* stages.sp     stage classes, edge buffers, two front ends
+* stages.sp     stage classes and edge buffers of the five lines
 * ------------------------------------------------------------------------------
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/vdl_line.spice
 
-* Two front ends, each a START and a STOP edge buffer driving short lines.
-* Front end 1 carries the drawn section on line 0. Every class of stage sits
-* on two or more separate instances, so a run gives its mean, and the sigma of
-* its group of classes, under that run's mismatch. Each chain ends in a dummy
-* stage, as a line does.
-*
-* A stage's delays depend on the MIM behind the next resistor and on the
-* drivers before it on its rail, so front end 1 carries every line whole, as
-* in the core. Front end 2 carries twins of the first stages; the last stage
-* of its chains of lines 0 and 1 is a load, not measured.
+* A START and a STOP edge buffer drive the five lines whole, as in the core:
+* a stage's delays depend on the MIM behind the next resistor and on the
+* drivers before it on its rail. Line 0 carries the drawn section. Each line
+* ends in a dummy stage. The model bench runs this deck once a corner without
+* mismatch, for every class's mean, and under eight fixed characterisation
+* seeds, for the sigma of each group of classes.
 
 * ==============================================================================
 * Supplies, reset and launch
 * ==============================================================================
 
-vmacro vdd  0 pwl(0 0 0.5n {vdd})
-vdrv   vdrv 0 pwl(0 0 0.5n {vdd})
+* supplies, on from the operating point
+vmacro vdd  0 {vdd}
+vdrv   vdrv 0 {vdd}
 
-* START at 2.5 ns and STOP 1.1 ns later, beyond the last threshold of every
-* chain at cold, so START wins every arbiter, as it does in the stages ahead
-* of the deciding one
-vstartsrc startsrc 0 pwl(0 0 0.5n {vdd} 2.5n {vdd} 2.53n 0)
-vstopsrc  stopsrc  0 pwl(0 0 0.5n {vdd} 3.6n {vdd} 3.63n 0)
-vrbsrc    rbsrc    0 pwl(0 0 0.5n {vdd} 1.5n {vdd} 1.53n 0)
+* RB low at the operating point, so the lines and arm latches start in the
+* reset state without the steps of a supply ramp, and high from 0.1 ns.
+* START at 0.6 ns and STOP 1.1 ns later, beyond the last threshold of every
+* line at cold, so START wins every arbiter, as it does in the stages ahead
+* of the deciding one.
+vstartsrc startsrc 0 pwl(0 {vdd} 0.6n {vdd} 0.63n 0)
+vstopsrc  stopsrc  0 pwl(0 {vdd} 1.7n {vdd} 1.73n 0)
+vrbsrc    rbsrc    0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0)
 
 xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
 xdrvrl rl rb    vdrv 0 sg13g2_inv_16
 
 * ==============================================================================
-* Front end 1
+* Edge buffers and lines
 * ==============================================================================
 
 xpins1 start1 startsrc vdrv 0 sg13g2_inv_2
@@ -94,56 +93,6 @@ x1l4n1 f1l4s0 f1l4p0 f1l4s1 f1l4p1 f1l4ts1 f1l4tr1 f1l4vps f1l4vpp rl vdd 0 vdl_
 x1l4d f1l4s1 f1l4p1 f1l4sd f1l4pd f1l4vps f1l4vpp rl vdd 0 vdl_dummy recw=1.5u recl={rec_long}
 
 * ==============================================================================
-* Front end 2
-* ==============================================================================
-
-xpins2 start2 startsrc vdrv 0 sg13g2_inv_2
-xpinp2 stop2  stopsrc  vdrv 0 sg13g2_inv_2
-xbufs2 start2 rb f2l0s0 f2l1s0 f2l2s0 f2l3s0 f2l4s0 vdd 0 edge_buffer
-xbufp2 stop2  rb f2l0p0 f2l1p0 f2l2p0 f2l3p0 f2l4p0 vdd 0 edge_buffer
-
-* line 0
-xrs2l0 f2l0vps rl vdd vdl_rail
-xrp2l0 f2l0vpp rl vdd vdl_rail
-* its first stage only sets the edge of a segment driver for the next
-x2l0n1 f2l0s0 f2l0p0 f2l0s1 f2l0p1 f2l0ts1 f2l0tr1 f2l0vps f2l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x2l0n2 f2l0s1 f2l0p1 f2l0s2 f2l0p2 f2l0ts2 f2l0tr2 f2l0vps f2l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x2l0n3 f2l0s2 f2l0p2 f2l0s3 f2l0p3 f2l0ts3 f2l0tr3 f2l0vps f2l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x2l0n4 f2l0s3 f2l0p3 f2l0s4 f2l0p4 f2l0ts4 f2l0tr4 f2l0vps f2l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x2l0d f2l0s4 f2l0p4 f2l0sd f2l0pd f2l0vps f2l0vpp rl vdd 0 vdl_dummy
-
-* line 1
-xrs2l1 f2l1vps rl vdd vdl_rail
-xrp2l1 f2l1vpp rl vdd vdl_rail
-x2l1n1 f2l1s0 f2l1p0 f2l1s1 f2l1p1 f2l1ts1 f2l1tr1 f2l1vps f2l1vpp rl vdd 0 vdl_stage capw={mim_l1_first}
-x2l1n2 f2l1s1 f2l1p1 f2l1s2 f2l1p2 f2l1ts2 f2l1tr2 f2l1vps f2l1vpp rl vdd 0 vdl_stage capw={mim_l1_second}
-x2l1n3 f2l1s2 f2l1p2 f2l1s3 f2l1p3 f2l1ts3 f2l1tr3 f2l1vps f2l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x2l1n4 f2l1s3 f2l1p3 f2l1s4 f2l1p4 f2l1ts4 f2l1tr4 f2l1vps f2l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x2l1d f2l1s4 f2l1p4 f2l1sd f2l1pd f2l1vps f2l1vpp rl vdd 0 vdl_dummy
-
-* line 2
-xrs2l2 f2l2vps rl vdd vdl_rail
-xrp2l2 f2l2vpp rl vdd vdl_rail
-x2l2n1 f2l2s0 f2l2p0 f2l2s1 f2l2p1 f2l2ts1 f2l2tr1 f2l2vps f2l2vpp rl vdd 0 vdl_stage capw={mim_l2_first}
-x2l2n2 f2l2s1 f2l2p1 f2l2s2 f2l2p2 f2l2ts2 f2l2tr2 f2l2vps f2l2vpp rl vdd 0 vdl_stage capw={mim_l2_second}
-x2l2n3 f2l2s2 f2l2p2 f2l2s3 f2l2p3 f2l2ts3 f2l2tr3 f2l2vps f2l2vpp rl vdd 0 vdl_stage capw={mim_l2_later}
-x2l2n4 f2l2s3 f2l2p3 f2l2s4 f2l2p4 f2l2ts4 f2l2tr4 f2l2vps f2l2vpp rl vdd 0 vdl_stage capw={mim_l2_later}
-x2l2d f2l2s4 f2l2p4 f2l2sd f2l2pd f2l2vps f2l2vpp rl vdd 0 vdl_dummy
-
-* line 3
-xrs2l3 f2l3vps rl vdd vdl_rail
-xrp2l3 f2l3vpp rl vdd vdl_rail
-x2l3n1 f2l3s0 f2l3p0 f2l3s1 f2l3p1 f2l3ts1 f2l3tr1 f2l3vps f2l3vpp rl vdd 0 vdl_stage capw={mim_l3_first} recw=1.5u recl={rec_long}
-x2l3n2 f2l3s1 f2l3p1 f2l3s2 f2l3p2 f2l3ts2 f2l3tr2 f2l3vps f2l3vpp rl vdd 0 vdl_stage capw={mim_l3_second} recw=1.5u recl={rec_long}
-x2l3d f2l3s2 f2l3p2 f2l3sd f2l3pd f2l3vps f2l3vpp rl vdd 0 vdl_dummy recw=1.5u recl={rec_long}
-
-* line 4
-xrs2l4 f2l4vps rl vdd vdl_rail
-xrp2l4 f2l4vpp rl vdd vdl_rail
-x2l4n1 f2l4s0 f2l4p0 f2l4s1 f2l4p1 f2l4ts1 f2l4tr1 f2l4vps f2l4vpp rl vdd 0 vdl_stage capw={mim_l4_first} recw=1.5u recl={rec_long}
-x2l4d f2l4s1 f2l4p1 f2l4sd f2l4pd f2l4vps f2l4vpp rl vdd 0 vdl_dummy recw=1.5u recl={rec_long}
-
-* ==============================================================================
 * Run
 * ==============================================================================
 
@@ -168,20 +117,7 @@ x2l4d f2l4s1 f2l4p1 f2l4sd f2l4pd f2l4vps f2l4vpp rl vdd 0 vdl_dummy recw=1.5u r
 + v(f1l2s4) v(f1l2p4) v(x1l2n4.ys) v(x1l2n4.xa.sd) v(x1l2n4.yp) v(x1l2n4.xa.rd) v(f1l3s1) v(f1l3p1)
 + v(x1l3n1.ys) v(x1l3n1.xa.sd) v(x1l3n1.yp) v(x1l3n1.xa.rd) v(f1l3s2) v(f1l3p2) v(x1l3n2.ys)
 + v(x1l3n2.xa.sd) v(x1l3n2.yp) v(x1l3n2.xa.rd) v(f1l4s1) v(f1l4p1) v(x1l4n1.ys) v(x1l4n1.xa.sd)
-+ v(x1l4n1.yp) v(x1l4n1.xa.rd) v(start2) v(stop2) v(f2l0s0) v(f2l0p0) v(f2l1s0) v(f2l1p0) v(f2l2s0)
-+ v(f2l2p0) v(f2l3s0) v(f2l3p0) v(f2l4s0) v(f2l4p0) v(f2l0s1) v(f2l0p1) v(x2l0n1.ys) v(x2l0n1.xa.sd)
-+ v(x2l0n1.yp) v(x2l0n1.xa.rd) v(f2l0s2) v(f2l0p2) v(x2l0n2.ys) v(x2l0n2.xa.sd) v(x2l0n2.yp)
-+ v(x2l0n2.xa.rd) v(f2l0s3) v(f2l0p3) v(x2l0n3.ys) v(x2l0n3.xa.sd) v(x2l0n3.yp) v(x2l0n3.xa.rd)
-+ v(f2l1s1) v(f2l1p1) v(x2l1n1.ys) v(x2l1n1.xa.sd) v(x2l1n1.yp) v(x2l1n1.xa.rd) v(f2l1s2) v(f2l1p2)
-+ v(x2l1n2.ys) v(x2l1n2.xa.sd) v(x2l1n2.yp) v(x2l1n2.xa.rd) v(f2l1s3) v(f2l1p3) v(x2l1n3.ys)
-+ v(x2l1n3.xa.sd) v(x2l1n3.yp) v(x2l1n3.xa.rd) v(f2l1s4) v(f2l1p4) v(x2l1n4.ys) v(x2l1n4.xa.sd)
-+ v(x2l1n4.yp) v(x2l1n4.xa.rd) v(f2l2s1) v(f2l2p1) v(x2l2n1.ys) v(x2l2n1.xa.sd) v(x2l2n1.yp)
-+ v(x2l2n1.xa.rd) v(f2l2s2) v(f2l2p2) v(x2l2n2.ys) v(x2l2n2.xa.sd) v(x2l2n2.yp) v(x2l2n2.xa.rd)
-+ v(f2l2s3) v(f2l2p3) v(x2l2n3.ys) v(x2l2n3.xa.sd) v(x2l2n3.yp) v(x2l2n3.xa.rd) v(f2l2s4) v(f2l2p4)
-+ v(x2l2n4.ys) v(x2l2n4.xa.sd) v(x2l2n4.yp) v(x2l2n4.xa.rd) v(f2l3s1) v(f2l3p1) v(x2l3n1.ys)
-+ v(x2l3n1.xa.sd) v(x2l3n1.yp) v(x2l3n1.xa.rd) v(f2l3s2) v(f2l3p2) v(x2l3n2.ys) v(x2l3n2.xa.sd)
-+ v(x2l3n2.yp) v(x2l3n2.xa.rd) v(f2l4s1) v(f2l4p1) v(x2l4n1.ys) v(x2l4n1.xa.sd) v(x2l4n1.yp)
-+ v(x2l4n1.xa.rd)
++ v(x1l4n1.yp) v(x1l4n1.xa.rd)
 + v(f1l0s12) v(f1l0p12) v(x1l0n12.ys) v(x1l0n12.xa.sd) v(x1l0n12.yp) v(x1l0n12.xa.rd)
 + v(f1l0s13) v(f1l0p13) v(x1l0n13.ys) v(x1l0n13.xa.sd) v(x1l0n13.yp) v(x1l0n13.xa.rd)
 + v(f1l0s14) v(f1l0p14) v(x1l0n14.ys) v(x1l0n14.xa.sd) v(x1l0n14.yp) v(x1l0n14.xa.rd)
@@ -201,8 +137,8 @@ set num_threads=1
 * The run ends once both edges have left stage 16 of line 0, the last stage
 * that the model reads. The guard time is a corner of the STOP source, so it
 * adds no breakpoint and every step up to the end is the one of the whole run.
-stop when time > 3.6n when v(f1l0s16) > $&edge_level when v(x1l0n16.xa.sd) > $&edge_level when v(f1l0p16) > $&edge_level when v(x1l0n16.xa.rd) > $&edge_level
-tran 10p 6.5n 0 100p
+stop when time > 1.7n when v(f1l0s16) > $&edge_level when v(x1l0n16.xa.sd) > $&edge_level when v(f1l0p16) > $&edge_level when v(x1l0n16.xa.rd) > $&edge_level
+tran 10p 4.6n 0 100p
 set filetype=binary
 write waves.raw
 .endc

@@ -4,7 +4,9 @@
 
 """Runs the lines bench and the model bench over the fixed-seed mismatch
 samples at cold, at slow and at ff, 1.08 V, 105 C, through signoff, and
-compares their linearity and code-width sigma sample by sample.
+compares their linearity and code-width sigma. The model instance of a seed
+is drawn from the corner's means and sigmas, not from the mismatch of the
+transistor sample of that seed, so the two sides compare as distributions.
 
 Writes doc/lines_mc.rst (generated, with the runs that made it) and
 doc/plots/lines_mc.png. Failures are recorded, not skipped.
@@ -108,7 +110,7 @@ def point_record(point, results, commands):
     text += paragraph(
         f"Of {len(done_t)} transistor samples, {counted(swaps_t, 'sample', 'swap')} a pair "
         f"of thresholds and {counted(over_t, 'sample', 'exceed')} {lines_mc.DNL_MAX} LSB of "
-        f"DNL. Of {len(done_m)} model instances of the same seeds, "
+        f"DNL. Of {len(done_m)} model instances, drawn with the same seed numbers, "
         f"{counted(missing_m, 'instance', 'miss')} a code and "
         f"{counted(over_m, 'instance', 'exceed')} {lines_mc.DNL_MAX} LSB.")
     if failed:
@@ -117,7 +119,8 @@ def point_record(point, results, commands):
         text.append("")
     text += paragraph("The figures of each sample are given in the following table; the "
                       "transistor columns come from the lines bench, the model columns from "
-                      "the model bench's direct sweep of the same seed.")
+                      "the model bench's direct sweep of the instance drawn with that seed "
+                      "number, which does not share the transistor sample's mismatch.")
     text += [
              "======  =========  =========  ===========  =========  =========  =======",
              "Sample  lines DNL  lines INL  spacing ps   model DNL  model INL  missing",

@@ -173,91 +173,111 @@ def test_incomplete_offsets_fail(text):
 # Parameters
 # ==============================================================================
 
-def segments(tap_ps=(60, 62, 64), drive_ps=(30, 30, 30)):
-    """Every class with one instance in front end 1 at stages 1 and 2 and one in
-    front end 2 at stage 1, and a 20 ps latch delay; delays in seconds."""
-    places = ((1, 1), (1, 2), (2, 1))
-    return {(name, side): [(front, stage, tap * PS, drive * PS, 20 * PS)
-                           for (front, stage), tap, drive in zip(places, tap_ps, drive_ps)]
-            for name in model.GROUPS for side in model.SIDES}
+def places():
+    return [f"l{line}_{stage}" for line in model.LINES for stage in model.CHAINS[line]]
+
+
+def record(tap_ps=60.0, shift=None, buffers=(200.0, 204.0), offsets=(0.5, 1.5)):
+    """A record in ps: every segment with the same tap, 30 ps drive and 20 ps
+    latch, SHIFT adding ps to the tap of some places."""
+    shift = shift or {}
+    return {"segments": {f"{key}_{side}": [tap_ps + shift.get(key, 0.0), 30.0, 20.0]
+                         for key in places() for side in model.SIDES},
+            "buffers": {side: [delay] * 5 for side, delay in zip(model.SIDES, buffers)},
+            "offsets": list(offsets)}
 
 
 def rows(found):
     return {name: (mean, sigma) for name, mean, sigma in found}
 
 
-BUFFERS = [[200 * PS] * 5, [204 * PS] * 5]
+def test_nominal_alone_gives_means_and_no_sigma():
+    found = rows(model.parameters(record(shift={"l1_3": 4.0}), []))
+    # l1_stage3 is a class of its own place; l0_drawn holds stages 3 to 8
+    assert found["l1_stage3_start_tap"] == (64.0, 0.0)
+    assert found["l0_drawn_stop_drive"] == (30.0, 0.0)
+    assert found["buffer"] == pytest.approx((202.0, 0.0))
+    assert found["arbiter"] == pytest.approx((1.0, 0.0))
 
 
-def test_parameters_give_mean_and_sigma():
-    found = rows(model.parameters(segments(), BUFFERS, [0.5, 1.5]))
-    # twins at stage 1 differ by 4 ps; a mean of three already carries a third
-    # of the variance, so two thirds are left to draw
-    assert found["l1_stage3_start_tap"] == pytest.approx((62, math.sqrt(8 * 2 / 3)))
-    assert found["l1_stage3_start_drive"] == pytest.approx((30, 0))
-    assert found["buffer"] == pytest.approx((202, 2))
-    assert found["buffer_line3"] == pytest.approx((0, 0))
-    assert found["arbiter"] == pytest.approx((1.0, 0.5))
+def test_class_mean_over_its_places():
+    found = rows(model.parameters(record(shift={"l0_3": 6.0}), []))
+    # one of the six drawn stages 3 to 8 is 6 ps slower
+    assert found["l0_drawn_start_tap"][0] == pytest.approx(61.0)
+    assert found["l0_drawn_first_start_tap"][0] == pytest.approx(60.0)
 
 
-def test_sigma_left_to_draw():
-    assert model._left(2.0, 1) == 0
-    assert model._left(2.0, 4) == pytest.approx(math.sqrt(3))
-    assert model._left(2.0, 2) == pytest.approx(math.sqrt(2))
+def test_sigma_about_the_nominal_delays():
+    # +1 ps on line 2's first stage and -1 ps on its second in one seed, +3 and
+    # -3 ps in the other: a spread about zero, not about the seed's mean
+    runs = [record(shift={"l2_1": 1.0, "l2_2": -1.0}), record(shift={"l2_1": 3.0, "l2_2": -3.0})]
+    found = rows(model.parameters(record(), runs))
+    # start side: line 2's stages 2 to 4 share their MIM, three places
+    assert found["l2_stage4_start_tap"] == pytest.approx((60.0, math.sqrt(10 / 6)))
+    # line 2's first stage has line 1's later MIM: eight places
+    assert found["l2_first_start_tap"][1] == pytest.approx(math.sqrt(10 / 16))
+    # stop side: the 28 places of lines 0 to 2 share one cell and receiver
+    assert found["l2_first_stop_tap"][1] == pytest.approx(math.sqrt(20 / 56))
+    assert found["l3_first_stop_tap"][1] == pytest.approx(0.0)
+    assert found["l2_first_start_drive"][1] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("name, group", [("l0_stage12", "mim40"), ("l1_first", "mim40"),
+                                         ("l2_first", "mim80"), ("l4_first", "long320")])
+def test_start_groups_follow_the_mim(name, group):
+    assert model.GROUPS[name][0] == group
+
+
+def test_common_offset_of_every_place_is_mismatch():
+    # a seed whose stages are all 2 ps slower has a sigma of 2 ps, not zero
+    found = rows(model.parameters(record(), [record(tap_ps=62.0), record(tap_ps=58.0)]))
+    assert found["l0_stage9_stop_tap"][1] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("first, second", [((201.0, 203.0), (199.0, 205.0)),
+                                            ((199.0, 205.0), (201.0, 203.0))])
+def test_buffer_sigma_in_both_orders(first, second):
+    runs = [record(buffers=first), record(buffers=second)]
+    found = rows(model.parameters(record(), runs))
+    # deviations of the common delay: +1 -1 -1 +1
+    assert found["buffer"] == pytest.approx((202.0, 1.0))
+    assert found["buffer_line2"] == pytest.approx((0.0, 0.0))
+
+
+def test_arbiter_sigma_about_each_instance():
+    runs = [record(offsets=(1.5, 0.5)), record(offsets=(0.5, 2.5))]
+    found = rows(model.parameters(record(offsets=(0.5, 1.5)), runs))
+    # deviations +1, -1, 0 and +1 ps
+    assert found["arbiter"] == pytest.approx((1.0, math.sqrt(3 / 4)))
+
+
+def test_one_characterisation_seed_fails():
     with pytest.raises(MeasureError):
-        model._left(2.0, 0)
+        model.parameters(record(), [record()])
 
 
-def test_single_instance_keeps_its_delay():
-    delays = segments()
-    delays["l0_stage13", "start"] = [(1, 13, 70 * PS, 30 * PS, 20 * PS)]
-    found = rows(model.parameters(delays, BUFFERS, [0.0, 1.0]))
-    assert found["l0_stage13_start_tap"] == pytest.approx((70, 0))
-
-
-@pytest.mark.parametrize("taps", [(60, 62, 61), (61, 62, 60)])
-def test_paired_sigma_in_both_orders(taps):
-    delays = segments(tap_ps=taps)
-    found = rows(model.parameters(delays, BUFFERS, [0.0, 1.0]))
-    # three classes a group, each with one twin pair 1 ps apart
-    assert found["l2_first_stop_tap"][1] == pytest.approx(math.sqrt(0.5 * 2 / 3))
-    assert found["l2_first_stop_tap"][0] == pytest.approx(61)
-
-
-def test_place_along_a_chain_is_not_mismatch():
-    delays = segments(tap_ps=(60, 70, 60))
-    found = rows(model.parameters(delays, BUFFERS, [0.0, 1.0]))
-    assert found["l3_second_start_tap"][1] == pytest.approx(0)
-
-
-def test_drawn_group_pools_its_stages():
-    delays = segments()
-    delays["l0_drawn", "start"] = [(1, stage, (100 + 2 * (stage % 2)) * PS, 30 * PS, 20 * PS)
-                                   for stage in range(3, 9)]
-    found = rows(model.parameters(delays, BUFFERS, [0.0, 1.0]))
-    assert found["l0_drawn_start_tap"][0] == pytest.approx(101)
-    # squares 6 + 8 + 8 over 5 + 2 + 2 degrees of freedom
-    assert found["l0_drawn_first_start_tap"][1] == pytest.approx(math.sqrt(22 / 9 * 2 / 3))
-
-
-def test_group_without_twins_fails():
-    delays = segments()
-    for name in [name for name in model.GROUPS if model.GROUPS[name] == "line1"]:
-        delays[name, "stop"] = [instance for instance in delays[name, "stop"] if instance[0] == 1]
+def test_missing_place_fails():
+    nominal = record()
+    del nominal["segments"]["l4_1_stop"]
     with pytest.raises(MeasureError):
-        model.parameters(delays, BUFFERS, [0.0, 1.0])
+        model.parameters(nominal, [])
 
 
-def test_missing_class_fails():
-    delays = segments()
-    del delays["l4_first", "stop"]
+def test_run_unlike_the_nominal_fails():
+    short = record()
+    del short["segments"]["l0_12_start"]
     with pytest.raises(MeasureError):
-        model.parameters(delays, BUFFERS, [0.0, 1.0])
-
-
-def test_one_buffer_fails():
+        model.parameters(record(), [record(), short])
+    few = record(offsets=(0.5,))
     with pytest.raises(MeasureError):
-        model.parameters(segments(), BUFFERS[:1], [0.0, 1.0])
+        model.parameters(record(), [record(), few])
+
+
+def test_one_buffer_side_fails():
+    nominal = record()
+    del nominal["buffers"]["stop"]
+    with pytest.raises(MeasureError):
+        model.parameters(nominal, [])
 
 
 def test_parameter_file_refuses_nan():
@@ -275,52 +295,52 @@ LAUNCH = {"start": 2.5 * NS, "stop": 3.4 * NS}
 
 
 def stage_bench(slow_stop_buffer=0.0):
-    """Both front ends with equal stages; each output rises, each TAP falls."""
+    """The stage deck with equal stages; each output rises, each TAP falls."""
     bench = Bench(6 * NS)
-    for front in model.CHAINS:
-        for side in model.SIDES:
-            pin = f"v({side}{front})"
-            bench.pulse(pin, LAUNCH[side], 5.5 * NS)
-            buffer = 200 * PS + (slow_stop_buffer if side == "stop" else 0.0)
-            tap, drive, latch = ((START_TAP, START_DRIVE, START_LATCH) if side == "start"
-                                 else (STOP_TAP, STOP_DRIVE, STOP_LATCH))
-            for line in model.LINES:
-                letter = "s" if side == "start" else "p"
-                time = LAUNCH[side] + buffer + line * PS
-                bench.pulse(f"v(f{front}l{line}{letter}0)", time, 5.5 * NS)
-                # front end 2's unmeasured stage 9 drives its line-0 chain
-                pre = [9] if (front, line) == (2, 0) else []
-                for stage in pre + list(model.CHAINS[front][line]):
-                    before, tap_name, after, latch_name = model._nodes(front, line, stage, side)
-                    bench[tap_name].to(0.8 * NS, bench.vdd, slew=0.2 * NS)
-                    bench[tap_name].to(time + tap, 0.0)
-                    bench.pulse(latch_name, time + tap + latch, 5.5 * NS)
-                    time += tap + drive
-                    bench.pulse(after, time, 5.5 * NS)
+    for side in model.SIDES:
+        pin = f"v({side}1)"
+        bench.pulse(pin, LAUNCH[side], 5.5 * NS)
+        buffer = 200 * PS + (slow_stop_buffer if side == "stop" else 0.0)
+        tap, drive, latch = ((START_TAP, START_DRIVE, START_LATCH) if side == "start"
+                             else (STOP_TAP, STOP_DRIVE, STOP_LATCH))
+        for line in model.LINES:
+            letter = "s" if side == "start" else "p"
+            time = LAUNCH[side] + buffer + line * PS
+            bench.pulse(f"v(f1l{line}{letter}0)", time, 5.5 * NS)
+            for stage in model.CHAINS[line]:
+                before, tap_name, after, latch_name = model._nodes(line, stage, side)
+                bench[tap_name].to(0.8 * NS, bench.vdd, slew=0.2 * NS)
+                bench[tap_name].to(time + tap, 0.0)
+                bench.pulse(latch_name, time + tap + latch, 5.5 * NS)
+                time += tap + drive
+                bench.pulse(after, time, 5.5 * NS)
     return bench
 
 
 def test_stage_delays_from_waves(tmp_path):
     stage_bench(slow_stop_buffer=3 * PS).write(tmp_path / "waves.raw")
-    found, buffers = model.stage_delays(raw.read(tmp_path / "waves.raw"))
-    front, stage, tap, drive, latch = found["l2_second", "start"][0]
-    assert (front, stage) == (1, 2)
+    found = model.stage_delays(raw.read(tmp_path / "waves.raw"))
+    tap, drive, latch = found["segments"]["l2_2_start"]
     assert tap == pytest.approx(START_TAP, abs=0.01 * PS)
     assert drive == pytest.approx(START_DRIVE, abs=0.01 * PS)
     assert latch == pytest.approx(START_LATCH, abs=0.01 * PS)
-    front, stage, tap, drive, latch = found["l0_drawn", "stop"][3]
+    tap, drive, latch = found["segments"]["l0_4_stop"]
     assert latch == pytest.approx(STOP_LATCH, abs=0.01 * PS)
     assert tap == pytest.approx(STOP_TAP, abs=0.01 * PS)
     assert drive == pytest.approx(STOP_DRIVE, abs=0.01 * PS)
-    assert len(buffers) == 4
-    assert buffers[0][4] == pytest.approx(204 * PS, abs=0.01 * PS)
-    assert buffers[1][0] == pytest.approx(203 * PS, abs=0.01 * PS)
-    assert [(front, stage) for front, stage, *_ in found["l0_stage10", "start"]] == [(1, 10), (2, 10)]
-    assert [(front, stage) for front, stage, *_ in found["l0_stage16", "stop"]] == [(1, 16)]
-    assert [(front, stage) for front, stage, *_ in found["l1_stage8", "start"]] == [(1, 8)]
-    assert [(front, stage) for front, stage, *_ in found["l2_stage4", "stop"]] == [(1, 4), (2, 4)]
-    assert len(found["l0_stage9", "stop"]) == 1
-    assert found["l4_first", "stop"][0][3] == pytest.approx(STOP_DRIVE, abs=0.01 * PS)
+    assert sorted(found["segments"]) == sorted(f"{key}_{side}" for key in places()
+                                               for side in model.SIDES)
+    assert found["buffers"]["start"][4] == pytest.approx(204 * PS, abs=0.01 * PS)
+    assert found["buffers"]["stop"][0] == pytest.approx(203 * PS, abs=0.01 * PS)
+    assert found["segments"]["l4_1_stop"][1] == pytest.approx(STOP_DRIVE, abs=0.01 * PS)
+
+
+def test_record_in_ps(tmp_path):
+    stage_bench().write(tmp_path / "waves.raw")
+    kept = model.record(model.stage_delays(raw.read(tmp_path / "waves.raw")), [0.5, -0.5])
+    assert kept["segments"]["l1_5_start"][0] == pytest.approx(100, abs=0.01)
+    assert kept["buffers"]["stop"][1] == pytest.approx(201, abs=0.01)
+    assert kept["offsets"] == [0.5, -0.5]
 
 
 @pytest.mark.parametrize("line, stage, name", [
@@ -333,7 +353,7 @@ def test_stage_classes_of_the_chains(line, stage, name):
 
 def test_stage_wave_missing_fails(tmp_path):
     bench = stage_bench()
-    del bench.waves["v(x2l3n2.ys)"]
+    del bench.waves["v(x1l3n2.ys)"]
     bench.write(tmp_path / "waves.raw")
     with pytest.raises(MeasureError):
         model.stage_delays(raw.read(tmp_path / "waves.raw"))

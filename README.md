@@ -53,12 +53,14 @@ their capacitance-only extraction. The layout is signed off on its own by
 The test-mode logic `rtl/gadvin_test.sv` is synthesisable SystemVerilog, taken
 through the kit's stock OpenROAD flow by `flow/run.sh`. The timed model
 `model/gadvin_model.sv` has the ports of the core. Its model bench measures
-each place of lines 0 to 2, the stage classes of lines 3 and 4, the edge
-buffers and the arbiters on transistors at the same corner and mismatch
-sample, draws one model instance about those means with the part of each
-sigma that they do not already carry, and runs it in Verilator for a direct
-sweep and for 65,536 conversions through the test-mode logic (`make
-model-sim` builds the two testbenches once for their sources).
+every stage of the five lines, the edge buffers and the arbiters on
+transistors once a corner: without mismatch for the means of the stage
+classes, and under eight fixed characterisation seeds for the sigma of each
+group of classes (start segments grouped by MIM and receiver, stop segments by
+receiver). Every run of the bench at that corner shares these records. A run
+draws one model instance from them with its own seed, and runs it in
+Verilator for a direct sweep and for 65,536 conversions through the test-mode
+logic (`make model-sim` builds the two testbenches once for their sources).
 
 ## 2. Results
 
@@ -68,8 +70,9 @@ of this version on a clean clone (`signoff run signoff/gadvin.toml` in
 `.ci/run` at commit 5e7d2a6, 2399 s of wall time on 8 cores, 222 CPU minutes
 for the sign-off). Stages 1 to 8 of line 0 are simulated from their extracted
 layout in every bench that holds them; the rest is schematic. Model rows are
-the worst of 20 model instances at each corner, each drawn from the model
-bench's own transistor run of that corner and mismatch sample.
+the worst of 20 model instances at each corner, each drawn with its own seed
+from the means and sigmas that the model bench records on transistors once a
+corner.
 
 | Row                      | Bench, figure                   | Limit        | Worst           | Status |
 |--------------------------|---------------------------------|--------------|-----------------|--------|
@@ -192,7 +195,7 @@ The folders of the project are listed in the following table.
 | `rtl/`      | SystemVerilog: the encoding equations, the test-mode logic |
 | `model/`    | timed model, its testbenches and the model bench's decks and command |
 | `flow/`     | stock OpenROAD flow script and settings of the test-mode logic |
-| `tests/`    | own tests: the measurements, the supply split of the core, the encoding proof, the logic benches; planted faults |
+| `tests/`    | own tests: the measurements, the supply split of the core, the model bench's corner records, the encoding proof, the logic benches; planted faults |
 | `crossings/`| configuration of the crossing runs, outside CI |
 | `scripts/`  | netlisting of the cells, the supply split of the core, the crossing runs, the logic run, plot generators |
 | `signoff/`  | sign-off configuration, the locked limits and the pending list |
