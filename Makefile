@@ -160,7 +160,7 @@ receiver-lag: cells
 	    --samples 0 --out build/receiver_lag/ff_hot_low
 
 # lines bench and model over the 20 fixed seeds at cold, slow and ff, 1.08 V,
-# 105 C, outside CI: about 260 CPU minutes
+# 105 C, outside CI: about 180 CPU minutes, all but 10 of them lines runs
 lines-mc: cells layout model-sim
 	python3 scripts/lines_mc.py --samples 20
 

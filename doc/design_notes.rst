@@ -769,6 +769,17 @@ alike. The transistor lines at cold reach 1.08 LSB in one of the 20 samples
 (datasheet, section 7.1), so the model row's margin is the design's, and it
 rests on the linearity of the lines (section 4.2).
 
+Attempt 7 is adopted with it. The model bench's run without mismatch at a
+corner compares the model with the lines deck at that corner, which the lines
+bench runs too. The lines bench's measurement now keeps its code width under a
+digest of the corner and of every source of the lines deck, and the model
+bench reads it there; where it is not there yet (the lines bench has not run,
+or a planted-fault run holds the model bench alone), the model bench runs the
+deck itself and keeps the figure. At typical (signoff sim of the lines bench,
+then of the model bench without samples) the model read 19.5024 ps from the
+lines bench's run, and the agreement stayed at 0.227%. It saves four runs of
+the lines deck, about 10 CPU minutes.
+
 A line-common part of the mismatch, which a per-stage draw would leave out,
 was looked for in the cold records: the sigma of a line's mean stage deviation
 over the eight seeds is 0.27 ps on line 0's start side against 0.26 ps for

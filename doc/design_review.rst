@@ -331,9 +331,10 @@ in the following table.
      - Over the model's 20 fixed seeds at cold, one transistor sample swaps
        thresholds 28 and 29, a missing code that the model keeps apart.
      - serious
-     - make lines-mc runs the lines bench and the model over the same seeds
-       at cold, slow and ff, 1.08 V, 105 C and records every sample. Not
-       mended in this version.
+     - make lines-mc runs the lines bench and the model over 20 fixed seeds
+       at cold, slow and ff, 1.08 V, 105 C and records every sample; the
+       model's instances are drawn from the corner's means and sigmas, and
+       none of the 20 at cold misses a code. Not mended in this version.
      - make lines-mc (datasheet, section 7)
    * - 37
      - The transistor code-width sigma grows along the scale, and the widest

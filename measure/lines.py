@@ -2,9 +2,11 @@
 # lines.py     thresholds of the five lines from two launches
 # ------------------------------------------------------------------------------
 
+import os
 import sys
+from pathlib import Path
 
-from measure import MeasureError, cli, names, taps
+from measure import MeasureError, cli, names, shared, taps
 from measure.edges import Signals, ns
 
 # launch classes by interval at the pins
@@ -72,5 +74,33 @@ def measure(waves):
     return taps.threshold_table(found, skew), figures
 
 
+def share(figures, environ):
+    """Keeps the code width of a run without mismatch for the model bench's
+    comparison, which then need not run the same deck again. A run that
+    cannot keep it says so and leaves its own figures as they are."""
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder or environ.get("SIGNOFF_SEED"):
+        return
+    try:
+        header = shared.header_of_run((Path(folder) / "run.sp").read_text())
+        shared.publish(shared.lines_path(header), {"code_width_ps": dict(figures)["code_width_ps"]})
+    except (OSError, MeasureError, KeyError) as error:
+        print(f"lines: the code width is not kept for the model bench ({error})", file=sys.stderr)
+
+
+def main():
+    kept = []
+
+    def measured(waves):
+        table, figures = measure(waves)
+        kept.extend(figures)
+        return table, figures
+
+    status = cli.run("lines", measured)
+    if status == 0:
+        share(kept, os.environ)
+    return status
+
+
 if __name__ == "__main__":
-    sys.exit(cli.run("lines", measure))
+    sys.exit(main())

@@ -12,7 +12,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from measure import MeasureError, cli, lines, model, raw
+from measure import MeasureError, cli, lines, model, raw, shared
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -160,46 +160,9 @@ def simulate(name, arguments, folder):
 # the bench at that corner shares these records, kept under a digest of the
 # corner and of every source that they depend on; each record is made by the
 # first run that reaches it, and the others wait for it.
-LIB    = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.I)
-SEED   = re.compile(r"\bseed=\d+\b", re.I)
 SOURCES = ["model/stages.sp", "model/arbiters.sp", "model/bench.py", "spice/*.spice",
            "measure/*.py"]
-
-
-def _has_section(path, section):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    return re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$", text, re.I | re.M) is not None
-
-
-def corner_header(header, seed=None):
-    """The sign-off header of this corner without mismatch (SEED None), or with
-    the kit's mismatch under SEED."""
-    lines, seeds = [], 0
-    for line in header.splitlines():
-        if line.startswith("*") or not line.strip():
-            continue
-        match = LIB.match(line)
-        if match:
-            path, section = match.groups()
-            base = section[:-len("_mismatch")] if section.lower().endswith("_mismatch") else section
-            if not _has_section(path, base):
-                raise MeasureError(f"{path} has no section {base}")
-            if seed is not None and _has_section(path, base + "_mismatch"):
-                base += "_mismatch"
-            line = f".lib {path} {base}"
-        elif line.lower().startswith(".option"):
-            found = len(SEED.findall(line))
-            if found != 1:
-                raise MeasureError(f"option line with {found} seeds: {line}")
-            seeds += 1
-            line = SEED.sub(f"seed={seed or 1}", line)
-        lines.append(line)
-    if seeds != 1:
-        raise MeasureError(f"the header has {seeds} option lines with a seed, 1 expected")
-    return "\n".join(lines) + "\n"
+corner_header = shared.corner_header
 
 
 def corner_folder(header, settings):
@@ -301,11 +264,18 @@ def main():
                 ("histogram_error_lsb", model.histogram_error(bins, direct["dnl"])),
                 ("code_width_ps",       direct["lsb_ps"])]
 
-    # the five transistor lines, in the run without mismatch
+    # the five transistor lines, in the run without mismatch: the lines
+    # bench's own run where it has kept its code width, else run here
     if not seed:
-        spice(ROOT / "benches/lines.sp", folder / "lines", settings, header)
-        _, found = lines.measure(raw.read(folder / "lines/waves.raw"))
-        transistor = dict(found)["code_width_ps"]
+        kept = shared.lines_path(header)
+        transistor = shared.read(kept, "code_width_ps")
+        if transistor is None:
+            spice(ROOT / "benches/lines.sp", folder / "lines", settings, header)
+            _, found = lines.measure(raw.read(folder / "lines/waves.raw"))
+            transistor = dict(found)["code_width_ps"]
+            shared.publish(kept, {"code_width_ps": transistor})
+        else:
+            say(f"lines code width {transistor:.4f} ps from {kept}")
         figures += [("lines_code_width_ps",  transistor),
                     ("code_width_error_pct", model.agreement(direct["lsb_ps"], transistor))]
 

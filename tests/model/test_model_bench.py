@@ -84,3 +84,67 @@ def test_failed_record_is_not_kept(tmp_path):
     with pytest.raises(MeasureError):
         bench._make(path, make, True)
     assert not path.exists()
+
+
+# ==============================================================================
+# Lines record shared with the lines bench
+# ==============================================================================
+
+from measure import lines, shared  # noqa: E402
+
+
+def deck(tmp_path, seed=1):
+    return ("* run at ss, 1.08 V, -20 C\n" + header(tmp_path, False, seed).split("\n", 1)[1]
+            + ".include cells.spice\nvdd vdd 0 1.08\n")
+
+
+def test_header_of_a_run_stops_at_the_netlist(tmp_path):
+    found = shared.header_of_run(deck(tmp_path))
+    assert found.startswith(".lib") and "cells.spice" not in found and "vdd vdd" not in found
+    assert shared.corner_header(found) == bench.corner_header(header(tmp_path, True))
+
+
+def test_run_without_a_netlist_include_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        shared.header_of_run(deck(tmp_path).replace(".include cells.spice\n", ""))
+
+
+def test_lines_record_follows_the_corner(tmp_path):
+    cold = shared.lines_path(header(tmp_path, True))
+    assert cold == shared.lines_path(header(tmp_path, False, 7))
+    assert cold != shared.lines_path(header(tmp_path, False).replace(".temp -20", ".temp 105"))
+
+
+def test_record_read_back_and_garbled(tmp_path):
+    path = tmp_path / "lines-0.json"
+    assert shared.read(path, "code_width_ps") is None
+    shared.publish(path, {"code_width_ps": 31.25})
+    assert shared.read(path, "code_width_ps") == 31.25
+    path.write_text("{ not json")
+    with pytest.raises(MeasureError):
+        shared.read(path, "code_width_ps")
+    path.write_text('{"code_width_ps": "wide"}')
+    with pytest.raises(MeasureError):
+        shared.read(path, "code_width_ps")
+
+
+def test_lines_bench_keeps_its_code_width(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text(deck(tmp_path))
+    monkeypatch.setattr(shared, "RECORDS", tmp_path / "records")
+    lines.share([("code_width_ps", 19.5), ("dnl_lsb", 0.2)], {"SIGNOFF_DIR": str(tmp_path)})
+    kept = shared.lines_path(header(tmp_path, True))
+    assert shared.read(kept, "code_width_ps") == 19.5
+
+
+def test_mismatch_run_keeps_nothing(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text(deck(tmp_path))
+    monkeypatch.setattr(shared, "RECORDS", tmp_path / "records")
+    lines.share([("code_width_ps", 19.5)], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_SEED": "3"})
+    assert not (tmp_path / "records").exists()
+
+
+def test_unreadable_run_leaves_the_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(shared, "RECORDS", tmp_path / "records")
+    lines.share([("code_width_ps", 19.5)], {"SIGNOFF_DIR": str(tmp_path / "missing")})
+    assert "not kept" in capsys.readouterr().err
+    assert not (tmp_path / "records").exists()

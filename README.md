@@ -61,6 +61,8 @@ receiver). Every run of the bench at that corner shares these records. A run
 draws one model instance from them with its own seed, and runs it in
 Verilator for a direct sweep and for 65,536 conversions through the test-mode
 logic (`make model-sim` builds the two testbenches once for their sources).
+Its run without mismatch compares the model's code width with the lines deck
+at the same corner, which the lines bench keeps for it.
 
 ## 2. Results
 
@@ -176,7 +178,7 @@ plot scripts need matplotlib (`python3 -m pip install matplotlib`).
 | `make jitter`          | the segment jitter estimate from .noise, at typical |
 | `make power-budget`    | the energy a conversion of each block, on its own supply branch, over four conversions at typical |
 | `make model-sim`       | builds the model's sweep and histogram testbenches in Verilator, once for their sources |
-| `make lines-mc`        | the lines bench and the model over the 20 fixed seeds at cold, slow and ff, 1.08 V, 105 C (about 260 CPU minutes); writes `doc/lines_mc.rst` and a plot |
+| `make lines-mc`        | the lines bench and the model over the 20 fixed seeds at cold, slow and ff, 1.08 V, 105 C (about 180 CPU minutes, all but 10 of them the lines bench); writes `doc/lines_mc.rst` and a plot |
 | `make receiver-lag`    | the receiver lag and stage-delta ratios of each line at the four corners and at ff, 1.08 V, 105 C |
 | `make model-instances` | 200 model instances at the cold corner; writes `doc/model_instances.rst` and two plots |
 | `make plots`           | the layout plot, and the code width and histogram plots from the last sign-off run |
