@@ -163,7 +163,7 @@ OpenROAD flow of the kit (flow/run.sh): 0 routing violations, setup slack
 
 The characteristics at each corner are listed in the following table. Every
 figure comes from the sign-off run of this version on a clean clone
-(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 5e7d2a6), and the source column
+(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 884837d), and the source column
 says whether it comes from the schematic with the extracted section of line
 0 (stages 1 to 8 drawn and extracted, the rest schematic with estimated wire
 loads), or from the model. Model rows give the worst of 20 mismatch
@@ -187,16 +187,17 @@ RL after capture (ps)              200 min   811    1254   1257   565    reset_d
 RB rise after CLK rising (ns)      6.6 min   7.50   8.27   8.36   6.98   reset_driver, sch
 Interrupted period read VALID      0         0      0      0      0      conversions, sch+ext
 Model missing codes                0         0      0      0      0      model, 20 instances
-Model DNL (LSB)                    0.9       0.53   0.73   0.88   0.78   model, 20 instances
-Model endpoint INL (LSB)           1.2       0.45   0.74   0.73   0.69   model, 20 instances
+Model DNL (LSB)                    0.9       0.65   0.67   0.90   0.83   model, 20 instances
+Model endpoint INL (LSB)           1.2       0.54   0.67   0.87   0.76   model, 20 instances
 Histogram DNL error (LSB)          0.2       0.010  0.007  0.006  0.015  model, 20 instances
-Model code width error (%)         5         0.18   0.27   0.43   0.02   model and lines
+Model code width error (%)         5         0.23   0.20   0.09   0.33   model and lines
 =================================  ========  =====  =====  =====  =====  ====================
 
 The source "sch+ext" is the schematic with the extracted section; "sch" is
 the schematic alone. A ".." marks a corner that the row does not name. The
 power row and the stage sigmas use fixed seeds: the sigma rows are the
-standard deviation over 30 mismatch samples.
+standard deviation over 30 mismatch samples. The model DNL at cold is
+0.899 LSB, within its 0.9 LSB by 0.001 LSB.
 
 At ff, 1.08 V, 105 C, inside the operating range and none of the four
 corners, the same run gives a systematic DNL of 0.83 LSB and a smallest

@@ -787,49 +787,46 @@ independent stages, and on no line and side of lines 0 to 2 more than
 0.05 ps above the independent figure, so the rail switches add no common part
 that the model misses.
 
-The clean-clone CI run of this version (commit 5e7d2a6, 8 cores) took
-2399 s of wall time, and GNU time gave 222 CPU minutes for the whole
-sign-off (13,275 s user and 49 s system), flow, extraction and faults
-included. The share of each bench, summed from its run folders' first and
-last file times (each run one thread, eight at a time), is given in the
-following table; the sum of the folders is 221 minutes.
+The clean-clone CI run of 884837d (attempts 6 and 7, 8 cores) took 2537 s of
+wall time, and GNU time gave 166 CPU minutes for the whole sign-off (9,926 s
+user and 58 s system), the stock flow (15.1 minutes), extraction and faults
+included, within the 170 that a two-core machine allows. The share of each
+bench, summed from its run folders' first and last file times (each run one
+thread, eight at a time; the model bench from its ngspice folders, since its
+sample runs wait for the corner records, and without its Verilator runs of
+about a second each), is given in the following table.
 
 =============================================  ====  ===========  =====
 Bench                                          Runs  CPU minutes  Share
 =============================================  ====  ===========  =====
-model                                          84    123.7        56%
-conversions                                    4     37.7         17%
-model under the model-moving fault             4     12.2         6%
-lines (four corners and ff, 1.08 V, 105 C)     5     10.3         5%
-flow                                           1     10.3         5%
-segment40                                      120   8.2          4%
-lines under the MIM row fault                  4     6.8          3%
-readout                                        2     6.0          3%
-segment320                                     120   2.0          1%
-encoder, edge_buffer, reset_driver             12    3.4          2%
-logic, with its fault                          2     0.4          0%
+conversions                                    4     45.6         28%
+model (36 stage and 36 arbiter runs)           84    40.5         25%
+flow                                           1     15.1         9%
+model under the model-moving fault             4     13.7         8%
+lines (four corners and ff, 1.08 V, 105 C)     5     12.1         7%
+segment40                                      120   9.6          6%
+lines under the MIM row fault                  4     9.6          6%
+readout                                        2     8.0          5%
+segment320                                     120   3.1          2%
+encoder, edge_buffer, reset_driver             12    5.2          3%
+logic, with its fault                          2     0.6          0%
 =============================================  ====  ===========  =====
 
-The review of the power issue measured about 250 CPU minutes in the same
-way; the previous run's folders summed to 334 minutes. Against the CI run of
-0a7640c, the figures that moved are the 40 ps sigma (0.72, 0.99, 1.00 and
-0.47 ps at typ, slow, cold and fast, against 0.70, 0.95, 1.02 and 0.46), the
-320 ps sigma by at most 0.01 ps, and the reset margin (1.27 ns at slow and
-1.42 ns at cold, against 1.32 and 1.47, from the readout's looser
-tolerance). The segment decks' nominal deltas were compared and found equal;
-their mismatch samples were not compared one by one.
+The folders sum to 163 minutes. The same decks ran slower on this machine
+than at the CI run of 5e7d2a6: the lines deck at typical took 151 s in this
+run against about 124 s a run then, and 140 s alone on the idle machine. The
+CI run of 5e7d2a6 took 2399 s of wall time and 222 CPU minutes, of which the
+model bench took 123.7 and its fault run 12.2. Against
+it, no row's worst figure moved outside the model bench: the model rows are
+drawn anew (model DNL 0.649, 0.674, 0.899 and 0.835 LSB at typ, slow, cold and
+fast, against 0.53, 0.73, 0.88 and 0.78; INL 0.874 LSB at worst, at cold;
+agreement 0.33% at worst, at fast).
 
-What is left: every stage-deck run of the model bench takes about 100 CPU
-seconds at every corner, and it runs 84 times (20 samples and the nominal run
-at four corners) and four more times under the model-moving fault, about 135
-CPU minutes with its arbiter deck and its lines run. 92% of a run is the kit's transistor models evaluated
-at 2800 Newton iterations, so no solver setting that keeps the delays helps.
-The budget needs a model bench that characterises the stage classes once a
-corner, over enough mismatch samples, and draws its 20 instances from that
-record; it changes how the model's instances are drawn and so every model
-row, and is the next step; the conversions bench's 38 minutes would then be
-the next share. The row stays on the pending list with the CPU time of the
-clean-clone run.
+What is left: the budget holds with 4 CPU minutes to spare on a day when the
+machine runs the decks 20 to 30% slower than at the run before, so the margin
+depends on the machine. The conversions bench is now the largest share
+(about 11 minutes a corner at the tolerance of 1e-3); its trapezoidal run
+moved codes and is not adopted.
 
 5. Code width over the corners
 ==============================

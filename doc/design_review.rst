@@ -240,9 +240,11 @@ in the following table.
        step limit (design notes, note 2.27). The model's sweep and histogram
        run in Verilator, the arbiter, segment and section decks start from
        the operating point, and the readout takes the conversions bench's
-       tolerance (design notes, section 4.5). The clean-clone run took 222
-       CPU minutes, 136 of them in the model bench, so the sum stays above
-       170 CPU minutes and stands on the pending list.
+       tolerance (design notes, section 4.5). The model bench runs its
+       stage and arbiter decks once a corner, without mismatch and under
+       eight characterisation seeds, and reads the lines bench's code width
+       for its agreement. The clean-clone run of 884837d took 166 CPU
+       minutes, the model bench 40.5 of them.
      - the CPU time that .ci/run prints for the sign-off, and the design
        notes, section 4.5
    * - 26

@@ -75,17 +75,25 @@ def header_of_run(deck):
 # Lines record
 # ==============================================================================
 
+def digest(header, patterns, files=()):
+    """First 16 hex digits of the digest of the corner without mismatch, of
+    FILES and of the project's files that match PATTERNS."""
+    found = hashlib.sha256(corner_header(header).encode())
+    try:
+        for path in files:
+            found.update(Path(path).read_bytes())
+        for pattern in patterns:
+            for path in sorted(ROOT.glob(pattern)):
+                found.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
+    except OSError as error:
+        raise MeasureError(f"cannot hash the sources of a record: {error}") from None
+    return found.hexdigest()[:16]
+
+
 def lines_path(header):
     """Where the code width of the lines deck without mismatch at HEADER's
     corner is kept, named by the digest of the corner and the sources."""
-    digest = hashlib.sha256(corner_header(header).encode())
-    try:
-        for pattern in LINES_SOURCES:
-            for path in sorted(ROOT.glob(pattern)):
-                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
-    except OSError as error:
-        raise MeasureError(f"cannot hash the sources of the lines record: {error}") from None
-    return RECORDS / f"lines-{digest.hexdigest()[:16]}.json"
+    return RECORDS / f"lines-{digest(header, LINES_SOURCES)}.json"
 
 
 def publish(path, record):

@@ -167,15 +167,7 @@ corner_header = shared.corner_header
 
 def corner_folder(header, settings):
     """Folder of this corner's records, named by the digest of what they depend on."""
-    digest = hashlib.sha256(corner_header(header).encode())
-    try:
-        digest.update(Path(settings["SIGNOFF_NETLIST"]).read_bytes())
-        for pattern in SOURCES:
-            for path in sorted(ROOT.glob(pattern)):
-                digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
-    except OSError as error:
-        raise MeasureError(f"cannot hash the sources of the corner records: {error}") from None
-    return BUILT / f"corner-{digest.hexdigest()[:16]}"
+    return BUILT / f"corner-{shared.digest(header, SOURCES, [settings['SIGNOFF_NETLIST']])}"
 
 
 def characterise(header, folder, settings):

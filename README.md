@@ -69,7 +69,7 @@ at the same corner, which the lines bench keeps for it.
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from the CI run
 of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit 5e7d2a6, 2399 s of wall time on 8 cores, 222 CPU minutes
+`.ci/run` at commit 884837d, 2537 s of wall time on 8 cores, 166 CPU minutes
 for the sign-off). Stages 1 to 8 of line 0 are simulated from their extracted
 layout in every bench that holds them; the rest is schematic. Model rows are
 the worst of 20 model instances at each corner, each drawn with its own seed
@@ -88,11 +88,11 @@ corner.
 | readout                  | readout, readout_errors         | 0            | 0               | met |
 | reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.27 (slow)     | met |
 | model_missing_codes      | model, missing_codes            | 0            | 0               | met |
-| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.88 (cold)     | met |
-| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.88 (cold)     | missed (stretch) |
-| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.74 (slow)     | met |
+| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.899 (cold)    | met |
+| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.899 (cold)    | missed (stretch) |
+| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.87 (cold)     | met |
 | histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast)    | met |
-| model_agreement          | model, code_width_error_pct     | 5%           | 0.43 (cold)     | met |
+| model_agreement          | model, code_width_error_pct     | 5%           | 0.33 (fast)     | met |
 | logic_bench              | logic, failures                 | 0            | 0               | met |
 | logic_reset              | logic, unknown_outputs          | 0            | 0               | met |
 | flow_routing             | flow, route_violations          | 0            | 0               | met |
@@ -120,10 +120,9 @@ row slip in line 0, one stage of line 0 at line 1's MIM, a bin that wraps
 instead of stopping, and a missing TopVia1 on the stage-1 MIM of the section)
 are caught. The open rows and their attempts are in the design notes,
 section 4, and on the pending list, so a run ends in SIGNOFF OPEN. One
-sign-off run takes 222 CPU minutes, above the 170 that a CI machine of two
-cores allows; that budget stands on the pending list too (design notes,
-section 4.5). The
-crossing runs of `make crossings` are recorded in `doc/crossings.rst`.
+sign-off run takes 166 CPU minutes (GNU time over `make signoff`, the stock
+flow's 15 included), within the 170 that a CI machine of two cores allows
+(design notes, section 4.5). The crossing runs of `make crossings` are recorded in `doc/crossings.rst`.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss,
 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with the resistor and capacitor
