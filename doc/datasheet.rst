@@ -163,7 +163,7 @@ OpenROAD flow of the kit (flow/run.sh): 0 routing violations, setup slack
 
 The characteristics at each corner are listed in the following table. Every
 figure comes from the sign-off run of this version on a clean clone
-(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 884837d), and the source column
+(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 3da9370), and the source column
 says whether it comes from the schematic with the extracted section of line
 0 (stages 1 to 8 drawn and extracted, the rest schematic with estimated wire
 loads), or from the model. Model rows give the worst of 20 mismatch

@@ -787,33 +787,34 @@ independent stages, and on no line and side of lines 0 to 2 more than
 0.05 ps above the independent figure, so the rail switches add no common part
 that the model misses.
 
-The clean-clone CI run of 884837d (attempts 6 and 7, 8 cores) took 2537 s of
-wall time, and GNU time gave 166 CPU minutes for the whole sign-off (9,926 s
-user and 58 s system), the stock flow (15.1 minutes), extraction and faults
-included, within the 170 that a two-core machine allows. The share of each
-bench, summed from its run folders' first and last file times (each run one
-thread, eight at a time; the model bench from its ngspice folders, since its
-sample runs wait for the corner records, and without its Verilator runs of
-about a second each), is given in the following table.
+The clean-clone CI run of 3da9370 (attempts 6 and 7, 8 cores) took 2381 s of
+wall time, and GNU time gave 156 CPU minutes for the whole sign-off (9,329 s
+user and 54 s system), the stock flow (13.2 minutes), extraction and faults
+included, within the 170 that a two-core machine allows; the run of 884837d
+before it, with the same decks, gave 166. The share of each bench, summed
+from its run folders' first and last file times (each run one thread, eight
+at a time; the model bench from its ngspice folders, since its sample runs
+wait for the corner records, and without its Verilator runs of about a
+second each), is given in the following table.
 
 =============================================  ====  ===========  =====
 Bench                                          Runs  CPU minutes  Share
 =============================================  ====  ===========  =====
-conversions                                    4     45.6         28%
-model (36 stage and 36 arbiter runs)           84    40.5         25%
-flow                                           1     15.1         9%
-model under the model-moving fault             4     13.7         8%
-lines (four corners and ff, 1.08 V, 105 C)     5     12.1         7%
-segment40                                      120   9.6          6%
-lines under the MIM row fault                  4     9.6          6%
-readout                                        2     8.0          5%
-segment320                                     120   3.1          2%
-encoder, edge_buffer, reset_driver             12    5.2          3%
+conversions                                    4     43.3         28%
+model (36 stage and 36 arbiter runs)           84    38.8         25%
+model under the model-moving fault             4     13.4         9%
+flow                                           1     13.2         9%
+lines (four corners and ff, 1.08 V, 105 C)     5     11.9         8%
+lines under the MIM row fault                  4     9.3          6%
+segment40                                      120   8.7          6%
+readout                                        2     7.6          5%
+segment320                                     120   2.5          2%
+encoder, edge_buffer, reset_driver             12    3.9          3%
 logic, with its fault                          2     0.6          0%
 =============================================  ====  ===========  =====
 
-The folders sum to 163 minutes. The same decks ran slower on this machine
-than at the CI run of 5e7d2a6: the lines deck at typical took 151 s in this
+The folders sum to 153 minutes. The same decks ran slower on this machine
+than at the CI run of 5e7d2a6: the lines deck at typical took 152 s in this
 run against about 124 s a run then, and 140 s alone on the idle machine. The
 CI run of 5e7d2a6 took 2399 s of wall time and 222 CPU minutes, of which the
 model bench took 123.7 and its fault run 12.2. Against
@@ -822,9 +823,9 @@ drawn anew (model DNL 0.649, 0.674, 0.899 and 0.835 LSB at typ, slow, cold and
 fast, against 0.53, 0.73, 0.88 and 0.78; INL 0.874 LSB at worst, at cold;
 agreement 0.33% at worst, at fast).
 
-What is left: the budget holds with 4 CPU minutes to spare on a day when the
-machine runs the decks 20 to 30% slower than at the run before, so the margin
-depends on the machine. The conversions bench is now the largest share
+What is left: the budget holds with 14 CPU minutes to spare (4 in the run of
+884837d) on days when the machine runs the decks 20 to 30% slower than at
+the run of 5e7d2a6, so the margin depends on the machine. The conversions bench is now the largest share
 (about 11 minutes a corner at the tolerance of 1e-3); its trapezoidal run
 moved codes and is not adopted.
 

@@ -243,8 +243,8 @@ in the following table.
        tolerance (design notes, section 4.5). The model bench runs its
        stage and arbiter decks once a corner, without mismatch and under
        eight characterisation seeds, and reads the lines bench's code width
-       for its agreement. The clean-clone run of 884837d took 166 CPU
-       minutes, the model bench 40.5 of them.
+       for its agreement. The clean-clone run of 3da9370 took 156 CPU
+       minutes, the model bench 38.8 of them.
      - the CPU time that .ci/run prints for the sign-off, and the design
        notes, section 4.5
    * - 26

@@ -69,7 +69,7 @@ at the same corner, which the lines bench keeps for it.
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from the CI run
 of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit 884837d, 2537 s of wall time on 8 cores, 166 CPU minutes
+`.ci/run` at commit 3da9370, 2381 s of wall time on 8 cores, 156 CPU minutes
 for the sign-off). Stages 1 to 8 of line 0 are simulated from their extracted
 layout in every bench that holds them; the rest is schematic. Model rows are
 the worst of 20 model instances at each corner, each drawn with its own seed
@@ -120,8 +120,8 @@ row slip in line 0, one stage of line 0 at line 1's MIM, a bin that wraps
 instead of stopping, and a missing TopVia1 on the stage-1 MIM of the section)
 are caught. The open rows and their attempts are in the design notes,
 section 4, and on the pending list, so a run ends in SIGNOFF OPEN. One
-sign-off run takes 166 CPU minutes (GNU time over `make signoff`, the stock
-flow's 15 included), within the 170 that a CI machine of two cores allows
+sign-off run takes 156 CPU minutes (GNU time over `make signoff`, the stock
+flow's 13 included), within the 170 that a CI machine of two cores allows
 (design notes, section 4.5). The crossing runs of `make crossings` are recorded in `doc/crossings.rst`.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss,
