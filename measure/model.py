@@ -56,6 +56,11 @@ def stage_class(line, stage):
     return f"l{line}_stage{stage}"
 
 
+def place(line, stage):
+    """Key of a stage in a record."""
+    return f"l{line}_{stage}"
+
+
 def _nodes(line, stage, side):
     """Input, TAP, output and arbiter latch input of one segment of the stage deck."""
     out = "s" if side == "start" else "p"
@@ -98,7 +103,7 @@ def stage_delays(waves):
                 fall = _first_fall(signals, tap, arrive)
                 leave = signals.first_rise(after, fall)
                 latched = signals.first_rise(latch, fall)
-                segments[f"l{line}_{stage}_{side}"] = [fall - arrive, leave - fall,
+                segments[f"{place(line, stage)}_{side}"] = [fall - arrive, leave - fall,
                                                        latched - fall]
     return {"segments": segments, "buffers": buffers}
 
@@ -186,7 +191,7 @@ def parameters(nominal, runs):
     places = {}
     for line in LINES:
         for stage in CHAINS[line]:
-            places.setdefault(stage_class(line, stage), []).append(f"l{line}_{stage}")
+            places.setdefault(stage_class(line, stage), []).append(place(line, stage))
     missing = [key for name in GROUPS for key in places[name]
                for side in SIDES if f"{key}_{side}" not in nominal["segments"]]
     if missing:

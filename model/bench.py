@@ -162,7 +162,6 @@ def simulate(name, arguments, folder):
 # first run that reaches it, and the others wait for it.
 SOURCES = ["model/stages.sp", "model/arbiters.sp", "model/bench.py", "spice/*.spice",
            "measure/*.py"]
-corner_header = shared.corner_header
 
 
 def corner_folder(header, settings):
@@ -190,10 +189,7 @@ def _make(path, make, wait):
         except BlockingIOError:
             return None
         if not path.exists():
-            made = make()
-            partial = path.with_suffix(f".{os.getpid()}.part")
-            partial.write_text(json.dumps(made))
-            os.replace(partial, path)
+            shared.publish(path, make())
         return json.loads(path.read_text())
 
 
@@ -203,12 +199,12 @@ def corner_records(header, folder, settings, seed):
     place, so the runs of a corner share the work."""
     records = corner_folder(header, settings)
     nominal = _make(records / "nominal.json",
-                    lambda: characterise(corner_header(header), folder / "nominal", settings), True)
+                    lambda: characterise(shared.corner_header(header), folder / "nominal", settings), True)
     if not seed:
         return nominal, []
 
     def make(one):
-        return lambda: characterise(corner_header(header, one), folder / f"seed{one}", settings)
+        return lambda: characterise(shared.corner_header(header, one), folder / f"seed{one}", settings)
 
     order = list(SEEDS)
     first = int(seed) % len(order)

@@ -174,7 +174,7 @@ def test_incomplete_offsets_fail(text):
 # ==============================================================================
 
 def places():
-    return [f"l{line}_{stage}" for line in model.LINES for stage in model.CHAINS[line]]
+    return [model.place(line, stage) for line in model.LINES for stage in model.CHAINS[line]]
 
 
 def record(tap_ps=60.0, shift=None, buffers=(200.0, 204.0), offsets=(0.5, 1.5)):

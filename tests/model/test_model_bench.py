@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError  # noqa: E402
+from measure import shared  # noqa: E402
 from model import bench  # noqa: E402
 
 LIBRARY = """* corner library
@@ -32,34 +33,34 @@ def header(tmp_path, mismatch, seed=11):
 
 
 def test_nominal_from_a_sample_header(tmp_path):
-    found = bench.corner_header(header(tmp_path, True))
+    found = shared.corner_header(header(tmp_path, True))
     assert " mos_ss\n" in found and "mismatch" not in found
     assert "seed=1 " in found and "seed=11" not in found
     assert not found.startswith("*")
 
 
 def test_mismatch_only_where_the_kit_has_it(tmp_path):
-    found = bench.corner_header(header(tmp_path, False), 103)
+    found = shared.corner_header(header(tmp_path, False), 103)
     assert " mos_ss_mismatch\n" in found
     assert " dio_ss\n" in found and "dio_ss_mismatch" not in found
     assert "seed=103 " in found
 
 
 def test_every_run_of_a_corner_gives_one_nominal_header(tmp_path):
-    assert bench.corner_header(header(tmp_path, True, 11)) == \
-        bench.corner_header(header(tmp_path, False, 1))
+    assert shared.corner_header(header(tmp_path, True, 11)) == \
+        shared.corner_header(header(tmp_path, False, 1))
 
 
 def test_header_without_a_seed_fails(tmp_path):
     text = header(tmp_path, True).replace("seed=11 ", "")
     with pytest.raises(MeasureError):
-        bench.corner_header(text)
+        shared.corner_header(text)
 
 
 def test_header_with_a_missing_section_fails(tmp_path):
     text = header(tmp_path, True).replace("mos_ss_mismatch", "mos_xx")
     with pytest.raises(MeasureError):
-        bench.corner_header(text)
+        shared.corner_header(text)
 
 
 def test_record_made_once(tmp_path):
@@ -90,7 +91,7 @@ def test_failed_record_is_not_kept(tmp_path):
 # Lines record shared with the lines bench
 # ==============================================================================
 
-from measure import lines, shared  # noqa: E402
+from measure import lines  # noqa: E402
 
 
 def deck(tmp_path, seed=1):
@@ -101,7 +102,7 @@ def deck(tmp_path, seed=1):
 def test_header_of_a_run_stops_at_the_netlist(tmp_path):
     found = shared.header_of_run(deck(tmp_path))
     assert found.startswith(".lib") and "cells.spice" not in found and "vdd vdd" not in found
-    assert shared.corner_header(found) == bench.corner_header(header(tmp_path, True))
+    assert shared.corner_header(found) == shared.corner_header(header(tmp_path, True))
 
 
 def test_run_without_a_netlist_include_fails(tmp_path):
