@@ -769,6 +769,12 @@ alike. The transistor lines at cold reach 1.08 LSB in one of the 20 samples
 (datasheet, section 7.1), so the model row's margin is the design's, and it
 rests on the linearity of the lines (section 4.2).
 
+The clean-clone CI run of attempt 6 alone (747672c) still took 184 CPU
+minutes by GNU time, flow included: the model bench fell to about 53, but
+the lines deck ran 17 times in all (lines bench, its fault, the model bench
+and its fault), and the decks ran about a third slower than at the run of
+5e7d2a6. Attempt 7 took four of those lines runs away.
+
 Attempt 7 is adopted with it. The model bench's run without mismatch at a
 corner compares the model with the lines deck at that corner, which the lines
 bench runs too. The lines bench's measurement now keeps its code width under a
