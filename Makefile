@@ -2,7 +2,7 @@
 # Makefile     builds and tests the gadvin TDC
 # ------------------------------------------------------------------------------
 
-CELLS   := edge_buffer segment_start segment_stop arbiter reset_driver
+CELLS   := edge_buffer segment_start segment_stop arbiter arbiter_dummy reset_driver
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN     := build/signoff/gadvin.sim.conversions/spec/conversions/typ
 QUICK   := build/signoff/gadvin.sim.conversions_short/spec/conversions_short/typ

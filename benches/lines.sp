@@ -14,32 +14,21 @@ gadvin lines: thresholds of the five transistor lines
 * Node names follow gadvin_core, so the taps read alike in every bench.
 .subckt lines_dut START STOP RB RL G0 G1 G2 G3 G4 VDD VSS
 xstartbuf START RB start_line0 start_line1 start_line2 start_line3 start_line4 VDD VSS edge_buffer
-xstopbuf  STOP  RB stop_line0 stop_line1 stop_line2 stop_line3 stop_line4 VDD VSS edge_buffer
+xstopbuf  STOP  RB stop_linea stop_spare1 stop_spare2 stop_lineb stop_spare4 VDD VSS edge_buffer
+xspare1 stop_spare1 RL VDD VSS vdl_spare
+xspare2 stop_spare2 RL VDD VSS vdl_spare
+xspare4 stop_spare4 RL VDD VSS vdl_spare
 
-xline0 start_line0 stop_line0
+xgroupa start_line0 start_line1 start_line2 stop_linea
 + l0s1 l0s2 l0s3 l0s4 l0s5 l0s6 l0s7 l0s8 l0s9 l0s10 l0s11 l0s12 l0s13 l0s14 l0s15 l0s16
 + l0r1 l0r2 l0r3 l0r4 l0r5 l0r6 l0r7 l0r8 l0r9 l0r10 l0r11 l0r12 l0r13 l0r14 l0r15 l0r16
-+ done RL VDD VSS vdl_line0
-
-xline1 start_line1 stop_line1
 + l1s1 l1s2 l1s3 l1s4 l1s5 l1s6 l1s7 l1s8
 + l1r1 l1r2 l1r3 l1r4 l1r5 l1r6 l1r7 l1r8
-+ RL VDD VSS vdl_line1
-
-xline2 start_line2 stop_line2
 + l2s1 l2s2 l2s3 l2s4
 + l2r1 l2r2 l2r3 l2r4
-+ RL VDD VSS vdl_line2
++ done RL VDD VSS vdl_group_a
 
-xline3 start_line3 stop_line3
-+ l3s1 l3s2
-+ l3r1 l3r2
-+ RL VDD VSS vdl_line3
-
-xline4 start_line4 stop_line4
-+ l4s1
-+ l4r1
-+ RL VDD VSS vdl_line4
+xgroupb start_line3 start_line4 stop_lineb l3s1 l3s2 l4s1 l3r1 l3r2 l4r1 RL VDD VSS vdl_group_b
 
 xparity
 + l0s1 l0r2 l0s3 l0r4 l0s5 l0r6 l0s7 l0r8
@@ -82,45 +71,51 @@ xdut start stop rb rl g0 g1 g2 g3 g4 vdd 0 lines_dut
 
 * saved vectors
 .save v(vdd) v(start) v(stop) v(rb)
-+ v(xdut.start_line0) v(xdut.start_line1) v(xdut.start_line2) v(xdut.start_line3) v(xdut.start_line4)
-+ v(xdut.stop_line0) v(xdut.stop_line1) v(xdut.stop_line2) v(xdut.stop_line3) v(xdut.stop_line4) v(xdut.xline0.xsection.s1) v(xdut.xline0.xsection.p1) v(xdut.xline0.xsection.s2) v(xdut.xline0.xsection.p2)
-+ v(xdut.xline0.xsection.s3) v(xdut.xline0.xsection.p3) v(xdut.xline0.xsection.s4) v(xdut.xline0.xsection.p4) v(xdut.xline0.xsection.s5) v(xdut.xline0.xsection.p5)
-+ v(xdut.xline0.xsection.s6) v(xdut.xline0.xsection.p6) v(xdut.xline0.xsection.s7) v(xdut.xline0.xsection.p7) v(xdut.xline0.s8) v(xdut.xline0.p8)
-+ v(xdut.xline0.s9) v(xdut.xline0.p9) v(xdut.xline0.s10) v(xdut.xline0.p10) v(xdut.xline0.s11) v(xdut.xline0.p11)
-+ v(xdut.xline0.s12) v(xdut.xline0.p12) v(xdut.xline0.s13) v(xdut.xline0.p13) v(xdut.xline0.s14) v(xdut.xline0.p14)
-+ v(xdut.xline0.s15) v(xdut.xline0.p15) v(xdut.xline0.s16) v(xdut.xline0.p16) v(xdut.xline1.s1) v(xdut.xline1.p1)
-+ v(xdut.xline1.s2) v(xdut.xline1.p2) v(xdut.xline1.s3) v(xdut.xline1.p3) v(xdut.xline1.s4) v(xdut.xline1.p4)
-+ v(xdut.xline1.s5) v(xdut.xline1.p5) v(xdut.xline1.s6) v(xdut.xline1.p6) v(xdut.xline1.s7) v(xdut.xline1.p7)
-+ v(xdut.xline1.s8) v(xdut.xline1.p8) v(xdut.xline2.s1) v(xdut.xline2.p1) v(xdut.xline2.s2) v(xdut.xline2.p2)
-+ v(xdut.xline2.s3) v(xdut.xline2.p3) v(xdut.xline2.s4) v(xdut.xline2.p4) v(xdut.xline3.s1) v(xdut.xline3.p1)
-+ v(xdut.xline3.s2) v(xdut.xline3.p2) v(xdut.xline4.s1) v(xdut.xline4.p1)
-+ v(xdut.l0s1) v(xdut.l0r1) v(xdut.l0s2) v(xdut.l0r2) v(xdut.l0s3) v(xdut.l0r3)
-+ v(xdut.l0s4) v(xdut.l0r4) v(xdut.l0s5) v(xdut.l0r5) v(xdut.l0s6) v(xdut.l0r6)
-+ v(xdut.l0s7) v(xdut.l0r7) v(xdut.l0s8) v(xdut.l0r8) v(xdut.l0s9) v(xdut.l0r9)
-+ v(xdut.l0s10) v(xdut.l0r10) v(xdut.l0s11) v(xdut.l0r11) v(xdut.l0s12) v(xdut.l0r12)
-+ v(xdut.l0s13) v(xdut.l0r13) v(xdut.l0s14) v(xdut.l0r14) v(xdut.l0s15) v(xdut.l0r15)
-+ v(xdut.l0s16) v(xdut.l0r16) v(xdut.l1s1) v(xdut.l1r1) v(xdut.l1s2) v(xdut.l1r2)
-+ v(xdut.l1s3) v(xdut.l1r3) v(xdut.l1s4) v(xdut.l1r4) v(xdut.l1s5) v(xdut.l1r5)
-+ v(xdut.l1s6) v(xdut.l1r6) v(xdut.l1s7) v(xdut.l1r7) v(xdut.l1s8) v(xdut.l1r8)
-+ v(xdut.l2s1) v(xdut.l2r1) v(xdut.l2s2) v(xdut.l2r2) v(xdut.l2s3) v(xdut.l2r3)
-+ v(xdut.l2s4) v(xdut.l2r4) v(xdut.l3s1) v(xdut.l3r1) v(xdut.l3s2) v(xdut.l3r2)
-+ v(xdut.l4s1) v(xdut.l4r1)
-+ v(xdut.xline0.xsection.xa1_sd) v(xdut.xline0.xsection.xa1_rd) v(xdut.xline0.xsection.xa2_sd) v(xdut.xline0.xsection.xa2_rd)
-+ v(xdut.xline0.xsection.xa3_sd) v(xdut.xline0.xsection.xa3_rd) v(xdut.xline0.xsection.xa4_sd) v(xdut.xline0.xsection.xa4_rd)
-+ v(xdut.xline0.xsection.xa5_sd) v(xdut.xline0.xsection.xa5_rd) v(xdut.xline0.xsection.xa6_sd) v(xdut.xline0.xsection.xa6_rd)
-+ v(xdut.xline0.xsection.xa7_sd) v(xdut.xline0.xsection.xa7_rd) v(xdut.xline0.xsection.xa8_sd) v(xdut.xline0.xsection.xa8_rd)
-+ v(xdut.xline0.x9.xa.sd) v(xdut.xline0.x9.xa.rd) v(xdut.xline0.x10.xa.sd) v(xdut.xline0.x10.xa.rd)
-+ v(xdut.xline0.x11.xa.sd) v(xdut.xline0.x11.xa.rd) v(xdut.xline0.x12.xa.sd) v(xdut.xline0.x12.xa.rd)
-+ v(xdut.xline0.x13.xa.sd) v(xdut.xline0.x13.xa.rd) v(xdut.xline0.x14.xa.sd) v(xdut.xline0.x14.xa.rd)
-+ v(xdut.xline0.x15.xa.sd) v(xdut.xline0.x15.xa.rd) v(xdut.xline0.x16.xa.sd) v(xdut.xline0.x16.xa.rd)
-+ v(xdut.xline1.x1.xa.sd) v(xdut.xline1.x1.xa.rd) v(xdut.xline1.x2.xa.sd) v(xdut.xline1.x2.xa.rd)
-+ v(xdut.xline1.x3.xa.sd) v(xdut.xline1.x3.xa.rd) v(xdut.xline1.x4.xa.sd) v(xdut.xline1.x4.xa.rd)
-+ v(xdut.xline1.x5.xa.sd) v(xdut.xline1.x5.xa.rd) v(xdut.xline1.x6.xa.sd) v(xdut.xline1.x6.xa.rd)
-+ v(xdut.xline1.x7.xa.sd) v(xdut.xline1.x7.xa.rd) v(xdut.xline1.x8.xa.sd) v(xdut.xline1.x8.xa.rd)
-+ v(xdut.xline2.x1.xa.sd) v(xdut.xline2.x1.xa.rd) v(xdut.xline2.x2.xa.sd) v(xdut.xline2.x2.xa.rd)
-+ v(xdut.xline2.x3.xa.sd) v(xdut.xline2.x3.xa.rd) v(xdut.xline2.x4.xa.sd) v(xdut.xline2.x4.xa.rd)
-+ v(xdut.xline3.x1.xa.sd) v(xdut.xline3.x1.xa.rd) v(xdut.xline3.x2.xa.sd) v(xdut.xline3.x2.xa.rd)
-+ v(xdut.xline4.x1.xa.sd) v(xdut.xline4.x1.xa.rd)
++ v(xdut.start_line0) v(xdut.stop_linea) v(xdut.xgroupa.xsection.s1) v(xdut.xgroupa.xsection.p1)
++ v(xdut.xgroupa.xsection.s2) v(xdut.xgroupa.xsection.p2) v(xdut.xgroupa.xsection.s3)
++ v(xdut.xgroupa.xsection.p3) v(xdut.xgroupa.xsection.s4) v(xdut.xgroupa.xsection.p4)
++ v(xdut.xgroupa.xsection.s5) v(xdut.xgroupa.xsection.p5) v(xdut.xgroupa.xsection.s6)
++ v(xdut.xgroupa.xsection.p6) v(xdut.xgroupa.xsection.s7) v(xdut.xgroupa.xsection.p7)
++ v(xdut.xgroupa.s0_8) v(xdut.xgroupa.pa8) v(xdut.xgroupa.s0_9) v(xdut.xgroupa.pa9)
++ v(xdut.xgroupa.s0_10) v(xdut.xgroupa.pa10) v(xdut.xgroupa.s0_11) v(xdut.xgroupa.pa11)
++ v(xdut.xgroupa.s0_12) v(xdut.xgroupa.pa12) v(xdut.xgroupa.s0_13) v(xdut.xgroupa.pa13)
++ v(xdut.xgroupa.s0_14) v(xdut.xgroupa.pa14) v(xdut.xgroupa.s0_15) v(xdut.xgroupa.pa15)
++ v(xdut.xgroupa.s0_16) v(xdut.xgroupa.pa16) v(xdut.l0s1) v(xdut.l0r1)
++ v(xdut.xgroupa.xsection.xa1_sd) v(xdut.xgroupa.xsection.xa1_rd) v(xdut.l0s2) v(xdut.l0r2)
++ v(xdut.xgroupa.xsection.xa2_sd) v(xdut.xgroupa.xsection.xa2_rd) v(xdut.l0s3) v(xdut.l0r3)
++ v(xdut.xgroupa.xsection.xa3_sd) v(xdut.xgroupa.xsection.xa3_rd) v(xdut.l0s4) v(xdut.l0r4)
++ v(xdut.xgroupa.xsection.xa4_sd) v(xdut.xgroupa.xsection.xa4_rd) v(xdut.l0s5) v(xdut.l0r5)
++ v(xdut.xgroupa.xsection.xa5_sd) v(xdut.xgroupa.xsection.xa5_rd) v(xdut.l0s6) v(xdut.l0r6)
++ v(xdut.xgroupa.xsection.xa6_sd) v(xdut.xgroupa.xsection.xa6_rd) v(xdut.l0s7) v(xdut.l0r7)
++ v(xdut.xgroupa.xsection.xa7_sd) v(xdut.xgroupa.xsection.xa7_rd) v(xdut.l0s8) v(xdut.l0r8)
++ v(xdut.xgroupa.xsection.xa8_sd) v(xdut.xgroupa.xsection.xa8_rd) v(xdut.l0s9) v(xdut.l0r9)
++ v(xdut.xgroupa.x0_9.xa.sd) v(xdut.xgroupa.x0_9.xa.rd) v(xdut.l0s10) v(xdut.l0r10)
++ v(xdut.xgroupa.x0_10.xa.sd) v(xdut.xgroupa.x0_10.xa.rd) v(xdut.l0s11) v(xdut.l0r11)
++ v(xdut.xgroupa.x0_11.xa.sd) v(xdut.xgroupa.x0_11.xa.rd) v(xdut.l0s12) v(xdut.l0r12)
++ v(xdut.xgroupa.x0_12.xa.sd) v(xdut.xgroupa.x0_12.xa.rd) v(xdut.l0s13) v(xdut.l0r13)
++ v(xdut.xgroupa.x0_13.xa.sd) v(xdut.xgroupa.x0_13.xa.rd) v(xdut.l0s14) v(xdut.l0r14)
++ v(xdut.xgroupa.x0_14.xa.sd) v(xdut.xgroupa.x0_14.xa.rd) v(xdut.l0s15) v(xdut.l0r15)
++ v(xdut.xgroupa.x0_15.xa.sd) v(xdut.xgroupa.x0_15.xa.rd) v(xdut.l0s16) v(xdut.l0r16)
++ v(xdut.xgroupa.x0_16.xa.sd) v(xdut.xgroupa.x0_16.xa.rd) v(xdut.start_line1) v(xdut.xgroupa.s1_1)
++ v(xdut.xgroupa.s1_2) v(xdut.xgroupa.s1_3) v(xdut.xgroupa.s1_4) v(xdut.xgroupa.s1_5)
++ v(xdut.xgroupa.s1_6) v(xdut.xgroupa.s1_7) v(xdut.xgroupa.s1_8) v(xdut.l1s1) v(xdut.l1r1)
++ v(xdut.xgroupa.x1_1.xa.sd) v(xdut.xgroupa.x1_1.xa.rd) v(xdut.l1s2) v(xdut.l1r2)
++ v(xdut.xgroupa.x1_2.xa.sd) v(xdut.xgroupa.x1_2.xa.rd) v(xdut.l1s3) v(xdut.l1r3)
++ v(xdut.xgroupa.x1_3.xa.sd) v(xdut.xgroupa.x1_3.xa.rd) v(xdut.l1s4) v(xdut.l1r4)
++ v(xdut.xgroupa.x1_4.xa.sd) v(xdut.xgroupa.x1_4.xa.rd) v(xdut.l1s5) v(xdut.l1r5)
++ v(xdut.xgroupa.x1_5.xa.sd) v(xdut.xgroupa.x1_5.xa.rd) v(xdut.l1s6) v(xdut.l1r6)
++ v(xdut.xgroupa.x1_6.xa.sd) v(xdut.xgroupa.x1_6.xa.rd) v(xdut.l1s7) v(xdut.l1r7)
++ v(xdut.xgroupa.x1_7.xa.sd) v(xdut.xgroupa.x1_7.xa.rd) v(xdut.l1s8) v(xdut.l1r8)
++ v(xdut.xgroupa.x1_8.xa.sd) v(xdut.xgroupa.x1_8.xa.rd) v(xdut.start_line2) v(xdut.xgroupa.s2_1)
++ v(xdut.xgroupa.s2_2) v(xdut.xgroupa.s2_3) v(xdut.xgroupa.s2_4) v(xdut.l2s1) v(xdut.l2r1)
++ v(xdut.xgroupa.x2_1.xa.sd) v(xdut.xgroupa.x2_1.xa.rd) v(xdut.l2s2) v(xdut.l2r2)
++ v(xdut.xgroupa.x2_2.xa.sd) v(xdut.xgroupa.x2_2.xa.rd) v(xdut.l2s3) v(xdut.l2r3)
++ v(xdut.xgroupa.x2_3.xa.sd) v(xdut.xgroupa.x2_3.xa.rd) v(xdut.l2s4) v(xdut.l2r4)
++ v(xdut.xgroupa.x2_4.xa.sd) v(xdut.xgroupa.x2_4.xa.rd) v(xdut.start_line3) v(xdut.stop_lineb)
++ v(xdut.xgroupb.s3_1) v(xdut.xgroupb.pb1) v(xdut.xgroupb.s3_2) v(xdut.xgroupb.pb2) v(xdut.l3s1)
++ v(xdut.l3r1) v(xdut.xgroupb.x3_1.xa.sd) v(xdut.xgroupb.x3_1.xa.rd) v(xdut.l3s2) v(xdut.l3r2)
++ v(xdut.xgroupb.x3_2.xa.sd) v(xdut.xgroupb.x3_2.xa.rd) v(xdut.start_line4) v(xdut.xgroupb.s4_1)
++ v(xdut.l4s1) v(xdut.l4r1) v(xdut.xgroupb.x4_1.xa.sd) v(xdut.xgroupb.x4_1.xa.rd)
 
 * level at which an edge has passed
 .csparam edge_level = {0.9 * vdd}
@@ -132,7 +127,7 @@ set num_threads=1
 * last taps and arbiter inputs read. The guard time is a corner of the STOP
 * source, so it adds no breakpoint and every step up to the end is the one of
 * the whole run.
-stop when time > 15.1n when v(xdut.xline0.s16) > $&edge_level when v(xdut.xline0.x16.xa.sd) > $&edge_level when v(xdut.xline0.p16) > $&edge_level when v(xdut.xline0.x16.xa.rd) > $&edge_level
+stop when time > 15.1n when v(xdut.xgroupa.s0_16) > $&edge_level when v(xdut.xgroupa.x0_16.xa.sd) > $&edge_level when v(xdut.xgroupa.pa16) > $&edge_level when v(xdut.xgroupa.x0_16.xa.rd) > $&edge_level
 tran 10p 23n
 set filetype=binary
 write waves.raw

@@ -23,51 +23,63 @@ STAGES     = (16, 8, 4, 2, 1)
 LINES      = range(len(STAGES))
 THRESHOLDS = range(1, 32)
 
+# Lines 0 to 2 take their stop edges from stop line A, lines 3 and 4 from
+# stop line B; stop tap j of a stop line serves stage j of each of its lines.
+STOP_LINES = {0: "a", 1: "a", 2: "a", 3: "b", 4: "b"}
+
+
+def _group(line):
+    return f"xdut.xgroup{STOP_LINES[line]}"
+
 
 def start_line(line):
     return f"v(xdut.start_line{line})"
 
 
 def stop_line(line):
-    return f"v(xdut.stop_line{line})"
+    return f"v(xdut.stop_line{STOP_LINES[line]})"
 
 
 # line 0's inputs time the edge buffers
 START_LINE = start_line(0)
 STOP_LINE  = stop_line(0)
 
-# Stages 1 to 7 of line 0 sit in its own section subcircuit. Arbiter 8 sits
-# there too, while tap 8 is a port of the section and takes the line's name.
-# The section is simulated from its extraction, which is flat: the arbiter
-# node xa1.sd is the net xa1_sd.
+# Stages 1 to 7 of line 0 and of stop line A sit in the section subcircuit,
+# with the arbiters of line 0's stages 1 to 8, while tap 8 is a port of the
+# section and takes the group's name. The section is simulated from its
+# extraction, which is flat: the arbiter node xa1.sd is the net xa1_sd.
 SECTION_STAGES   = range(1, 8)
 SECTION_ARBITERS = range(1, 9)
 
 
-def _tap(path, line_input, line, stage):
-    if not 0 <= stage <= STAGES[line]:
-        raise ValueError(f"line {line} has no tap {stage}")
-    if stage == 0:
-        return line_input(line)
-    if line == 0 and stage in SECTION_STAGES:
-        return f"v(xdut.xline0.xsection.{path}{stage})"
-    return f"v(xdut.xline{line}.{path}{stage})"
+def _check(line, stage, first):
+    if line not in LINES or not first <= stage <= STAGES[line]:
+        raise ValueError(f"line {line} has no stage {stage}")
 
 
 def start_tap(line, stage):
-    return _tap("s", start_line, line, stage)
+    _check(line, stage, 0)
+    if stage == 0:
+        return start_line(line)
+    if line == 0 and stage in SECTION_STAGES:
+        return f"v(xdut.xgroupa.xsection.s{stage})"
+    return f"v({_group(line)}.s{line}_{stage})"
 
 
 def stop_tap(line, stage):
-    return _tap("p", stop_line, line, stage)
+    _check(line, stage, 0)
+    if stage == 0:
+        return stop_line(line)
+    if STOP_LINES[line] == "a" and stage in SECTION_STAGES:
+        return f"v(xdut.xgroupa.xsection.p{stage})"
+    return f"v({_group(line)}.p{STOP_LINES[line]}{stage})"
 
 
 def _decision(node, line, stage):
-    if not 1 <= stage <= STAGES[line]:
-        raise ValueError(f"line {line} has no arbiter {stage}")
+    _check(line, stage, 1)
     if line == 0 and stage in SECTION_ARBITERS:
-        return f"v(xdut.xline0.xsection.xa{stage}_{node})"
-    return f"v(xdut.xline{line}.x{stage}.xa.{node})"
+        return f"v(xdut.xgroupa.xsection.xa{stage}_{node})"
+    return f"v({_group(line)}.x{line}_{stage}.xa.{node})"
 
 
 def start_decision(line, stage):
@@ -88,6 +100,19 @@ def stop_won(line, stage):
 
 def stages():
     return [(line, stage) for line in LINES for stage in range(1, STAGES[line] + 1)]
+
+
+def saved():
+    """Every vector that the lines, readout and conversions measures read
+    from the lines, for the decks' .save lines."""
+    found = []
+    for line in LINES:
+        for stage in range(STAGES[line] + 1):
+            found += [start_tap(line, stage), stop_tap(line, stage)]
+        for stage in range(1, STAGES[line] + 1):
+            found += [start_won(line, stage), stop_won(line, stage),
+                      start_decision(line, stage), stop_decision(line, stage)]
+    return list(dict.fromkeys(found))
 
 
 def threshold_stage(n):

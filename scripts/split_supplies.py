@@ -13,13 +13,13 @@ SPLIT = "gadvin_core_supplies"
 
 # supply port of each instance, in port order
 SUPPLIES = {
-    "xline0":    "VDD_LINE0",
-    "xline1":    "VDD_LINE1",
-    "xline2":    "VDD_LINE2",
-    "xline3":    "VDD_LINE3",
-    "xline4":    "VDD_LINE4",
+    "xgroupa":   "VDD_GROUPA",
+    "xgroupb":   "VDD_GROUPB",
     "xstartbuf": "VDD_START",
     "xstopbuf":  "VDD_STOP",
+    "xspare1":   "VDD_STOP",
+    "xspare2":   "VDD_STOP",
+    "xspare4":   "VDD_STOP",
     "xreset":    "VDD_RESET",
     "xparity":   "VDD_LOGIC",
     "xflops":    "VDD_LOGIC",

@@ -21,37 +21,29 @@ xreset CLK RST clkb rb rstb rl VDD VSS reset_driver
 * Edge buffers
 * ==============================================================================
 
+* The stop buffer keeps the start buffer's five outputs, so that both are
+* loaded alike at every internal node: two drive the stop lines and three
+* drive spare stop segments.
 xstartbuf START rb start_line0 start_line1 start_line2 start_line3 start_line4 VDD VSS edge_buffer
-xstopbuf  STOP  rb stop_line0 stop_line1 stop_line2 stop_line3 stop_line4 VDD VSS edge_buffer
+xstopbuf  STOP  rb stop_linea stop_spare1 stop_spare2 stop_lineb stop_spare4 VDD VSS edge_buffer
+xspare1 stop_spare1 rl VDD VSS vdl_spare
+xspare2 stop_spare2 rl VDD VSS vdl_spare
+xspare4 stop_spare4 rl VDD VSS vdl_spare
 
 * ==============================================================================
 * Vernier lines
 * ==============================================================================
 
-xline0 start_line0 stop_line0
+xgroupa start_line0 start_line1 start_line2 stop_linea
 + l0s1 l0s2 l0s3 l0s4 l0s5 l0s6 l0s7 l0s8 l0s9 l0s10 l0s11 l0s12 l0s13 l0s14 l0s15 l0s16
 + l0r1 l0r2 l0r3 l0r4 l0r5 l0r6 l0r7 l0r8 l0r9 l0r10 l0r11 l0r12 l0r13 l0r14 l0r15 l0r16
-+ done rl VDD VSS vdl_line0
-
-xline1 start_line1 stop_line1
 + l1s1 l1s2 l1s3 l1s4 l1s5 l1s6 l1s7 l1s8
 + l1r1 l1r2 l1r3 l1r4 l1r5 l1r6 l1r7 l1r8
-+ rl VDD VSS vdl_line1
-
-xline2 start_line2 stop_line2
 + l2s1 l2s2 l2s3 l2s4
 + l2r1 l2r2 l2r3 l2r4
-+ rl VDD VSS vdl_line2
++ done rl VDD VSS vdl_group_a
 
-xline3 start_line3 stop_line3
-+ l3s1 l3s2
-+ l3r1 l3r2
-+ rl VDD VSS vdl_line3
-
-xline4 start_line4 stop_line4
-+ l4s1
-+ l4r1
-+ rl VDD VSS vdl_line4
+xgroupb start_line3 start_line4 stop_lineb l3s1 l3s2 l4s1 l3r1 l3r2 l4r1 rl VDD VSS vdl_group_b
 
 * ==============================================================================
 * Encoding and readout

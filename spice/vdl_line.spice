@@ -1,19 +1,26 @@
 * ------------------------------------------------------------------------------
-* vdl_line.spice     the five Vernier delay lines
+* vdl_line.spice     the five Vernier lines on two stop lines
 * ------------------------------------------------------------------------------
+*
+* Group A is stop line A (16 stop segments and a dummy) with the start lines
+* 0, 1 and 2; group B is stop line B (2 stop segments and a dummy) with the
+* start lines 3 and 4. Stop tap j of a group feeds the arbiter of stage j of
+* every start line of the group that has a stage j, and carries dummy arbiter
+* inputs up to the group's count (three in A, two in B), as every start tap
+* does, so that the start and stop segments of a stage see equal loads.
 *
 * MIM sizes (square, w = l) are set on the thresholds at the arbiter latch
 * inputs from the lines bench, centred between the corners. Each line has a
 * first, a second and a later class of stage, and the model's stage deck sizes
-* its stages from the same table. Stages 1 to 8 of line 0 are the drawn
-* section, whose MIMs (2.850u, 4.405u, then 4.390u) are set in its schematic
-* and layout.
+* its stages from the same table. Stages 1 to 8 of line 0 and of stop line A
+* are the drawn section, whose MIMs are set in its schematic and layout.
 *
-* Lines 3 and 4 use a receiver of 8 x 1.5u/0.45u (recw, recl): on their
-* slow MIM ramps the receiver's trip-point offset sets the stage sigma.
+* Lines 3 and 4 and stop line B use a receiver of 8 x 1.5u/0.45u (recw,
+* recl): on their slow MIM ramps the receiver's trip-point offset sets the
+* stage sigma.
 *
-* Each segment's TAP feeds its arbiter, and OUT drives the next segment's
-* resistor. Every line ends in one dummy stage, so its last stage drives the
+* Each segment's TAP feeds its arbiters, and OUT drives the next segment's
+* resistor. Every line ends in one dummy segment, so its last stage drives the
 * same resistor load as the others. The dummy MIM is the smallest one: the
 * resistor hides it from the stage driver. RL clears every MIM node at once.
 
@@ -31,27 +38,72 @@
 .param rec_long = 0.45u
 
 * ==============================================================================
-* Stage and dummy stage with their estimated wire loads
+* Segments with their estimated wire loads
 * ==============================================================================
 
-* One stage of a line: start and stop segments and their arbiter. The wire
-* loads sit here, not in the leaf cells, because the drawn section takes its
-* own from extraction.
-.subckt vdl_stage SIN PIN SOUT POUT TS TR VPS VPP RL VDD VSS capw=4.4u recw=1.5u recl=0.2u
-xs SIN SOUT ys xs VPS RL VDD VSS segment_start capw={capw} capl={capw} recw={recw} recl={recl}
-xp PIN POUT yp xp VPP RL VDD VSS segment_stop recw={recw} recl={recl}
-xa ys yp TS TR VDD VSS arbiter
+* The wire loads sit here, not in the leaf cells, because the drawn section
+* takes its own from extraction. A tap of group A runs past three arbiter
+* inputs and one of group B past two, 1 fF each.
 
-* MIM node, with the via stack and top plate of the MIM on the start side
+* start segment of group A: its arbiter and two dummy inputs on the tap
+.subckt vdl_start_a SIN SOUT YP TS TR VP RL VDD VSS capw=4.4u recw=1.5u recl=0.2u
+xs SIN SOUT ys xs VP RL VDD VSS segment_start capw={capw} capl={capw} recw={recw} recl={recl}
+xa ys YP TS TR VDD VSS arbiter
+xd1 ys VDD VSS arbiter_dummy
+xd2 ys VDD VSS arbiter_dummy
 xcxs xs   VSS cparasitic C=1.5f
-xcxp xp   VSS cparasitic C=1.0f
-xcys ys   VSS cparasitic C=1.0f
-xcyp yp   VSS cparasitic C=1.0f
+xcys ys   VSS cparasitic C=3.0f
 xcos SOUT VSS cparasitic C=1.0f
-xcop POUT VSS cparasitic C=1.0f
 xcts TS   VSS cparasitic C=3.0f
 xctr TR   VSS cparasitic C=3.0f
-.ends vdl_stage
+.ends vdl_start_a
+
+* start segment of group B: its arbiter and one dummy input on the tap
+.subckt vdl_start_b SIN SOUT YP TS TR VP RL VDD VSS capw=10u recw=1.5u recl=0.45u
+xs SIN SOUT ys xs VP RL VDD VSS segment_start capw={capw} capl={capw} recw={recw} recl={recl}
+xa ys YP TS TR VDD VSS arbiter
+xd1 ys VDD VSS arbiter_dummy
+xcxs xs   VSS cparasitic C=1.5f
+xcys ys   VSS cparasitic C=2.0f
+xcos SOUT VSS cparasitic C=1.0f
+xcts TS   VSS cparasitic C=3.0f
+xctr TR   VSS cparasitic C=3.0f
+.ends vdl_start_b
+
+* stop segment; its tap is a port to the arbiters of the group
+.subckt vdl_stop PIN POUT YP VP RL VDD VSS recw=1.5u recl=0.2u tapc=3.0f
+xp PIN POUT YP xp VP RL VDD VSS segment_stop recw={recw} recl={recl}
+xcxp xp   VSS cparasitic C=1.0f
+xcyp YP   VSS cparasitic C={tapc}
+xcop POUT VSS cparasitic C=1.0f
+.ends vdl_stop
+
+* Dummy segments at the end of a line, so that its last stage drives the same
+* resistor load as the others; the start one has the smallest MIM.
+.subckt vdl_end_start SIN SOUT VP RL VDD VSS recw=1.5u recl=0.2u
+xs SIN SOUT ys xs VP RL VDD VSS segment_start capw=1.14u capl=1.14u recw={recw} recl={recl}
+xcxs xs   VSS cparasitic C=1.5f
+xcys ys   VSS cparasitic C=1.0f
+xcos SOUT VSS cparasitic C=1.0f
+.ends vdl_end_start
+
+.subckt vdl_end_stop PIN POUT VP RL VDD VSS recw=1.5u recl=0.2u
+xp PIN POUT yp xp VP RL VDD VSS segment_stop recw={recw} recl={recl}
+xcxp xp   VSS cparasitic C=1.0f
+xcyp yp   VSS cparasitic C=1.0f
+xcop POUT VSS cparasitic C=1.0f
+.ends vdl_end_stop
+
+* Load of a stop buffer output that drives no line: the first stop segment's
+* resistor, receiver and driver, so that the stop buffer's internal nodes see
+* the loads of the start buffer's. Nothing follows its driver, so it runs
+* from the supply and needs no rail.
+.subckt vdl_spare IN RL VDD VSS
+xp IN out yp xp VDD RL VDD VSS segment_stop recw=1.5u recl=0.2u
+xcxp xp   VSS cparasitic C=1.0f
+xcyp yp   VSS cparasitic C=1.0f
+xcop out  VSS cparasitic C=1.0f
+.ends vdl_spare
 
 * Switch of a line rail: RL opens it and every driver on the rail at once.
 * The drivers of a line fire one after another, so 4 x 10u holds the rail
@@ -64,124 +116,129 @@ xm4 VP RL VDD VDD sg13_lv_pmos w=10u l=0.13u
 xcvp VP VDD cparasitic C=5f
 .ends vdl_rail
 
-* Dummy stage at the end of a line, with the smallest MIM, so that the last
-* stage drives the same resistor load as the others.
-.subckt vdl_dummy SIN PIN SOUT POUT VPS VPP RL VDD VSS recw=1.5u recl=0.2u
-xs SIN SOUT ys xs VPS RL VDD VSS segment_start capw=1.14u capl=1.14u recw={recw} recl={recl}
-xp PIN POUT yp xp VPP RL VDD VSS segment_stop recw={recw} recl={recl}
-xcxs xs   VSS cparasitic C=1.5f
-xcxp xp   VSS cparasitic C=1.0f
-xcys ys   VSS cparasitic C=1.0f
-xcyp yp   VSS cparasitic C=1.0f
-xcos SOUT VSS cparasitic C=1.0f
-xcop POUT VSS cparasitic C=1.0f
-.ends vdl_dummy
-
 * ==============================================================================
-* Line 0  40 ps, 16 stages
+* Group A  stop line A with lines 0 (40 ps), 1 (80 ps) and 2 (160 ps)
 * ==============================================================================
 
-.subckt vdl_line0 SIN PIN
-+ TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8 TS9 TS10 TS11 TS12 TS13 TS14 TS15 TS16
-+ TR1 TR2 TR3 TR4 TR5 TR6 TR7 TR8 TR9 TR10 TR11 TR12 TR13 TR14 TR15 TR16
+.subckt vdl_group_a SIN0 SIN1 SIN2 PIN
++ TS0_1 TS0_2 TS0_3 TS0_4 TS0_5 TS0_6 TS0_7 TS0_8 TS0_9 TS0_10 TS0_11 TS0_12 TS0_13 TS0_14 TS0_15 TS0_16
++ TR0_1 TR0_2 TR0_3 TR0_4 TR0_5 TR0_6 TR0_7 TR0_8 TR0_9 TR0_10 TR0_11 TR0_12 TR0_13 TR0_14 TR0_15 TR0_16
++ TS1_1 TS1_2 TS1_3 TS1_4 TS1_5 TS1_6 TS1_7 TS1_8
++ TR1_1 TR1_2 TR1_3 TR1_4 TR1_5 TR1_6 TR1_7 TR1_8
++ TS2_1 TS2_2 TS2_3 TS2_4
++ TR2_1 TR2_2 TR2_3 TR2_4
 + DONE RL VDD VSS
 
-* stages 1 to 8, the drawn section
-xsection SIN PIN s8 p8 TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8
-+ TR1 TR2 TR3 TR4 TR5 TR6 TR7 TR8 RL VDD VSS line40_section
+* stages 1 to 8 of line 0 and of stop line A, the drawn section; its stop
+* taps leave as ports to the arbiters of lines 1 and 2
+xsection SIN0 PIN s0_8 pa8
++ TS0_1 TS0_2 TS0_3 TS0_4 TS0_5 TS0_6 TS0_7 TS0_8
++ TR0_1 TR0_2 TR0_3 TR0_4 TR0_5 TR0_6 TR0_7 TR0_8
++ ypa1 ypa2 ypa3 ypa4 ypa5 ypa6 ypa7 ypa8 RL VDD VSS line40_section
 
-* stages 9 to 16
-xrails vps RL VDD vdl_rail
-xrailp vpp RL VDD vdl_rail
+* rails of stages 9 to 16 of line 0 and stop line A, and of lines 1 and 2
+xrails0 vps0 RL VDD vdl_rail
+xrailpa vpa  RL VDD vdl_rail
+xrails1 vps1 RL VDD vdl_rail
+xrails2 vps2 RL VDD vdl_rail
 
-x9 s8 p8 s9 p9 TS9 TR9 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
-x10 s9 p9 s10 p10 TS10 TR10 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
-x11 s10 p10 s11 p11 TS11 TR11 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
-x12 s11 p11 s12 p12 TS12 TR12 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
-x13 s12 p12 s13 p13 TS13 TR13 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
-x14 s13 p13 s14 p14 TS14 TR14 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
-x15 s14 p14 s15 p15 TS15 TR15 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
-x16 s15 p15 s16 p16 TS16 TR16 vps vpp RL VDD VSS vdl_stage capw={mim_l0_later}
+* stop line A, stages 9 to 16 and its dummy
+xpa9 pa8 pa9 ypa9 vpa RL VDD VSS vdl_stop
+xpa10 pa9 pa10 ypa10 vpa RL VDD VSS vdl_stop
+xpa11 pa10 pa11 ypa11 vpa RL VDD VSS vdl_stop
+xpa12 pa11 pa12 ypa12 vpa RL VDD VSS vdl_stop
+xpa13 pa12 pa13 ypa13 vpa RL VDD VSS vdl_stop
+xpa14 pa13 pa14 ypa14 vpa RL VDD VSS vdl_stop
+xpa15 pa14 pa15 ypa15 vpa RL VDD VSS vdl_stop
+xpa16 pa15 pa16 ypa16 vpa RL VDD VSS vdl_stop
+xpad pa16 pad vpa RL VDD VSS vdl_end_stop
 
-* dummy stage; its start output is DONE, the end of the start path
-xd s16 p16 DONE pd vps vpp RL VDD VSS vdl_dummy
-.ends vdl_line0
+* line 0, stages 9 to 16; DONE, the end of the start path, leaves its dummy
+x0_9 s0_8 s0_9 ypa9 TS0_9 TR0_9 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_10 s0_9 s0_10 ypa10 TS0_10 TR0_10 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_11 s0_10 s0_11 ypa11 TS0_11 TR0_11 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_12 s0_11 s0_12 ypa12 TS0_12 TR0_12 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_13 s0_12 s0_13 ypa13 TS0_13 TR0_13 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_14 s0_13 s0_14 ypa14 TS0_14 TR0_14 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_15 s0_14 s0_15 ypa15 TS0_15 TR0_15 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_16 s0_15 s0_16 ypa16 TS0_16 TR0_16 vps0 RL VDD VSS vdl_start_a capw={mim_l0_later}
+x0_d s0_16 DONE vps0 RL VDD VSS vdl_end_start
+
+* line 1
+x1_1 SIN1 s1_1 ypa1 TS1_1 TR1_1 vps1 RL VDD VSS vdl_start_a capw={mim_l1_first}
+x1_2 s1_1 s1_2 ypa2 TS1_2 TR1_2 vps1 RL VDD VSS vdl_start_a capw={mim_l1_second}
+x1_3 s1_2 s1_3 ypa3 TS1_3 TR1_3 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
+x1_4 s1_3 s1_4 ypa4 TS1_4 TR1_4 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
+x1_5 s1_4 s1_5 ypa5 TS1_5 TR1_5 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
+x1_6 s1_5 s1_6 ypa6 TS1_6 TR1_6 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
+x1_7 s1_6 s1_7 ypa7 TS1_7 TR1_7 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
+x1_8 s1_7 s1_8 ypa8 TS1_8 TR1_8 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
+x1_d s1_8 s1_d vps1 RL VDD VSS vdl_end_start
+
+* line 2
+x2_1 SIN2 s2_1 ypa1 TS2_1 TR2_1 vps2 RL VDD VSS vdl_start_a capw={mim_l2_first}
+x2_2 s2_1 s2_2 ypa2 TS2_2 TR2_2 vps2 RL VDD VSS vdl_start_a capw={mim_l2_second}
+x2_3 s2_2 s2_3 ypa3 TS2_3 TR2_3 vps2 RL VDD VSS vdl_start_a capw={mim_l2_later}
+x2_4 s2_3 s2_4 ypa4 TS2_4 TR2_4 vps2 RL VDD VSS vdl_start_a capw={mim_l2_later}
+x2_d s2_4 s2_d vps2 RL VDD VSS vdl_end_start
+
+* Stop taps 1 to 8 carry the wire to lines 1 and 2 outside the section, and
+* a dummy input where line 2 has no stage; taps 9 to 16 carry two.
+xcypa1 ypa1 VSS cparasitic C=2.0f
+xcypa2 ypa2 VSS cparasitic C=2.0f
+xcypa3 ypa3 VSS cparasitic C=2.0f
+xcypa4 ypa4 VSS cparasitic C=2.0f
+xcypa5 ypa5 VSS cparasitic C=2.0f
+xcypa6 ypa6 VSS cparasitic C=2.0f
+xcypa7 ypa7 VSS cparasitic C=2.0f
+xcypa8 ypa8 VSS cparasitic C=2.0f
+xdpa5 ypa5 VDD VSS arbiter_dummy
+xdpa6 ypa6 VDD VSS arbiter_dummy
+xdpa7 ypa7 VDD VSS arbiter_dummy
+xdpa8 ypa8 VDD VSS arbiter_dummy
+xdpa9a ypa9 VDD VSS arbiter_dummy
+xdpa9b ypa9 VDD VSS arbiter_dummy
+xdpa10a ypa10 VDD VSS arbiter_dummy
+xdpa10b ypa10 VDD VSS arbiter_dummy
+xdpa11a ypa11 VDD VSS arbiter_dummy
+xdpa11b ypa11 VDD VSS arbiter_dummy
+xdpa12a ypa12 VDD VSS arbiter_dummy
+xdpa12b ypa12 VDD VSS arbiter_dummy
+xdpa13a ypa13 VDD VSS arbiter_dummy
+xdpa13b ypa13 VDD VSS arbiter_dummy
+xdpa14a ypa14 VDD VSS arbiter_dummy
+xdpa14b ypa14 VDD VSS arbiter_dummy
+xdpa15a ypa15 VDD VSS arbiter_dummy
+xdpa15b ypa15 VDD VSS arbiter_dummy
+xdpa16a ypa16 VDD VSS arbiter_dummy
+xdpa16b ypa16 VDD VSS arbiter_dummy
+.ends vdl_group_a
 
 * ==============================================================================
-* Line 1  80 ps, 8 stages
+* Group B  stop line B with lines 3 (320 ps) and 4 (640 ps)
 * ==============================================================================
 
-.subckt vdl_line1 SIN PIN TS1 TS2 TS3 TS4 TS5 TS6 TS7 TS8
-+ TR1 TR2 TR3 TR4 TR5 TR6 TR7 TR8 RL VDD VSS
+.subckt vdl_group_b SIN3 SIN4 PIN TS3_1 TS3_2 TS4_1 TR3_1 TR3_2 TR4_1 RL VDD VSS
 
-* rails of the start and stop drivers
-xrails vps RL VDD vdl_rail
-xrailp vpp RL VDD vdl_rail
+* rails of stop line B and of lines 3 and 4
+xrailpb vpb  RL VDD vdl_rail
+xrails3 vps3 RL VDD vdl_rail
+xrails4 vps4 RL VDD vdl_rail
 
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l1_first}
-x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw={mim_l1_second}
-x3 s2 p2 s3 p3 TS3 TR3 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
-x4 s3 p3 s4 p4 TS4 TR4 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
-x5 s4 p4 s5 p5 TS5 TR5 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
-x6 s5 p5 s6 p6 TS6 TR6 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
-x7 s6 p6 s7 p7 TS7 TR7 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
-x8 s7 p7 s8 p8 TS8 TR8 vps vpp RL VDD VSS vdl_stage capw={mim_l1_later}
+* stop line B
+xpb1 PIN pb1 ypb1 vpb RL VDD VSS vdl_stop recl={rec_long} tapc=2.0f
+xpb2 pb1 pb2 ypb2 vpb RL VDD VSS vdl_stop recl={rec_long} tapc=2.0f
+xpbd pb2 pbd vpb RL VDD VSS vdl_end_stop recl={rec_long}
 
-* dummy stage
-xd s8 p8 sd pd vps vpp RL VDD VSS vdl_dummy
-.ends vdl_line1
+* line 3
+x3_1 SIN3 s3_1 ypb1 TS3_1 TR3_1 vps3 RL VDD VSS vdl_start_b capw={mim_l3_first} recl={rec_long}
+x3_2 s3_1 s3_2 ypb2 TS3_2 TR3_2 vps3 RL VDD VSS vdl_start_b capw={mim_l3_second} recl={rec_long}
+x3_d s3_2 s3_d vps3 RL VDD VSS vdl_end_start recl={rec_long}
 
-* ==============================================================================
-* Line 2  160 ps, 4 stages
-* ==============================================================================
+* line 4
+x4_1 SIN4 s4_1 ypb1 TS4_1 TR4_1 vps4 RL VDD VSS vdl_start_b capw={mim_l4_first} recl={rec_long}
+x4_d s4_1 s4_d vps4 RL VDD VSS vdl_end_start recl={rec_long}
 
-.subckt vdl_line2 SIN PIN TS1 TS2 TS3 TS4
-+ TR1 TR2 TR3 TR4 RL VDD VSS
-
-* rails of the start and stop drivers
-xrails vps RL VDD vdl_rail
-xrailp vpp RL VDD vdl_rail
-
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l2_first}
-x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw={mim_l2_second}
-x3 s2 p2 s3 p3 TS3 TR3 vps vpp RL VDD VSS vdl_stage capw={mim_l2_later}
-x4 s3 p3 s4 p4 TS4 TR4 vps vpp RL VDD VSS vdl_stage capw={mim_l2_later}
-
-* dummy stage
-xd s4 p4 sd pd vps vpp RL VDD VSS vdl_dummy
-.ends vdl_line2
-
-* ==============================================================================
-* Line 3  320 ps, 2 stages
-* ==============================================================================
-
-.subckt vdl_line3 SIN PIN TS1 TS2
-+ TR1 TR2 RL VDD VSS
-
-* rails of the start and stop drivers
-xrails vps RL VDD vdl_rail
-xrailp vpp RL VDD vdl_rail
-
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l3_first} recw=1.5u recl={rec_long}
-x2 s1 p1 s2 p2 TS2 TR2 vps vpp RL VDD VSS vdl_stage capw={mim_l3_second} recw=1.5u recl={rec_long}
-
-* dummy stage
-xd s2 p2 sd pd vps vpp RL VDD VSS vdl_dummy recw=1.5u recl={rec_long}
-.ends vdl_line3
-
-* ==============================================================================
-* Line 4  640 ps, 1 stage
-* ==============================================================================
-
-.subckt vdl_line4 SIN PIN TS1
-+ TR1 RL VDD VSS
-
-* rails of the start and stop drivers
-xrails vps RL VDD vdl_rail
-xrailp vpp RL VDD vdl_rail
-
-x1 SIN PIN s1 p1 TS1 TR1 vps vpp RL VDD VSS vdl_stage capw={mim_l4_first} recw=1.5u recl={rec_long}
-
-* dummy stage
-xd s1 p1 sd pd vps vpp RL VDD VSS vdl_dummy recw=1.5u recl={rec_long}
-.ends vdl_line4
+* line 4 has no stage 2
+xdpb2 ypb2 VDD VSS arbiter_dummy
+.ends vdl_group_b
