@@ -49,10 +49,28 @@ build/layout/line40_section.gds: layout/line40_section.tcl
 # Model testbenches
 # ==============================================================================
 
-# Verilator builds the sweep and histogram testbenches once for their sources;
-# every run of the model bench shares them.
-model-sim:
-	python3 -m model.bench --build
+# The model bench runs these two testbenches and checks that each is newer
+# than its sources; it builds nothing itself.
+MODEL_SWEEP     := rtl/gadvin_encode.sv model/gadvin_model.sv model/sweep_tb.sv model/launch.svh
+MODEL_HISTOGRAM := rtl/gadvin_encode.sv model/gadvin_model.sv rtl/gadvin_test.sv \
+                   model/histogram_tb.sv model/launch.svh
+VERILATOR       := verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -j 1 -Imodel
+
+model-sim: build/model/sweep build/model/histogram
+
+build/model/sweep: $(MODEL_SWEEP)
+	mkdir -p build/model
+	rm -rf build/model/sweep.build
+	$(VERILATOR) --top-module sweep_tb --Mdir build/model/sweep.build -o sweep \
+	    $(filter %.sv,$^) > build/model/sweep.log 2>&1 || { tail -n 20 build/model/sweep.log; exit 1; }
+	mv build/model/sweep.build/sweep $@
+
+build/model/histogram: $(MODEL_HISTOGRAM)
+	mkdir -p build/model
+	rm -rf build/model/histogram.build
+	$(VERILATOR) --top-module histogram_tb --Mdir build/model/histogram.build -o histogram \
+	    $(filter %.sv,$^) > build/model/histogram.log 2>&1 || { tail -n 20 build/model/histogram.log; exit 1; }
+	mv build/model/histogram.build/histogram $@
 
 # ==============================================================================
 # Own tests
@@ -159,14 +177,15 @@ receiver-lag: cells
 	signoff sim signoff/gadvin.toml receiver_lag --corner fast --at vdd=1.08 --at temp=105 \
 	    --samples 0 --out build/receiver_lag/ff_hot_low
 
-# lines bench and model over the 20 fixed seeds at cold, slow and ff, 1.08 V,
-# 105 C, outside CI: about 180 CPU minutes, all but 10 of them lines runs
+# lines bench over the 20 fixed seeds and one model bench run, which draws 20
+# instances, at cold, slow and ff, 1.08 V, 105 C, outside CI; the model bench
+# takes about 13 CPU minutes a point
 lines-mc: cells layout model-sim
 	python3 scripts/lines_mc.py --samples 20
 
 # 200 model instances at the worst corner, recorded in the datasheet
-model-instances: cells layout
-	python3 scripts/model_instances.py --corner cold --samples 20 --instances 200
+model-instances: cells layout model-sim
+	python3 scripts/model_instances.py --corner cold --instances 200
 
 # datasheet plots; plot_results reads a finished signoff run
 plots: doc/plots/line40_section.png

@@ -10,67 +10,195 @@ from measure.cli import table
 from measure.edges import Signals, ns
 
 # ==============================================================================
-# Stage deck
+# Lines
 # ==============================================================================
 
-# measured stages of each line's chain: the five lines whole, so each stage
-# has its own class with the rail and the next stage that it has in the core
-CHAINS = {0: range(1, 17), 1: range(1, 9), 2: range(1, 5), 3: range(1, 3), 4: range(1, 2)}
-SECTION_STAGES = range(1, 9)
+STAGES         = {0: 16, 1: 8, 2: 4, 3: 2, 4: 1}
 LINES          = range(5)
+STOP_LINE      = {0: "a", 1: "a", 2: "a", 3: "b", 4: "b"}
+STOP_STAGES    = {"a": 16, "b": 2}
+SECTION_STAGES = range(1, 9)
 SIDES          = ("start", "stop")
-QUANTITIES     = ("tap", "drive", "latch")
+BUFFER_OUTPUTS = 5
 
-# Classes and the groups that share one sigma. The mean of a class is the
-# mean of its stages without mismatch; the sigma of a group comes from every
-# stage of the group over the characterisation seeds. A start segment's group
-# is its MIM and receiver (the delta that its delay carries); every stop
-# segment is the same cell, so the stop side groups by receiver alone.
-SHORT, LONG = "short", "long"
-GROUPS = {
-    "l0_drawn_first":  ("half40", SHORT),
-    "l0_drawn_second": ("mim40", SHORT), "l0_drawn": ("mim40", SHORT),
-    **{f"l0_stage{stage}": ("mim40", SHORT) for stage in range(9, 17)},
-    "l1_first":  ("mim40", SHORT),
-    "l1_second": ("mim80", SHORT),
-    **{f"l1_stage{stage}": ("mim80", SHORT) for stage in range(3, 9)},
-    "l2_first":  ("mim80", SHORT),
-    "l2_second": ("mim160", SHORT), "l2_stage3": ("mim160", SHORT),
-    "l2_stage4": ("mim160", SHORT),
-    "l3_first":  ("long160", LONG),
-    "l3_second": ("long320", LONG), "l4_first": ("long320", LONG),
-}
+# measured delays of each kind of place, in this order
+QUANTITIES = {"start": ("tap", "drive", "latch"), "stop": ("tap", "drive"), "latch": ("latch",)}
+
+# Every group of places that shares one sigma rests on this many draws or more.
+MIN_DRAWS = 30
 
 
-def stage_class(line, stage):
+def start_group(line, stage):
+    """Sigma group of a start segment: the MIM class and receiver of its delta."""
     if line == 0:
-        if stage == 1:
-            return "l0_drawn_first"
-        if stage == 2:
-            return "l0_drawn_second"
-        return "l0_drawn" if stage <= 8 else f"l0_stage{stage}"
-    if stage == 1:
-        return f"l{line}_first"
-    if stage == 2:
-        return f"l{line}_second"
-    return f"l{line}_stage{stage}"
+        return "half40" if stage == 1 else "mim40"
+    if line == 1:
+        return "mim40" if stage == 1 else "mim80"
+    if line == 2:
+        return "mim80" if stage == 1 else "mim160"
+    if line == 3:
+        return "long160" if stage == 1 else "long320"
+    return "long320"
 
 
-def place(line, stage):
-    """Key of a stage in a record."""
-    return f"l{line}_{stage}"
+def start_key(line, stage):
+    return f"{line}_{stage}"
 
 
-def _nodes(line, stage, side):
-    """Input, TAP, output and arbiter latch input of one segment of the stage deck."""
-    out = "s" if side == "start" else "p"
-    latch = "sd" if side == "start" else "rd"
-    if line == 0 and stage in SECTION_STAGES:
-        before = f"v(f1l0{out}0)" if stage == 1 else f"v(xsec1.{out}{stage - 1})"
-        after = f"v(f1l0{out}8)" if stage == 8 else f"v(xsec1.{out}{stage})"
-        return before, f"v(xsec1.y{out}{stage})", after, f"v(xsec1.xa{stage}_{latch})"
-    return (f"v(f1l{line}{out}{stage - 1})", f"v(x1l{line}n{stage}.y{out})",
-            f"v(f1l{line}{out}{stage})", f"v(x1l{line}n{stage}.xa.{latch})")
+def stop_key(stop_line, stage):
+    return f"{stop_line}_{stage}"
+
+
+def latch_key(line, stage):
+    """Stop tap of stage STAGE into the arbiter of LINE."""
+    return f"{STOP_LINE[line]}_{stage}_{line}"
+
+
+def start_places():
+    return [(line, stage) for line in LINES for stage in range(1, STAGES[line] + 1)]
+
+
+def stop_places():
+    return [(letter, stage) for letter in STOP_STAGES for stage in range(1, STOP_STAGES[letter] + 1)]
+
+
+def group(part, key):
+    """Sigma group of a place of a record; a copy's key carries its copy before a colon."""
+    fields = key.split(":")[-1].split("_")
+    try:
+        if part == "start":
+            line, stage = (int(field) for field in fields)
+            if line not in LINES or not 1 <= stage <= STAGES[line]:
+                raise ValueError
+            return start_group(line, stage)
+        letter, stage = fields[0], int(fields[1])
+        if letter not in STOP_STAGES or not 1 <= stage <= STOP_STAGES[letter]:
+            raise ValueError
+        if part == "stop" and len(fields) == 2:
+            return f"stop{letter}"
+        if part == "latch" and len(fields) == 3:
+            line = int(fields[2])
+            if STOP_LINE.get(line) == letter and stage <= STAGES[line]:
+                return f"stop{letter}"
+    except (ValueError, IndexError):
+        pass
+    raise MeasureError(f"no {part} place {key}")
+
+
+# ==============================================================================
+# Characterisation decks
+# ==============================================================================
+
+# A layout names the nodes of every place that a deck measures: pins and
+# buffer outputs; the input, TAP, output and arbiter input of each start
+# segment; the input, TAP and output of each stop segment; and the arbiter
+# input behind each stop tap. A tuple lists a node's names in the schematic
+# and in the extraction of the section, of which a run holds one.
+
+def _v(name):
+    return f"v({name})"
+
+
+def _section_arbiter(prefix, stage, node):
+    return (_v(f"{prefix}.xa{stage}.{node}"), _v(f"{prefix}.xa{stage}_{node}"))
+
+
+def stage_layout():
+    """Every stage of model/stages.sp."""
+    def start_out(line, stage):
+        if stage == 0:
+            return _v(f"start_line{line}")
+        if line == 0 and stage < 8:
+            return _v(f"xsection.s{stage}")
+        return _v(f"s{line}_{stage}")
+
+    def stop_out(letter, stage):
+        if stage == 0:
+            return _v(f"stop_line{letter}")
+        if letter == "a" and stage < 8:
+            return _v(f"xsection.p{stage}")
+        return _v(f"p{letter}{stage}")
+
+    def arbiter(line, stage, node):
+        if line == 0 and stage in SECTION_STAGES:
+            return _section_arbiter("xsection", stage, node)
+        return (_v(f"x{line}_{stage}.xa.{node}"),)
+
+    layout = {"pins": {"start": _v("start"), "stop": _v("stop")},
+              "buffers": {"start": ("start", [_v(f"start_line{line}") for line in LINES]),
+                          "stop": ("stop", [_v(name) for name in (
+                              "stop_linea", "stop_spare1", "stop_spare2", "stop_lineb",
+                              "stop_spare4")])},
+              "start": {}, "stop": {}, "latch": {}}
+    for line, stage in start_places():
+        tap = (_v(f"xsection.ys{stage}") if line == 0 and stage in SECTION_STAGES
+               else _v(f"x{line}_{stage}.ys"))
+        layout["start"][start_key(line, stage)] = (start_out(line, stage - 1), tap,
+                                                   start_out(line, stage),
+                                                   arbiter(line, stage, "sd"))
+        layout["latch"][latch_key(line, stage)] = (stop_key(STOP_LINE[line], stage),
+                                                   arbiter(line, stage, "rd"))
+    for letter, stage in stop_places():
+        layout["stop"][stop_key(letter, stage)] = (stop_out(letter, stage - 1),
+                                                   _v(f"yp{letter}{stage}"),
+                                                   stop_out(letter, stage))
+    return layout
+
+
+SECTION_COPIES = (1, 2, 3)
+LINE_COPIES    = ("a", "b", "c")
+
+
+def section_copies_layout():
+    """The first stage of each section of model/section_copies.sp."""
+    outputs = [f"start_copy{copy}" for copy in SECTION_COPIES] + ["start_line3", "start_line4"]
+    layout = {"pins": {"start": _v("start")},
+              "buffers": {"sections:start": ("start", [_v(name) for name in outputs])},
+              "start": {}, "stop": {}, "latch": {}}
+    for copy in SECTION_COPIES:
+        section = f"xsection{copy}"
+        layout["start"][f"s{copy}:0_1"] = (_v(f"start_copy{copy}"), _v(f"{section}.ys1"),
+                                           _v(f"{section}.s1"),
+                                           _section_arbiter(section, 1, "sd"))
+    return layout
+
+
+def line_copies_layout():
+    """Lines 2, 3 and 4 and stop line B of model/line_copies.sp."""
+    layout = {"pins": {"start": _v("start"), "stop": _v("stop")},
+              "buffers": {"lines:start": ("start", [_v(name) for name in (
+                              "start_3a", "start_3b", "start_3c", "start_line2",
+                              "start_line4")]),
+                          "lines:stop": ("stop", [_v(name) for name in (
+                              "stop_ba", "stop_bb", "stop_bc", "stop_spare3",
+                              "stop_spare4")])},
+              "start": {}, "stop": {}, "latch": {}}
+    chains = [(f"{copy}:3_", f"start_3{copy}", f"s3{copy}_", f"x3{copy}_") for copy in LINE_COPIES]
+    chains += [("a:4_", "start_line4", "s4_", "x4_"), ("a:2_", "start_line2", "s2_", "x2_")]
+    for key, first, output, instance in chains:
+        line = int(key[-2])
+        for stage in range(1, STAGES[line] + 1):
+            before = _v(first) if stage == 1 else _v(f"{output}{stage - 1}")
+            layout["start"][f"{key}{stage}"] = (before, _v(f"{instance}{stage}.ys"),
+                                                _v(f"{output}{stage}"),
+                                                (_v(f"{instance}{stage}.xa.sd"),))
+            if line != 2:
+                copy = key[0]
+                layout["latch"][f"{copy}:b_{stage}_{line}"] = (
+                    f"{copy}:b_{stage}", (_v(f"{instance}{stage}.xa.rd"),))
+    for copy in LINE_COPIES:
+        for stage in (1, 2):
+            before = _v(f"stop_b{copy}") if stage == 1 else _v(f"pb{copy}1")
+            layout["stop"][f"{copy}:b_{stage}"] = (before, _v(f"ypb{copy}{stage}"),
+                                                  _v(f"pb{copy}{stage}"))
+    return layout
+
+
+def _present(waves, names):
+    for name in names:
+        if name in waves:
+            return name
+    raise MeasureError(f"{waves.path} holds none of {', '.join(names)}")
 
 
 def _first_fall(signals, name, after):
@@ -80,41 +208,55 @@ def _first_fall(signals, name, after):
     return float(times[0])
 
 
-def stage_delays(waves):
-    """Tap, drive and latch delays in s of every segment of the stage deck,
-    by line, stage and side; and the two edge buffers' delays to the five
-    lines, by side.
-
-    The tap delay runs from the segment's input to its TAP, the drive delay on
-    to the next segment's input, and the latch delay from the TAP through the
-    arbiter's input inverter to the latch.
-    """
+def delays(waves, layout):
+    """Delays in s of every place of a layout: buffer outputs after their pin;
+    the tap (input to TAP), drive (TAP to output) and latch (TAP through the
+    arbiter's input inverter) delays of each start segment; the tap and drive
+    delays of each stop segment; and the latch delay behind each stop tap."""
     signals = Signals(waves)
-    pins = {"start": "v(start1)", "stop": "v(stop1)"}
-    segments, buffers = {}, {}
+    launch = {side: signals.first_rise(pin, 0.0) for side, pin in layout["pins"].items()}
+    found = {"buffers": {}, "start": {}, "stop": {}, "latch": {}}
+    for key, (side, outputs) in layout["buffers"].items():
+        if len(outputs) != BUFFER_OUTPUTS:
+            raise MeasureError(f"buffer {key} has {len(outputs)} outputs")
+        found["buffers"][key] = [signals.first_rise(output, launch[side]) - launch[side]
+                                 for output in outputs]
+    falls = {}
     for side in SIDES:
-        launch = signals.first_rise(pins[side], 0.0)
-        buffers[side] = [signals.first_rise(f"v(f1l{line}{'s' if side == 'start' else 'p'}0)",
-                                            launch) - launch for line in LINES]
-        for line in LINES:
-            for stage in CHAINS[line]:
-                before, tap, after, latch = _nodes(line, stage, side)
-                arrive = signals.first_rise(before, launch)
-                fall = _first_fall(signals, tap, arrive)
-                leave = signals.first_rise(after, fall)
-                latched = signals.first_rise(latch, fall)
-                segments[f"{place(line, stage)}_{side}"] = [fall - arrive, leave - fall,
-                                                       latched - fall]
-    return {"segments": segments, "buffers": buffers}
+        for key, nodes in layout[side].items():
+            before, tap, after = nodes[:3]
+            arrive = signals.first_rise(before, launch[side])
+            fall = _first_fall(signals, tap, arrive)
+            values = [fall - arrive, signals.first_rise(after, fall) - fall]
+            if side == "start":
+                values.append(signals.first_rise(_present(waves, nodes[3]), fall) - fall)
+            found[side][key] = values
+            falls[key] = fall
+    for key, (tap, latch) in layout["latch"].items():
+        found["latch"][key] = signals.first_rise(_present(waves, latch), falls[tap]) - falls[tap]
+    return found
 
 
-def record(delays, offsets):
-    """One run of the stage and arbiter decks, in ps, as the bench keeps it."""
-    return {"segments": {key: [value * 1e12 for value in values]
-                         for key, values in delays["segments"].items()},
-            "buffers": {side: [value * 1e12 for value in values]
-                        for side, values in delays["buffers"].items()},
-            "offsets": list(offsets)}
+def record(found):
+    """Delays of one deck in ps, as the parameters take them."""
+    def ps(values):
+        return [value * 1e12 for value in values]
+    return {"buffers": {key: ps(values) for key, values in found["buffers"].items()},
+            "start": {key: ps(values) for key, values in found["start"].items()},
+            "stop": {key: ps(values) for key, values in found["stop"].items()},
+            "latch": {key: [value * 1e12] for key, value in found["latch"].items()}}
+
+
+def merge(*records):
+    """One record of several decks whose keys do not meet."""
+    merged = {part: {} for part in ("buffers", "start", "stop", "latch")}
+    for one in records:
+        for part, places in one.items():
+            for key, values in places.items():
+                if key in merged[part]:
+                    raise MeasureError(f"{part} {key} is measured twice")
+                merged[part][key] = values
+    return merged
 
 
 # ==============================================================================
@@ -127,107 +269,185 @@ def _mean(values):
 
 def _spread(deviations):
     """Sigma of deviations from a known mean of zero."""
-    if len(deviations) < 2:
-        raise MeasureError(f"a sigma needs two or more deviations, not {len(deviations)}")
     return math.sqrt(sum(value ** 2 for value in deviations) / len(deviations))
 
 
-def _check(run, nominal):
-    """A characterisation run holds the same stages, buffers and arbiters as
-    the run without mismatch."""
-    for part in ("segments", "buffers"):
-        if sorted(run.get(part, {})) != sorted(nominal[part]):
-            raise MeasureError(f"a characterisation run lacks {part} of the nominal run")
-        for key, values in run[part].items():
-            if len(values) != len(nominal[part][key]):
-                raise MeasureError(f"{part} {key} has {len(values)} values, "
-                                   f"{len(nominal[part][key])} expected")
-    if len(run.get("offsets", [])) != len(nominal["offsets"]):
-        raise MeasureError("a characterisation run lacks an arbiter offset")
+def _same_places(run, nominal, what):
+    for part in ("buffers", "start", "stop", "latch"):
+        places, expected = run.get(part, {}), nominal.get(part, {})
+        if sorted(places) != sorted(expected):
+            raise MeasureError(f"a characterisation run of the {what} lacks {part} places "
+                               "of the run without mismatch, or has others")
+        for key, values in places.items():
+            if len(values) != len(expected[key]):
+                raise MeasureError(f"{what} {part} {key} has {len(values)} values, "
+                                   f"{len(expected[key])} expected")
 
 
-def parameters(nominal, runs):
-    """Rows of name, mean and sigma in ps for the model's parameter file.
-
-    NOMINAL is the record of the run without mismatch, and gives every mean.
-    RUNS are the records of the characterisation seeds: each sigma is the
-    spread of the same stages, buffers or arbiters about their nominal
-    delays, pooled over its group and the seeds. Without runs every sigma is
-    zero, and the model is the circuit without mismatch.
-    """
-    for part in ("segments", "buffers", "offsets"):
-        if part not in nominal:
-            raise MeasureError(f"the nominal record has no {part}")
-    if sorted(nominal["buffers"]) != sorted(SIDES) or any(
-            len(nominal["buffers"][side]) != len(LINES) for side in SIDES):
-        raise MeasureError("the edge buffers need five delays on each side")
-    if len(nominal["offsets"]) < 2:
+def _check(nominal, runs):
+    for deck in ("stages", "copies"):
+        if deck == "copies" and not runs:
+            continue
+        if deck not in nominal:
+            raise MeasureError(f"the run without mismatch has no {deck}")
+        for part in ("buffers", "start", "stop", "latch"):
+            if part not in nominal[deck]:
+                raise MeasureError(f"the {deck} record has no {part}")
+        for key, values in nominal[deck]["buffers"].items():
+            if len(values) != BUFFER_OUTPUTS:
+                raise MeasureError(f"buffer {key} has {len(values)} outputs")
+    stages = nominal["stages"]
+    for side in SIDES:
+        if side not in stages["buffers"]:
+            raise MeasureError(f"the stage deck has no {side} buffer")
+    expected = {"start": [start_key(*place) for place in start_places()],
+                "stop": [stop_key(*place) for place in stop_places()],
+                "latch": [latch_key(*place) for place in start_places()]}
+    for part, keys in expected.items():
+        missing = [key for key in keys if key not in stages[part]]
+        if missing:
+            raise MeasureError(f"the stage deck has no {part} place {missing[0]}")
+    if len(nominal.get("offsets", [])) < 2:
         raise MeasureError("the arbiters need two or more offsets")
     if len(runs) == 1:
         raise MeasureError("a sigma needs two or more characterisation seeds")
     for run in runs:
-        _check(run, nominal)
+        for deck in ("stages", "copies"):
+            _same_places(run.get(deck, {}), nominal[deck], deck)
+        if len(run.get("offsets", [])) != len(nominal["offsets"]):
+            raise MeasureError("a characterisation run lacks an arbiter offset")
 
-    def sigma(deviations):
-        return _spread(deviations) if runs else 0.0
+
+def _buffers(record):
+    """Common delay and the branch of each output, of every buffer of a record."""
+    found = {}
+    for key, values in record["buffers"].items():
+        common = _mean(values)
+        found[key] = (common, [value - common for value in values])
+    return found
+
+
+def parameters(nominal, runs):
+    """Rows of name, mean and sigma in ps, sigma group and draws, for the model.
+
+    NOMINAL holds the runs without mismatch: "stages" (the stage deck), which
+    gives every mean, "copies" (the copies decks) and "offsets" (the arbiter
+    deck). RUNS hold the same for each characterisation seed. A sigma is the
+    spread of every place of its group about that place's own delay without
+    mismatch, pooled over the seeds. Without runs every sigma is zero, and the
+    model is the circuit without mismatch.
+    """
+    _check(nominal, runs)
+    stages = nominal["stages"]
+    pools = {}
+
+    def pool(name, values):
+        pools.setdefault(name, []).extend(values)
+
+    # deviations of each place from its own nominal delay
+    for run in runs:
+        for deck in ("stages", "copies"):
+            for part in ("start", "stop", "latch"):
+                for key, values in run[deck][part].items():
+                    kind = group(part, key)
+                    for quantity, value, centre in zip(QUANTITIES[part], values,
+                                                       nominal[deck][part][key]):
+                        pool(f"{kind} {quantity}", [value - centre])
+            found, centre = _buffers(run[deck]), _buffers(nominal[deck])
+            for key, (common, branches) in found.items():
+                pool("buffer", [common - centre[key][0]])
+                pool("branch", [branch - middle
+                                for branch, middle in zip(branches, centre[key][1])])
+        pool("arbiter", [offset - middle for offset, middle in zip(run["offsets"],
+                                                                   nominal["offsets"])])
+    if runs:
+        sparse = sorted((len(values), name) for name, values in pools.items()
+                        if len(values) < MIN_DRAWS)
+        if sparse:
+            count, name = sparse[0]
+            raise MeasureError(f"the sigma of {name} rests on {count} draws, "
+                               f"{MIN_DRAWS} or more are needed")
+
+    def sigma(name):
+        return (_spread(pools[name]), len(pools[name])) if runs else (0.0, 0)
+
+    # A branch is measured against the mean of its buffer's outputs, which
+    # takes 1/n of its variance with it; the common delay carries it instead.
+    outputs = BUFFER_OUTPUTS
+    branch, branch_draws = sigma("branch")
+    branch *= math.sqrt(outputs / (outputs - 1))
+    common, common_draws = sigma("buffer")
+    common = math.sqrt(max(0.0, common ** 2 - branch ** 2 / outputs))
 
     rows = []
-
-    # buffers: a delay common to the five lines and a branch for each
-    def common(record, side):
-        return _mean(record["buffers"][side])
-
-    rows.append(("buffer", _mean([common(nominal, side) for side in SIDES]),
-                 sigma([common(run, side) - common(nominal, side)
-                        for run in runs for side in SIDES])))
+    nominal_buffers = _buffers(stages)
+    for side in SIDES:
+        rows.append((f"buffer_{side}", nominal_buffers[side][0], common, "buffer",
+                     common_draws))
     for line in LINES:
-        def branch(record, side):
-            return record["buffers"][side][line] - common(record, side)
-        rows.append((f"buffer_line{line}", _mean([branch(nominal, side) for side in SIDES]),
-                     sigma([branch(run, side) - branch(nominal, side)
-                            for run in runs for side in SIDES])))
+        rows.append((f"branch_start{line}", nominal_buffers["start"][1][line], branch,
+                     "branch", branch_draws))
+    for letter, output in (("a", 0), ("b", 3)):
+        rows.append((f"branch_stop{letter}", nominal_buffers["stop"][1][output], branch,
+                     "branch", branch_draws))
 
-    # segments
-    places = {}
-    for line in LINES:
-        for stage in CHAINS[line]:
-            places.setdefault(stage_class(line, stage), []).append(place(line, stage))
-    missing = [key for name in GROUPS for key in places[name]
-               for side in SIDES if f"{key}_{side}" not in nominal["segments"]]
-    if missing:
-        raise MeasureError(f"no delays of segment {missing[0]}")
-    for name in GROUPS:
-        for index, side in enumerate(SIDES):
-            group = [key for other in GROUPS if GROUPS[other][index] == GROUPS[name][index]
-                     for key in places[other]]
-            for column, quantity in enumerate(QUANTITIES):
-                mean = _mean([nominal["segments"][f"{key}_{side}"][column]
-                              for key in places[name]])
-                spread = sigma([run["segments"][f"{key}_{side}"][column]
-                                - nominal["segments"][f"{key}_{side}"][column]
-                                for run in runs for key in group])
-                rows.append((f"{name}_{side}_{quantity}", mean, spread))
+    for letter, stage in stop_places():
+        kind = group("stop", stop_key(letter, stage))
+        for quantity, mean in zip(QUANTITIES["stop"], stages["stop"][stop_key(letter, stage)]):
+            spread, draws = sigma(f"{kind} {quantity}")
+            rows.append((f"stop{letter}_{stage}_{quantity}", mean, spread,
+                         f"{kind} {quantity}", draws))
+    for line, stage in start_places():
+        kind = start_group(line, stage)
+        for quantity, mean in zip(QUANTITIES["start"], stages["start"][start_key(line, stage)]):
+            spread, draws = sigma(f"{kind} {quantity}")
+            rows.append((f"start{line}_{stage}_{quantity}", mean, spread,
+                         f"{kind} {quantity}", draws))
+        letter = STOP_LINE[line]
+        spread, draws = sigma(f"stop{letter} latch")
+        rows.append((f"stop{letter}_{stage}_latch{line}",
+                     stages["latch"][latch_key(line, stage)][0], spread,
+                     f"stop{letter} latch", draws))
 
-    # arbiters
-    rows.append(("arbiter", _mean(nominal["offsets"]),
-                 sigma([offset - centre for run in runs
-                        for offset, centre in zip(run["offsets"], nominal["offsets"])])))
+    spread, draws = sigma("arbiter")
+    rows.append(("arbiter", _mean(nominal["offsets"]), spread, "arbiter", draws))
     return rows
 
 
-def parameter_file(rows):
-    lines = ["# mean: without mismatch; sigma: over the characterisation seeds",
-             "# name                        mean_ps   sigma_ps"]
-    for name, mean, sigma in rows:
-        if not (math.isfinite(mean) and math.isfinite(sigma)):
+def ideal(lsb_ps=20.0):
+    """Rows of an instance without mismatch whose threshold n lies at n - 1/2
+    LSB: every stop segment 60 ps to its TAP and 40 ps on, every start
+    segment slower by its resolution (half of it in a line's first stage),
+    latches of 20 ps and an arbiter offset of half an LSB."""
+    rows = [("buffer_start", 300.0), ("buffer_stop", 300.0)]
+    rows += [(f"branch_start{line}", 0.0) for line in LINES]
+    rows += [(f"branch_stop{letter}", 0.0) for letter in STOP_STAGES]
+    for letter, stage in stop_places():
+        rows += [(f"stop{letter}_{stage}_tap", 60.0), (f"stop{letter}_{stage}_drive", 40.0)]
+    for line, stage in start_places():
+        resolution = 2 * lsb_ps * 2 ** line
+        delta = resolution / 2 if stage == 1 else resolution
+        rows += [(f"start{line}_{stage}_tap", 60.0 + delta), (f"start{line}_{stage}_drive", 40.0),
+                 (f"start{line}_{stage}_latch", 20.0),
+                 (f"stop{STOP_LINE[line]}_{stage}_latch{line}", 20.0)]
+    rows.append(("arbiter", lsb_ps / 2))
+    return [(name, mean, 0.0, "", 0) for name, mean in rows]
+
+
+def parameter_file(rows, notes=("mean without mismatch, sigma over the characterisation seeds",)):
+    lines = [f"# {note}" if note else "" for note in notes]
+    lines.append(f"{'# name':<28}{'mean_ps':>9}  {'sigma_ps':>8}")
+    for name, mean, sigma, *_ in rows:
+        if not (math.isfinite(mean) and math.isfinite(sigma)) or sigma < 0:
             raise MeasureError(f"{name} is {mean} +- {sigma}")
-        lines.append(f"{name:<29} {mean:9.4f}  {sigma:8.4f}")
+        lines.append(f"{name:<27} {mean:9.4f}  {sigma:8.4f}")
     return "\n".join(lines) + "\n"
 
 
 def parameter_table(rows):
-    return table([{"parameter": name, "mean_ps": f"{mean:.3f}", "sigma_ps": f"{sigma:.3f}"}
-                  for name, mean, sigma in rows])
+    return table([{"parameter": name, "mean_ps": f"{mean:.3f}", "sigma_ps": f"{sigma:.3f}",
+                   "group": kind or "-", "draws": str(draws)}
+                  for name, mean, sigma, kind, draws in rows])
 
 
 # ==============================================================================
@@ -356,6 +576,43 @@ def histogram_error(bins, dnl):
     if mean <= 0:
         raise MeasureError("the inner codes hold no conversion")
     return max(abs(count / mean - 1 - error) for count, error in zip(inner, dnl))
+
+
+# ==============================================================================
+# Instances
+# ==============================================================================
+
+WORST = ("missing_codes", "dnl_lsb", "inl_lsb", "histogram_error_lsb")
+
+
+def worst(instances):
+    """The largest of each figure over the instances, by seed, with the seed
+    that gave it (the lowest on a tie), and the mean code width."""
+    if not instances:
+        raise MeasureError("no model instance to judge")
+    figures = []
+    for name in WORST:
+        values = {}
+        for seed, found in instances.items():
+            value = found.get(name)
+            if value is None or not math.isfinite(value):
+                raise MeasureError(f"instance {seed} has no {name}")
+            values[seed] = value
+        seed = min(values, key=lambda one: (-values[one], one))
+        figures += [(name, values[seed]), (f"{name.removesuffix('_lsb')}_instance", seed)]
+    widths = [found.get("lsb_ps") for found in instances.values()]
+    if not all(width is not None and width > 0 for width in widths):
+        raise MeasureError("an instance has no code width")
+    figures.append(("code_width_ps", _mean(widths)))
+    return figures
+
+
+def instance_table(instances):
+    return table([{"instance": str(seed), "missing_codes": str(found["missing_codes"]),
+                   "dnl_lsb": f"{found['dnl_lsb']:.3f}", "inl_lsb": f"{found['inl_lsb']:.3f}",
+                   "histogram_error_lsb": f"{found['histogram_error_lsb']:.3f}",
+                   "code_width_ps": f"{found['lsb_ps']:.3f}"}
+                  for seed, found in instances.items()])
 
 
 def agreement(model_lsb, transistor_lsb):

@@ -1,24 +1,15 @@
 # ------------------------------------------------------------------------------
-# shared.py     corner headers and results shared between runs
+# shared.py     corner headers of the model's decks
 # ------------------------------------------------------------------------------
 
-import hashlib
-import json
-import os
 import re
 from pathlib import Path
 
 from measure import MeasureError
 
-ROOT    = Path(__file__).resolve().parents[1]
-RECORDS = ROOT / "build/model"
 LIB     = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.I)
 SEED    = re.compile(r"\bseed=\d+\b", re.I)
 NETLIST = re.compile(r"^\.include\s+cells\.spice\s*$", re.I)
-
-# what the lines deck's run depends on, besides the corner
-LINES_SOURCES = ["benches/lines.sp", "spice/*.spice", "build/cells/*.spice",
-                 "build/spice/*.spice", "build/layout/*.gds", "measure/*.py"]
 
 
 # ==============================================================================
@@ -71,46 +62,7 @@ def header_of_run(deck):
     raise MeasureError("the deck has no include of cells.spice after its header")
 
 
-# ==============================================================================
-# Lines record
-# ==============================================================================
-
-def digest(header, patterns, files=()):
-    """First 16 hex digits of the digest of the corner without mismatch, of
-    FILES and of the project's files that match PATTERNS."""
-    found = hashlib.sha256(corner_header(header).encode())
-    try:
-        for path in files:
-            found.update(Path(path).read_bytes())
-        for pattern in patterns:
-            for path in sorted(ROOT.glob(pattern)):
-                found.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
-    except OSError as error:
-        raise MeasureError(f"cannot hash the sources of a record: {error}") from None
-    return found.hexdigest()[:16]
-
-
-def lines_path(header):
-    """Where the code width of the lines deck without mismatch at HEADER's
-    corner is kept, named by the digest of the corner and the sources."""
-    return RECORDS / f"lines-{digest(header, LINES_SOURCES)}.json"
-
-
-def publish(path, record):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(f".{os.getpid()}.part")
-    partial.write_text(json.dumps(record))
-    os.replace(partial, path)
-
-
-def read(path, name):
-    """NAME from the record at PATH, or None where there is no record."""
-    if not path.exists():
-        return None
-    try:
-        value = json.loads(path.read_text())[name]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise MeasureError(f"unreadable record {path}: {error}") from None
-    if not isinstance(value, float):
-        raise MeasureError(f"{name} in {path} is not a number: {value!r}")
-    return value
+def has_mismatch(header):
+    """A header that loads any of the kit's mismatch sections."""
+    return any(match and match.group(2).lower().endswith("_mismatch")
+               for match in map(LIB.match, header.splitlines()))

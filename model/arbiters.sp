@@ -5,7 +5,8 @@ gadvin model arbiters: offsets of separate arbiter instances
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Each arbiter's S and R fall from a kit inverter loaded like a segment TAP.
+* Each arbiter's S and R fall from a kit inverter loaded like a segment TAP
+* of stop line A, with two dummy arbiter inputs beside the arbiter's own.
 * S falls skew_k after R. A run keeps its mismatch across alterparam and
 * reset, so the bisection finds each instance's own offset: the skew of the
 * latch inputs (SD - RD, after the input inverters) at which START stops
@@ -30,6 +31,10 @@ xdrvs1 s1 ssrc1 vdrv 0 sg13g2_inv_1
 xdrvr1 r1 rsrc    vdrv 0 sg13g2_inv_1
 xcs1 s1 0 cparasitic C=12f
 xcr1 r1 0 cparasitic C=12f
+xds1a s1 vdd 0 arbiter_dummy
+xds1b s1 vdd 0 arbiter_dummy
+xdr1a r1 vdd 0 arbiter_dummy
+xdr1b r1 vdd 0 arbiter_dummy
 xa1 s1 r1 ts1 tr1 vdd 0 arbiter
 xcts1 ts1 0 cparasitic C=3f
 xctr1 tr1 0 cparasitic C=3f
@@ -39,6 +44,10 @@ xdrvs2 s2 ssrc2 vdrv 0 sg13g2_inv_1
 xdrvr2 r2 rsrc    vdrv 0 sg13g2_inv_1
 xcs2 s2 0 cparasitic C=12f
 xcr2 r2 0 cparasitic C=12f
+xds2a s2 vdd 0 arbiter_dummy
+xds2b s2 vdd 0 arbiter_dummy
+xdr2a r2 vdd 0 arbiter_dummy
+xdr2b r2 vdd 0 arbiter_dummy
 xa2 s2 r2 ts2 tr2 vdd 0 arbiter
 xcts2 ts2 0 cparasitic C=3f
 xctr2 tr2 0 cparasitic C=3f
@@ -48,6 +57,10 @@ xdrvs3 s3 ssrc3 vdrv 0 sg13g2_inv_1
 xdrvr3 r3 rsrc    vdrv 0 sg13g2_inv_1
 xcs3 s3 0 cparasitic C=12f
 xcr3 r3 0 cparasitic C=12f
+xds3a s3 vdd 0 arbiter_dummy
+xds3b s3 vdd 0 arbiter_dummy
+xdr3a r3 vdd 0 arbiter_dummy
+xdr3b r3 vdd 0 arbiter_dummy
 xa3 s3 r3 ts3 tr3 vdd 0 arbiter
 xcts3 ts3 0 cparasitic C=3f
 xctr3 tr3 0 cparasitic C=3f
@@ -57,6 +70,10 @@ xdrvs4 s4 ssrc4 vdrv 0 sg13g2_inv_1
 xdrvr4 r4 rsrc    vdrv 0 sg13g2_inv_1
 xcs4 s4 0 cparasitic C=12f
 xcr4 r4 0 cparasitic C=12f
+xds4a s4 vdd 0 arbiter_dummy
+xds4b s4 vdd 0 arbiter_dummy
+xdr4a r4 vdd 0 arbiter_dummy
+xdr4b r4 vdd 0 arbiter_dummy
 xa4 s4 r4 ts4 tr4 vdd 0 arbiter
 xcts4 ts4 0 cparasitic C=3f
 xctr4 tr4 0 cparasitic C=3f
@@ -66,6 +83,10 @@ xdrvs5 s5 ssrc5 vdrv 0 sg13g2_inv_1
 xdrvr5 r5 rsrc    vdrv 0 sg13g2_inv_1
 xcs5 s5 0 cparasitic C=12f
 xcr5 r5 0 cparasitic C=12f
+xds5a s5 vdd 0 arbiter_dummy
+xds5b s5 vdd 0 arbiter_dummy
+xdr5a r5 vdd 0 arbiter_dummy
+xdr5b r5 vdd 0 arbiter_dummy
 xa5 s5 r5 ts5 tr5 vdd 0 arbiter
 xcts5 ts5 0 cparasitic C=3f
 xctr5 tr5 0 cparasitic C=3f

@@ -1,35 +1,37 @@
 # ------------------------------------------------------------------------------
-# bench.py     model bench: stage classes on transistors, model in Verilator
+# bench.py     model bench: stages on transistors, instances in Verilator
 # ------------------------------------------------------------------------------
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-from measure import MeasureError, cli, lines, model, raw, shared
+from measure import MeasureError, cli, model, raw, shared
 
 ROOT = Path(__file__).resolve().parents[1]
 
 ARBITERS      = 5
-# fixed seeds of the characterisation runs, apart from the samples' seeds
-SEEDS         = range(101, 109)
+SEEDS         = range(101, 109)     # characterisation seeds
+INSTANCES     = range(1, 21)        # seeds of the model instances
 CONVERSIONS   = 65536
 SWEEP_FROM_FS = -60_000
 SWEEP_TO_FS   = 1_100_000
 SWEEP_STEP_FS = 200
 TIMEOUT_S     = 1800
 
-# the sign-off netlist holds these cells, so a deck's own copies are dropped
-OWN_CELLS = re.compile(r"^\.include\s+\S*(build/cells/|build/spice/line40_section)", re.I)
-FAILED    = re.compile(r"^\s*(error\b|error:|fatal\b)|simulation\(s\) aborted|"
-                       r"interrupted due to error|timestep too small|no such command",
-                       re.I | re.M)
+# stage decks and the layout of what each one measures
+STAGES = ("model/stages.sp", model.stage_layout)
+COPIES = {"sections": ("model/section_copies.sp", model.section_copies_layout),
+          "lines":    ("model/line_copies.sp", model.line_copies_layout)}
+OFFSETS = "model/arbiters.sp"
+
+FAILED = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|timestep too small|no such command|"
+                    r"is not a valid .* line, ignored|^\s*undefined parameter|"
+                    r"unable to open input file|^\s*too (few|many) parameters for subcircuit",
+                    re.I | re.M)
 
 
 def say(message):
@@ -48,234 +50,161 @@ def environment():
 # ngspice
 # ==============================================================================
 
-def spice(deck, folder, settings, header):
-    """Runs one deck with HEADER and the sign-off netlist; returns its log."""
+def spice(deck, folder, netlist, header):
+    """Runs one deck with HEADER and NETLIST in FOLDER; returns its log."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise MeasureError("PDK_ROOT not set")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
-    text = deck.read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", settings["PDK_ROOT"])
-            for line in text[1:] if not OWN_CELLS.match(line)]
+    text = (ROOT / deck).read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", kit) for line in text[1:]]
     run = folder / "run.sp"
-    run.write_text("\n".join([text[0],
-                              f".include {folder / 'header.spice'}",
-                              f".include {settings['SIGNOFF_NETLIST']}",
-                              f".include {settings['PDK_ROOT']}/ihp-sg13g2/libs.ref/"
-                              "sg13g2_stdcell/spice/sg13g2_stdcell.spice"] + body) + "\n")
-    say(f"ngspice {deck.name} in {folder}")
+    run.write_text("\n".join([text[0], f".include {folder / 'header.spice'}",
+                              f".include {netlist}"] + body) + "\n")
+    say(f"ngspice {deck} in {folder}")
     try:
         result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, text=True,
                                 capture_output=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice on {deck.name} ran out of time") from None
+        raise MeasureError(f"ngspice on {deck} ran out of time") from None
     except OSError as error:
         raise MeasureError(f"cannot run ngspice: {error.strerror}") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or FAILED.search(log):
-        raise MeasureError(f"ngspice failed on {deck.name}, see {folder / 'run.log'}")
+        raise MeasureError(f"ngspice failed on {deck}, see {folder / 'run.log'}")
     return log
+
+
+def stage_record(deck, layout, folder, netlist, header):
+    spice(deck, folder, netlist, header)
+    return model.record(model.delays(raw.read(folder / "waves.raw"), layout()))
+
+
+def characterise(header, folder, netlist, copies=True):
+    """Stage deck, copies decks and arbiter deck under one corner header."""
+    found = {"stages": stage_record(*STAGES, folder / "stages", netlist, header)}
+    if copies:
+        found["copies"] = model.merge(*(stage_record(*COPIES[name], folder / name, netlist, header)
+                                        for name in COPIES))
+    log = spice(OFFSETS, folder / "arbiters", netlist, header)
+    found["offsets"] = model.arbiter_offsets(log, ARBITERS)
+    return found
 
 
 # ==============================================================================
 # Verilator
 # ==============================================================================
 
-# Verilator prints the same sweep and bins as Icarus, and draws the same
-# instance, in about 1/30 of the time: 0.4 s against 11 s for the 65,536
-# conversions. A testbench is built once for its sources, into a folder named
-# by their digest, and every run of the bench shares it.
+# make model-sim builds the testbenches; a run only checks that they are
+# newer than their sources, so that a changed model is never judged by an
+# old binary.
 TESTBENCHES = {
-    "sweep":     ["rtl/gadvin_encode.sv", "model/gadvin_model.sv", "model/sweep_tb.sv"],
+    "sweep":     ["rtl/gadvin_encode.sv", "model/gadvin_model.sv", "model/sweep_tb.sv",
+                  "model/launch.svh"],
     "histogram": ["rtl/gadvin_encode.sv", "model/gadvin_model.sv", "rtl/gadvin_test.sv",
-                  "model/histogram_tb.sv"],
+                  "model/histogram_tb.sv", "model/launch.svh"],
 }
-INCLUDED = ["model/launch.svh"]
-VERILATOR = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-             "-j", "1", "-I" + str(ROOT / "model")]
-BUILT = ROOT / "build/model"
+BUILT = Path("build/model")
 
 
-def testbench(name):
-    """Path of the built testbench NAME, built here if its sources changed."""
-    digest = hashlib.sha256()
-    try:
-        version = subprocess.run(["verilator", "--version"], text=True, capture_output=True,
-                                 timeout=TIMEOUT_S).stdout
-        digest.update(" ".join(VERILATOR + [version]).encode())
-        for source in TESTBENCHES[name] + INCLUDED:
-            digest.update(source.encode() + b"\0" + (ROOT / source).read_bytes())
-    except OSError as error:
-        raise MeasureError(f"cannot hash the sources of {name}: {error}") from None
-    folder = BUILT / f"{name}-{digest.hexdigest()[:16]}"
-    binary = folder / name
-    if binary.exists():
-        return binary
-    BUILT.mkdir(parents=True, exist_ok=True)
-    # one build at a time; a run that waited finds the binary built
-    with open(BUILT / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if binary.exists():
-            return binary
-        say(f"Verilator builds {name}")
-        work = Path(tempfile.mkdtemp(dir=BUILT, prefix=f"{name}-building-"))
+def testbench(name, root=ROOT):
+    """Path of the built testbench NAME, checked against its sources."""
+    binary = root / BUILT / name
+    if not binary.is_file():
+        raise MeasureError(f"{BUILT / name} is missing; run make model-sim")
+    built = binary.stat().st_mtime
+    for source in TESTBENCHES[name]:
         try:
-            built = subprocess.run(VERILATOR + ["--top-module", f"{name}_tb", "--Mdir", str(work),
-                                                "-o", name,
-                                                *(str(ROOT / source) for source in TESTBENCHES[name])],
-                                   text=True, capture_output=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"Verilator ran out of time on {name}") from None
+            changed = (root / source).stat().st_mtime
         except OSError as error:
-            raise MeasureError(f"cannot run Verilator: {error.strerror}") from None
-        (work / "build.log").write_text(built.stdout + built.stderr)
-        if built.returncode != 0 or not (work / name).exists():
-            raise MeasureError(f"Verilator failed on {name}, see {work / 'build.log'}")
-        os.rename(work, folder)
+            raise MeasureError(f"cannot read {source}: {error.strerror}") from None
+        if changed > built:
+            raise MeasureError(f"{BUILT / name} is older than {source}; run make model-sim")
     return binary
 
 
-def simulate(name, arguments, folder):
-    """Runs testbench NAME in FOLDER; returns what it printed."""
-    binary = testbench(name)
-    say(f"Verilator {name}")
+def simulate(binary, arguments, folder):
+    """Runs one testbench in FOLDER; returns what it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         result = subprocess.run([str(binary), "+verilator+quiet", *arguments], cwd=folder,
                                 text=True, capture_output=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name} ran out of time") from None
+        raise MeasureError(f"{binary.name} ran out of time") from None
     except OSError as error:
         raise MeasureError(f"cannot run {binary}: {error.strerror}") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    (folder / f"{binary.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or result.stderr.strip():
-        raise MeasureError(f"{name} failed: {(result.stderr or result.stdout).strip()[-300:]}")
+        raise MeasureError(f"{binary.name} failed: "
+                           f"{(result.stderr or result.stdout).strip()[-300:]}")
     return result.stdout
 
 
-# ==============================================================================
-# Corner records
-# ==============================================================================
-
-# The stage and arbiter decks run once a corner without mismatch, for the
-# means, and once for each characterisation seed, for the sigmas. Every run of
-# the bench at that corner shares these records, kept under a digest of the
-# corner and of every source that they depend on; each record is made by the
-# first run that reaches it, and the others wait for it.
-SOURCES = ["model/stages.sp", "model/arbiters.sp", "model/bench.py", "spice/*.spice",
-           "measure/*.py"]
+def sweep(binary, parameters, seed, folder):
+    """Direct-sweep linearity of the instance drawn with SEED."""
+    return model.linearity(model.sweep(simulate(
+        binary, [f"+model_params={parameters}", f"+model_seed={seed}",
+                 f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
+                 f"+step_fs={SWEEP_STEP_FS}"], folder)))
 
 
-def corner_folder(header, settings):
-    """Folder of this corner's records, named by the digest of what they depend on."""
-    return BUILT / f"corner-{shared.digest(header, SOURCES, [settings['SIGNOFF_NETLIST']])}"
-
-
-def characterise(header, folder, settings):
-    """Record of one run of the stage and arbiter decks under HEADER."""
-    spice(ROOT / "model/stages.sp", folder / "stages", settings, header)
-    delays = model.stage_delays(raw.read(folder / "stages/waves.raw"))
-    log = spice(ROOT / "model/arbiters.sp", folder / "arbiters", settings, header)
-    return model.record(delays, model.arbiter_offsets(log, ARBITERS))
-
-
-def _make(path, make, wait):
-    """The record at PATH, made here if no other run has made it. Without WAIT,
-    None if another run is making it."""
-    if path.exists():
-        return json.loads(path.read_text())
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path.with_suffix(".lock"), "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
-        except BlockingIOError:
-            return None
-        if not path.exists():
-            shared.publish(path, make())
-        return json.loads(path.read_text())
-
-
-def corner_records(header, folder, settings, seed):
-    """The corner's record without mismatch, and those of the characterisation
-    seeds when SEED is set. A run starts with the seed after its own sample's
-    place, so the runs of a corner share the work."""
-    records = corner_folder(header, settings)
-    nominal = _make(records / "nominal.json",
-                    lambda: characterise(shared.corner_header(header), folder / "nominal", settings), True)
-    if not seed:
-        return nominal, []
-
-    def make(one):
-        return lambda: characterise(shared.corner_header(header, one), folder / f"seed{one}", settings)
-
-    order = list(SEEDS)
-    first = int(seed) % len(order)
-    order = order[first:] + order[:first]
-    for one in order:
-        _make(records / f"seed{one}.json", make(one), False)
-    return nominal, [_make(records / f"seed{one}.json", make(one), True) for one in SEEDS]
+def instance(binaries, parameters, seed, folder):
+    """Direct sweep and code-density run of one instance."""
+    found = sweep(binaries["sweep"], parameters, seed, folder)
+    bins = model.histogram(simulate(
+        binaries["histogram"], [f"+model_params={parameters}", f"+model_seed={seed}",
+                                f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
+                                f"+conversions={CONVERSIONS}"], folder), CONVERSIONS)
+    found["histogram_error_lsb"] = model.histogram_error(bins, found["dnl"])
+    return found
 
 
 # ==============================================================================
 # Bench
 # ==============================================================================
 
+def parameters(header, folder, netlist):
+    """The model's parameter rows at HEADER's corner, from runs in FOLDER."""
+    nominal = characterise(shared.corner_header(header), folder / "nominal", netlist)
+    runs = [characterise(shared.corner_header(header, seed), folder / f"seed{seed}", netlist)
+            for seed in SEEDS]
+    return model.parameters(nominal, runs)
+
+
 def main():
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    if seed and not seed.isdigit():
-        raise MeasureError(f"SIGNOFF_SEED is {seed}, not a number")
+    binaries = {name: testbench(name) for name in TESTBENCHES}
     try:
         header = Path(settings["SIGNOFF_HEADER"]).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read the sign-off header: {error.strerror}") from None
-    figures = []
 
-    # stage classes and arbiters on transistors, once a corner
-    nominal, runs = corner_records(header, folder, settings, seed)
-    rows = model.parameters(nominal, runs)
-    parameters = folder / "model.params"
-    parameters.write_text(model.parameter_file(rows))
+    rows = parameters(header, folder, settings["SIGNOFF_NETLIST"])
+    path = folder / "model.params"
+    path.write_text(model.parameter_file(rows))
 
-    # one model instance: direct sweep and code-density run
-    draw = [f"+model_params={parameters}", f"+model_seed={seed or 1}"]
-    conversions = model.sweep(simulate(
-        "sweep", draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
-                         f"+step_fs={SWEEP_STEP_FS}"], folder))
-    direct = model.linearity(conversions)
-    bins = model.histogram(simulate(
-        "histogram", draw + [f"+from_fs={SWEEP_FROM_FS}", f"+to_fs={SWEEP_TO_FS}",
-                             f"+conversions={CONVERSIONS}"], folder), CONVERSIONS)
-
-    figures += [("missing_codes",       direct["missing_codes"]),
-                ("dnl_lsb",             direct["dnl_lsb"]),
-                ("inl_lsb",             direct["inl_lsb"]),
-                ("histogram_error_lsb", model.histogram_error(bins, direct["dnl"])),
-                ("code_width_ps",       direct["lsb_ps"])]
-
-    # the five transistor lines, in the run without mismatch: the lines
-    # bench's own run where it has kept its code width, else run here
-    if not seed:
-        kept = shared.lines_path(header)
-        transistor = shared.read(kept, "code_width_ps")
-        if transistor is None:
-            spice(ROOT / "benches/lines.sp", folder / "lines", settings, header)
-            _, found = lines.measure(raw.read(folder / "lines/waves.raw"))
-            transistor = dict(found)["code_width_ps"]
-            shared.publish(kept, {"code_width_ps": transistor})
-        else:
-            say(f"lines code width {transistor:.4f} ps from {kept}")
-        figures += [("lines_code_width_ps",  transistor),
-                    ("code_width_error_pct", model.agreement(direct["lsb_ps"], transistor))]
+    found = {}
+    for seed in INSTANCES:
+        say(f"instance {seed}")
+        found[seed] = instance(binaries, path, seed, folder / f"instance{seed:02d}")
 
     print("\n".join(model.parameter_table(rows)))
-    print("\n".join(cli.figure(name, value) for name, value in figures))
+    print("\n".join(model.instance_table(found)))
+    print("\n".join(cli.figure(name, value) for name, value in model.worst(found)))
+
+
+IDEAL = ("-" * 78, "model_nominal.params     ideal model instance, 20 ps a code", "-" * 78, "",
+         "Written by python3 -m model.bench --ideal tests/cases/model_nominal.params.",
+         "Threshold n lies at 20n - 10 ps, so code n is centred on 20n ps.", "")
 
 
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] == ["--build"]:
-            for testbench_name in TESTBENCHES:
-                testbench(testbench_name)
+        if sys.argv[1:2] == ["--ideal"] and len(sys.argv) == 3:
+            Path(sys.argv[2]).write_text(model.parameter_file(model.ideal(), IDEAL))
         else:
             main()
     except MeasureError as error:

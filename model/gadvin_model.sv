@@ -4,13 +4,16 @@
 
 `timescale 1fs/1fs
 
-// Each segment has a tap delay (input to its TAP), a drive delay (TAP to the
-// next segment's input) and a latch delay (TAP through the arbiter's input
-// inverter to the latch), for the start and the stop path. The edge buffers
-// add a delay common to the five lines and a branch delay for each line.
-// Every delay and every arbiter offset of one instance is drawn once, at time
-// 0, from the normal distributions of its stage class in the parameter file
-// (+model_params), with the seed +model_seed.
+// Each segment has a tap delay (input to its TAP) and a drive delay (TAP to
+// the next segment's input). Every arbiter has a latch delay from its start
+// tap and one from its stop tap, each through its own input inverter. Lines
+// 0 to 2 read the taps of stop line A and lines 3 and 4 those of stop line
+// B, so a stop segment is drawn once and every line that reads its tap sees
+// the same draw. The edge buffers add a common delay on each side and a
+// branch delay for each start line and each stop line. Every delay and
+// every arbiter offset of one instance is drawn once, at time 0, from the
+// normal distributions named in the parameter file (+model_params), with the
+// seed +model_seed.
 //
 // An arbiter passes (START won) when START reaches its latch earlier than
 // STOP does, by more than the latch's offset. The states are captured on the
@@ -27,25 +30,26 @@ module gadvin_model (
     output logic       VALID
 );
 
-    localparam int     LINES     = 5;
-    localparam int     MAX_STAGE = 16;
-    localparam longint RESET_FS  = 2_400_000;   // RB low after capture
-    localparam longint OUTPUT_FS = 300_000;     // Gray to binary after the flops
+    localparam int     LINES      = 5;
+    localparam int     STOP_LINES = 2;
+    localparam int     MAX_STAGE  = 16;
+    localparam longint RESET_FS   = 2_400_000;   // RB low after capture
+    localparam longint OUTPUT_FS  = 300_000;     // Gray to binary after the flops
 
-    typedef longint delays_t [LINES][MAX_STAGE + 1];
+    typedef longint line_delays_t [LINES][1:MAX_STAGE];
+    typedef longint stop_delays_t [STOP_LINES][1:MAX_STAGE];
 
-    delays_t start_tap, start_drive, start_latch, stop_tap, stop_drive, stop_latch, offset;
-    delays_t start_arrival, stop_arrival;
-    longint  end_arrival;
+    line_delays_t start_tap, start_drive, start_latch, stop_latch, offset;
+    stop_delays_t stop_tap, stop_drive;
+    longint       start_branch [LINES];
+    longint       stop_branch  [STOP_LINES];
+    longint       start_common, stop_common, end_arrival;
 
     // the 31 arbiters in line order, for the capture loop
     localparam int ARBITERS = 31;
-    int      arbiter_start    [0:ARBITERS-1];
-    int      arbiter_stop     [0:ARBITERS-1];
-    int      arbiter_threshold[0:ARBITERS-1];
-    longint  start_branch [LINES];
-    longint  stop_branch  [LINES];
-    longint  start_common, stop_common;
+    longint  arbiter_start    [0:ARBITERS-1];
+    longint  arbiter_stop     [0:ARBITERS-1];
+    longint  arbiter_threshold[0:ARBITERS-1];
 
     longint  released_at;
     longint  start_time, stop_time;
@@ -67,17 +71,16 @@ module gadvin_model (
         return MAX_STAGE >> line;
     endfunction
 
-    // stage class of each stage, as the stage deck names them
-    function automatic string stage_class(input int line, input int stage);
-        if (line == 0) begin
-            if (stage == 1) return "l0_drawn_first";
-            if (stage == 2) return "l0_drawn_second";
-            if (stage <= 8) return "l0_drawn";
-            return $sformatf("l0_stage%0d", stage);
-        end
-        if (stage == 1) return $sformatf("l%0d_first", line);
-        if (stage == 2) return $sformatf("l%0d_second", line);
-        return $sformatf("l%0d_stage%0d", line, stage);
+    function automatic int stop_line(input int line);
+        return line < 3 ? 0 : 1;
+    endfunction
+
+    function automatic int stop_stages(input int index);
+        return index == 0 ? MAX_STAGE : 2;
+    endfunction
+
+    function automatic string stop_name(input int index);
+        return index == 0 ? "a" : "b";
     endfunction
 
     string  names  [$];
@@ -121,9 +124,9 @@ module gadvin_model (
     endfunction
 
     initial begin
-        string  path, kind;
-        longint start_at, stop_at;
-        int     index;
+        string  path, place;
+        longint start_at, stop_at [STOP_LINES][0:MAX_STAGE];
+        int     index, shared;
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "gadvin_model: no +model_params=FILE");
         if (!$value$plusargs("model_seed=%d", seed))
@@ -131,52 +134,57 @@ module gadvin_model (
         read_parameters(path);
 
         // fixed order of draws
-        start_common = draw("buffer");
-        stop_common  = draw("buffer");
-        for (int line = 0; line < LINES; line++) begin
-            start_branch[line] = draw($sformatf("buffer_line%0d", line));
-            stop_branch[line]  = draw($sformatf("buffer_line%0d", line));
-        end
+        start_common = draw("buffer_start");
+        stop_common  = draw("buffer_stop");
         for (int line = 0; line < LINES; line++)
-            for (int stage = 1; stage <= stages(line) + 1; stage++) begin
-                // the stage after the last is the dummy that ends the line
-                kind = stage_class(line, stage > stages(line) ? stage - 1 : stage);
-                start_tap[line][stage]   = draw({kind, "_start_tap"});
-                start_drive[line][stage] = draw({kind, "_start_drive"});
-                start_latch[line][stage] = draw({kind, "_start_latch"});
-                stop_tap[line][stage]    = draw({kind, "_stop_tap"});
-                stop_drive[line][stage]  = draw({kind, "_stop_drive"});
-                stop_latch[line][stage]  = draw({kind, "_stop_latch"});
+            start_branch[line] = draw($sformatf("branch_start%0d", line));
+        for (int stop = 0; stop < STOP_LINES; stop++)
+            stop_branch[stop] = draw({"branch_stop", stop_name(stop)});
+        for (int stop = 0; stop < STOP_LINES; stop++)
+            for (int stage = 1; stage <= stop_stages(stop); stage++) begin
+                place = $sformatf("stop%s_%0d", stop_name(stop), stage);
+                stop_tap[stop][stage]   = draw({place, "_tap"});
+                stop_drive[stop][stage] = draw({place, "_drive"});
+            end
+        for (int line = 0; line < LINES; line++)
+            for (int stage = 1; stage <= stages(line); stage++) begin
+                place = $sformatf("start%0d_%0d", line, stage);
+                start_tap[line][stage]   = draw({place, "_tap"});
+                start_drive[line][stage] = draw({place, "_drive"});
+                start_latch[line][stage] = draw({place, "_latch"});
+                stop_latch[line][stage]  = draw($sformatf("stop%s_%0d_latch%0d",
+                                                          stop_name(stop_line(line)), stage, line));
                 offset[line][stage]      = draw("arbiter");
             end
 
+        // stop taps after the pin edge, each shared by the lines that read it
+        for (int stop = 0; stop < STOP_LINES; stop++) begin
+            stop_at[stop][0] = stop_common + stop_branch[stop];
+            for (int stage = 1; stage <= stop_stages(stop); stage++)
+                stop_at[stop][stage] = stop_at[stop][stage - 1]
+                                       + (stage > 1 ? stop_drive[stop][stage - 1] : 0)
+                                       + stop_tap[stop][stage];
+        end
+
         // latch arrivals after the pin edges: the buffer, stages 1 to n-1 in
         // full, and the tap and latch delays of stage n
+        index = 0;
         for (int line = 0; line < LINES; line++) begin
             start_at = start_common + start_branch[line];
-            stop_at  = stop_common + stop_branch[line];
-            for (int stage = 1; stage <= stages(line) + 1; stage++) begin
-                start_arrival[line][stage] = start_at + start_tap[line][stage]
-                                             + start_latch[line][stage];
-                stop_arrival[line][stage]  = stop_at + stop_tap[line][stage]
-                                             + stop_latch[line][stage];
-                start_at += start_tap[line][stage] + start_drive[line][stage];
-                stop_at  += stop_tap[line][stage] + stop_drive[line][stage];
-            end
-            // DONE is the start output of line 0's dummy stage
-            if (line == 0)
-                end_arrival = start_at;
-        end
-        index = 0;
-        for (int line = 0; line < LINES; line++)
+            shared   = stop_line(line);
             for (int stage = 1; stage <= stages(line); stage++) begin
+                arbiter_start[index] = start_at + start_tap[line][stage] + start_latch[line][stage];
+                arbiter_stop[index]  = stop_at[shared][stage] + stop_latch[line][stage];
                 // START wins when STOP lags by more than the threshold
-                arbiter_start[index]     = start_arrival[line][stage];
-                arbiter_stop[index]      = stop_arrival[line][stage];
-                arbiter_threshold[index] = start_arrival[line][stage] - stop_arrival[line][stage]
+                arbiter_threshold[index] = arbiter_start[index] - arbiter_stop[index]
                                            - offset[line][stage];
+                start_at += start_tap[line][stage] + start_drive[line][stage];
                 index++;
             end
+            // DONE leaves line 0's dummy stage, drawn as its stage 16
+            if (line == 0)
+                end_arrival = start_at + draw("start0_16_tap") + draw("start0_16_drive");
+        end
     end
 
     // ==========================================================================

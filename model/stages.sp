@@ -1,17 +1,18 @@
-gadvin model stages: delays of every stage class on transistors
+gadvin model stages: delays of every stage on transistors
 * ------------------------------------------------------------------------------
-* stages.sp     stage classes and edge buffers of the five lines
+* stages.sp     every stage of the five lines and two stop lines
 * ------------------------------------------------------------------------------
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/vdl_line.spice
 
-* A START and a STOP edge buffer drive the five lines whole, as in the core:
-* a stage's delays depend on the MIM behind the next resistor and on the
-* drivers before it on its rail. Line 0 carries the drawn section. Each line
-* ends in a dummy stage. The model bench runs this deck once a corner without
-* mismatch, for every class's mean, and under eight fixed characterisation
-* seeds, for the sigma of each group of classes.
+* The two edge buffers drive the lines whole, as in the core, so each stage
+* sees the segment before it, the MIM behind the next resistor, its own tap
+* loads and the drivers on its rail. The stages are instances of this deck,
+* not of vdl_group_a and vdl_group_b, and take their MIM sizes from the
+* parameters of vdl_line.spice. The model bench runs the deck once a corner
+* without mismatch for the means, and under the characterisation seeds for
+* the sigmas.
 
 * ==============================================================================
 * Supplies, reset and launch
@@ -34,99 +35,162 @@ xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
 xdrvrl rl rb    vdrv 0 sg13g2_inv_16
 
 * ==============================================================================
-* Edge buffers and lines
+* Edge buffers
 * ==============================================================================
 
-xpins1 start1 startsrc vdrv 0 sg13g2_inv_2
-xpinp1 stop1  stopsrc  vdrv 0 sg13g2_inv_2
-xbufs1 start1 rb f1l0s0 f1l1s0 f1l2s0 f1l3s0 f1l4s0 vdd 0 edge_buffer
-xbufp1 stop1  rb f1l0p0 f1l1p0 f1l2p0 f1l3p0 f1l4p0 vdd 0 edge_buffer
+xpinstart start startsrc vdrv 0 sg13g2_inv_2
+xpinstop  stop  stopsrc  vdrv 0 sg13g2_inv_2
+xstartbuf start rb start_line0 start_line1 start_line2 start_line3 start_line4 vdd 0 edge_buffer
+xstopbuf  stop  rb stop_linea stop_spare1 stop_spare2 stop_lineb stop_spare4 vdd 0 edge_buffer
+xspare1 stop_spare1 rl vdd 0 vdl_spare
+xspare2 stop_spare2 rl vdd 0 vdl_spare
+xspare4 stop_spare4 rl vdd 0 vdl_spare
 
-* line 0
-xrs1l0 f1l0vps rl vdd vdl_rail
-xrp1l0 f1l0vpp rl vdd vdl_rail
-xsec1 f1l0s0 f1l0p0 f1l0s8 f1l0p8 f1l0ts1 f1l0ts2 f1l0ts3 f1l0ts4 f1l0ts5 f1l0ts6 f1l0ts7 f1l0ts8
-+ f1l0tr1 f1l0tr2 f1l0tr3 f1l0tr4 f1l0tr5 f1l0tr6 f1l0tr7 f1l0tr8 rl vdd 0 line40_section
-x1l0n9 f1l0s8 f1l0p8 f1l0s9 f1l0p9 f1l0ts9 f1l0tr9 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0n10 f1l0s9 f1l0p9 f1l0s10 f1l0p10 f1l0ts10 f1l0tr10 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0n11 f1l0s10 f1l0p10 f1l0s11 f1l0p11 f1l0ts11 f1l0tr11 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0n12 f1l0s11 f1l0p11 f1l0s12 f1l0p12 f1l0ts12 f1l0tr12 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0n13 f1l0s12 f1l0p12 f1l0s13 f1l0p13 f1l0ts13 f1l0tr13 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0n14 f1l0s13 f1l0p13 f1l0s14 f1l0p14 f1l0ts14 f1l0tr14 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0n15 f1l0s14 f1l0p14 f1l0s15 f1l0p15 f1l0ts15 f1l0tr15 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0n16 f1l0s15 f1l0p15 f1l0s16 f1l0p16 f1l0ts16 f1l0tr16 f1l0vps f1l0vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-x1l0d f1l0s16 f1l0p16 f1l0sd f1l0pd f1l0vps f1l0vpp rl vdd 0 vdl_dummy
+* ==============================================================================
+* Stop line A with lines 0, 1 and 2
+* ==============================================================================
+
+* stages 1 to 8 of line 0 and of stop line A
+xsection start_line0 stop_linea s0_8 pa8
++ ts0_1 ts0_2 ts0_3 ts0_4 ts0_5 ts0_6 ts0_7 ts0_8
++ tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 tr0_6 tr0_7 tr0_8
++ ypa1 ypa2 ypa3 ypa4 ypa5 ypa6 ypa7 ypa8 rl vdd 0 line40_section
+
+* rails
+xrails0 vps0 rl vdd vdl_rail
+xrailpa vpa  rl vdd vdl_rail
+xrails1 vps1 rl vdd vdl_rail
+xrails2 vps2 rl vdd vdl_rail
+
+* stop line A, stages 9 to 16 and its dummy
+xpa9  pa8  pa9  ypa9  vpa rl vdd 0 vdl_stop
+xpa10 pa9  pa10 ypa10 vpa rl vdd 0 vdl_stop
+xpa11 pa10 pa11 ypa11 vpa rl vdd 0 vdl_stop
+xpa12 pa11 pa12 ypa12 vpa rl vdd 0 vdl_stop
+xpa13 pa12 pa13 ypa13 vpa rl vdd 0 vdl_stop
+xpa14 pa13 pa14 ypa14 vpa rl vdd 0 vdl_stop
+xpa15 pa14 pa15 ypa15 vpa rl vdd 0 vdl_stop
+xpa16 pa15 pa16 ypa16 vpa rl vdd 0 vdl_stop
+xpad  pa16 pad  vpa rl vdd 0 vdl_end_stop
+
+* line 0, stages 9 to 16 and its dummy
+x0_9  s0_8  s0_9  ypa9  ts0_9  tr0_9  vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_10 s0_9  s0_10 ypa10 ts0_10 tr0_10 vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_11 s0_10 s0_11 ypa11 ts0_11 tr0_11 vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_12 s0_11 s0_12 ypa12 ts0_12 tr0_12 vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_13 s0_12 s0_13 ypa13 ts0_13 tr0_13 vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_14 s0_13 s0_14 ypa14 ts0_14 tr0_14 vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_15 s0_14 s0_15 ypa15 ts0_15 tr0_15 vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_16 s0_15 s0_16 ypa16 ts0_16 tr0_16 vps0 rl vdd 0 vdl_start_a capw={mim_l0_later}
+x0_d  s0_16 done  vps0 rl vdd 0 vdl_end_start
 
 * line 1
-xrs1l1 f1l1vps rl vdd vdl_rail
-xrp1l1 f1l1vpp rl vdd vdl_rail
-x1l1n1 f1l1s0 f1l1p0 f1l1s1 f1l1p1 f1l1ts1 f1l1tr1 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_first}
-x1l1n2 f1l1s1 f1l1p1 f1l1s2 f1l1p2 f1l1ts2 f1l1tr2 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_second}
-x1l1n3 f1l1s2 f1l1p2 f1l1s3 f1l1p3 f1l1ts3 f1l1tr3 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x1l1n4 f1l1s3 f1l1p3 f1l1s4 f1l1p4 f1l1ts4 f1l1tr4 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x1l1n5 f1l1s4 f1l1p4 f1l1s5 f1l1p5 f1l1ts5 f1l1tr5 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x1l1n6 f1l1s5 f1l1p5 f1l1s6 f1l1p6 f1l1ts6 f1l1tr6 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x1l1n7 f1l1s6 f1l1p6 f1l1s7 f1l1p7 f1l1ts7 f1l1tr7 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x1l1n8 f1l1s7 f1l1p7 f1l1s8 f1l1p8 f1l1ts8 f1l1tr8 f1l1vps f1l1vpp rl vdd 0 vdl_stage capw={mim_l1_later}
-x1l1d f1l1s8 f1l1p8 f1l1sd f1l1pd f1l1vps f1l1vpp rl vdd 0 vdl_dummy
+x1_1 start_line1 s1_1 ypa1 ts1_1 tr1_1 vps1 rl vdd 0 vdl_start_a capw={mim_l1_first}
+x1_2 s1_1 s1_2 ypa2 ts1_2 tr1_2 vps1 rl vdd 0 vdl_start_a capw={mim_l1_second}
+x1_3 s1_2 s1_3 ypa3 ts1_3 tr1_3 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
+x1_4 s1_3 s1_4 ypa4 ts1_4 tr1_4 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
+x1_5 s1_4 s1_5 ypa5 ts1_5 tr1_5 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
+x1_6 s1_5 s1_6 ypa6 ts1_6 tr1_6 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
+x1_7 s1_6 s1_7 ypa7 ts1_7 tr1_7 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
+x1_8 s1_7 s1_8 ypa8 ts1_8 tr1_8 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
+x1_d s1_8 s1_d vps1 rl vdd 0 vdl_end_start
 
 * line 2
-xrs1l2 f1l2vps rl vdd vdl_rail
-xrp1l2 f1l2vpp rl vdd vdl_rail
-x1l2n1 f1l2s0 f1l2p0 f1l2s1 f1l2p1 f1l2ts1 f1l2tr1 f1l2vps f1l2vpp rl vdd 0 vdl_stage capw={mim_l2_first}
-x1l2n2 f1l2s1 f1l2p1 f1l2s2 f1l2p2 f1l2ts2 f1l2tr2 f1l2vps f1l2vpp rl vdd 0 vdl_stage capw={mim_l2_second}
-x1l2n3 f1l2s2 f1l2p2 f1l2s3 f1l2p3 f1l2ts3 f1l2tr3 f1l2vps f1l2vpp rl vdd 0 vdl_stage capw={mim_l2_later}
-x1l2n4 f1l2s3 f1l2p3 f1l2s4 f1l2p4 f1l2ts4 f1l2tr4 f1l2vps f1l2vpp rl vdd 0 vdl_stage capw={mim_l2_later}
-x1l2d f1l2s4 f1l2p4 f1l2sd f1l2pd f1l2vps f1l2vpp rl vdd 0 vdl_dummy
+x2_1 start_line2 s2_1 ypa1 ts2_1 tr2_1 vps2 rl vdd 0 vdl_start_a capw={mim_l2_first}
+x2_2 s2_1 s2_2 ypa2 ts2_2 tr2_2 vps2 rl vdd 0 vdl_start_a capw={mim_l2_second}
+x2_3 s2_2 s2_3 ypa3 ts2_3 tr2_3 vps2 rl vdd 0 vdl_start_a capw={mim_l2_later}
+x2_4 s2_3 s2_4 ypa4 ts2_4 tr2_4 vps2 rl vdd 0 vdl_start_a capw={mim_l2_later}
+x2_d s2_4 s2_d vps2 rl vdd 0 vdl_end_start
+
+* stop tap loads: the wire to lines 1 and 2, and dummy inputs where a line
+* has no stage
+xcypa1 ypa1 0 cparasitic C={wire_section_tap}
+xcypa2 ypa2 0 cparasitic C={wire_section_tap}
+xcypa3 ypa3 0 cparasitic C={wire_section_tap}
+xcypa4 ypa4 0 cparasitic C={wire_section_tap}
+xcypa5 ypa5 0 cparasitic C={wire_section_tap}
+xcypa6 ypa6 0 cparasitic C={wire_section_tap}
+xcypa7 ypa7 0 cparasitic C={wire_section_tap}
+xcypa8 ypa8 0 cparasitic C={wire_section_tap}
+xdpa5   ypa5  vdd 0 arbiter_dummy
+xdpa6   ypa6  vdd 0 arbiter_dummy
+xdpa7   ypa7  vdd 0 arbiter_dummy
+xdpa8   ypa8  vdd 0 arbiter_dummy
+xdpa9a  ypa9  vdd 0 arbiter_dummy
+xdpa9b  ypa9  vdd 0 arbiter_dummy
+xdpa10a ypa10 vdd 0 arbiter_dummy
+xdpa10b ypa10 vdd 0 arbiter_dummy
+xdpa11a ypa11 vdd 0 arbiter_dummy
+xdpa11b ypa11 vdd 0 arbiter_dummy
+xdpa12a ypa12 vdd 0 arbiter_dummy
+xdpa12b ypa12 vdd 0 arbiter_dummy
+xdpa13a ypa13 vdd 0 arbiter_dummy
+xdpa13b ypa13 vdd 0 arbiter_dummy
+xdpa14a ypa14 vdd 0 arbiter_dummy
+xdpa14b ypa14 vdd 0 arbiter_dummy
+xdpa15a ypa15 vdd 0 arbiter_dummy
+xdpa15b ypa15 vdd 0 arbiter_dummy
+xdpa16a ypa16 vdd 0 arbiter_dummy
+xdpa16b ypa16 vdd 0 arbiter_dummy
+
+* ==============================================================================
+* Stop line B with lines 3 and 4
+* ==============================================================================
+
+xrailpb vpb  rl vdd vdl_rail
+xrails3 vps3 rl vdd vdl_rail
+xrails4 vps4 rl vdd vdl_rail
+
+* stop line B
+xpb1 stop_lineb pb1 ypb1 vpb rl vdd 0 vdl_stop recl={rec_long} tapc={wire_tap_b}
+xpb2 pb1 pb2 ypb2 vpb rl vdd 0 vdl_stop recl={rec_long} tapc={wire_tap_b}
+xpbd pb2 pbd vpb rl vdd 0 vdl_end_stop recl={rec_long}
 
 * line 3
-xrs1l3 f1l3vps rl vdd vdl_rail
-xrp1l3 f1l3vpp rl vdd vdl_rail
-x1l3n1 f1l3s0 f1l3p0 f1l3s1 f1l3p1 f1l3ts1 f1l3tr1 f1l3vps f1l3vpp rl vdd 0 vdl_stage capw={mim_l3_first} recw=1.5u recl={rec_long}
-x1l3n2 f1l3s1 f1l3p1 f1l3s2 f1l3p2 f1l3ts2 f1l3tr2 f1l3vps f1l3vpp rl vdd 0 vdl_stage capw={mim_l3_second} recw=1.5u recl={rec_long}
-x1l3d f1l3s2 f1l3p2 f1l3sd f1l3pd f1l3vps f1l3vpp rl vdd 0 vdl_dummy recw=1.5u recl={rec_long}
+x3_1 start_line3 s3_1 ypb1 ts3_1 tr3_1 vps3 rl vdd 0 vdl_start_b capw={mim_l3_first} recl={rec_long}
+x3_2 s3_1 s3_2 ypb2 ts3_2 tr3_2 vps3 rl vdd 0 vdl_start_b capw={mim_l3_second} recl={rec_long}
+x3_d s3_2 s3_d vps3 rl vdd 0 vdl_end_start recl={rec_long}
 
 * line 4
-xrs1l4 f1l4vps rl vdd vdl_rail
-xrp1l4 f1l4vpp rl vdd vdl_rail
-x1l4n1 f1l4s0 f1l4p0 f1l4s1 f1l4p1 f1l4ts1 f1l4tr1 f1l4vps f1l4vpp rl vdd 0 vdl_stage capw={mim_l4_first} recw=1.5u recl={rec_long}
-x1l4d f1l4s1 f1l4p1 f1l4sd f1l4pd f1l4vps f1l4vpp rl vdd 0 vdl_dummy recw=1.5u recl={rec_long}
+x4_1 start_line4 s4_1 ypb1 ts4_1 tr4_1 vps4 rl vdd 0 vdl_start_b capw={mim_l4_first} recl={rec_long}
+x4_d s4_1 s4_d vps4 rl vdd 0 vdl_end_start recl={rec_long}
+
+xdpb2 ypb2 vdd 0 arbiter_dummy
 
 * ==============================================================================
 * Run
 * ==============================================================================
 
-* saved vectors
-.save v(vdd) v(start1) v(stop1) v(f1l0s0) v(f1l0p0) v(f1l1s0) v(f1l1p0) v(f1l2s0) v(f1l2p0)
-+ v(f1l3s0) v(f1l3p0) v(f1l4s0) v(f1l4p0) v(xsec1.s1) v(xsec1.p1) v(xsec1.ys1) v(xsec1.xa1_sd)
-+ v(xsec1.yp1) v(xsec1.xa1_rd) v(xsec1.s2) v(xsec1.p2) v(xsec1.ys2) v(xsec1.xa2_sd) v(xsec1.yp2)
-+ v(xsec1.xa2_rd) v(xsec1.s3) v(xsec1.p3) v(xsec1.ys3) v(xsec1.xa3_sd) v(xsec1.yp3) v(xsec1.xa3_rd)
-+ v(xsec1.s4) v(xsec1.p4) v(xsec1.ys4) v(xsec1.xa4_sd) v(xsec1.yp4) v(xsec1.xa4_rd) v(xsec1.s5)
-+ v(xsec1.p5) v(xsec1.ys5) v(xsec1.xa5_sd) v(xsec1.yp5) v(xsec1.xa5_rd) v(xsec1.s6) v(xsec1.p6)
-+ v(xsec1.ys6) v(xsec1.xa6_sd) v(xsec1.yp6) v(xsec1.xa6_rd) v(xsec1.s7) v(xsec1.p7) v(xsec1.ys7)
-+ v(xsec1.xa7_sd) v(xsec1.yp7) v(xsec1.xa7_rd) v(f1l0s8) v(f1l0p8) v(xsec1.ys8) v(xsec1.xa8_sd)
-+ v(xsec1.yp8) v(xsec1.xa8_rd) v(f1l0s9) v(f1l0p9) v(x1l0n9.ys) v(x1l0n9.xa.sd) v(x1l0n9.yp)
-+ v(x1l0n9.xa.rd) v(f1l0s10) v(f1l0p10) v(x1l0n10.ys) v(x1l0n10.xa.sd) v(x1l0n10.yp)
-+ v(x1l0n10.xa.rd) v(f1l0s11) v(f1l0p11) v(x1l0n11.ys) v(x1l0n11.xa.sd) v(x1l0n11.yp)
-+ v(x1l0n11.xa.rd) v(f1l1s1) v(f1l1p1) v(x1l1n1.ys) v(x1l1n1.xa.sd) v(x1l1n1.yp) v(x1l1n1.xa.rd)
-+ v(f1l1s2) v(f1l1p2) v(x1l1n2.ys) v(x1l1n2.xa.sd) v(x1l1n2.yp) v(x1l1n2.xa.rd) v(f1l1s3) v(f1l1p3)
-+ v(x1l1n3.ys) v(x1l1n3.xa.sd) v(x1l1n3.yp) v(x1l1n3.xa.rd) v(f1l1s4) v(f1l1p4) v(x1l1n4.ys)
-+ v(x1l1n4.xa.sd) v(x1l1n4.yp) v(x1l1n4.xa.rd) v(f1l2s1) v(f1l2p1) v(x1l2n1.ys) v(x1l2n1.xa.sd)
-+ v(x1l2n1.yp) v(x1l2n1.xa.rd) v(f1l2s2) v(f1l2p2) v(x1l2n2.ys) v(x1l2n2.xa.sd) v(x1l2n2.yp)
-+ v(x1l2n2.xa.rd) v(f1l2s3) v(f1l2p3) v(x1l2n3.ys) v(x1l2n3.xa.sd) v(x1l2n3.yp) v(x1l2n3.xa.rd)
-+ v(f1l2s4) v(f1l2p4) v(x1l2n4.ys) v(x1l2n4.xa.sd) v(x1l2n4.yp) v(x1l2n4.xa.rd) v(f1l3s1) v(f1l3p1)
-+ v(x1l3n1.ys) v(x1l3n1.xa.sd) v(x1l3n1.yp) v(x1l3n1.xa.rd) v(f1l3s2) v(f1l3p2) v(x1l3n2.ys)
-+ v(x1l3n2.xa.sd) v(x1l3n2.yp) v(x1l3n2.xa.rd) v(f1l4s1) v(f1l4p1) v(x1l4n1.ys) v(x1l4n1.xa.sd)
-+ v(x1l4n1.yp) v(x1l4n1.xa.rd)
-+ v(f1l0s12) v(f1l0p12) v(x1l0n12.ys) v(x1l0n12.xa.sd) v(x1l0n12.yp) v(x1l0n12.xa.rd)
-+ v(f1l0s13) v(f1l0p13) v(x1l0n13.ys) v(x1l0n13.xa.sd) v(x1l0n13.yp) v(x1l0n13.xa.rd)
-+ v(f1l0s14) v(f1l0p14) v(x1l0n14.ys) v(x1l0n14.xa.sd) v(x1l0n14.yp) v(x1l0n14.xa.rd)
-+ v(f1l0s15) v(f1l0p15) v(x1l0n15.ys) v(x1l0n15.xa.sd) v(x1l0n15.yp) v(x1l0n15.xa.rd)
-+ v(f1l0s16) v(f1l0p16) v(x1l0n16.ys) v(x1l0n16.xa.sd) v(x1l0n16.yp) v(x1l0n16.xa.rd)
-+ v(f1l1s5) v(f1l1p5) v(x1l1n5.ys) v(x1l1n5.xa.sd) v(x1l1n5.yp) v(x1l1n5.xa.rd)
-+ v(f1l1s6) v(f1l1p6) v(x1l1n6.ys) v(x1l1n6.xa.sd) v(x1l1n6.yp) v(x1l1n6.xa.rd)
-+ v(f1l1s7) v(f1l1p7) v(x1l1n7.ys) v(x1l1n7.xa.sd) v(x1l1n7.yp) v(x1l1n7.xa.rd)
-+ v(f1l1s8) v(f1l1p8) v(x1l1n8.ys) v(x1l1n8.xa.sd) v(x1l1n8.yp) v(x1l1n8.xa.rd)
+* The section's arbiter nodes are xa1.sd in its schematic and xa1_sd in its
+* flat extraction; both are saved, and ngspice drops the one that is absent.
+.save v(vdd) v(start) v(stop) v(start_line0) v(start_line1) v(start_line2) v(start_line3)
++ v(start_line4) v(stop_linea) v(stop_spare1) v(stop_spare2) v(stop_lineb) v(stop_spare4)
++ v(xsection.ys1) v(ypa1) v(xsection.xa1.sd) v(xsection.xa1.rd) v(xsection.xa1_sd)
++ v(xsection.xa1_rd) v(xsection.s1) v(xsection.p1) v(xsection.ys2) v(ypa2) v(xsection.xa2.sd)
++ v(xsection.xa2.rd) v(xsection.xa2_sd) v(xsection.xa2_rd) v(xsection.s2) v(xsection.p2)
++ v(xsection.ys3) v(ypa3) v(xsection.xa3.sd) v(xsection.xa3.rd) v(xsection.xa3_sd)
++ v(xsection.xa3_rd) v(xsection.s3) v(xsection.p3) v(xsection.ys4) v(ypa4) v(xsection.xa4.sd)
++ v(xsection.xa4.rd) v(xsection.xa4_sd) v(xsection.xa4_rd) v(xsection.s4) v(xsection.p4)
++ v(xsection.ys5) v(ypa5) v(xsection.xa5.sd) v(xsection.xa5.rd) v(xsection.xa5_sd)
++ v(xsection.xa5_rd) v(xsection.s5) v(xsection.p5) v(xsection.ys6) v(ypa6) v(xsection.xa6.sd)
++ v(xsection.xa6.rd) v(xsection.xa6_sd) v(xsection.xa6_rd) v(xsection.s6) v(xsection.p6)
++ v(xsection.ys7) v(ypa7) v(xsection.xa7.sd) v(xsection.xa7.rd) v(xsection.xa7_sd)
++ v(xsection.xa7_rd) v(xsection.s7) v(xsection.p7) v(xsection.ys8) v(ypa8) v(xsection.xa8.sd)
++ v(xsection.xa8.rd) v(xsection.xa8_sd) v(xsection.xa8_rd) v(s0_8) v(pa8) v(s0_9) v(pa9)
++ v(x0_9.ys) v(ypa9) v(x0_9.xa.sd) v(x0_9.xa.rd) v(s0_10) v(pa10) v(x0_10.ys) v(ypa10)
++ v(x0_10.xa.sd) v(x0_10.xa.rd) v(s0_11) v(pa11) v(x0_11.ys) v(ypa11) v(x0_11.xa.sd)
++ v(x0_11.xa.rd) v(s0_12) v(pa12) v(x0_12.ys) v(ypa12) v(x0_12.xa.sd) v(x0_12.xa.rd) v(s0_13)
++ v(pa13) v(x0_13.ys) v(ypa13) v(x0_13.xa.sd) v(x0_13.xa.rd) v(s0_14) v(pa14) v(x0_14.ys) v(ypa14)
++ v(x0_14.xa.sd) v(x0_14.xa.rd) v(s0_15) v(pa15) v(x0_15.ys) v(ypa15) v(x0_15.xa.sd)
++ v(x0_15.xa.rd) v(s0_16) v(pa16) v(x0_16.ys) v(ypa16) v(x0_16.xa.sd) v(x0_16.xa.rd) v(s1_1)
++ v(x1_1.ys) v(x1_1.xa.sd) v(x1_1.xa.rd) v(s1_2) v(x1_2.ys) v(x1_2.xa.sd) v(x1_2.xa.rd) v(s1_3)
++ v(x1_3.ys) v(x1_3.xa.sd) v(x1_3.xa.rd) v(s1_4) v(x1_4.ys) v(x1_4.xa.sd) v(x1_4.xa.rd) v(s1_5)
++ v(x1_5.ys) v(x1_5.xa.sd) v(x1_5.xa.rd) v(s1_6) v(x1_6.ys) v(x1_6.xa.sd) v(x1_6.xa.rd) v(s1_7)
++ v(x1_7.ys) v(x1_7.xa.sd) v(x1_7.xa.rd) v(s1_8) v(x1_8.ys) v(x1_8.xa.sd) v(x1_8.xa.rd) v(s2_1)
++ v(x2_1.ys) v(x2_1.xa.sd) v(x2_1.xa.rd) v(s2_2) v(x2_2.ys) v(x2_2.xa.sd) v(x2_2.xa.rd) v(s2_3)
++ v(x2_3.ys) v(x2_3.xa.sd) v(x2_3.xa.rd) v(s2_4) v(x2_4.ys) v(x2_4.xa.sd) v(x2_4.xa.rd) v(pb1)
++ v(ypb1) v(pb2) v(ypb2) v(s3_1) v(x3_1.ys) v(x3_1.xa.sd) v(x3_1.xa.rd) v(s3_2) v(x3_2.ys)
++ v(x3_2.xa.sd) v(x3_2.xa.rd) v(s4_1) v(x4_1.ys) v(x4_1.xa.sd) v(x4_1.xa.rd)
 
 * level at which an edge has passed
 .csparam edge_level = {0.9 * vdd}
@@ -134,10 +198,11 @@ x1l4d f1l4s1 f1l4p1 f1l4sd f1l4pd f1l4vps f1l4vpp rl vdd 0 vdl_dummy recw=1.5u r
 .control
 set num_threads=1
 
-* The run ends once both edges have left stage 16 of line 0, the last stage
-* that the model reads. The guard time is a corner of the STOP source, so it
-* adds no breakpoint and every step up to the end is the one of the whole run.
-stop when time > 1.7n when v(f1l0s16) > $&edge_level when v(x1l0n16.xa.sd) > $&edge_level when v(f1l0p16) > $&edge_level when v(x1l0n16.xa.rd) > $&edge_level
+* The run ends once both edges have left stage 16 of line 0 and stop line A,
+* the last stage that the model reads. The guard time is a corner of the
+* STOP source, so it adds no breakpoint and every step up to the end is the
+* one of the whole run.
+stop when time > 1.7n when v(s0_16) > $&edge_level when v(x0_16.xa.sd) > $&edge_level when v(pa16) > $&edge_level when v(x0_16.xa.rd) > $&edge_level
 tran 10p 4.6n 0 100p
 set filetype=binary
 write waves.raw

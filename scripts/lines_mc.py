@@ -2,11 +2,12 @@
 # lines_mc.py     transistor lines and model over the mismatch samples
 # ------------------------------------------------------------------------------
 
-"""Runs the lines bench and the model bench over the fixed-seed mismatch
-samples at cold, at slow and at ff, 1.08 V, 105 C, through signoff, and
-compares their linearity and code-width sigma. The model instance of a seed
-is drawn from the corner's means and sigmas, not from the mismatch of the
-transistor sample of that seed, so the two sides compare as distributions.
+"""Runs the lines bench over the fixed-seed mismatch samples, and the model
+bench once, at cold, at slow and at ff, 1.08 V, 105 C, through signoff, and
+compares their linearity and code-width sigma. The model bench draws as many
+instances as there are samples, with seeds 1 to N, from the point's means
+and sigmas, not from the mismatch of the transistor sample of that seed, so
+the two sides compare as distributions.
 
 Writes doc/lines_mc.rst (generated, with the runs that made it) and
 doc/plots/lines_mc.png. Failures are recorded, not skipped.
@@ -23,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, lines, lines_mc, model, raw, taps  # noqa: E402
 from measure.edges import Signals  # noqa: E402
+from model import bench as model_bench  # noqa: E402
 
 CONFIG = "crossings/lines_mc.toml"
 POINTS = {"cold": "ss, 1.08 V, -20 C", "slow": "ss, 1.08 V, 105 C",
@@ -31,20 +33,20 @@ BENCHES = ("lines", "model")
 
 
 def simulate(point, bench, samples):
-    """Runs one bench over the samples at one point unless its runs exist."""
+    """Runs the lines bench over the samples at one point, or the model bench
+    once there, which draws its own instances; returns their folders."""
     out = Path("build/lines_mc") / f"{point}.{bench}"
-    folders = [ROOT / out / "spec" / bench / f"{point}_sample_{sample}"
-               for sample in range(1, samples + 1)]
-    wanted = "waves.raw" if bench == "lines" else "sweep.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", point, "--samples", str(samples),
-               "--out", str(out)]
-    if all((folder / wanted).is_file() for folder in folders):
-        print(f"lines-mc: the {bench} runs at {point} exist; remove {out} to run them again",
-              flush=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", point, "--out", str(out)]
+    if bench == "lines":
+        command += ["--samples", str(samples)]
+        folders = [ROOT / out / "spec" / bench / f"{point}_sample_{sample}"
+                   for sample in range(1, samples + 1)]
     else:
-        print("lines-mc: running " + " ".join(command), flush=True)
-        # signoff exits 1 where a row is missed; a run's own failure leaves no file
-        subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
+        folders = [ROOT / out / "spec" / bench / point / f"instance{seed:02d}"
+                   for seed in range(1, samples + 1)]
+    print("lines-mc: running " + " ".join(command), flush=True)
+    # signoff exits 1 where a row is missed; a run's own failure leaves no file
+    subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
     return folders, " ".join(command)
 
 
@@ -189,6 +191,9 @@ def main():
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--points", default=",".join(POINTS))
     options = parser.parse_args()
+    if not 2 <= options.samples <= len(model_bench.INSTANCES):
+        raise MeasureError(f"the model bench draws {len(model_bench.INSTANCES)} instances, "
+                           f"so 2 to {len(model_bench.INSTANCES)} samples compare")
     points = options.points.split(",")
     unknown = [point for point in points if point not in POINTS]
     if unknown:

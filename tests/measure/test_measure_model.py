@@ -7,7 +7,7 @@ import math
 import pytest
 
 from measure import MeasureError, model, raw
-from synthetic import NS, PS, Bench
+from synthetic import NS, PS, Bench, Wave
 
 FINISH = "model/sweep_tb.sv:60: $finish called at 1 (1fs)"
 VERILATOR_FINISH = "- model/sweep_tb.sv:38: Verilog $finish"
@@ -173,190 +173,305 @@ def test_incomplete_offsets_fail(text):
 # Parameters
 # ==============================================================================
 
-def places():
-    return [model.place(line, stage) for line in model.LINES for stage in model.CHAINS[line]]
+LAYOUTS = (model.stage_layout, model.section_copies_layout, model.line_copies_layout)
+SEEDS   = 8
 
 
-def record(tap_ps=60.0, shift=None, buffers=(200.0, 204.0), offsets=(0.5, 1.5)):
-    """A record in ps: every segment with the same tap, 30 ps drive and 20 ps
-    latch, SHIFT adding ps to the tap of some places."""
+def deck_record(layout, start=(90.0, 27.0, 33.0), stop=(60.0, 24.0), latch=30.0,
+                buffers=(220.0, 221.0, 222.0, 223.0, 224.0), shift=None):
+    """A record in ps of every place of a layout; SHIFT adds ps to the first
+    value of some places, by key."""
     shift = shift or {}
-    return {"segments": {f"{key}_{side}": [tap_ps + shift.get(key, 0.0), 30.0, 20.0]
-                         for key in places() for side in model.SIDES},
-            "buffers": {side: [delay] * 5 for side, delay in zip(model.SIDES, buffers)},
-            "offsets": list(offsets)}
+    found = layout()
+    return {"buffers": {key: list(buffers) for key in found["buffers"]},
+            "start": {key: [start[0] + shift.get(key, 0.0), *start[1:]] for key in found["start"]},
+            "stop": {key: [stop[0] + shift.get(key, 0.0), stop[1]] for key in found["stop"]},
+            "latch": {key: [latch + shift.get(key, 0.0)] for key in found["latch"]}}
+
+
+def characterised(offsets=(0.5, 1.5, 1.0, 1.0, 1.0), **options):
+    stages, *copies = (deck_record(layout, **options) for layout in LAYOUTS)
+    return {"stages": stages, "copies": model.merge(*copies), "offsets": list(offsets)}
 
 
 def rows(found):
-    return {name: (mean, sigma) for name, mean, sigma in found}
+    return {name: (mean, sigma, kind, draws) for name, mean, sigma, kind, draws in found}
 
 
 def test_nominal_alone_gives_means_and_no_sigma():
-    found = rows(model.parameters(record(shift={"l1_3": 4.0}), []))
-    # l1_stage3 is a class of its own place; l0_drawn holds stages 3 to 8
-    assert found["l1_stage3_start_tap"] == (64.0, 0.0)
-    assert found["l0_drawn_stop_drive"] == (30.0, 0.0)
-    assert found["buffer"] == pytest.approx((202.0, 0.0))
-    assert found["arbiter"] == pytest.approx((1.0, 0.0))
+    nominal = characterised()
+    nominal["stages"]["start"]["1_3"][0] = 94.0
+    found = rows(model.parameters(nominal, []))
+    assert found["start1_3_tap"] == (94.0, 0.0, "mim80 tap", 0)
+    assert found["start0_9_tap"][:2] == (90.0, 0.0)
+    assert found["stopa_7_drive"][:2] == (24.0, 0.0)
+    assert found["stopb_2_latch3"][:3] == (30.0, 0.0, "stopb latch")
+    assert found["buffer_start"][:2] == pytest.approx((222.0, 0.0))
+    assert found["branch_start4"][0] == pytest.approx(2.0)
+    assert found["branch_stopa"][0] == pytest.approx(-2.0)
+    assert found["branch_stopb"][0] == pytest.approx(1.0)
+    assert found["arbiter"][:2] == pytest.approx((1.0, 0.0))
+    assert found["arbiter"][2:] == ("arbiter", 0)
 
 
-def test_class_mean_over_its_places():
-    found = rows(model.parameters(record(shift={"l0_3": 6.0}), []))
-    # one of the six drawn stages 3 to 8 is 6 ps slower
-    assert found["l0_drawn_start_tap"][0] == pytest.approx(61.0)
-    assert found["l0_drawn_first_start_tap"][0] == pytest.approx(60.0)
+def test_every_place_of_the_model_has_a_row():
+    names = [name for name, *_ in model.parameters(characterised(), [])]
+    assert sorted(names) == sorted(name for name, *_ in model.ideal())
+    assert len(names) == len(set(names))
 
 
-def test_sigma_about_the_nominal_delays():
-    # +1 ps on line 2's first stage and -1 ps on its second in one seed, +3 and
-    # -3 ps in the other: a spread about zero, not about the seed's mean
-    runs = [record(shift={"l2_1": 1.0, "l2_2": -1.0}), record(shift={"l2_1": 3.0, "l2_2": -3.0})]
-    found = rows(model.parameters(record(), runs))
-    # start side: line 2's stages 2 to 4 share their MIM, three places
-    assert found["l2_stage4_start_tap"] == pytest.approx((60.0, math.sqrt(10 / 6)))
-    # line 2's first stage has line 1's later MIM: eight places
-    assert found["l2_first_start_tap"][1] == pytest.approx(math.sqrt(10 / 16))
-    # stop side: the 28 places of lines 0 to 2 share one cell and receiver
-    assert found["l2_first_stop_tap"][1] == pytest.approx(math.sqrt(20 / 56))
-    assert found["l3_first_stop_tap"][1] == pytest.approx(0.0)
-    assert found["l2_first_start_drive"][1] == pytest.approx(0.0)
+def test_means_come_from_the_stage_deck_alone():
+    nominal = characterised()
+    nominal["copies"]["start"]["s2:0_1"][0] = 200.0
+    assert rows(model.parameters(nominal, []))["start0_1_tap"][0] == 90.0
 
 
-@pytest.mark.parametrize("name, group", [("l0_stage12", "mim40"), ("l1_first", "mim40"),
-                                         ("l2_first", "mim80"), ("l4_first", "long320")])
-def test_start_groups_follow_the_mim(name, group):
-    assert model.GROUPS[name][0] == group
+def test_sigma_about_each_places_own_nominal_delay():
+    # Line 3's first stage is 1 ps slower in the stage deck and 3 ps in its
+    # copies, without mismatch; every seed moves it by +-2 ps about its own.
+    nominal = characterised(shift={"3_1": 1.0, "a:3_1": 3.0, "b:3_1": 3.0, "c:3_1": 3.0})
+    runs = [characterised(shift={key: base + (2.0 if seed % 2 else -2.0)
+                                 for key, base in (("3_1", 1.0), ("a:3_1", 3.0),
+                                                   ("b:3_1", 3.0), ("c:3_1", 3.0))})
+            for seed in range(SEEDS)]
+    found = rows(model.parameters(nominal, runs))
+    assert found["start3_1_tap"] == pytest.approx((91.0, 2.0, "long160 tap", 32))
+    assert found["start3_1_drive"][1:] == (0.0, "long160 drive", 32)
+    assert found["start3_2_tap"][1:] == (0.0, "long320 tap", 48)
 
 
-def test_common_offset_of_every_place_is_mismatch():
-    # a seed whose stages are all 2 ps slower has a sigma of 2 ps, not zero
-    found = rows(model.parameters(record(), [record(tap_ps=62.0), record(tap_ps=58.0)]))
-    assert found["l0_stage9_stop_tap"][1] == pytest.approx(2.0)
+def test_stop_line_b_pools_its_copies():
+    runs = [characterised(shift={"b_2": 4.0 if seed == 0 else 0.0}) for seed in range(SEEDS)]
+    found = rows(model.parameters(characterised(), runs))
+    # one deviation of 4 ps among the 16 + 48 stop B taps
+    assert found["stopb_1_tap"][1:] == pytest.approx((4.0 / 8.0, "stopb tap", 64))
+    assert found["stopa_1_tap"][1:] == (0.0, "stopa tap", 128)
 
 
-@pytest.mark.parametrize("first, second", [((201.0, 203.0), (199.0, 205.0)),
-                                            ((199.0, 205.0), (201.0, 203.0))])
-def test_buffer_sigma_in_both_orders(first, second):
-    runs = [record(buffers=first), record(buffers=second)]
-    found = rows(model.parameters(record(), runs))
-    # deviations of the common delay: +1 -1 -1 +1
-    assert found["buffer"] == pytest.approx((202.0, 1.0))
-    assert found["buffer_line2"] == pytest.approx((0.0, 0.0))
+def test_sparse_group_fails():
+    nominal = characterised()
+    for one in (nominal, *(runs := [characterised() for _ in range(SEEDS)])):
+        for key in [key for key in one["copies"]["start"] if key.startswith("s3:")]:
+            del one["copies"]["start"][key]
+    with pytest.raises(MeasureError, match="half40 .* 24 draws"):
+        model.parameters(nominal, runs)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, -1.0), (-1.0, 1.0)])
+def test_buffer_common_and_branch_sigma(first, second):
+    # every buffer: branches +-1 ps about its mean, and a common shift of
+    # +-2 ps, alternating over the seeds
+    runs = []
+    for seed in range(SEEDS):
+        sign = first if seed % 2 else second
+        outputs = [220.0 + 2 * sign + branch for branch in (1.0, -1.0, 1.0, -1.0, 0.0)]
+        outputs = [value + base - 220.0 for value, base in zip(outputs, (220, 221, 222, 223, 224))]
+        runs.append(characterised(buffers=tuple(outputs)))
+    found = rows(model.parameters(characterised(), runs))
+    # branch deviations hold 4/5 of sigma^2 = 1; the common delay 4 - 1/5
+    # over two buffers in the stage deck, one in the section copies and two in
+    # the line copies
+    assert found["branch_start2"][1:] == pytest.approx((1.0, "branch", 8 * 5 * 5))
+    assert found["buffer_stop"][1:] == pytest.approx((math.sqrt(4 - 0.2), "buffer", 8 * 5))
 
 
 def test_arbiter_sigma_about_each_instance():
-    runs = [record(offsets=(1.5, 0.5)), record(offsets=(0.5, 2.5))]
-    found = rows(model.parameters(record(offsets=(0.5, 1.5)), runs))
-    # deviations +1, -1, 0 and +1 ps
-    assert found["arbiter"] == pytest.approx((1.0, math.sqrt(3 / 4)))
+    runs = [characterised(offsets=(1.5, 0.5, 1, 1, 1)), characterised(offsets=(0.5, 2.5, 1, 1, 1))] * 4
+    found = rows(model.parameters(characterised(offsets=(0.5, 1.5, 1, 1, 1)), runs))
+    # deviations +1, -1, 0 and +1 ps and six zeros, four times
+    assert found["arbiter"] == pytest.approx((1.0, math.sqrt(3 / 10), "arbiter", 40))
 
 
 def test_one_characterisation_seed_fails():
     with pytest.raises(MeasureError):
-        model.parameters(record(), [record()])
+        model.parameters(characterised(), [characterised()])
 
 
 def test_missing_place_fails():
-    nominal = record()
-    del nominal["segments"]["l4_1_stop"]
-    with pytest.raises(MeasureError):
+    nominal = characterised()
+    del nominal["stages"]["stop"]["b_2"]
+    with pytest.raises(MeasureError, match="b_2"):
         model.parameters(nominal, [])
 
 
 def test_run_unlike_the_nominal_fails():
-    short = record()
-    del short["segments"]["l0_12_start"]
+    runs = [characterised() for _ in range(SEEDS)]
+    del runs[3]["copies"]["latch"]["a:b_1_4"]
     with pytest.raises(MeasureError):
-        model.parameters(record(), [record(), short])
-    few = record(offsets=(0.5,))
+        model.parameters(characterised(), runs)
+    runs = [characterised() for _ in range(SEEDS - 1)] + [characterised(offsets=(0.5, 1.5))]
     with pytest.raises(MeasureError):
-        model.parameters(record(), [record(), few])
+        model.parameters(characterised(), runs)
 
 
-def test_one_buffer_side_fails():
-    nominal = record()
-    del nominal["buffers"]["stop"]
+def test_runs_without_copies_fail():
+    nominal = characterised()
+    runs = [characterised() for _ in range(SEEDS)]
+    del nominal["copies"]
+    with pytest.raises(MeasureError, match="copies"):
+        model.parameters(nominal, runs)
+
+
+def test_merged_decks_must_not_meet():
+    one = deck_record(model.stage_layout)
     with pytest.raises(MeasureError):
-        model.parameters(nominal, [])
+        model.merge(one, one)
+
+
+@pytest.mark.parametrize("part, key, name", [
+    ("start", "0_1", "half40"), ("start", "0_2", "mim40"), ("start", "1_1", "mim40"),
+    ("start", "2_1", "mim80"), ("start", "s2:0_1", "half40"), ("start", "a:2_3", "mim160"),
+    ("start", "3_1", "long160"), ("start", "4_1", "long320"), ("stop", "a_16", "stopa"),
+    ("stop", "b:b_2", "stopb"), ("latch", "a_8_1", "stopa"), ("latch", "c:b_2_3", "stopb"),
+])
+def test_groups_of_places(part, key, name):
+    assert model.group(part, key) == name
+
+
+@pytest.mark.parametrize("part, key", [
+    ("start", "0_17"), ("start", "4_2"), ("start", "x"), ("stop", "b_3"), ("stop", "c_1"),
+    ("latch", "a_8_3"), ("latch", "b_1"), ("latch", "a_9_2"),
+])
+def test_places_that_do_not_exist_fail(part, key):
+    with pytest.raises(MeasureError):
+        model.group(part, key)
 
 
 def test_parameter_file_refuses_nan():
     with pytest.raises(MeasureError):
-        model.parameter_file([("buffer", math.nan, 1.0)])
+        model.parameter_file([("buffer_start", math.nan, 1.0, "buffer", 32)])
 
 
 # ==============================================================================
 # Stage deck waves
 # ==============================================================================
 
-START_TAP, START_DRIVE, STOP_TAP, STOP_DRIVE = 100 * PS, 30 * PS, 60 * PS, 25 * PS
-START_LATCH, STOP_LATCH = 22 * PS, 15 * PS
+START = (100 * PS, 30 * PS, 22 * PS)
+STOP  = (60 * PS, 25 * PS)
+STOP_LATCH = 15 * PS
 LAUNCH = {"start": 2.5 * NS, "stop": 3.4 * NS}
 
 
-def stage_bench(slow_stop_buffer=0.0):
-    """The stage deck with equal stages; each output rises, each TAP falls."""
-    bench = Bench(6 * NS)
-    for side in model.SIDES:
-        pin = f"v({side}1)"
-        bench.pulse(pin, LAUNCH[side], 5.5 * NS)
-        buffer = 200 * PS + (slow_stop_buffer if side == "stop" else 0.0)
-        tap, drive, latch = ((START_TAP, START_DRIVE, START_LATCH) if side == "start"
-                             else (STOP_TAP, STOP_DRIVE, STOP_LATCH))
-        for line in model.LINES:
-            letter = "s" if side == "start" else "p"
-            time = LAUNCH[side] + buffer + line * PS
-            bench.pulse(f"v(f1l{line}{letter}0)", time, 5.5 * NS)
-            for stage in model.CHAINS[line]:
-                before, tap_name, after, latch_name = model._nodes(line, stage, side)
-                bench[tap_name].to(0.8 * NS, bench.vdd, slew=0.2 * NS)
-                bench[tap_name].to(time + tap, 0.0)
-                bench.pulse(latch_name, time + tap + latch, 5.5 * NS)
-                time += tap + drive
-                bench.pulse(after, time, 5.5 * NS)
+def deck_waves(layout, extracted=False, stop_buffer=0.0):
+    """Waves of a deck whose places all have the delays above; each output
+    rises and each TAP falls."""
+    bench = Bench(8 * NS)
+    for side, pin in layout["pins"].items():
+        bench.pulse(pin, LAUNCH[side], 7.5 * NS)
+    rises, falls = {}, {}
+    for key, (side, outputs) in layout["buffers"].items():
+        for index, output in enumerate(outputs):
+            delay = 200 * PS + index * PS + (stop_buffer if side == "stop" else 0.0)
+            rises[output] = LAUNCH[side] + delay
+            bench.pulse(output, rises[output], 7.5 * NS)
+    for side, delays in (("start", START), ("stop", STOP)):
+        for key, nodes in layout[side].items():
+            falls[key] = rises[nodes[0]] + delays[0]
+            bench[nodes[1]].to(0.8 * NS, bench.vdd, slew=0.2 * NS).to(falls[key], 0.0)
+            rises[nodes[2]] = falls[key] + delays[1]
+            bench.pulse(nodes[2], rises[nodes[2]], 7.5 * NS)
+            if side == "start":
+                bench.pulse(nodes[3][-1 if extracted else 0], falls[key] + delays[2], 7.5 * NS)
+    for key, (tap, latch) in layout["latch"].items():
+        bench.pulse(latch[-1 if extracted else 0], falls[tap] + STOP_LATCH, 7.5 * NS)
     return bench
 
 
-def test_stage_delays_from_waves(tmp_path):
-    stage_bench(slow_stop_buffer=3 * PS).write(tmp_path / "waves.raw")
-    found = model.stage_delays(raw.read(tmp_path / "waves.raw"))
-    tap, drive, latch = found["segments"]["l2_2_start"]
-    assert tap == pytest.approx(START_TAP, abs=0.01 * PS)
-    assert drive == pytest.approx(START_DRIVE, abs=0.01 * PS)
-    assert latch == pytest.approx(START_LATCH, abs=0.01 * PS)
-    tap, drive, latch = found["segments"]["l0_4_stop"]
-    assert latch == pytest.approx(STOP_LATCH, abs=0.01 * PS)
-    assert tap == pytest.approx(STOP_TAP, abs=0.01 * PS)
-    assert drive == pytest.approx(STOP_DRIVE, abs=0.01 * PS)
-    assert sorted(found["segments"]) == sorted(f"{key}_{side}" for key in places()
-                                               for side in model.SIDES)
+@pytest.mark.parametrize("extracted", [False, True])
+def test_stage_delays_from_waves(tmp_path, extracted):
+    layout = model.stage_layout()
+    deck_waves(layout, extracted, stop_buffer=3 * PS).write(tmp_path / "waves.raw")
+    found = model.delays(raw.read(tmp_path / "waves.raw"), layout)
+    for key in ("0_1", "0_8", "0_9", "2_2", "4_1"):
+        assert found["start"][key] == pytest.approx(START, abs=0.01 * PS)
+    for key in ("a_1", "a_8", "a_9", "b_2"):
+        assert found["stop"][key] == pytest.approx(STOP, abs=0.01 * PS)
+    assert found["latch"]["a_5_1"] == pytest.approx(STOP_LATCH, abs=0.01 * PS)
     assert found["buffers"]["start"][4] == pytest.approx(204 * PS, abs=0.01 * PS)
     assert found["buffers"]["stop"][0] == pytest.approx(203 * PS, abs=0.01 * PS)
-    assert found["segments"]["l4_1_stop"][1] == pytest.approx(STOP_DRIVE, abs=0.01 * PS)
+    assert sorted(found["latch"]) == sorted(model.latch_key(*place)
+                                            for place in model.start_places())
+
+
+def test_copies_decks_from_waves(tmp_path):
+    for index, layout in enumerate((model.section_copies_layout(), model.line_copies_layout())):
+        deck_waves(layout).write(tmp_path / f"waves{index}.raw")
+        found = model.delays(raw.read(tmp_path / f"waves{index}.raw"), layout)
+        assert all(values == pytest.approx(START, abs=0.01 * PS)
+                   for values in found["start"].values())
+    assert sorted(found["stop"]) == ["a:b_1", "a:b_2", "b:b_1", "b:b_2", "c:b_1", "c:b_2"]
+    assert found["latch"]["b:b_2_3"] == pytest.approx(STOP_LATCH, abs=0.01 * PS)
 
 
 def test_record_in_ps(tmp_path):
-    stage_bench().write(tmp_path / "waves.raw")
-    kept = model.record(model.stage_delays(raw.read(tmp_path / "waves.raw")), [0.5, -0.5])
-    assert kept["segments"]["l1_5_start"][0] == pytest.approx(100, abs=0.01)
+    layout = model.stage_layout()
+    deck_waves(layout).write(tmp_path / "waves.raw")
+    kept = model.record(model.delays(raw.read(tmp_path / "waves.raw"), layout))
+    assert kept["start"]["1_5"] == pytest.approx([100, 30, 22], abs=0.01)
+    assert kept["latch"]["b_2_3"] == pytest.approx([15], abs=0.01)
     assert kept["buffers"]["stop"][1] == pytest.approx(201, abs=0.01)
-    assert kept["offsets"] == [0.5, -0.5]
 
 
-@pytest.mark.parametrize("line, stage, name", [
-    (0, 2, "l0_drawn_second"), (0, 8, "l0_drawn"), (0, 9, "l0_stage9"), (0, 16, "l0_stage16"),
-    (1, 8, "l1_stage8"), (2, 4, "l2_stage4"), (3, 2, "l3_second"), (4, 1, "l4_first"),
-])
-def test_stage_classes_of_the_chains(line, stage, name):
-    assert model.stage_class(line, stage) == name
-
-
-def test_stage_wave_missing_fails(tmp_path):
-    bench = stage_bench()
-    del bench.waves["v(x1l3n2.ys)"]
+@pytest.mark.parametrize("vector", ["v(x3_2.ys)", "v(ypb2)", "v(xsection.xa4.rd)"])
+def test_stage_wave_missing_fails(tmp_path, vector):
+    layout = model.stage_layout()
+    bench = deck_waves(layout)
+    del bench.waves[vector]
     bench.write(tmp_path / "waves.raw")
     with pytest.raises(MeasureError):
-        model.stage_delays(raw.read(tmp_path / "waves.raw"))
+        model.delays(raw.read(tmp_path / "waves.raw"), layout)
+
+
+def test_tap_that_never_falls_fails(tmp_path):
+    layout = model.stage_layout()
+    bench = deck_waves(layout)
+    bench.waves["v(pa12)"] = Wave(0.0)
+    bench.write(tmp_path / "waves.raw")
+    with pytest.raises(MeasureError, match="pa12"):
+        model.delays(raw.read(tmp_path / "waves.raw"), layout)
+
+
+# ==============================================================================
+# Instances
+# ==============================================================================
+
+def instance(dnl=0.1, inl=0.2, missing=0, histogram=0.05, lsb=20.0):
+    return {"dnl_lsb": dnl, "inl_lsb": inl, "missing_codes": missing,
+            "histogram_error_lsb": histogram, "lsb_ps": lsb}
+
+
+@pytest.mark.parametrize("order", [(3, 7), (7, 3)])
+def test_worst_instance_in_both_orders(order):
+    found = {seed: instance() for seed in range(1, 11)}
+    found[order[0]] = instance(dnl=0.7, inl=0.3, lsb=22.0)
+    found[order[1]] = instance(dnl=0.4, inl=0.9, missing=1, histogram=0.12, lsb=18.0)
+    figures = dict(model.worst(found))
+    assert figures["dnl_lsb"] == 0.7 and figures["dnl_instance"] == order[0]
+    assert figures["inl_lsb"] == 0.9 and figures["inl_instance"] == order[1]
+    assert figures["missing_codes"] == 1 and figures["missing_codes_instance"] == order[1]
+    assert figures["histogram_error_lsb"] == 0.12
+    assert figures["histogram_error_instance"] == order[1]
+    assert figures["code_width_ps"] == pytest.approx(20.0)
+
+
+def test_tie_names_the_lowest_seed():
+    found = {seed: instance() for seed in (4, 2, 9)}
+    assert dict(model.worst(found))["dnl_instance"] == 2
+    assert dict(model.worst(found))["missing_codes_instance"] == 2
+
+
+@pytest.mark.parametrize("broken", [{}, {"dnl_lsb": math.nan}, {"lsb_ps": None}])
+def test_garbled_instance_fails(broken):
+    found = {1: instance(), 2: {**instance(), **broken}}
+    if not broken:
+        found[2] = {}
+    with pytest.raises(MeasureError):
+        model.worst(found)
+
+
+def test_no_instance_fails():
+    with pytest.raises(MeasureError):
+        model.worst({})
 
 
 # ==============================================================================
