@@ -27,10 +27,20 @@ xdrvp pin src vdrv 0 sg13g2_inv_2
 
 xrails vps rl vdd vdl_rail
 xrailp vpp rl vdd vdl_rail
-xa sin pin sa pa tsa tra vps vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-xb sa pa sb pb tsb trb vps vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-xc sb pb sc pc tsc trc vps vpp rl vdd 0 vdl_stage capw={mim_l0_later}
-xd sc pc sd pd vps vpp rl vdd 0 vdl_dummy
+xa sin sa ypa tsa tra vps rl vdd 0 vdl_start_a capw={mim_l0_later}
+xb sa sb ypb tsb trb vps rl vdd 0 vdl_start_a capw={mim_l0_later}
+xc sb sc ypc tsc trc vps rl vdd 0 vdl_start_a capw={mim_l0_later}
+xd sc sd vps rl vdd 0 vdl_end_start
+xpa pin pa ypa vpp rl vdd 0 vdl_stop
+xpb pa pb ypb vpp rl vdd 0 vdl_stop
+xpc pb pc ypc vpp rl vdd 0 vdl_stop
+xpd pc pd vpp rl vdd 0 vdl_end_stop
+xdpa1 ypa vdd 0 arbiter_dummy
+xdpa2 ypa vdd 0 arbiter_dummy
+xdpb1 ypb vdd 0 arbiter_dummy
+xdpb2 ypb vdd 0 arbiter_dummy
+xdpc1 ypc vdd 0 arbiter_dummy
+xdpc2 ypc vdd 0 arbiter_dummy
 
 * ==============================================================================
 * DC-held segments for .noise, each with its next resistor and its arbiter
@@ -72,8 +82,8 @@ meas tran tap_s_high when v(xb.ys)=$&high fall=1 td=2.5n
 meas tran tap_s_low when v(xb.ys)=$&low fall=1 td=2.5n
 meas tran out_s_low when v(sb)=$&low rise=1 td=2.5n
 meas tran out_s_high when v(sb)=$&high rise=1 td=2.5n
-meas tran tap_p_high when v(xb.yp)=$&high fall=1 td=2.5n
-meas tran tap_p_low when v(xb.yp)=$&low fall=1 td=2.5n
+meas tran tap_p_high when v(ypb)=$&high fall=1 td=2.5n
+meas tran tap_p_low when v(ypb)=$&low fall=1 td=2.5n
 meas tran out_p_low when v(pb)=$&low rise=1 td=2.5n
 meas tran out_p_high when v(pb)=$&high rise=1 td=2.5n
 let rise_s = 0.2 * level / (tap_s_low - tap_s_high)

@@ -66,11 +66,61 @@ xdrvrl    rl    rb       vdrv 0 sg13g2_inv_16
 xdut start stop rb rl g0 g1 g2 g3 g4 vdd 0 lines_dut
 
 * ==============================================================================
+* Schematic stop line A, for the shift of lines 1 and 2
+* ==============================================================================
+
+* Stages 1 to 8 of stop line A built from the schematic segment of stages 9
+* to 16, with its estimated wire loads and three arbiter inputs on every tap,
+* driven from a stop pin and buffer of their own. Lines 1 and 2 would meet
+* these taps in the all-schematic lines.
+xdrvstopref stopref stopsrc vdrv 0 sg13g2_inv_2
+xbufref stopref rb refa refspare1 refspare2 refspare3 refspare4 vdd 0 edge_buffer
+xrefspare1 refspare1 rl vdd 0 vdl_spare
+xrefspare2 refspare2 rl vdd 0 vdl_spare
+xrefspare3 refspare3 rl vdd 0 vdl_spare
+xrefspare4 refspare4 rl vdd 0 vdl_spare
+xrailref vpref rl vdd vdl_rail
+xref1 refa ref1 yref1 vpref rl vdd 0 vdl_stop
+xref2 ref1 ref2 yref2 vpref rl vdd 0 vdl_stop
+xref3 ref2 ref3 yref3 vpref rl vdd 0 vdl_stop
+xref4 ref3 ref4 yref4 vpref rl vdd 0 vdl_stop
+xref5 ref4 ref5 yref5 vpref rl vdd 0 vdl_stop
+xref6 ref5 ref6 yref6 vpref rl vdd 0 vdl_stop
+xref7 ref6 ref7 yref7 vpref rl vdd 0 vdl_stop
+xref8 ref7 ref8 yref8 vpref rl vdd 0 vdl_stop
+xrefend ref8 refend vpref rl vdd 0 vdl_end_stop
+xdref1a yref1 vdd 0 arbiter_dummy
+xdref1b yref1 vdd 0 arbiter_dummy
+xdref1c yref1 vdd 0 arbiter_dummy
+xdref2a yref2 vdd 0 arbiter_dummy
+xdref2b yref2 vdd 0 arbiter_dummy
+xdref2c yref2 vdd 0 arbiter_dummy
+xdref3a yref3 vdd 0 arbiter_dummy
+xdref3b yref3 vdd 0 arbiter_dummy
+xdref3c yref3 vdd 0 arbiter_dummy
+xdref4a yref4 vdd 0 arbiter_dummy
+xdref4b yref4 vdd 0 arbiter_dummy
+xdref4c yref4 vdd 0 arbiter_dummy
+xdref5a yref5 vdd 0 arbiter_dummy
+xdref5b yref5 vdd 0 arbiter_dummy
+xdref5c yref5 vdd 0 arbiter_dummy
+xdref6a yref6 vdd 0 arbiter_dummy
+xdref6b yref6 vdd 0 arbiter_dummy
+xdref6c yref6 vdd 0 arbiter_dummy
+xdref7a yref7 vdd 0 arbiter_dummy
+xdref7b yref7 vdd 0 arbiter_dummy
+xdref7c yref7 vdd 0 arbiter_dummy
+xdref8a yref8 vdd 0 arbiter_dummy
+xdref8b yref8 vdd 0 arbiter_dummy
+xdref8c yref8 vdd 0 arbiter_dummy
+
+* ==============================================================================
 * Run
 * ==============================================================================
 
 * saved vectors
-.save v(vdd) v(start) v(stop) v(rb)
+.save v(vdd) v(start) v(stop) v(rb) v(refa)
++ v(ref1) v(ref2) v(ref3) v(ref4) v(ref5) v(ref6) v(ref7) v(ref8)
 + v(xdut.start_line0) v(xdut.stop_linea) v(xdut.xgroupa.xsection.s1) v(xdut.xgroupa.xsection.p1)
 + v(xdut.xgroupa.xsection.s2) v(xdut.xgroupa.xsection.p2) v(xdut.xgroupa.xsection.s3)
 + v(xdut.xgroupa.xsection.p3) v(xdut.xgroupa.xsection.s4) v(xdut.xgroupa.xsection.p4)

@@ -18,18 +18,15 @@ gadvin power_budget: energy of each block over four conversions
 
 * Each block draws from the macro supply through its own branch, kept at the
 * top level of the deck.
-vline0    vdd vdd_line0 0
-vline1    vdd vdd_line1 0
-vline2    vdd vdd_line2 0
-vline3    vdd vdd_line3 0
-vline4    vdd vdd_line4 0
+vgroupa   vdd vdd_groupa 0
+vgroupb   vdd vdd_groupb 0
 vstartbuf vdd vdd_start 0
 vstopbuf  vdd vdd_stop  0
 vreset    vdd vdd_reset 0
 vlogic    vdd vdd_logic 0
 
 xdut start stop rst clk code0 code1 code2 code3 code4 valid
-+ vdd_line0 vdd_line1 vdd_line2 vdd_line3 vdd_line4 vdd_start vdd_stop vdd_reset vdd_logic 0
++ vdd_groupa vdd_groupb vdd_start vdd_stop vdd_reset vdd_logic 0
 + gadvin_core_supplies
 
 * ==============================================================================
@@ -37,7 +34,7 @@ xdut start stop rst clk code0 code1 code2 code3 code4 valid
 * ==============================================================================
 
 .save v(vdd) v(clk) v(start) i(vmacro)
-+ i(vline0) i(vline1) i(vline2) i(vline3) i(vline4)
++ i(vgroupa) i(vgroupb)
 + i(vstartbuf) i(vstopbuf) i(vreset) i(vlogic)
 
 .control

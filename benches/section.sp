@@ -7,6 +7,7 @@ gadvin section: stage-4 delta of the drawn 40 ps section
 .include $ROOT/build/cells/segment_start.spice
 .include $ROOT/build/cells/segment_stop.spice
 .include $ROOT/build/cells/arbiter.spice
+.include $ROOT/build/cells/arbiter_dummy.spice
 .include $ROOT/spice/vdl_line.spice
 
 * supplies, on from the operating point
@@ -28,10 +29,40 @@ xdrvrl rl rb vdrv 0 sg13g2_inv_16
 
 * section, and its next stage on rails of its own
 xsec sin pin sout pout ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8
-+ tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 rl vdd 0 line40_section
++ tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 rl vdd 0 line40_section
 xrails nextvps rl vdd vdl_rail
 xrailp nextvpp rl vdd vdl_rail
-xnext sout pout nexts nextp tsn trn nextvps nextvpp rl vdd 0 vdl_stage capw=4.440u
+xnexts sout nexts tpn tsn trn nextvps rl vdd 0 vdl_start_a capw={mim_l0_later}
+xnextp pout nextp tpn nextvpp rl vdd 0 vdl_stop
+xdtpna tpn vdd 0 arbiter_dummy
+xdtpnb tpn vdd 0 arbiter_dummy
+
+* Stop taps loaded as in the core, where the arbiters of lines 1 and 2 sit;
+* dummy inputs stand in for them here.
+xctp1  tp1 0 cparasitic C={wire_section_tap}
+xdtp1a tp1 vdd 0 arbiter_dummy
+xdtp1b tp1 vdd 0 arbiter_dummy
+xctp2  tp2 0 cparasitic C={wire_section_tap}
+xdtp2a tp2 vdd 0 arbiter_dummy
+xdtp2b tp2 vdd 0 arbiter_dummy
+xctp3  tp3 0 cparasitic C={wire_section_tap}
+xdtp3a tp3 vdd 0 arbiter_dummy
+xdtp3b tp3 vdd 0 arbiter_dummy
+xctp4  tp4 0 cparasitic C={wire_section_tap}
+xdtp4a tp4 vdd 0 arbiter_dummy
+xdtp4b tp4 vdd 0 arbiter_dummy
+xctp5  tp5 0 cparasitic C={wire_section_tap}
+xdtp5a tp5 vdd 0 arbiter_dummy
+xdtp5b tp5 vdd 0 arbiter_dummy
+xctp6  tp6 0 cparasitic C={wire_section_tap}
+xdtp6a tp6 vdd 0 arbiter_dummy
+xdtp6b tp6 vdd 0 arbiter_dummy
+xctp7  tp7 0 cparasitic C={wire_section_tap}
+xdtp7a tp7 vdd 0 arbiter_dummy
+xdtp7b tp7 vdd 0 arbiter_dummy
+xctp8  tp8 0 cparasitic C={wire_section_tap}
+xdtp8a tp8 vdd 0 arbiter_dummy
+xdtp8b tp8 vdd 0 arbiter_dummy
 
 * parity-gate inputs on the arbiter outputs
 xlts1 lts1 ts1 vdd 0 sg13g2_inv_1

@@ -22,22 +22,26 @@ vrbsrc rbsrc 0 0
 xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
 xdrvrl rl rb vdrv 0 sg13g2_inv_16
 
-* line 3 with the parity-gate inputs as load
-xline3 sin pin ts1 ts2 tr1 tr2 rl vdd 0 vdl_line3
-xlts1 lts1 ts1 vdd 0 sg13g2_inv_1
-xlts2 lts2 ts2 vdd 0 sg13g2_inv_1
-xltr1 ltr1 tr1 vdd 0 sg13g2_inv_1
-xltr2 ltr2 tr2 vdd 0 sg13g2_inv_1
+* group B with the parity-gate inputs as load; line 4 starts with line 3
+* from a driver of its own
+xdrvs4 sin4 src vdrv 0 sg13g2_inv_2
+xgroupb sin sin4 pin ts1 ts2 ts41 tr1 tr2 tr41 rl vdd 0 vdl_group_b
+xlts1  lts1  ts1  vdd 0 sg13g2_inv_1
+xlts2  lts2  ts2  vdd 0 sg13g2_inv_1
+xlts41 lts41 ts41 vdd 0 sg13g2_inv_1
+xltr1  ltr1  tr1  vdd 0 sg13g2_inv_1
+xltr2  ltr2  tr2  vdd 0 sg13g2_inv_1
+xltr41 ltr41 tr41 vdd 0 sg13g2_inv_1
 
 * stage 2 delta
-.meas tran start1 when v(xline3.s1)='vdd/2' rise=1 td=0.1n
-.meas tran start2 when v(xline3.s2)='vdd/2' rise=1 td=0.1n
-.meas tran stop1  when v(xline3.p1)='vdd/2' rise=1 td=0.1n
-.meas tran stop2  when v(xline3.p2)='vdd/2' rise=1 td=0.1n
+.meas tran start1 when v(xgroupb.s3_1)='vdd/2' rise=1 td=0.1n
+.meas tran start2 when v(xgroupb.s3_2)='vdd/2' rise=1 td=0.1n
+.meas tran stop1  when v(xgroupb.pb1)='vdd/2' rise=1 td=0.1n
+.meas tran stop2  when v(xgroupb.pb2)='vdd/2' rise=1 td=0.1n
 .meas tran resolution_ps param='((start2-start1)-(stop2-stop1))*1e12'
 
 * saved vectors
-.save v(xline3.s1) v(xline3.s2) v(xline3.p1) v(xline3.p2)
+.save v(xgroupb.s3_1) v(xgroupb.s3_2) v(xgroupb.pb1) v(xgroupb.pb2)
 
 * level at which an edge has passed
 .csparam edge_level = {0.9 * vdd}
@@ -50,7 +54,7 @@ set num_threads=1
 * and every step up to the end is the one of the whole run. The measurements
 * run on the stopped analysis. Batch mode would run them again at the end of
 * the script and print the param measurements as failed, so quit ends it.
-stop when time > 0.23n when v(xline3.s2) > $&edge_level when v(xline3.p2) > $&edge_level
+stop when time > 0.23n when v(xgroupb.s3_2) > $&edge_level when v(xgroupb.pb2) > $&edge_level
 tran 10p 7n
 quit
 .endc

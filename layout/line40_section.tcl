@@ -8,10 +8,10 @@
 
 # MIM side of the start stages, as in the section's schematic
 array set mim_side {
-    1      2.850
-    2      4.405
-    later  4.390
-    dummy  4.390
+    1      2.750
+    2      4.530
+    later  4.255
+    dummy  4.255
 }
 
 # devices: type, w of a finger, l, fingers
@@ -112,6 +112,23 @@ set arbiter_p {
     latch_qb    latch_p      8.10  1  upper  rail  0
     output_p    output_p     9.30  1  none   rail  1
 }
+
+# Arbiter input as a tap load: the S-side input stage drawn again, its latch
+# pair an inverter on the rails. Two fit in a column, both upright.
+set dummy_step      7.775   ;# half the pitch
+set band_gap        1.00    ;# arbiter VDD to the dummy band's VSS, for NW.d
+set dummy_link      5.85    ;# tap link on Metal4, above the SD spine
+set dummy_n {
+    input_n     input_n      4.10  1  upper  rail  0
+    load_n      latch_n      6.75  1  upper  rail  0
+}
+set dummy_p {
+    input_p     input_p      1.80  4  upper  rail  0
+    load_p      latch_p      6.90  1  upper  rail  0
+}
+
+# stop tap: Metal5 port
+set tap_port        5.85    ;# below the middle
 
 # section
 set stages         10       ;# a dummy at each end
@@ -426,16 +443,40 @@ wire m4 $x_qb $cross $x_q $cross
 wire m4 $x_q $cross $x_q -$cross
 
 # ==============================================================================
+# Arbiter input dummy
+# ==============================================================================
+
+load arbiter_dummy
+row $n_edge -1 0 $dummy_n
+row $arbiter_p_edge 1 $arbiter_top $dummy_p
+spine $x_tap $gate_n $arbiter_top {input_p gate input_n gate}
+spine $x_sd $gate_n $gate_p {load_p gate input_p drain load_n gate}
+straps
+
+# two to a column, on rails and taps drawn as the arbiter's
+load dummy_pair
+rect nwell 0 [expr {$arbiter_p_edge - $well_surround}] $pitch [expr {$arbiter_top + $well_margin}]
+supply 0 $pitch substrate
+supply $arbiter_top $pitch well
+place arbiter_dummy 0 0
+place arbiter_dummy $dummy_step 0
+via $x_tap $dummy_link 3 4
+via [expr {$x_tap + $dummy_step}] $dummy_link 3 4
+wire m4 $x_tap $dummy_link [expr {$x_tap + $dummy_step}] $dummy_link
+
+# ==============================================================================
 # Section
 # ==============================================================================
 
 load line40_section
-set y_start $arbiter_top
+set y_stop [expr {-$arbiter_top}]
+set y_band [expr {$arbiter_top + $band_gap}]
+set y_start [expr {$y_band + $arbiter_top}]
 set x_end [expr {$end_x - 2 * $end_step}]
 set width [expr {$stages * $pitch}]
 
-foreach row_sign {1 -1} {
-    set base [expr {$row_sign * $y_start}]
+# segment rows, the stop row mirrored under the arbiters
+foreach row_sign {1 -1} base [list $y_start $y_stop] {
     for {set j 0} {$j < $stages} {incr j} {
         set x0 [expr {$j * $pitch}]
         if {$row_sign > 0} {
@@ -458,40 +499,62 @@ foreach row_sign {1 -1} {
         }
     }
 }
-for {set j 1} {$j < $stages - 1} {incr j} { place arbiter [expr {$j * $pitch}] 0 }
 
-# rails past the dummies, and the straps that join the two rows
-set y_vss_top [expr {$y_start + $vss}]
-set y_rl_top [expr {$y_start + $y_rl}]
-rect m1 $x_end [expr {-$rail / 2}] $width [expr {$rail / 2}]
-foreach sign {1 -1} {
-    set y_rail [expr {$sign * $y_vss_top}]
+# Arbiters, with two dummy inputs between each arbiter and its start tap.
+# The dummies stand for the arbiters of lines 1 and 2 on the stop tap, which
+# the level above reaches through the port with their wire and input wiring.
+set y_port [expr {-$tap_port}]
+for {set j 1} {$j < $stages - 1} {incr j} {
+    set x0 [expr {$j * $pitch}]
+    set x [expr {$x0 + $x_tap}]
+    place arbiter $x0 0
+    place dummy_pair $x0 $y_band
+    wire m3 $x $arbiter_top $x [expr {$y_band + $gate_n}]
+
+    via $x $y_port 3 5
+    square m5 $x $y_port $pad
+}
+
+# rails past the dummies, and the straps that join the rows
+set y_vss_start [expr {$y_start + $vss}]
+set y_vss_stop [expr {$y_stop - $vss}]
+set y_rl_start [expr {$y_start + $y_rl}]
+set y_rl_stop [expr {$y_stop - $y_rl}]
+foreach y_rail [list 0 $arbiter_top $y_band] x2 [list $width $pitch $pitch] {
+    rect m1 $x_end [expr {$y_rail - $rail / 2}] $x2 [expr {$y_rail + $rail / 2}]
+}
+foreach y_rail [list $y_vss_start $y_vss_stop] {
     rect m1 [expr {min($x_end, $x_in - $pad)}] [expr {$y_rail - $rail / 2}] 0 [expr {$y_rail + $rail / 2}]
-    set y_rail [expr {$sign * $y_start}]
+}
+foreach y_rail [list $y_start $y_stop] {
     rect m1 $x_end [expr {$y_rail - $rail / 2}] 0 [expr {$y_rail + $rail / 2}]
-    wire m4 $x_end [expr {$sign * $y_rl_top}] 0 [expr {$sign * $y_rl_top}]
+}
+foreach y_rail [list $y_rl_start $y_rl_stop] {
+    wire m4 $x_end $y_rail 0 $y_rail
 }
 set x_vss $end_x
 set x_vdd [expr {$end_x - $end_step}]
 set x_rl_strap [expr {$end_x - 2 * $end_step}]
-wire m2 $x_vss -$y_vss_top $x_vss $y_vss_top
-foreach y_rail [list -$y_vss_top 0 $y_vss_top] { via $x_vss $y_rail 1 2 }
-wire m2 $x_vdd -$y_start $x_vdd $y_start
-foreach y_rail [list -$y_start $y_start] { via $x_vdd $y_rail 1 2 }
-wire m3 $x_rl_strap -$y_rl_top $x_rl_strap $y_rl_top
-foreach y_rail [list -$y_rl_top $y_rl_top] { via $x_rl_strap $y_rail 3 4 }
+wire m2 $x_vss $y_vss_stop $x_vss $y_vss_start
+foreach y_rail [list $y_vss_stop 0 $y_band $y_vss_start] { via $x_vss $y_rail 1 2 }
+wire m2 $x_vdd $y_stop $x_vdd $y_start
+foreach y_rail [list $y_stop $arbiter_top $y_start] { via $x_vdd $y_rail 1 2 }
+wire m3 $x_rl_strap $y_rl_stop $x_rl_strap $y_rl_start
+foreach y_rail [list $y_rl_stop $y_rl_start] { via $x_rl_strap $y_rail 3 4 }
 
 # ports
-set y_sin [expr {$y_start + $y_in}]
-set y_out [expr {$y_start + $link}]
+set x_sin [expr {$pitch + $x_in}]
+set x_sout [expr {($stages - 2) * $pitch + $x_link + $track}]
 set y_output [expr {($y(lower) + $y(upper)) / 2}]
-pin SIN m2 [expr {$pitch + $x_in}] $y_sin
-pin PIN m2 [expr {$pitch + $x_in}] -$y_sin
-pin SOUT m2 [expr {($stages - 2) * $pitch + $x_link + $track}] $y_out
-pin POUT m2 [expr {($stages - 2) * $pitch + $x_link + $track}] -$y_out
+pin SIN m2 $x_sin [expr {$y_start + $y_in}]
+pin PIN m2 $x_sin [expr {$y_stop - $y_in}]
+pin SOUT m2 $x_sout [expr {$y_start + $link}]
+pin POUT m2 $x_sout [expr {$y_stop - $link}]
 for {set j 1} {$j < $stages - 1} {incr j} {
-    pin TS$j m2 [expr {$j * $pitch + $x_out}] $y_output
-    pin TR$j m2 [expr {$j * $pitch + $x_out}] -$y_output
+    set x0 [expr {$j * $pitch}]
+    pin TS$j m2 [expr {$x0 + $x_out}] $y_output
+    pin TR$j m2 [expr {$x0 + $x_out}] -$y_output
+    pin TP$j m5 [expr {$x0 + $x_tap}] $y_port
 }
 pin VSS m2 $x_vss 0
 pin VDD m2 $x_vdd 0

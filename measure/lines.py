@@ -4,10 +4,15 @@
 
 import os
 import sys
-from pathlib import Path
 
-from measure import MeasureError, cli, names, shared, taps
+from measure import MeasureError, cli, names, taps
 from measure.edges import Signals, ns
+from model import agreement
+
+# thresholds of lines 1 and 2 whose stop taps lie in the drawn section, and
+# the stages of its schematic copy in the deck
+SHIFTED          = (26, 28, 30)
+REFERENCE_STAGES = 8
 
 # launch classes by interval at the pins
 TOGETHER = 100e-12
@@ -60,8 +65,39 @@ def thresholds(signals):
     return found, skew, start_won, stop_won
 
 
+def reference_tap(stage):
+    """Tap of the schematic copy of stop line A's stages 1 to 8."""
+    if not 0 <= stage <= REFERENCE_STAGES:
+        raise ValueError(f"the schematic stop line has no tap {stage}")
+    return "v(refa)" if stage == 0 else f"v(ref{stage})"
+
+
+def shifts(signals):
+    """Shift of thresholds 26, 28 and 30 against the all-schematic lines: the
+    delay of the drawn stop stages ahead of each less that of the schematic
+    copy, taken as the thresholds take their deltas."""
+    slower = []
+    for window in launches(signals):
+        rises = {}
+        for stage in range(REFERENCE_STAGES + 1):
+            rises[stage] = (signals.first_rise(names.stop_tap(0, stage), *window)
+                            - signals.first_rise(reference_tap(stage), *window))
+        slower.append({stage: rises[stage] - rises[stage - 1]
+                       for stage in range(1, REFERENCE_STAGES + 1)})
+    stop_won, start_won = slower
+
+    found = []
+    for n in SHIFTED:
+        line, stage = names.threshold_stage(n)
+        delay = (sum(start_won[earlier] for earlier in range(1, stage))
+                 + (start_won[stage] + stop_won[stage]) / 2)
+        found.append((f"shift_t{n}_ps", -delay))
+    return found
+
+
 def measure(waves):
-    found, skew, start_won, stop_won = thresholds(Signals(waves))
+    signals = Signals(waves)
+    found, skew, start_won, stop_won = thresholds(signals)
     ordered = taps.by_number(found)
     spacing = min(later - earlier for earlier, later in zip(ordered, ordered[1:]))
     shift = max(abs(start_won[stage] - stop_won[stage]) for stage in names.stages())
@@ -71,21 +107,8 @@ def measure(waves):
                ("win_shift_ps",   shift * 1e12),
                ("dnl_lsb",        dnl),
                ("inl_lsb",        inl)]
+    figures += [(name, value * 1e12) for name, value in shifts(signals)]
     return taps.threshold_table(found, skew), figures
-
-
-def share(figures, environ):
-    """Keeps the code width of a run without mismatch for the model bench's
-    comparison, which then need not run the same deck again. A run that
-    cannot keep it says so and leaves its own figures as they are."""
-    folder = environ.get("SIGNOFF_DIR")
-    if not folder or environ.get("SIGNOFF_SEED"):
-        return
-    try:
-        header = shared.header_of_run((Path(folder) / "run.sp").read_text())
-        shared.publish(shared.lines_path(header), {"code_width_ps": dict(figures)["code_width_ps"]})
-    except (OSError, MeasureError, KeyError) as error:
-        print(f"lines: the code width is not kept for the model bench ({error})", file=sys.stderr)
 
 
 def main():
@@ -97,9 +120,11 @@ def main():
         return table, figures
 
     status = cli.run("lines", measured)
-    if status == 0:
-        share(kept, os.environ)
-    return status
+    if status != 0:
+        return status
+    # the model's decks take a minute; the lines' figures are out before them
+    sys.stdout.flush()
+    return agreement.main(dict(kept), os.environ)
 
 
 if __name__ == "__main__":

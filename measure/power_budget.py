@@ -11,11 +11,8 @@ from measure.edges import Signals, ns
 
 # block and the branch that feeds it, in table order
 BRANCHES = (
-    ("line0",        "i(vline0)"),
-    ("line1",        "i(vline1)"),
-    ("line2",        "i(vline2)"),
-    ("line3",        "i(vline3)"),
-    ("line4",        "i(vline4)"),
+    ("group_a",      "i(vgroupa)"),
+    ("group_b",      "i(vgroupb)"),
     ("start_buffer", "i(vstartbuf)"),
     ("stop_buffer",  "i(vstopbuf)"),
     ("reset_driver", "i(vreset)"),

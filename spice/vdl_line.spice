@@ -28,22 +28,33 @@
 * MIM sizes
 * ==============================================================================
 
-.param mim_l0_later  = 4.515u
-.param mim_l1_first  = 4.485u  mim_l1_second = 6.680u  mim_l1_later = 6.545u
-.param mim_l2_first  = 6.675u  mim_l2_second = 9.785u  mim_l2_later = 9.610u
-.param mim_l3_first  = 10.430u mim_l3_second = 15.325u
-.param mim_l4_first  = 15.555u
+.param mim_l0_later  = 4.400u
+.param mim_l1_first  = 4.300u  mim_l1_second = 6.295u  mim_l1_later = 6.325u
+.param mim_l2_first  = 6.395u  mim_l2_second = 9.365u  mim_l2_later = 9.375u
+.param mim_l3_first  = 10.210u mim_l3_second = 15.085u
+.param mim_l4_first  = 15.290u
 
 * receiver length of lines 3 and 4
 .param rec_long = 0.45u
+
+* Tap wiring that the group levels and the model's decks share: a tap of
+* group B with its two arbiter inputs, and a stop tap of the section outside
+* it, with the wiring of the arbiter inputs of lines 1 and 2.
+.param wire_tap_b       = 7.4f
+.param wire_section_tap = 2.4f
 
 * ==============================================================================
 * Segments with their estimated wire loads
 * ==============================================================================
 
 * The wire loads sit here, not in the leaf cells, because the drawn section
-* takes its own from extraction. A tap of group A runs past three arbiter
-* inputs and one of group B past two, 1 fF each.
+* takes its own from extraction. Each is half its net's total in the section's
+* extraction (stage 4: MIM node 7.7 fF with the MIM's top plate and 6.3 fF
+* without, OUT 8.9 fF, a tap with three arbiter inputs 17.2 fF, of which each
+* input's own wiring is 2.4 fF). At half, chains of these segments matched the
+* extracted section's stop and start stage delays at typical within 0.4 ps;
+* at the full totals they ran 12 ps a stage slower, because the coupling in
+* the totals is partly to nets that move with them.
 
 * start segment of group A: its arbiter and two dummy inputs on the tap
 .subckt vdl_start_a SIN SOUT YP TS TR VP RL VDD VSS capw=4.4u recw=1.5u recl=0.2u
@@ -51,9 +62,9 @@ xs SIN SOUT ys xs VP RL VDD VSS segment_start capw={capw} capl={capw} recw={recw
 xa ys YP TS TR VDD VSS arbiter
 xd1 ys VDD VSS arbiter_dummy
 xd2 ys VDD VSS arbiter_dummy
-xcxs xs   VSS cparasitic C=1.5f
-xcys ys   VSS cparasitic C=3.0f
-xcos SOUT VSS cparasitic C=1.0f
+xcxs xs   VSS cparasitic C=3.85f
+xcys ys   VSS cparasitic C=8.6f
+xcos SOUT VSS cparasitic C=4.45f
 xcts TS   VSS cparasitic C=3.0f
 xctr TR   VSS cparasitic C=3.0f
 .ends vdl_start_a
@@ -63,35 +74,35 @@ xctr TR   VSS cparasitic C=3.0f
 xs SIN SOUT ys xs VP RL VDD VSS segment_start capw={capw} capl={capw} recw={recw} recl={recl}
 xa ys YP TS TR VDD VSS arbiter
 xd1 ys VDD VSS arbiter_dummy
-xcxs xs   VSS cparasitic C=1.5f
-xcys ys   VSS cparasitic C=2.0f
-xcos SOUT VSS cparasitic C=1.0f
+xcxs xs   VSS cparasitic C=3.85f
+xcys ys   VSS cparasitic C={wire_tap_b}
+xcos SOUT VSS cparasitic C=4.45f
 xcts TS   VSS cparasitic C=3.0f
 xctr TR   VSS cparasitic C=3.0f
 .ends vdl_start_b
 
 * stop segment; its tap is a port to the arbiters of the group
-.subckt vdl_stop PIN POUT YP VP RL VDD VSS recw=1.5u recl=0.2u tapc=3.0f
+.subckt vdl_stop PIN POUT YP VP RL VDD VSS recw=1.5u recl=0.2u tapc=8.6f
 xp PIN POUT YP xp VP RL VDD VSS segment_stop recw={recw} recl={recl}
-xcxp xp   VSS cparasitic C=1.0f
+xcxp xp   VSS cparasitic C=3.15f
 xcyp YP   VSS cparasitic C={tapc}
-xcop POUT VSS cparasitic C=1.0f
+xcop POUT VSS cparasitic C=4.45f
 .ends vdl_stop
 
 * Dummy segments at the end of a line, so that its last stage drives the same
 * resistor load as the others; the start one has the smallest MIM.
 .subckt vdl_end_start SIN SOUT VP RL VDD VSS recw=1.5u recl=0.2u
 xs SIN SOUT ys xs VP RL VDD VSS segment_start capw=1.14u capl=1.14u recw={recw} recl={recl}
-xcxs xs   VSS cparasitic C=1.5f
-xcys ys   VSS cparasitic C=1.0f
-xcos SOUT VSS cparasitic C=1.0f
+xcxs xs   VSS cparasitic C=3.85f
+xcys ys   VSS cparasitic C=5.0f
+xcos SOUT VSS cparasitic C=4.45f
 .ends vdl_end_start
 
 .subckt vdl_end_stop PIN POUT VP RL VDD VSS recw=1.5u recl=0.2u
 xp PIN POUT yp xp VP RL VDD VSS segment_stop recw={recw} recl={recl}
-xcxp xp   VSS cparasitic C=1.0f
-xcyp yp   VSS cparasitic C=1.0f
-xcop POUT VSS cparasitic C=1.0f
+xcxp xp   VSS cparasitic C=3.15f
+xcyp yp   VSS cparasitic C=5.0f
+xcop POUT VSS cparasitic C=4.45f
 .ends vdl_end_stop
 
 * Load of a stop buffer output that drives no line: the first stop segment's
@@ -100,9 +111,9 @@ xcop POUT VSS cparasitic C=1.0f
 * from the supply and needs no rail.
 .subckt vdl_spare IN RL VDD VSS
 xp IN out yp xp VDD RL VDD VSS segment_stop recw=1.5u recl=0.2u
-xcxp xp   VSS cparasitic C=1.0f
-xcyp yp   VSS cparasitic C=1.0f
-xcop out  VSS cparasitic C=1.0f
+xcxp xp   VSS cparasitic C=3.15f
+xcyp yp   VSS cparasitic C=5.0f
+xcop out  VSS cparasitic C=4.45f
 .ends vdl_spare
 
 * Switch of a line rail: RL opens it and every driver on the rail at once.
@@ -182,16 +193,17 @@ x2_3 s2_2 s2_3 ypa3 TS2_3 TR2_3 vps2 RL VDD VSS vdl_start_a capw={mim_l2_later}
 x2_4 s2_3 s2_4 ypa4 TS2_4 TR2_4 vps2 RL VDD VSS vdl_start_a capw={mim_l2_later}
 x2_d s2_4 s2_d vps2 RL VDD VSS vdl_end_start
 
-* Stop taps 1 to 8 carry the wire to lines 1 and 2 outside the section, and
-* a dummy input where line 2 has no stage; taps 9 to 16 carry two.
-xcypa1 ypa1 VSS cparasitic C=2.0f
-xcypa2 ypa2 VSS cparasitic C=2.0f
-xcypa3 ypa3 VSS cparasitic C=2.0f
-xcypa4 ypa4 VSS cparasitic C=2.0f
-xcypa5 ypa5 VSS cparasitic C=2.0f
-xcypa6 ypa6 VSS cparasitic C=2.0f
-xcypa7 ypa7 VSS cparasitic C=2.0f
-xcypa8 ypa8 VSS cparasitic C=2.0f
+* Stop taps 1 to 8 carry the wiring of the arbiter inputs of lines 1 and 2
+* outside the section, and a dummy input where line 2 has no stage; taps 9
+* to 16 carry two.
+xcypa1 ypa1 VSS cparasitic C={wire_section_tap}
+xcypa2 ypa2 VSS cparasitic C={wire_section_tap}
+xcypa3 ypa3 VSS cparasitic C={wire_section_tap}
+xcypa4 ypa4 VSS cparasitic C={wire_section_tap}
+xcypa5 ypa5 VSS cparasitic C={wire_section_tap}
+xcypa6 ypa6 VSS cparasitic C={wire_section_tap}
+xcypa7 ypa7 VSS cparasitic C={wire_section_tap}
+xcypa8 ypa8 VSS cparasitic C={wire_section_tap}
 xdpa5 ypa5 VDD VSS arbiter_dummy
 xdpa6 ypa6 VDD VSS arbiter_dummy
 xdpa7 ypa7 VDD VSS arbiter_dummy
@@ -226,8 +238,8 @@ xrails3 vps3 RL VDD vdl_rail
 xrails4 vps4 RL VDD vdl_rail
 
 * stop line B
-xpb1 PIN pb1 ypb1 vpb RL VDD VSS vdl_stop recl={rec_long} tapc=2.0f
-xpb2 pb1 pb2 ypb2 vpb RL VDD VSS vdl_stop recl={rec_long} tapc=2.0f
+xpb1 PIN pb1 ypb1 vpb RL VDD VSS vdl_stop recl={rec_long} tapc={wire_tap_b}
+xpb2 pb1 pb2 ypb2 vpb RL VDD VSS vdl_stop recl={rec_long} tapc={wire_tap_b}
 xpbd pb2 pbd vpb RL VDD VSS vdl_end_stop recl={rec_long}
 
 * line 3

@@ -181,21 +181,28 @@ def steps(line_step=20 * PS):
 def launch_taps(bench, start, stop, start_delays, stop_delays, buffers, fall, late=None,
                 skew=None):
     """Taps and arbiter inputs of both paths rise from one launch and fall together,
-    or as late says; SD trails its tap by the skew of its stage more than RD does."""
+    or as late says; SD trails its tap by the skew of its stage more than RD does.
+    A stop tap that lines share takes the delays of the first line that reads it."""
     late = late or {}
     skew = skew or {}
     arrivals = {}
     for path, tap, decision, pin, delays, buffer in (
             ("start", names.start_tap, names.start_decision, start, start_delays, buffers[0]),
             ("stop", names.stop_tap, names.stop_decision, stop, stop_delays, buffers[1])):
+        rises = {}
         for line in names.LINES:
-            bench.pulse(tap(line, 0), pin + buffer, late.get(tap(line, 0), fall))
             time = pin + buffer
-            for stage in range(1, names.STAGES[line] + 1):
-                time += delays[line, stage]
-                tap_fall = late.get(tap(line, stage), fall)
-                bench.pulse(tap(line, stage), time, tap_fall)
+            for stage in range(0, names.STAGES[line] + 1):
+                time += delays[line, stage] if stage else 0.0
+                name = tap(line, stage)
+                if name not in rises:
+                    rises[name] = time
+                    bench.pulse(name, time, late.get(name, fall))
+                time = rises[name]
+                if not stage:
+                    continue
                 arrivals[path, line, stage] = time
+                tap_fall = late.get(name, fall)
 
                 # arbiter input stage
                 extra = skew.get((line, stage), 0.0) if path == "start" else 0.0

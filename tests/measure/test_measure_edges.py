@@ -80,22 +80,29 @@ def test_threshold_stages():
 
 def test_taps():
     assert names.start_tap(0, 0) == "v(xdut.start_line0)"
-    assert names.stop_tap(2, 0) == "v(xdut.stop_line2)"
-    assert names.start_tap(0, 7) == "v(xdut.xline0.xsection.s7)"
-    assert names.stop_tap(0, 1) == "v(xdut.xline0.xsection.p1)"
-    assert names.start_tap(0, 8) == "v(xdut.xline0.s8)"
-    assert names.stop_tap(1, 7) == "v(xdut.xline1.p7)"
+    assert names.stop_tap(2, 0) == "v(xdut.stop_linea)"
+    assert names.stop_tap(4, 0) == "v(xdut.stop_lineb)"
+    assert names.start_tap(0, 7) == "v(xdut.xgroupa.xsection.s7)"
+    assert names.stop_tap(0, 1) == "v(xdut.xgroupa.xsection.p1)"
+    assert names.start_tap(0, 8) == "v(xdut.xgroupa.s0_8)"
+    assert names.stop_tap(0, 7) == names.stop_tap(1, 7) == "v(xdut.xgroupa.xsection.p7)"
+    assert names.stop_tap(0, 4) == names.stop_tap(2, 4) == "v(xdut.xgroupa.xsection.p4)"
+    assert names.stop_tap(1, 8) == "v(xdut.xgroupa.pa8)"
+    assert names.start_tap(3, 2) == "v(xdut.xgroupb.s3_2)"
+    assert names.stop_tap(3, 1) == names.stop_tap(4, 1) == "v(xdut.xgroupb.pb1)"
     assert names.start_won(2, 3) == "v(xdut.l2s3)" and names.stop_won(2, 3) == "v(xdut.l2r3)"
     with pytest.raises(ValueError):
         names.start_tap(4, 2)
+    with pytest.raises(ValueError):
+        names.stop_tap(5, 1)
 
 
 def test_decisions():
-    assert names.start_decision(0, 1) == "v(xdut.xline0.xsection.xa1_sd)"
-    assert names.stop_decision(0, 8) == "v(xdut.xline0.xsection.xa8_rd)"
-    assert names.start_decision(0, 9) == "v(xdut.xline0.x9.xa.sd)"
-    assert names.stop_decision(1, 8) == "v(xdut.xline1.x8.xa.rd)"
-    assert names.start_decision(4, 1) == "v(xdut.xline4.x1.xa.sd)"
+    assert names.start_decision(0, 1) == "v(xdut.xgroupa.xsection.xa1_sd)"
+    assert names.stop_decision(0, 8) == "v(xdut.xgroupa.xsection.xa8_rd)"
+    assert names.start_decision(0, 9) == "v(xdut.xgroupa.x0_9.xa.sd)"
+    assert names.stop_decision(1, 8) == "v(xdut.xgroupa.x1_8.xa.rd)"
+    assert names.start_decision(4, 1) == "v(xdut.xgroupb.x4_1.xa.sd)"
     for line, stage in [(0, 0), (0, 17), (3, 3)]:
         with pytest.raises(ValueError):
             names.start_decision(line, stage)

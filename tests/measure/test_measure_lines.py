@@ -7,21 +7,28 @@ import math
 import pytest
 
 from measure import MeasureError, names, taps
+from measure import lines as lines_measure
 from synthetic import NS, PS, Bench, figures, launch_taps, run, steps, tables
 
 STOP_DELAYS = {stage: 60 * PS for stage in names.stages()}
 BUFFERS     = (50 * PS, 40 * PS)
+
+SHIFTS      = ["shift_t26_ps", "shift_t28_ps", "shift_t30_ps"]
 
 # launches: pin edges and the fall of every tap
 TOGETHER = (2 * NS, 2.03 * NS, 6 * NS)
 AHEAD    = (10 * NS, 11.1 * NS, 16 * NS)
 
 
-def lines(shift=None, step=None, launches=(TOGETHER, AHEAD), skews=(None, None)):
+def lines(shift=None, step=None, launches=(TOGETHER, AHEAD), skews=(None, None),
+          faster=None):
     """A START-won stage is slower than its step by 60 ps, a STOP-won one by 2 ps more;
-    skews holds the arbiter skews of the STOP-won and of the START-won launch."""
+    skews holds the arbiter skews of the STOP-won and of the START-won launch. The
+    schematic copy of stop line A runs each stage faster[launch][stage] than the
+    drawn one, from the same buffer delay."""
     shift = {stage: 2 * PS for stage in names.stages()} | (shift or {})
     step = steps() | (step or {})
+    faster = faster or ({}, {})
     bench = Bench(20 * NS)
     for start, stop, fall in launches:
         won_by_stop = abs(stop - start) < 100 * PS
@@ -31,7 +38,25 @@ def lines(shift=None, step=None, launches=(TOGETHER, AHEAD), skews=(None, None))
         bench.pulse(names.STOP, stop, fall)
         launch_taps(bench, start, stop, delays, STOP_DELAYS, BUFFERS, fall,
                     skew=skews[0 if won_by_stop else 1])
+        time = stop + BUFFERS[1]
+        bench.pulse(lines_measure.reference_tap(0), time, fall)
+        for stage in range(1, lines_measure.REFERENCE_STAGES + 1):
+            time += STOP_DELAYS[0, stage] - faster[0 if won_by_stop else 1].get(stage, 0.0)
+            bench.pulse(lines_measure.reference_tap(stage), time, fall)
     return bench
+
+
+def linear(result):
+    """The figures of the five lines, without the shifts against the schematic."""
+    return {name: value for name, value in figures(result).items() if name not in SHIFTS}
+
+
+def reference(bench, stop, fall):
+    time = stop + BUFFERS[1]
+    bench.pulse(lines_measure.reference_tap(0), time, fall)
+    for stage in range(1, lines_measure.REFERENCE_STAGES + 1):
+        time += STOP_DELAYS[0, stage]
+        bench.pulse(lines_measure.reference_tap(stage), time, fall)
 
 
 def measure(tmp_path, bench, binary=True):
@@ -47,10 +72,10 @@ def measure(tmp_path, bench, binary=True):
 def test_clean_run(tmp_path, binary):
     result = measure(tmp_path, lines(), binary)
     assert list(figures(result)) == ["code_width_ps", "min_spacing_ps", "win_shift_ps",
-                                     "dnl_lsb", "inl_lsb"]
+                                     "dnl_lsb", "inl_lsb", *SHIFTS]
     assert figures(result) == pytest.approx(
         {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0,
-         "dnl_lsb": 0.0, "inl_lsb": 0.0}, abs=1e-9)
+         "dnl_lsb": 0.0, "inl_lsb": 0.0, **dict.fromkeys(SHIFTS, 0.0)}, abs=1e-9)
     thresholds = [float(row[3]) for row in tables(result)["threshold"]]
     assert thresholds == pytest.approx([20 * n + 1 for n in names.THRESHOLDS], abs=1e-3)
 
@@ -59,7 +84,7 @@ def test_launch_order_is_free(tmp_path):
     late_together = (12 * NS, 12.03 * NS, 16 * NS)
     early_ahead = (2 * NS, 3.1 * NS, 6 * NS)
     result = measure(tmp_path, lines(launches=(early_ahead, late_together)))
-    assert figures(result) == pytest.approx(
+    assert linear(result) == pytest.approx(
         {"code_width_ps": 20.0, "min_spacing_ps": 20.0, "win_shift_ps": 2.0,
          "dnl_lsb": 0.0, "inl_lsb": 0.0}, abs=1e-9)
 
@@ -72,7 +97,7 @@ def test_launch_order_is_free(tmp_path):
 ])
 def test_widest_shift(tmp_path, stage, width, spacing, error):
     result = measure(tmp_path, lines(shift={stage: 6 * PS}))
-    assert figures(result) == pytest.approx(
+    assert linear(result) == pytest.approx(
         {"code_width_ps": width, "min_spacing_ps": spacing, "win_shift_ps": 6.0,
          "dnl_lsb": error, "inl_lsb": error})
 
@@ -84,16 +109,51 @@ def test_swapped_thresholds(tmp_path, stage, step):
     assert figures(result)["min_spacing_ps"] == pytest.approx(-5.0)
 
 
+# Stop line A's taps serve three lines, so the paths are exchanged by their
+# delays: the start taps rise 60 ps a stage and the stop taps 60 ps plus the step.
 def test_paths_exchanged(tmp_path):
-    bench = lines()
-    pairs = [(names.start_tap(line, 0), names.stop_tap(line, 0)) for line in names.LINES]
-    for stage in names.stages():
-        pairs += [(names.start_tap(*stage), names.stop_tap(*stage)),
-                  (names.start_decision(*stage), names.stop_decision(*stage))]
-    for start, stop in pairs:
-        bench.waves[start], bench.waves[stop] = bench.waves[stop], bench.waves[start]
+    bench = Bench(20 * NS)
+    for start, stop, fall in (TOGETHER, AHEAD):
+        delays = {stage: 60 * PS + steps()[stage] for stage in names.stages()}
+        bench.pulse(names.START, start, fall)
+        bench.pulse(names.STOP, stop, fall)
+        launch_taps(bench, start, stop, STOP_DELAYS, delays, BUFFERS, fall)
+        reference(bench, stop, fall)
     result = measure(tmp_path, bench)
     assert figures(result)["code_width_ps"] == pytest.approx(-20.0)
+
+
+# ==============================================================================
+# Shift against the schematic stop line
+# ==============================================================================
+
+# T26 is line 1 stage 7, T28 line 2 stage 4 and T30 line 1 stage 8. A drawn
+# stop stage slower than the schematic one delays STOP, so the threshold falls.
+@pytest.mark.parametrize("faster, shifts", [
+    (({}, {}), (0.0, 0.0, 0.0)),
+    (({stage: 1 * PS for stage in range(1, 9)},) * 2, (-7.0, -4.0, -8.0)),
+    (({stage: -1 * PS for stage in range(1, 9)},) * 2, (7.0, 4.0, 8.0)),
+    (({8: 2 * PS}, {}), (0.0, 0.0, -1.0)),
+    (({}, {4: 3 * PS}), (-3.0, -1.5, -3.0)),
+])
+def test_shift_against_schematic(tmp_path, faster, shifts):
+    found = figures(measure(tmp_path, lines(faster=faster)))
+    assert [found[name] for name in SHIFTS] == pytest.approx(shifts, abs=1e-6)
+    assert found["code_width_ps"] == pytest.approx(20.0)
+
+
+def test_schematic_stop_line_missing(tmp_path):
+    bench = lines()
+    del bench.waves[lines_measure.reference_tap(5)]
+    result = measure(tmp_path, bench)
+    assert result.returncode != 0 and "v(ref5)" in result.stderr
+
+
+def test_reference_taps():
+    assert lines_measure.reference_tap(0) == "v(refa)"
+    assert lines_measure.reference_tap(8) == "v(ref8)"
+    with pytest.raises(ValueError):
+        lines_measure.reference_tap(9)
 
 
 # ==============================================================================
@@ -117,7 +177,7 @@ def test_arbiter_skew(tmp_path, stop_won, start_won, moved):
         [20 * n + 1 + moved * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
     assert [float(row[4]) for row in rows] == pytest.approx(
         [moved * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
-    assert figures(result) == pytest.approx(
+    assert linear(result) == pytest.approx(
         {"code_width_ps": 20.0, "min_spacing_ps": 20.0 - abs(moved), "win_shift_ps": 2.0,
          "dnl_lsb": abs(moved) / 20, "inl_lsb": abs(moved) / 20})
 
@@ -179,7 +239,7 @@ def test_linearity_worst_either_order(errors):
 def test_linearity_measured_either_order(tmp_path, early, late):
     skews = {(0, 3): early * PS, (0, 13): late * PS}
     result = measure(tmp_path, lines(skews=(skews, skews)))
-    assert figures(result) == pytest.approx(
+    assert linear(result) == pytest.approx(
         {"code_width_ps": 20.0, "min_spacing_ps": 14.0, "win_shift_ps": 2.0,
          "dnl_lsb": 0.3, "inl_lsb": 0.3})
 

@@ -101,11 +101,11 @@ def test_known_charges(tmp_path, binary):
 
 def test_mean_of_three_after_the_first(tmp_path):
     bench = Budget()
-    bench.charge("line2", bench.rise(1) + 1 * NS, 10 * PC)
+    bench.charge("group_a", bench.rise(1) + 1 * NS, 10 * PC)
     for period, coulombs in zip((2, 3, 4), (1 * PC, 2 * PC, 6 * PC)):
-        bench.charge("line2", bench.rise(period) + 1 * NS, coulombs)
+        bench.charge("group_a", bench.rise(period) + 1 * NS, coulombs)
     found = figures(measured(tmp_path, bench))
-    assert found["line2_pj"] == pytest.approx(VDD * 3, rel=1e-6)
+    assert found["group_a_pj"] == pytest.approx(VDD * 3, rel=1e-6)
 
 
 # Each charge of 50 ps lies 50 to 100 ps inside its window: after the CLK rise
@@ -119,11 +119,11 @@ def test_mean_of_three_after_the_first(tmp_path):
 def test_window_edges(tmp_path, offset, part):
     bench = Budget()
     for period in (2, 3, 4):
-        bench.charge("line4", bench.rise(period) + offset, 1 * PC, width=50e-12)
+        bench.charge("group_b", bench.rise(period) + offset, 1 * PC, width=50e-12)
     table, _ = rows(measured(tmp_path, bench))
     expected = [VDD, 0.0, 0.0]
     expected[part] = VDD
-    assert table["line4"] == pytest.approx(expected, abs=0.006)
+    assert table["group_b"] == pytest.approx(expected, abs=0.006)
 
 
 # ==============================================================================

@@ -13,7 +13,7 @@ from synthetic import write_raw
 
 # uneven steps, as ngspice's error control places them
 TIME    = np.array([0.0, 1e-12, 3e-12, 3.5e-12, 10e-12, 40e-12])
-COLUMNS = {"v(vdd)": np.full(6, 1.2), "v(xdut.xline0.s3)": np.array([0, 0.1, 0.7, 1.1, 1.2, 0.3])}
+COLUMNS = {"v(vdd)": np.full(6, 1.2), "v(xdut.xgroupa.s0_9)": np.array([0, 0.1, 0.7, 1.1, 1.2, 0.3])}
 
 
 @pytest.fixture(params=[True, False], ids=["binary", "ascii"])
@@ -24,9 +24,9 @@ def binary(request):
 def test_read(tmp_path, binary):
     write_raw(tmp_path / "w.raw", TIME, COLUMNS, binary)
     waves = raw.read(tmp_path / "w.raw")
-    assert waves.names == ["time", "v(vdd)", "v(xdut.xline0.s3)"]
+    assert waves.names == ["time", "v(vdd)", "v(xdut.xgroupa.s0_9)"]
     assert np.array_equal(waves.time, TIME)
-    assert np.array_equal(waves["V(XDUT.XLINE0.S3)"], COLUMNS["v(xdut.xline0.s3)"])
+    assert np.array_equal(waves["V(XDUT.XGROUPA.S0_9)"], COLUMNS["v(xdut.xgroupa.s0_9)"])
 
 
 def test_last_plot(tmp_path, binary):
@@ -83,7 +83,7 @@ def test_extra_ascii_words(tmp_path):
 
 
 def test_nan(tmp_path, binary):
-    columns = dict(COLUMNS, **{"v(xdut.xline0.s3)": np.array([0, 0.1, np.nan, 1.1, 1.2, 0.3])})
+    columns = dict(COLUMNS, **{"v(xdut.xgroupa.s0_9)": np.array([0, 0.1, np.nan, 1.1, 1.2, 0.3])})
     write_raw(tmp_path / "w.raw", TIME, columns, binary)
     with pytest.raises(MeasureError, match="NaN"):
         raw.read(tmp_path / "w.raw")

@@ -13,8 +13,7 @@ ROOT   = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "scripts/split_supplies.py"
 CORE   = ROOT / "spice/gadvin_core.spice"
 
-PORTS = ["VDD_LINE0", "VDD_LINE1", "VDD_LINE2", "VDD_LINE3", "VDD_LINE4",
-         "VDD_START", "VDD_STOP", "VDD_RESET", "VDD_LOGIC"]
+PORTS = ["VDD_GROUPA", "VDD_GROUPB", "VDD_START", "VDD_STOP", "VDD_RESET", "VDD_LOGIC"]
 
 
 def split(tmp_path, text):
@@ -43,8 +42,9 @@ def test_core(tmp_path):
 
     supply = {words[0]: [word for word in words if word.startswith("VDD")]
               for words in supplies[1:-1]}
-    assert supply["xline0"] == ["VDD_LINE0"] and supply["xline4"] == ["VDD_LINE4"]
+    assert supply["xgroupa"] == ["VDD_GROUPA"] and supply["xgroupb"] == ["VDD_GROUPB"]
     assert supply["xstartbuf"] == ["VDD_START"] and supply["xstopbuf"] == ["VDD_STOP"]
+    assert supply["xspare1"] == supply["xspare4"] == ["VDD_STOP"]
     assert supply["xreset"] == ["VDD_RESET"]
     assert supply["xparity"] == supply["xflops"] == supply["xbinary"] == ["VDD_LOGIC"]
 
