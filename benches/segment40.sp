@@ -33,28 +33,28 @@ xnexts sout nexts tpn tsn trn vps rl vdd 0 vdl_start_a capw={mim_l0_later}
 xnextp pout nextp tpn vpp rl vdd 0 vdl_stop
 xdtpna tpn vdd 0 arbiter_dummy
 xdtpnb tpn vdd 0 arbiter_dummy
-xctp1 tp1 0 cparasitic C={wire_section_tap}
+cctp1 tp1 0 {wire_section_tap}
 xdtp1a tp1 vdd 0 arbiter_dummy
 xdtp1b tp1 vdd 0 arbiter_dummy
-xctp2 tp2 0 cparasitic C={wire_section_tap}
+cctp2 tp2 0 {wire_section_tap}
 xdtp2a tp2 vdd 0 arbiter_dummy
 xdtp2b tp2 vdd 0 arbiter_dummy
-xctp3 tp3 0 cparasitic C={wire_section_tap}
+cctp3 tp3 0 {wire_section_tap}
 xdtp3a tp3 vdd 0 arbiter_dummy
 xdtp3b tp3 vdd 0 arbiter_dummy
-xctp4 tp4 0 cparasitic C={wire_section_tap}
+cctp4 tp4 0 {wire_section_tap}
 xdtp4a tp4 vdd 0 arbiter_dummy
 xdtp4b tp4 vdd 0 arbiter_dummy
-xctp5 tp5 0 cparasitic C={wire_section_tap}
+cctp5 tp5 0 {wire_section_tap}
 xdtp5a tp5 vdd 0 arbiter_dummy
 xdtp5b tp5 vdd 0 arbiter_dummy
-xctp6 tp6 0 cparasitic C={wire_section_tap}
+cctp6 tp6 0 {wire_section_tap}
 xdtp6a tp6 vdd 0 arbiter_dummy
 xdtp6b tp6 vdd 0 arbiter_dummy
-xctp7 tp7 0 cparasitic C={wire_section_tap}
+cctp7 tp7 0 {wire_section_tap}
 xdtp7a tp7 vdd 0 arbiter_dummy
 xdtp7b tp7 vdd 0 arbiter_dummy
-xctp8 tp8 0 cparasitic C={wire_section_tap}
+cctp8 tp8 0 {wire_section_tap}
 xdtp8a tp8 vdd 0 arbiter_dummy
 xdtp8b tp8 vdd 0 arbiter_dummy
 xlts1 lts1 ts1 vdd 0 sg13g2_inv_1

@@ -8,10 +8,10 @@
 
 # MIM side of the start stages, as in the section's schematic
 array set mim_side {
-    1      2.750
-    2      4.530
-    later  4.255
-    dummy  4.255
+    1      2.610
+    2      4.635
+    later  4.240
+    dummy  4.240
 }
 
 # devices: type, w of a finger, l, fingers

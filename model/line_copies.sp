@@ -88,10 +88,10 @@ xdpbc2 ypbc2 vdd 0 arbiter_dummy
 * ==============================================================================
 
 xrails2 vps2 rl vdd vdl_rail
-x2_1 start_line2 s2_1 vdd ts2_1 tr2_1 vps2 rl vdd 0 vdl_start_a capw={mim_l2_first}
-x2_2 s2_1 s2_2 vdd ts2_2 tr2_2 vps2 rl vdd 0 vdl_start_a capw={mim_l2_second}
-x2_3 s2_2 s2_3 vdd ts2_3 tr2_3 vps2 rl vdd 0 vdl_start_a capw={mim_l2_later}
-x2_4 s2_3 s2_4 vdd ts2_4 tr2_4 vps2 rl vdd 0 vdl_start_a capw={mim_l2_later}
+x2_1 start_line2 s2_1 vdd ts2_1 tr2_1 vps2 rl vdd 0 vdl_start_col capw={mim_l2_first}
+x2_2 s2_1 s2_2 vdd ts2_2 tr2_2 vps2 rl vdd 0 vdl_start_col capw={mim_l2_second}
+x2_3 s2_2 s2_3 vdd ts2_3 tr2_3 vps2 rl vdd 0 vdl_start_col capw={mim_l2_later}
+x2_4 s2_3 s2_4 vdd ts2_4 tr2_4 vps2 rl vdd 0 vdl_start_col capw={mim_l2_later}
 x2_d s2_4 s2_d vps2 rl vdd 0 vdl_end_start
 
 * ==============================================================================

@@ -85,33 +85,33 @@ x0_16 s0_15 s0_16 ypa16 ts0_16 tr0_16 vps0 rl vdd 0 vdl_start_a capw={mim_l0_lat
 x0_d  s0_16 done  vps0 rl vdd 0 vdl_end_start
 
 * line 1
-x1_1 start_line1 s1_1 ypa1 ts1_1 tr1_1 vps1 rl vdd 0 vdl_start_a capw={mim_l1_first}
-x1_2 s1_1 s1_2 ypa2 ts1_2 tr1_2 vps1 rl vdd 0 vdl_start_a capw={mim_l1_second}
-x1_3 s1_2 s1_3 ypa3 ts1_3 tr1_3 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
-x1_4 s1_3 s1_4 ypa4 ts1_4 tr1_4 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
-x1_5 s1_4 s1_5 ypa5 ts1_5 tr1_5 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
-x1_6 s1_5 s1_6 ypa6 ts1_6 tr1_6 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
-x1_7 s1_6 s1_7 ypa7 ts1_7 tr1_7 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
-x1_8 s1_7 s1_8 ypa8 ts1_8 tr1_8 vps1 rl vdd 0 vdl_start_a capw={mim_l1_later}
+x1_1 start_line1 s1_1 ypa1 ts1_1 tr1_1 vps1 rl vdd 0 vdl_start_col capw={mim_l1_first}
+x1_2 s1_1 s1_2 ypa2 ts1_2 tr1_2 vps1 rl vdd 0 vdl_start_col capw={mim_l1_second}
+x1_3 s1_2 s1_3 ypa3 ts1_3 tr1_3 vps1 rl vdd 0 vdl_start_col capw={mim_l1_later}
+x1_4 s1_3 s1_4 ypa4 ts1_4 tr1_4 vps1 rl vdd 0 vdl_start_col capw={mim_l1_later}
+x1_5 s1_4 s1_5 ypa5 ts1_5 tr1_5 vps1 rl vdd 0 vdl_start_col capw={mim_l1_later}
+x1_6 s1_5 s1_6 ypa6 ts1_6 tr1_6 vps1 rl vdd 0 vdl_start_col capw={mim_l1_later}
+x1_7 s1_6 s1_7 ypa7 ts1_7 tr1_7 vps1 rl vdd 0 vdl_start_col capw={mim_l1_later}
+x1_8 s1_7 s1_8 ypa8 ts1_8 tr1_8 vps1 rl vdd 0 vdl_start_col capw={mim_l1_later}
 x1_d s1_8 s1_d vps1 rl vdd 0 vdl_end_start
 
 * line 2
-x2_1 start_line2 s2_1 ypa1 ts2_1 tr2_1 vps2 rl vdd 0 vdl_start_a capw={mim_l2_first}
-x2_2 s2_1 s2_2 ypa2 ts2_2 tr2_2 vps2 rl vdd 0 vdl_start_a capw={mim_l2_second}
-x2_3 s2_2 s2_3 ypa3 ts2_3 tr2_3 vps2 rl vdd 0 vdl_start_a capw={mim_l2_later}
-x2_4 s2_3 s2_4 ypa4 ts2_4 tr2_4 vps2 rl vdd 0 vdl_start_a capw={mim_l2_later}
+x2_1 start_line2 s2_1 ypa1 ts2_1 tr2_1 vps2 rl vdd 0 vdl_start_col capw={mim_l2_first}
+x2_2 s2_1 s2_2 ypa2 ts2_2 tr2_2 vps2 rl vdd 0 vdl_start_col capw={mim_l2_second}
+x2_3 s2_2 s2_3 ypa3 ts2_3 tr2_3 vps2 rl vdd 0 vdl_start_col capw={mim_l2_later}
+x2_4 s2_3 s2_4 ypa4 ts2_4 tr2_4 vps2 rl vdd 0 vdl_start_col capw={mim_l2_later}
 x2_d s2_4 s2_d vps2 rl vdd 0 vdl_end_start
 
 * stop tap loads: the wire to lines 1 and 2, and dummy inputs where a line
 * has no stage
-xcypa1 ypa1 0 cparasitic C={wire_section_tap}
-xcypa2 ypa2 0 cparasitic C={wire_section_tap}
-xcypa3 ypa3 0 cparasitic C={wire_section_tap}
-xcypa4 ypa4 0 cparasitic C={wire_section_tap}
-xcypa5 ypa5 0 cparasitic C={wire_section_tap}
-xcypa6 ypa6 0 cparasitic C={wire_section_tap}
-xcypa7 ypa7 0 cparasitic C={wire_section_tap}
-xcypa8 ypa8 0 cparasitic C={wire_section_tap}
+cypa1 ypa1 0 {wire_section_tap}
+cypa2 ypa2 0 {wire_section_tap}
+cypa3 ypa3 0 {wire_section_tap}
+cypa4 ypa4 0 {wire_section_tap}
+cypa5 ypa5 0 {wire_section_tap}
+cypa6 ypa6 0 {wire_section_tap}
+cypa7 ypa7 0 {wire_section_tap}
+cypa8 ypa8 0 {wire_section_tap}
 xdpa5   ypa5  vdd 0 arbiter_dummy
 xdpa6   ypa6  vdd 0 arbiter_dummy
 xdpa7   ypa7  vdd 0 arbiter_dummy
@@ -201,9 +201,11 @@ set num_threads=1
 * The run ends once both edges have left stage 16 of line 0 and stop line A,
 * the last stage that the model reads. The guard time is a corner of the
 * STOP source, so it adds no breakpoint and every step up to the end is the
-* one of the whole run.
+* one of the whole run. The end time leaves room for lines slower than the
+* design's, as under a planted MIM fault; the stop ends every other run well
+* before it.
 stop when time > 1.7n when v(s0_16) > $&edge_level when v(x0_16.xa.sd) > $&edge_level when v(pa16) > $&edge_level when v(x0_16.xa.rd) > $&edge_level
-tran 10p 4.6n 0 100p
+tran 10p 8n 0 100p
 set filetype=binary
 write waves.raw
 .endc

@@ -194,6 +194,14 @@ def linear_program(points, present, movable, bounds, trust):
         add(lsb_gain, None, 0.0, high - lsb)
         add(-lsb_gain, None, 0.0, lsb - low)
 
+        # the section's later stages at the fast corner, for its own row
+        least = bounds.get("section_delta")
+        if least and point == "fast":
+            for stage in range(3, 9):
+                later, earlier = ordered.index((0, stage)), ordered.index((0, stage - 1))
+                add(-(gains[later] - gains[earlier]), None, 0.0,
+                    values[later] - values[earlier] - least)
+
     # the largest ratio over the points
     for index in range(len(names_of_points)):
         row = [0.0] * width
@@ -267,6 +275,10 @@ def main():
                         default=(DNL_LSB, SPACING_PS, DNL_LSB, SPACING_PS),
                         help="DNL in LSB and spacing in ps to fit to, at the corners and at ff, "
                              "1.08 V, 105 C (default: the rows)")
+    parser.add_argument("--inl", type=float, default=INL_LSB,
+                        help="INL in LSB to fit to at the corners (default: the row)")
+    parser.add_argument("--section-delta", type=float, metavar="PS",
+                        help="least delta in ps of stages 3 to 8 of line 0 at the fast corner")
     arguments = parser.parse_args()
 
     present = sides(ROOT)
@@ -283,18 +295,19 @@ def main():
     # the INL row holds at the corners; at ff, 1.08 V, 105 C the INL is
     # bounded by the DNL's bound there
     bounds = {point: (hot_dnl, hot_spacing, hot_dnl) if point == POINTS[-1]
-              else (dnl, spacing, INL_LSB) for point in POINTS}
+              else (dnl, spacing, arguments.inl) for point in POINTS}
     bounds["width"] = arguments.width
+    bounds["section_delta"] = arguments.section_delta
     fitted, best = search(points, present, set(arguments.fixed), bounds)
     print(f"largest ratio to the bounds: {cost(points, present, present, bounds):.3f} now, "
           f"{best:.3f} fitted")
     print(f"{'point':<28} {'DNL':>6} {'INL':>6} {'space':>7} {'LSB':>6}   fitted: "
-          f"{'DNL':>6} {'INL':>6} {'space':>7}")
+          f"{'DNL':>6} {'INL':>6} {'space':>7} {'LSB':>6}")
     for point, (base, slope) in points.items():
         now = figures(base)
         after = figures(moved(base, slope, present, fitted))
         print(f"{point:<28} {now[0]:6.3f} {now[1]:6.3f} {now[2]:7.2f} {now[3]:6.2f}   "
-              f"        {after[0]:6.3f} {after[1]:6.3f} {after[2]:7.2f}")
+              f"        {after[0]:6.3f} {after[1]:6.3f} {after[2]:7.2f} {after[3]:6.2f}")
     print()
     for name in present:
         print(f"{name:<15} {present[name]:7.3f}u -> {fitted[name]:7.3f}u")

@@ -28,11 +28,11 @@
 * MIM sizes
 * ==============================================================================
 
-.param mim_l0_later  = 4.400u
-.param mim_l1_first  = 4.300u  mim_l1_second = 6.295u  mim_l1_later = 6.325u
-.param mim_l2_first  = 6.395u  mim_l2_second = 9.365u  mim_l2_later = 9.375u
-.param mim_l3_first  = 10.210u mim_l3_second = 15.085u
-.param mim_l4_first  = 15.290u
+.param mim_l0_later  = 4.425u
+.param mim_l1_first  = 4.425u  mim_l1_second = 6.175u  mim_l1_later = 6.385u
+.param mim_l2_first  = 6.550u  mim_l2_second = 9.315u  mim_l2_later = 9.450u
+.param mim_l3_first  = 10.270u mim_l3_second = 15.195u
+.param mim_l4_first  = 15.390u
 
 * receiver length of lines 3 and 4
 .param rec_long = 0.45u
@@ -68,6 +68,23 @@ xcos SOUT VSS cparasitic C=4.45f
 xcts TS   VSS cparasitic C=3.0f
 xctr TR   VSS cparasitic C=3.0f
 .ends vdl_start_a
+
+* Start segment of lines 1 and 2 in stages 1 to 8, the column beside the drawn
+* section. The column is not drawn; its wires are the start segment's above,
+* as fixed capacitors like the section's extraction, so that a drawn stop tap
+* and the start tap that it is compared with carry the same wiring model at
+* every corner (design notes, section 2).
+.subckt vdl_start_col SIN SOUT YP TS TR VP RL VDD VSS capw=4.4u recw=1.5u recl=0.2u
+xs SIN SOUT ys xs VP RL VDD VSS segment_start capw={capw} capl={capw} recw={recw} recl={recl}
+xa ys YP TS TR VDD VSS arbiter
+xd1 ys VDD VSS arbiter_dummy
+xd2 ys VDD VSS arbiter_dummy
+cxs xs   VSS 3.85f
+cys ys   VSS 8.6f
+cos SOUT VSS 4.45f
+cts TS   VSS 3.0f
+ctr TR   VSS 3.0f
+.ends vdl_start_col
 
 * start segment of group B: its arbiter and one dummy input on the tap
 .subckt vdl_start_b SIN SOUT YP TS TR VP RL VDD VSS capw=10u recw=1.5u recl=0.45u
@@ -176,34 +193,34 @@ x0_16 s0_15 s0_16 ypa16 TS0_16 TR0_16 vps0 RL VDD VSS vdl_start_a capw={mim_l0_l
 x0_d s0_16 DONE vps0 RL VDD VSS vdl_end_start
 
 * line 1
-x1_1 SIN1 s1_1 ypa1 TS1_1 TR1_1 vps1 RL VDD VSS vdl_start_a capw={mim_l1_first}
-x1_2 s1_1 s1_2 ypa2 TS1_2 TR1_2 vps1 RL VDD VSS vdl_start_a capw={mim_l1_second}
-x1_3 s1_2 s1_3 ypa3 TS1_3 TR1_3 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
-x1_4 s1_3 s1_4 ypa4 TS1_4 TR1_4 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
-x1_5 s1_4 s1_5 ypa5 TS1_5 TR1_5 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
-x1_6 s1_5 s1_6 ypa6 TS1_6 TR1_6 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
-x1_7 s1_6 s1_7 ypa7 TS1_7 TR1_7 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
-x1_8 s1_7 s1_8 ypa8 TS1_8 TR1_8 vps1 RL VDD VSS vdl_start_a capw={mim_l1_later}
+x1_1 SIN1 s1_1 ypa1 TS1_1 TR1_1 vps1 RL VDD VSS vdl_start_col capw={mim_l1_first}
+x1_2 s1_1 s1_2 ypa2 TS1_2 TR1_2 vps1 RL VDD VSS vdl_start_col capw={mim_l1_second}
+x1_3 s1_2 s1_3 ypa3 TS1_3 TR1_3 vps1 RL VDD VSS vdl_start_col capw={mim_l1_later}
+x1_4 s1_3 s1_4 ypa4 TS1_4 TR1_4 vps1 RL VDD VSS vdl_start_col capw={mim_l1_later}
+x1_5 s1_4 s1_5 ypa5 TS1_5 TR1_5 vps1 RL VDD VSS vdl_start_col capw={mim_l1_later}
+x1_6 s1_5 s1_6 ypa6 TS1_6 TR1_6 vps1 RL VDD VSS vdl_start_col capw={mim_l1_later}
+x1_7 s1_6 s1_7 ypa7 TS1_7 TR1_7 vps1 RL VDD VSS vdl_start_col capw={mim_l1_later}
+x1_8 s1_7 s1_8 ypa8 TS1_8 TR1_8 vps1 RL VDD VSS vdl_start_col capw={mim_l1_later}
 x1_d s1_8 s1_d vps1 RL VDD VSS vdl_end_start
 
 * line 2
-x2_1 SIN2 s2_1 ypa1 TS2_1 TR2_1 vps2 RL VDD VSS vdl_start_a capw={mim_l2_first}
-x2_2 s2_1 s2_2 ypa2 TS2_2 TR2_2 vps2 RL VDD VSS vdl_start_a capw={mim_l2_second}
-x2_3 s2_2 s2_3 ypa3 TS2_3 TR2_3 vps2 RL VDD VSS vdl_start_a capw={mim_l2_later}
-x2_4 s2_3 s2_4 ypa4 TS2_4 TR2_4 vps2 RL VDD VSS vdl_start_a capw={mim_l2_later}
+x2_1 SIN2 s2_1 ypa1 TS2_1 TR2_1 vps2 RL VDD VSS vdl_start_col capw={mim_l2_first}
+x2_2 s2_1 s2_2 ypa2 TS2_2 TR2_2 vps2 RL VDD VSS vdl_start_col capw={mim_l2_second}
+x2_3 s2_2 s2_3 ypa3 TS2_3 TR2_3 vps2 RL VDD VSS vdl_start_col capw={mim_l2_later}
+x2_4 s2_3 s2_4 ypa4 TS2_4 TR2_4 vps2 RL VDD VSS vdl_start_col capw={mim_l2_later}
 x2_d s2_4 s2_d vps2 RL VDD VSS vdl_end_start
 
 * Stop taps 1 to 8 carry the wiring of the arbiter inputs of lines 1 and 2
-* outside the section, and a dummy input where line 2 has no stage; taps 9
+* outside the section, fixed as the column's, and a dummy input where line 2 has no stage; taps 9
 * to 16 carry two.
-xcypa1 ypa1 VSS cparasitic C={wire_section_tap}
-xcypa2 ypa2 VSS cparasitic C={wire_section_tap}
-xcypa3 ypa3 VSS cparasitic C={wire_section_tap}
-xcypa4 ypa4 VSS cparasitic C={wire_section_tap}
-xcypa5 ypa5 VSS cparasitic C={wire_section_tap}
-xcypa6 ypa6 VSS cparasitic C={wire_section_tap}
-xcypa7 ypa7 VSS cparasitic C={wire_section_tap}
-xcypa8 ypa8 VSS cparasitic C={wire_section_tap}
+cypa1 ypa1 VSS {wire_section_tap}
+cypa2 ypa2 VSS {wire_section_tap}
+cypa3 ypa3 VSS {wire_section_tap}
+cypa4 ypa4 VSS {wire_section_tap}
+cypa5 ypa5 VSS {wire_section_tap}
+cypa6 ypa6 VSS {wire_section_tap}
+cypa7 ypa7 VSS {wire_section_tap}
+cypa8 ypa8 VSS {wire_section_tap}
 xdpa5 ypa5 VDD VSS arbiter_dummy
 xdpa6 ypa6 VDD VSS arbiter_dummy
 xdpa7 ypa7 VDD VSS arbiter_dummy
