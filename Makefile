@@ -58,19 +58,16 @@ VERILATOR       := verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -
 
 model-sim: build/model/sweep build/model/histogram
 
-build/model/sweep: $(MODEL_SWEEP)
-	mkdir -p build/model
-	rm -rf build/model/sweep.build
-	$(VERILATOR) --top-module sweep_tb --Mdir build/model/sweep.build -o sweep \
-	    $(filter %.sv,$^) > build/model/sweep.log 2>&1 || { tail -n 20 build/model/sweep.log; exit 1; }
-	mv build/model/sweep.build/sweep $@
-
+build/model/sweep:     $(MODEL_SWEEP)
 build/model/histogram: $(MODEL_HISTOGRAM)
+
+# each testbench's top module is its name with _tb
+build/model/sweep build/model/histogram:
 	mkdir -p build/model
-	rm -rf build/model/histogram.build
-	$(VERILATOR) --top-module histogram_tb --Mdir build/model/histogram.build -o histogram \
-	    $(filter %.sv,$^) > build/model/histogram.log 2>&1 || { tail -n 20 build/model/histogram.log; exit 1; }
-	mv build/model/histogram.build/histogram $@
+	rm -rf $@.build
+	$(VERILATOR) --top-module $(@F)_tb --Mdir $@.build -o $(@F) \
+	    $(filter %.sv,$^) > $@.log 2>&1 || { tail -n 20 $@.log; exit 1; }
+	mv $@.build/$(@F) $@
 
 # ==============================================================================
 # Own tests

@@ -7,7 +7,8 @@
 Both plots are generated from the folder of one signoff run of
 signoff/gadvin.toml (default build/signoff/gadvin): the code width from its
 spec/values.csv (lines bench, transistors) and the histogram from the model
-bench's typical run (the bins shifted out of the test-mode logic). They are
+bench's typical run, instance 1 (the bins shifted out of the test-mode
+logic). They are
 written to doc/plots/code_width.png and doc/plots/histogram.png.
 """
 
@@ -41,7 +42,7 @@ def code_widths(run):
 
 
 def bins(run):
-    path = run / "spec/model/typ/histogram.log"
+    path = run / "spec/model/typ/instance01/histogram.log"
     if not path.is_file():
         raise MeasureError(f"no {path}")
     return model.histogram(path.read_text(), CONVERSIONS)
@@ -82,7 +83,7 @@ def main():
     axis.set_yscale("log")
     axis.set_xlabel("code")
     axis.set_ylabel("conversions")
-    axis.set_title(f"65,536 conversions, -60 to 1100 ps, model at typ; {note}", fontsize=7)
+    axis.set_title(f"65,536 conversions, -60 to 1100 ps, model instance 1 at typ; {note}", fontsize=7)
     figure.tight_layout()
     figure.savefig(folder / "histogram.png", dpi=100)
     plt.close(figure)
