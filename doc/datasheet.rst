@@ -19,7 +19,10 @@ slack must be real. The macro uses only sg13_lv devices of IHP SG13G2, from
 Five Vernier delay lines of binary-weighted resolution (40, 80, 160, 320 and
 640 ps a stage) run in parallel. Each stage is a start segment and a stop
 segment that differ only by the cap_cmim behind the start segment's rppd
-resistor, and an SR-latch arbiter. Each line's first stage has half the
+resistor, and an SR-latch arbiter. The start lines share two stop lines: stop
+line A (16 stages) serves lines 0 to 2 and stop line B (2 stages) lines 3
+and 4, with equal arbiter loads on every start and stop tap of a group. Each
+line's first stage has half the
 line's resolution, so exactly one line fires at each code step, and each
 line's thermometer parity gives one Gray bit. The Gray bits are captured on
 the falling CLK edge and converted to binary after the flops. A code-density
@@ -162,76 +165,76 @@ OpenROAD flow of the kit (flow/run.sh): 0 routing violations, setup slack
 =============================
 
 The characteristics at each corner are listed in the following table. Every
-figure comes from the sign-off run of this version on a clean clone
-(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit 3da9370), and the source column
-says whether it comes from the schematic with the extracted section of line
-0 (stages 1 to 8 drawn and extracted, the rest schematic with estimated wire
-loads), or from the model. Model rows give the worst of 20 mismatch
-instances at each corner.
+figure comes from the CI run of this version on a clean clone
+(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit d22761d), and
+the source column says whether it comes from the schematic with the extracted
+section (stages 1 to 8 of line 0 and of stop line A drawn and extracted, the
+rest schematic with estimated wire loads), or from the model. Model rows give
+the worst of 20 mismatch instances at each corner.
 
 =================================  ========  =====  =====  =====  =====  ====================
 Characteristic                     Limit     typ    slow   cold   fast   Source
 =================================  ========  =====  =====  =====  =====  ====================
 Function, 16 conversions (errors)  0         0      0      0      0      conversions, sch+ext
-Mean code width (ps)               13 to 32  19.50  28.56  31.14  13.22  lines, sch+ext
-Systematic DNL (LSB)               0.3       0.22   0.41   0.38   0.37   lines, sch+ext
-Systematic endpoint INL (LSB)      0.5       0.16   0.42   0.34   0.40   lines, sch+ext
-Smallest threshold spacing (ps)    10 min    15.57  17.15  20.08  8.36   lines, sch+ext
-40 ps stage sigma (ps)             1.2       0.72   0.99   1.00   0.47   segment40, extracted
-320 ps stage sigma (ps)            4         1.97   2.88   3.05   1.37   segment320, sch
-Supply power (mW)                  1.5       2.14   ..     ..     ..     conversions, sch+ext
+Mean code width (ps)               13 to 32  20.04  29.44  31.80  13.54  lines, sch+ext
+Systematic DNL (LSB)               0.3       0.31   0.44   0.35   0.48   lines, sch+ext
+Systematic endpoint INL (LSB)      0.5       0.29   0.45   0.30   0.46   lines, sch+ext
+Smallest threshold spacing (ps)    10 min    14.36  17.26  21.67  7.29   lines, sch+ext
+40 ps stage sigma (ps)             1.2       0.61   0.82   0.86   0.38   segment40, extracted
+320 ps stage sigma (ps)            4         1.42   2.12   2.28   0.97   segment320, sch
+Supply power (mW)                  1.5       2.19   ..     ..     ..     conversions, sch+ext
 Readout errors                     0         ..     0      0      ..     readout, sch+ext
-Reset margin (ns)                  0 min     ..     1.27   1.42   ..     readout, sch+ext
+Reset margin (ns)                  0 min     ..     1.20   1.35   ..     readout, sch+ext
+Late conversion errors             0         0      0      0      0      late, sch+ext
+Late capture slack (ns)            ..        2.07   0.99   0.89   2.77   late, sch+ext
 RB after capture (ps)              200 min   562    877    902    393    reset_driver, sch
 RL after capture (ps)              200 min   811    1254   1257   565    reset_driver, sch
 RB rise after CLK rising (ns)      6.6 min   7.50   8.27   8.36   6.98   reset_driver, sch
 Interrupted period read VALID      0         0      0      0      0      conversions, sch+ext
 Model missing codes                0         0      0      0      0      model, 20 instances
-Model DNL (LSB)                    0.9       0.65   0.67   0.90   0.83   model, 20 instances
-Model endpoint INL (LSB)           1.2       0.54   0.67   0.87   0.76   model, 20 instances
-Histogram DNL error (LSB)          0.2       0.010  0.007  0.006  0.015  model, 20 instances
-Model code width error (%)         5         0.23   0.20   0.09   0.33   model and lines
+Model DNL (LSB)                    0.9       0.77   0.91   0.82   0.79   model, 20 instances
+Model endpoint INL (LSB)           1.2       0.62   0.91   0.73   0.79   model, 20 instances
+Histogram DNL error (LSB)          0.2       0.011  0.006  0.006  0.014  model, 20 instances
+Model code width error (%)         5         0.08   0.37   0.08   0.39   model and lines
 =================================  ========  =====  =====  =====  =====  ====================
 
 The source "sch+ext" is the schematic with the extracted section; "sch" is
 the schematic alone. A ".." marks a corner that the row does not name. The
-power row and the stage sigmas use fixed seeds: the sigma rows are the
-standard deviation over 30 mismatch samples. The model DNL at cold is
-0.899 LSB, within its 0.9 LSB by 0.001 LSB.
+stage sigmas are the standard deviation over 30 fixed-seed mismatch samples;
+120 samples give 1.15 ps for the 40 ps stage at cold.
+The late conversion starts 0.5 ns after the CLK edge with a 1050 ps interval
+and 5 ns input pulses, and a mid-scale conversion follows it; the slack is
+that of line 0's last decision against the capture edge.
 
 At ff, 1.08 V, 105 C, inside the operating range and none of the four
-corners, the same run gives a systematic DNL of 0.83 LSB and a smallest
-threshold spacing of 2.76 ps (lines bench, sch+ext).
+corners, the same run gives a systematic DNL of 0.42 LSB and a smallest
+threshold spacing of 9.04 ps (lines bench, sch+ext).
 
 The rows that the design does not meet stand on the project's pending list,
-with their attempts in the design notes, section 4: the power, the threshold
-spacing at fast, the systematic DNL at slow, cold and fast, and both rows at
-ff, 1.08 V, 105 C. The reset margin comes from the readout bench at a
-relative tolerance of 1e-3 from this version on; the 1e-4 run of the earlier
-version gave 1.32 ns at slow (design notes, section 4.5).
+with their attempts in the design notes, section 4: the power, the model DNL
+at slow, the threshold spacing at fast, the systematic DNL at every corner,
+and both rows at ff, 1.08 V, 105 C.
 
 6.1 Energy by block
 -------------------
 
 The supply energy of each block, a conversion at the typical corner, is
-given in the following table. It comes from ``make power-budget`` (the
-power_budget bench: four conversions with each block of the core on its own
-supply branch, the mean of conversions 2 to 4, schematic with the extracted
-section). The sum is the macro's 21.5 pJ a conversion, 2.15 mW at 100 MS/s.
+given in the following table. It comes from ``make power-budget`` on this
+version (the power_budget bench: four conversions with each block of the core
+on its own supply branch, the mean of conversions 2 to 4, schematic with the
+extracted section). The sum is the macro's 22.1 pJ a conversion, 2.21 mW at
+100 MS/s (the conversions bench gives 2.19 mW over its 16 conversions).
 
 =========================================  ========  ================  =====================
 Block                                      Energy    START to capture  Capture to next CLK
 =========================================  ========  ================  =====================
-line 0 (16 stages and a dummy)             7.01 pJ   4.38 pJ           2.64 pJ
-line 1 (8 stages and a dummy)              3.76 pJ   2.51 pJ           1.24 pJ
-line 2 (4 stages and a dummy)              2.34 pJ   1.57 pJ           0.77 pJ
-line 3 (2 stages and a dummy)              1.70 pJ   1.19 pJ           0.52 pJ
-line 4 (1 stage and a dummy)               0.70 pJ   0.36 pJ           0.34 pJ
-start edge buffer, with the first MIMs     2.10 pJ   1.77 pJ           0.33 pJ
-stop edge buffer                           1.18 pJ   0.85 pJ           0.33 pJ
-reset driver, with RL and the rail gates   2.28 pJ   0.27 pJ           2.01 pJ
-parity gates, flops, Gray to binary        0.47 pJ   0.12 pJ           0.35 pJ
-macro                                      21.54 pJ  13.02 pJ          8.52 pJ
+group A: stop line A, lines 0, 1 and 2     13.90 pJ  8.64 pJ           5.27 pJ
+group B: stop line B, lines 3 and 4        2.32 pJ   1.50 pJ           0.82 pJ
+start edge buffer, with the first MIMs     2.09 pJ   1.76 pJ           0.33 pJ
+stop edge buffer, with three spare loads   1.39 pJ   0.91 pJ           0.48 pJ
+reset driver, with RL and the rail gates   1.94 pJ   0.27 pJ           1.67 pJ
+parity gates, flops, Gray to binary        0.49 pJ   0.13 pJ           0.37 pJ
+macro                                      22.13 pJ  13.20 pJ          8.93 pJ
 =========================================  ========  ================  =====================
 
 7. Linearity of the model
@@ -240,26 +243,29 @@ macro                                      21.54 pJ  13.02 pJ          8.52 pJ
 The model draws every segment delay and arbiter offset of one instance from
 normal distributions whose means and sigmas the model bench measures on
 transistors at the same corner. The means come from the stage deck (the five
-lines whole, with the drawn section extracted) without mismatch, one class for
-each place of lines 0 to 2 and each stage of lines 3 and 4. The sigmas come
-from the same deck and the arbiter deck under eight fixed characterisation
-seeds (101 to 108): each is the spread of the stages of its group about their
-own delays without mismatch, a start segment grouped with the others of its
-MIM and receiver, a stop segment with the others of its receiver. The records
-are made once a corner and shared by the 20 sample runs of that corner, each
-of which draws its instance with its own seed. Its mean code width lies within
-5% of the transistor lines at every corner (model_agreement row).
+lines and two stop lines whole, with the drawn section extracted) without
+mismatch, one class for each place of lines 0 to 2 and each stage of lines 3
+and 4. The sigmas come from the same deck, its copies of the sparse classes
+and the arbiter deck under eight fixed characterisation seeds (101 to 108):
+each is the spread of the stages of its group about their own delays without
+mismatch, a start segment grouped with the others of its MIM and receiver, a
+stop segment with the others of its receiver, and every group rests on at
+least 30 draws. Each stop line's stage delays are drawn once and shared by
+the lines that read the tap. The bench runs once a corner and draws 20
+instances with seeds 1 to 20. Its mean code width without mismatch lies
+within 5% of the transistor lines at every corner (model_agreement row).
 
 The distribution over 200 instances at the cold corner, ten from each of the
-20 mismatch samples of the model bench, is generated by
-``make model-instances`` and included below.
+20 mismatch samples of the model bench, was generated by
+``make model-instances`` on the five stop lines, an earlier version, and is included
+below; it has not been run again on the two stop lines.
 
 .. include:: model_instances.rst
 
 Three of the 200 instances exceed 0.9 LSB of DNL and one has a missing code,
-so about 1.5% of instances at cold lie beyond the limit that the sign-off row
-of 20 instances meets at 0.899 LSB. The margin rests on the systematic DNL of
-the lines (0.38 LSB at cold, section 6).
+so about 1.5% of instances at cold lay beyond the limit on the five stop
+lines. On the two stop lines the worst of the sign-off's 20 instances is
+0.91 LSB at slow (section 6), and the model DNL row is open.
 
 The DNL and INL of the instances, and the transfer curve of one of them, are
 shown below (model, worst corner; generated by scripts/model_instances.py).
@@ -269,8 +275,8 @@ shown below (model, worst corner; generated by scripts/model_instances.py).
 .. image:: plots/model_transfer.png
 
 The code width over the corners (lines bench, transistors) and a code-density
-histogram of the model at typical are shown below (generated by
-scripts/plot_results.py from the sign-off run).
+histogram of model instance 1 at typical are shown below (generated by
+scripts/plot_results.py from the clean-clone CI run of d22761d).
 
 .. image:: plots/code_width.png
 
@@ -281,7 +287,8 @@ scripts/plot_results.py from the sign-off run).
 
 The lines bench on transistors and the model ran over 20 fixed mismatch
 seeds at cold, at slow and at ff, 1.08 V, 105 C (``make lines-mc``, outside
-CI). A model instance is drawn with the seed's number from the corner's means
+CI), on the five stop lines, an earlier version; this section has not been run again on
+the two stop lines. A model instance is drawn with the seed's number from the corner's means
 and sigmas; it does not share the mismatch of the transistor sample of that
 seed, so the two sides compare as distributions. The record of that run,
 failures included, is included below, and the code-width sigma of the
@@ -317,7 +324,8 @@ These transistor results are not met, and stand on the pending list.
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so the jitter is an estimate from .noise (``make jitter``: the
 jitter bench at typical, schematic, run on ngspice's default solver because
-its KLU solver refuses .noise). Each crossing is held at half supply by a DC input, its output
+its KLU solver refuses .noise), run on the five stop lines and not again on
+the two stop lines. Each crossing is held at half supply by a DC input, its output
 noise is integrated from 10 MHz to 100 GHz and divided by the slope of the
 same node in a transient of line 0. The estimates are given in the following
 table.
@@ -339,9 +347,11 @@ threshold 31 at a small part of an LSB, below the mismatch of a single stage.
 9. Layout
 =========
 
-Stages 1 to 8 of line 0, with their arbiters and a dummy stage at each end,
-are drawn by layout/line40_section.tcl with the kit's device generators
-(159.0 by 37.0 um). The MIMs are matched: one size for each variant, one
+Stages 1 to 8 of line 0 and of stop line A, with their arbiters, two dummy
+arbiter inputs on each start tap and a dummy stage at each end, are drawn by
+layout/line40_section.tcl with the kit's device generators (159.0 by 45.0 um). The
+stop taps leave on Metal5 pads (TP1 to TP8) for the arbiters of lines 1 and
+2. The MIMs are matched: one size for each variant, one
 orientation, equal surroundings and dummies at both ends of the row. The
 section passes its own sign-off (signoff/line40_section.toml: DRC, LVS and a
 row on its stage-4 delta), and every bench that holds it simulates its

@@ -428,6 +428,140 @@ points, at the cost of about 8 fF more on each X node of lines 0 to 2, and
 of new MIMs for every line. That is the next attempt on the systematic DNL
 and spacing rows; it is not built in this version.
 
+2.29 Two stop lines
+-------------------
+
+The lines now run on two stop lines in place of five (architecture, section
+5.4). Stop line A has 16 stop segments and a dummy with the short receiver and
+serves lines 0, 1 and 2; stop line B has 2 stop segments and a dummy with the
+long receiver and serves lines 3 and 4. Every stop tap of line A carries three
+arbiter inputs, the missing ones as an ``arbiter_dummy`` cell (the arbiter's
+input inverter and its first latch inverter), and every start tap of lines 0
+to 2 carries its own arbiter and two dummies; line B and lines 3 and 4 carry
+two. The loads are uniform, so the MIM classes stay as they were. The stop
+edge buffer keeps its five outputs: outputs 1, 2 and 4 drive ``vdl_spare``, a
+first stop segment with nothing behind it, so that its internal nodes see the
+start buffer's loads. The three stop lines that went took their rails and
+dummies with them. The drawn section keeps stages 1 to 8 of line 0 and of stop
+line A, with its stop taps as ports (TP1 to TP8) to the arbiters of lines 1
+and 2 and two dummy inputs on each start tap (note 2.31 for its extraction).
+
+2.30 Wire estimates from the section's extraction
+-------------------------------------------------
+
+The schematic segments carry their wires as kit ``cparasitic`` loads on X, TAP
+and OUT. With the estimates at the extracted section's net totals (X of a
+start stage 7.7 fF, OUT 8.9 fF, a tap with three inputs 17.2 fF), chains of
+schematic segments ran about 12 ps a stage slower than the extracted section
+at typical, because much of each total couples to nets that move with it. At
+half the totals they matched the extracted stop and start stages within 0.4 ps
+(96.5 against 96.1 ps and 136.4 against 136.4 ps, six-stage chains at typical,
+outside the sign-off). The estimates are therefore half the extracted totals:
+3.85 fF on a start X, 3.15 fF on a stop X, 4.45 fF on OUT, 8.6 fF on a tap of
+group A and 7.4 fF on a tap of group B.
+
+2.31 Drawn stop taps against schematic start taps (review finding 39)
+---------------------------------------------------------------------
+
+Lines 1 and 2 compare the drawn stop taps of the section with their own start
+stages. The extraction is a set of fixed capacitors, while a ``cparasitic``
+estimate follows the kit's capacitor corner (wcs at slow and cold, bcs at
+fast), so a start stage of line 1 moved against its drawn stop stage over the
+corners, and the error added up over eight stages to T30. With the start
+segments of lines 1 and 2 on ``cparasitic`` estimates, a fit of the 13 MIM
+classes on the lines bench could not bring every linearity figure within the
+landed design's (attempts in section 4.2). The column of stages 1 to 8 of
+lines 1 and 2 beside the section is therefore taken from the section's
+extraction: ``vdl_start_col`` is the start segment of group A with its wire
+estimates as fixed capacitors, as the extraction gives them, and the wiring of
+the inputs of lines 1 and 2 on each stop tap (2.4 fF) is fixed alike. The
+column is not drawn; a drawn column would carry the same kind of fixed
+capacitance. The lines bench prints the shift of T26, T28 and T30 against
+lines 1 and 2 on an all-schematic stop line A (stages 1 to 8 built from the
+schematic stop segment, with its own pin and buffer): 9.1, 5.0 and 10.5 ps at
+typical and 17.6, 10.2 and 20.3 ps at cold (lines bench, attempt 13 of
+section 4.2).
+
+2.32 Model bench without shared records (review finding 44)
+-----------------------------------------------------------
+
+The model bench used to keep corner records under build/model, which the first
+run of a corner wrote and the others waited for, and it read the code width
+that the lines bench kept there. A figure then depended on which run came
+first and on what an earlier run had left. Now the locked model rows carry no
+samples and the model bench runs once a corner: the stage deck, its copies and
+the arbiter deck without mismatch and under the eight characterisation seeds
+(101 to 108), then 20 model instances with seeds 1 to 20, each swept and run
+through the test-mode logic in Verilator. It prints the worst instance's
+figures with the instance that gave them, and each stage class's draw count
+beside its sigma. Classes that had fewer than 30 draws (the first and second
+stages of each line, line 4's stage) get repeated copies in
+``model/section_copies.sp`` and ``model/line_copies.sp``, and the bench fails
+on a class with fewer than 30. The model draws each stop line's stage delays
+once and gives the same draw to every line that reads the tap. The lines bench
+runs the model's stage and arbiter decks without mismatch and one instance
+with every sigma zero beside its own deck, and prints
+``code_width_error_pct``. ``make model-sim`` builds the Verilator testbenches;
+the bench fails when one is missing or older than its sources. A test runs the
+record-making code in two empty folders and compares the figures.
+
+2.33 Late conversion (review finding 41)
+----------------------------------------
+
+No bench started a conversion later than 0.2 ns after the CLK edge. The late
+bench (benches/late.sp) starts one 0.5 ns after the edge, with STOP 1050 ps
+later and 5 ns input pulses, on the whole core, and a mid-scale conversion
+(310 ps, 0.3 ns pulses) follows it. Both must read their codes (31, and the
+code of the thresholds measured in the same run), and the bench prints the
+capture slack of line 0's last decision: the falling CLK edge that captures
+the code, less the later of the last rise of line 0's stage-16 decision and
+the last crossing of G0. The late_conversion row holds it at the four corners.
+
+2.34 The 40 ps stage sigma with three inputs a tap
+--------------------------------------------------
+
+With the two stop lines and the MIMs of attempt 12 (section 4.2), a sign-off
+run's segment40 bench gave a stage-4 sigma of 1.22 ps at cold and 1.18 ps at
+slow (0.71 ps at typical, 0.51 ps at fast), over the 1.2 ps of the row.
+Stage 4 of the section now carries three arbiter inputs on its start tap (its
+arbiter and two dummies) and three on its stop tap (its arbiter and those of
+lines 1 and 2). To find the share of each device, the 30 cold sample decks of
+that run were run again with their cell netlists edited (outside the
+sign-off; the same fixed seeds, so each draw stays on its device). The
+results are listed in the following table.
+
+===  =====================================================  ==========  ============
+No.  Edit of the 30 cold decks                              Mean (ps)   Sigma (ps)
+===  =====================================================  ==========  ============
+1    none                                                   60.99       1.222
+2    no mismatch on the input inverters of the six inputs   61.12       1.030
+3    no mismatch on their pmos alone                        60.98       0.972
+4    no mismatch on their nmos alone                        60.63       1.235
+5    input devices at 0.2 um length                         61.22       1.215
+6    input pmos at 0.25 um width                            60.71       1.167
+7    input pmos at 0.15 um width                            60.70       1.214
+8    input pmos at 0.25 um, nmos at 1.0 um width            60.81       1.225
+===  =====================================================  ==========  ============
+
+In that set of draws the input pmos of the six inputs (four fingers of
+0.5/0.13 um each) carry about 0.66 ps of the sigma at cold, and narrower or
+longer input devices do not remove it (rows 5 to 8 move it by 0.06 ps at
+most, and not in one direction).
+
+The MIMs of attempt 13 make every side 0.7% larger. With them the clean-clone
+CI run of d22761d gave 0.86 ps at cold, 0.82 ps at slow, 0.61 ps at typical
+and 0.38 ps at fast, and the row is met. The circuit is the same to within
+the MIM sizes, but Magic numbers the devices of the redrawn section in
+another order, so the fixed seeds give their draws to other devices. A run of
+120 samples at cold on this version (``signoff sim signoff/gadvin.toml
+segment40 --corner cold --samples 120``, outside CI; samples 1 to 30 equal
+the CI run's) gave 1.15 ps, and its four blocks of 30 samples gave 0.86,
+1.27, 1.20 and 1.24 ps. The row is therefore met with the landed draws only:
+the stage sigma at cold is about 1.15 ps, against 1.00 ps from 30 samples on
+the five stop lines, and three draws of 30 in four would miss the 1.2 ps. The levers
+are the arbiter's input stage (a buffered input, so that the latch does not
+load the TAP) and the segment's TAP drive.
+
 3. Sigma budget
 ===============
 
@@ -567,6 +701,36 @@ segment, and the 15 pJ of the row then also needs a segment whose receiver
 drives a light node ahead of the driver, so that a smaller receiver no longer
 costs sigma or tracking.
 
+Attempt 14 is the second line organisation (two stop lines, equal tap loads,
+notes 2.29 to 2.31), built as the architecture's section 5.4 describes it,
+with the segments unchanged. ``make power-budget`` on this version
+(power_budget bench, typical, schematic with the extracted section, four
+conversions, the mean of conversions 2 to 4) gave the following energies a
+conversion.
+
+=========================================  ========  ================  =====================
+Block                                      Energy    START to capture  Capture to next CLK
+=========================================  ========  ================  =====================
+group A: stop line A, lines 0, 1 and 2     13.90 pJ  8.64 pJ           5.27 pJ
+group B: stop line B, lines 3 and 4        2.32 pJ   1.50 pJ           0.82 pJ
+start edge buffer, with the first MIMs     2.09 pJ   1.76 pJ           0.33 pJ
+stop edge buffer, with three spare loads   1.39 pJ   0.91 pJ           0.48 pJ
+reset driver, with RL and the rail gates   1.94 pJ   0.27 pJ           1.67 pJ
+parity gates, flops, Gray to binary        0.49 pJ   0.13 pJ           0.37 pJ
+macro                                      22.13 pJ  13.20 pJ          8.93 pJ
+=========================================  ========  ================  =====================
+
+The macro draws 22.13 pJ against 21.54 pJ before (2.19 mW in the conversions
+bench of the clean-clone CI run of d22761d, at typical). Taking away 19 stop segments and three
+rails saved energy where expected (the reset driver fell from 2.28 to
+1.94 pJ with the rails it no longer opens), but the equal loads add dummy
+arbiter inputs to the taps of both groups (80 dummy inputs, each a gate on a
+tap that swings at every conversion), and the stop buffer now drives three
+spare segments. The lines draw 16.22 pJ against 15.51 pJ. Uniform loads were
+kept, so that the MIM classes stay as they were; loads that follow the groups (two inputs on taps 5 to
+8, one beyond) would save about 0.8 pJ with MIM classes of their own. The row
+stays open at 2.19 mW.
+
 4.2 Systematic DNL and threshold spacing
 ----------------------------------------
 
@@ -620,6 +784,55 @@ slow and fast, against the 0.54 LSB that a DNL of 0.3 LSB at slow and a
 spacing of 10 ps at fast leave together, so no MIM setting meets both rows.
 Attempts 6 to 9 were not adopted, and the rows keep the figures of attempt 5.
 
+Attempts 10 to 13 fitted the 13 MIM classes of the two stop lines (note 2.29)
+on the lines bench with the extracted section, at the four corners and at ff,
+1.08 V, 105 C. Each fit ran the lines bench on the present MIMs and on a copy
+with every MIM 4% larger, took each stage's delta per fF from the pair, and
+minimised the largest ratio of a DNL, INL or spacing figure to the landed
+design's figure at the same point by sequential linear programs, with the code
+width held within 13.4 to 31.5 ps (``scripts/fit_mims.py``). The figures
+measured after each fit (signoff sim of the lines bench on a copy of the
+working tree) are listed in the following table: the largest DNL magnitude in
+LSB at each point, and the smallest spacing where it is below 10 ps. The
+landed design gave 0.41 LSB, 8.36 ps, and 0.83 LSB with 2.76 ps at ff,
+1.08 V, 105 C.
+
+===  =======================================  ========  ========  ========  ==============  ==============
+No.  Start stages 1 to 8 of lines 1 and 2     typ       slow      cold      fast            ff, 1.08 V
+===  =======================================  ========  ========  ========  ==============  ==============
+10   cparasitic estimates                     0.17      0.35      0.66      0.29, 10.1 ps   0.81, 3.0 ps
+11   fixed, from the extraction; fit 1        0.35      0.53      0.36      0.38, 8.31 ps   0.53, 7.36 ps
+12   as 11; fit 2, INL held at 0.44 LSB       0.32      0.44      0.34      0.46, 7.50 ps   0.40, 9.30 ps
+13   as 12, every side 0.7% larger            0.31      0.44      0.35      0.48, 7.29 ps   0.42, 9.04 ps
+===  =======================================  ========  ========  ========  ==============  ==============
+
+Attempt 10 also left the code width at 32.55 ps at cold, over its row, and
+attempt 11 an INL of 0.52 LSB at slow, over the 0.5 LSB of the systematic_inl
+row; attempt 12 holds both (13.39 to 31.42 ps, INL 0.45 LSB at slow), but
+its section gave a stage-4 delta of 25.65 ps at fast, under the 26 ps of the
+section's own row. Attempt 13 scales every side of attempt 12 by 0.7% (the
+section's stage-4 delta 26.02 ps at fast, code width 13.54 to 31.80 ps, INL
+0.46 LSB at worst) and is adopted. Its largest DNL is 0.48 LSB at fast and its
+smallest spacing 7.29 ps at fast, worse than the landed design's 0.41 LSB and
+8.36 ps, while the low-supply hot point improves from 0.83 LSB and 2.76 ps to
+0.42 LSB and 9.04 ps. A fit that also held the section's later stages at
+26.7 ps at fast found no better setting than this scale.
+
+The linear model of the fit shows why no setting of the 13 classes reaches the
+landed figures. A fit with a class for each later stage of lines 0 and 1
+reaches a ratio of 1.00 to the landed figures, one with each later stage of
+line 0 alone 1.03, and one with four groups of line 0 and two of line 1 1.09,
+against 1.12 for the 13 classes. With every ``cparasitic`` estimate held at
+its typical value (a diagnostic copy, not a design) the fit of the 13 classes
+predicted 1.00. The error therefore lies between the stages that carry the
+kit's capacitor corner (stages 9 to 16 of line 0 and of stop line A, group B)
+and those that do not (the extracted section and the column): at slow the wcs
+estimates lengthen line 0's later stages against line 1's, and T30 fell 15 ps
+below the straight line in attempt 11. Re-sizing stages one by one would fit
+that artefact of the mixed extraction rather than the circuit, so it is not
+done. The rows keep the figures of attempt 13, and the tracking of the long
+stages (note 2.28) is taken up with the energy of the segment.
+
 4.3 Segment sigma
 -----------------
 
@@ -628,7 +841,13 @@ switches, 1.25u receiver, schematic), then to 1.15 ps (1.5u receiver,
 schematic) and 1.02 ps on the extracted section; the 320 ps stage from
 6.15 ps (first core) to 5.03 ps (1.3 kohm, line-0 receiver) and 3.05 ps
 (long-line receiver). Both rows are met at the corners run (segment40 and
-segment320, 30 samples); the sign-off run holds them at all four.
+segment320, 30 samples); the sign-off run of the five stop lines held them at
+all four. On the two stop lines the clean-clone CI run of d22761d gives
+0.86 ps at cold for the 40 ps stage and 2.28 ps at cold for the 320 ps
+stage, whose stop line B and its two lines now share their taps. The 40 ps
+figure was 1.22 ps with the MIMs of attempt 12, on the same circuit with its
+devices in another order, and 120 samples give 1.15 ps at cold (note 2.34),
+so the 40 ps row holds only with the landed draws.
 
 4.4 Model DNL
 -------------
@@ -657,6 +876,14 @@ sign-off run. Attempt 3 compares twin stages of the two front ends and reads
 the latch inputs only after the edges; the arbiter offset sigma is then 0.3
 to 0.5 ps. Attempts 4 and 5 are described in note 2.23. Attempts 4 and 5 ran
 at cold and fast only, on the netlists of this version.
+
+On the two stop lines the model bench draws its 20 instances in one run a
+corner (note 2.32). In the clean-clone CI run of d22761d the worst instance
+reached 0.911 LSB at slow (instance 2; 0.77 LSB at typical, 0.82 at cold and
+0.79 at fast), against 0.899 LSB at cold on the five stop lines, so the row
+is open again. The systematic DNL and INL at slow are 0.44 and 0.45 LSB
+against 0.41 and 0.42 LSB before, and the model's instances add their
+mismatch on top; the lever is the linearity of section 4.2.
 
 4.5 CPU time of the sign-off run
 --------------------------------
@@ -834,6 +1061,43 @@ What is left: the budget holds with 14 CPU minutes to spare (4 in the run of
 the run of 5e7d2a6, so the margin depends on the machine. The conversions bench is now the largest share
 (about 11 minutes a corner at the tolerance of 1e-3); its trapezoidal run
 moved codes and is not adopted.
+
+Attempt 8 removed the records of attempts 6 and 7 (note 2.32): the model bench
+runs once a corner and reads nothing that another run wrote, and the lines
+bench runs the model's stage and arbiter decks and one instance beside its
+own deck, about 70 CPU seconds a run. The clean-clone CI run of d22761d (two
+stop lines, 8 cores) took 1955 s of wall time, and GNU time gave 176 CPU
+minutes for the sign-off of gadvin (10,510 s user and 63 s system), over the
+170 that a two-core machine allows. The run stopped before the section's own
+configuration, which takes about 1 minute, because the pending list still held
+a row that the run met. The share of each bench, summed from its run folders'
+first and last file times as before, is given in the following table.
+
+=============================================  ====  ===========  =====
+Bench                                          Runs  CPU minutes  Share
+=============================================  ====  ===========  =====
+model (stage, copy and arbiter decks, 20       4     53.3         30%
+instances a corner)
+conversions                                    4     38.4         22%
+lines, with the agreement                      5     19.0         11%
+lines under the MIM row fault                  4     14.5         8%
+lines under the model-moving fault             4     14.4         8%
+segment40                                      120   10.9         6%
+flow                                           1     9.2          5%
+readout                                        2     6.1          3%
+late                                           4     5.4          3%
+segment320                                     120   2.7          2%
+encoder, edge_buffer, reset_driver             12    2.8          2%
+logic, with its fault                          2     0.4          0%
+=============================================  ====  ===========  =====
+
+The folders sum to 177 minutes. Against the run of 3da9370 the model bench
+is 14.5 minutes larger (its copies of the sparse classes, and the extracted
+section in every stage deck), the two faults now both run the lines bench
+(29 minutes against 9.3 and 13.4), and the late bench is new. The sign-off is
+6 CPU minutes over its budget, and the item stands on the pending list. The
+levers are the stage deck, which 49 runs of a sign-off simulate (36 in the
+model bench and 13 beside the lines deck), and the conversions bench.
 
 5. Code width over the corners
 ==============================

@@ -18,7 +18,10 @@ from the specification and that plan alone, which added findings 19 to 23.
 The review of the core that met both sigma rows added findings 24 to 27, and
 the changed plan for energy, line ends and the reset hold was reviewed from
 the specification and that plan alone, which added findings 28 to 34.
-The review of the transistor linearity added findings 35 to 38.
+The review of the transistor linearity added findings 35 to 38, and the
+review of the second line organisation (two stop lines, the model drawn in one
+run a corner) added findings 39 to 44, which are findings 17 to 22 of the
+shared design review.
 Each finding below names the test or run that covers it. Where that part is
 not built yet, or the row is open, the finding stands on the pending list
 (``signoff/pending``).
@@ -355,3 +358,75 @@ in the following table.
        notes, note 2.28). No change made.
      - make receiver-lag, at the four corners and at ff, 1.08 V, 105 C
 
+   * - 39
+     - Stop line A's stages 1 to 8 are the drawn section, so T30 of line 1
+       compares eight extracted stop stages with eight schematic start
+       stages, and a difference of the two wire models adds up along the
+       line (shared design review, finding 17).
+     - serious
+     - The column of stages 1 to 8 of lines 1 and 2 takes its wire loads
+       from the section's extraction, as fixed capacitors (``vdl_start_col``,
+       design notes, note 2.31), and the 13 MIM classes were fitted on the
+       lines bench with the extracted section in place. The column is not
+       drawn. The linearity figures after three fits are in the design notes,
+       section 4.2: the largest DNL is 0.48 LSB and the smallest spacing
+       7.29 ps at fast, against 0.41 LSB and 8.36 ps on the five stop lines,
+       and 0.42 LSB with 9.04 ps at ff, 1.08 V, 105 C against 0.83 LSB and
+       2.76 ps; the INL holds at 0.46 LSB. Both rows stay open.
+     - lines bench at the four corners and at ff, 1.08 V, 105 C in the
+       sign-off run, with the shift of T26, T28 and T30 against the
+       all-schematic stop line printed
+   * - 40
+     - Model sigmas of sparse classes rested on 8 to 16 draws (shared design
+       review, finding 18).
+     - serious
+     - Repeated copies of line 4's stage and of the first and second stages
+       of each line in the characterisation decks; the model bench prints each
+       class's draw count beside its sigma and fails on fewer than 30.
+     - model bench at the four corners in the sign-off run (printed counts);
+       make lines-mc for the width sigma against the transistors, not run on
+       this version (lines_mc:model_width_sigma on the pending list)
+   * - 41
+     - No bench started a conversion later than 0.2 ns after the CLK edge;
+       with three arbiter inputs on each stop tap, line 0's last decision
+       and G0 near the 5 ns capture could read 30 for full scale (shared
+       design review, finding 19).
+     - serious
+     - A late bench: START 0.5 ns after the edge, STOP 1050 ps later, 5 ns
+       input pulses, then a mid-scale conversion that must read its own code.
+       It prints the capture slack of line 0's last decision: 0.99 ns at
+       slow and 0.89 ns at cold (2.07 ns at typical, 2.77 ns at fast), with
+       both conversions read right at every corner.
+     - late bench, late_conversion row at the four corners
+   * - 42
+     - The plan's CI table gave its first estimate beside the budget (shared
+       design review, finding 20).
+     - minor
+     - The CI time is measured by GNU time over the sign-off in every
+       clean-clone CI run, with the share of each bench (design notes,
+       section 4.5).
+     - the clean-clone CI run of d22761d: 176 CPU minutes for the sign-off
+       of gadvin, over the 170 allowed; the item stands on the pending list
+   * - 43
+     - A 50% launch clock with START at 0.5 ns and a 1050 ps interval leaves
+       STOP high until 6.55 ns, close to RB rising at the fast corner
+       (shared design review, finding 21).
+     - minor
+     - RB stays low until 6.6 ns or later (reset_after_inputs row, 6.98 ns at
+       fast), and the late conversion is followed by a mid-scale conversion
+       at every corner.
+     - reset_driver bench, reset_after_inputs row; late bench at the four
+       corners
+   * - 44
+     - The model bench's runs waited for corner records under build/model and
+       read the code width that the lines bench kept there, so a figure
+       depended on which run came first (shared design review, finding 22).
+     - serious
+     - The model rows carry no samples; the model bench runs once a corner
+       and keeps nothing for a later run; the lines bench prints the
+       agreement beside its own run; make model-sim builds the testbenches
+       (design notes, note 2.32).
+     - the test that makes the corner's records in two empty folders and
+       compares them (test_records_do_not_depend_on_the_folder), and the fault that moves one stage
+       of line 0 to line 1's MIM, caught on the lines bench by the
+       model_agreement row

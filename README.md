@@ -13,11 +13,15 @@ devices only, from 1.08 to 1.32 V and -20 to 105 C.
 Five parallel Vernier delay lines of binary-weighted resolution (40, 80, 160,
 320 and 640 ps a segment, set only by a cap_cmim load on each start segment)
 each give one Gray bit. Every line's first segment has half its resolution, so
-exactly one line fires at each code step. A segment is a kit rppd driven by
-the previous stage, the MIM node behind it, a receiver whose output feeds the
-stage's arbiter, and a driver for the next rppd; start and stop segments
-differ only by the MIM. An active-high line reset (RL) clears every MIM node
-and opens the drivers' rail at once, so the lines do not reset as a ripple.
+exactly one line fires at each code step. The start lines run against two stop
+lines: stop line A (16 stages) serves lines 0 to 2 and stop line B (2 stages)
+serves lines 3 and 4, and every start and stop tap of a group carries the same
+number of arbiter inputs, dummies where a line has no stage. A segment is a
+kit rppd driven by the previous stage, the MIM node behind it, a receiver whose
+output feeds the stage's arbiters, and a driver for the next rppd; start and
+stop segments differ only by the MIM. An active-high line reset (RL) clears
+every MIM node and opens the drivers' rail at once, so the lines do not reset
+as a ripple.
 The Gray bits are captured on the falling CLK edge and converted to binary
 after the flops. A code-density test mode for production test bins the
 conversions into 32 saturating 16-bit counters and shifts them out on SOUT.
@@ -40,69 +44,75 @@ RST ---------------------------+              |                                 
 TEST_EN, SCLK ------------------------------------------------------------> test-mode logic (32 x 16 bins) --> SOUT
 ```
 
-Leaf cells (edge_buffer, segment_start, segment_stop, arbiter, reset_driver)
-and the drawn section of line 0 (line40_section) are xschem schematics in
+Leaf cells (edge_buffer, segment_start, segment_stop, arbiter, arbiter_dummy,
+reset_driver) and the drawn section (line40_section) are xschem schematics in
 `cells/`. The levels above them are hand-written SPICE in `spice/`, with the
 kit's sg13g2 standard cells for the parity gates, the flops and the
-Gray-to-binary gates, simulated as transistors. Stages 1 to 8 of line 0, with
-their arbiters and a dummy stage at each end, are drawn by the Magic Tcl
-script `layout/line40_section.tcl`; every bench that holds them simulates
-their capacitance-only extraction. The layout is signed off on its own by
-`signoff/line40_section.toml` (DRC, LVS, extraction and one row).
+Gray-to-binary gates, simulated as transistors. Stages 1 to 8 of line 0 and of
+stop line A, with their arbiters, dummy inputs and a dummy stage at each end,
+are drawn by the Magic Tcl script `layout/line40_section.tcl`; every bench
+that holds them simulates their capacitance-only extraction. The stop taps of
+the section are ports to the arbiters of lines 1 and 2, whose start stages 1
+to 8 carry wire loads taken from the section's extraction. The layout is
+signed off on its own by `signoff/line40_section.toml` (DRC, LVS, extraction
+and one row).
 
 The test-mode logic `rtl/gadvin_test.sv` is synthesisable SystemVerilog, taken
 through the kit's stock OpenROAD flow by `flow/run.sh`. The timed model
-`model/gadvin_model.sv` has the ports of the core. Its model bench measures
-every stage of the five lines, the edge buffers and the arbiters on
-transistors once a corner: without mismatch for the means of the stage
-classes, and under eight fixed characterisation seeds for the sigma of each
-group of classes (start segments grouped by MIM and receiver, stop segments by
-receiver). Every run of the bench at that corner shares these records. A run
-draws one model instance from them with its own seed, and runs it in
-Verilator for a direct sweep and for 65,536 conversions through the test-mode
-logic (`make model-sim` builds the two testbenches once for their sources).
-Its run without mismatch compares the model's code width with the lines deck
-at the same corner, which the lines bench keeps for it.
+`model/gadvin_model.sv` has the ports of the core. Its model bench runs once a
+corner. It measures every stage of the five lines and two stop lines, the edge
+buffers and the arbiters on transistors, without mismatch for the means and
+under eight fixed characterisation seeds for the sigmas (start segments
+grouped by MIM and receiver, stop segments by receiver; sparse classes have
+repeated copies, so that each has at least 30 draws). It then draws 20 model
+instances with fixed seeds and runs each in Verilator, for a direct sweep and
+for 65,536 conversions through the test-mode logic, and prints the worst
+instance's figures. Each stop line's stage delays are drawn once and shared by
+every line that reads the tap. `make model-sim` builds the two testbenches
+before the sign-off, and the bench fails when a binary is missing or older
+than its sources. No bench reads what another run wrote. The lines bench
+compares the model without mismatch with its own lines deck, beside its own
+run.
 
 ## 2. Results
 
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from the CI run
 of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit 3da9370, 2381 s of wall time on 8 cores, 156 CPU minutes
-for the sign-off). Stages 1 to 8 of line 0 are simulated from their extracted
-layout in every bench that holds them; the rest is schematic. Model rows are
-the worst of 20 model instances at each corner, each drawn with its own seed
-from the means and sigmas that the model bench records on transistors once a
-corner.
+`.ci/run` at commit d22761d, 1955 s of wall time on 8 cores, 176 CPU minutes
+for the sign-off of gadvin). Stages 1 to 8 of line 0 and of stop line A are
+simulated from their extracted layout in every bench that holds them; the
+rest is schematic. Model rows are the worst of 20 model instances at each
+corner, drawn with fixed seeds in one run of the model bench a corner.
 
 | Row                      | Bench, figure                   | Limit        | Worst           | Status |
 |--------------------------|---------------------------------|--------------|-----------------|--------|
 | function_typ             | conversions, function_errors    | 0            | 0 (typ)         | met |
 | function                 | conversions, function_errors    | 0            | 0               | met |
-| power                    | conversions, power_mw           | 1.5 mW       | 2.14 (typ)      | open |
-| power_stretch            | conversions, power_mw           | 1.0 mW       | 2.14 (typ)      | missed (stretch) |
-| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.22 to 31.14  | met |
-| segment40_sigma          | segment40, extracted, sigma     | 1.2 ps       | 1.00 (cold)     | met |
-| segment320_sigma         | segment320, sigma               | 4 ps         | 3.05 (cold)     | met |
+| power                    | conversions, power_mw           | 1.5 mW       | 2.19 (typ)      | open |
+| power_stretch            | conversions, power_mw           | 1.0 mW       | 2.19 (typ)      | missed (stretch) |
+| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.54 to 31.80  | met |
+| segment40_sigma          | segment40, extracted, sigma     | 1.2 ps       | 0.86 (cold)     | met |
+| segment320_sigma         | segment320, sigma               | 4 ps         | 2.28 (cold)     | met |
 | readout                  | readout, readout_errors         | 0            | 0               | met |
-| reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.27 (slow)     | met |
+| reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.20 (slow)     | met |
+| late_conversion          | late, late_errors               | 0            | 0               | met |
 | model_missing_codes      | model, missing_codes            | 0            | 0               | met |
-| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.899 (cold)    | met |
-| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.899 (cold)    | missed (stretch) |
-| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.87 (cold)     | met |
-| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast)    | met |
-| model_agreement          | model, code_width_error_pct     | 5%           | 0.33 (fast)     | met |
+| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.911 (slow)    | open |
+| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.911 (slow)    | missed (stretch) |
+| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.91 (slow)     | met |
+| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.014 (fast)    | met |
+| model_agreement          | lines, code_width_error_pct     | 5%           | 0.39 (fast)     | met |
 | logic_bench              | logic, failures                 | 0            | 0               | met |
 | logic_reset              | logic, unknown_outputs          | 0            | 0               | met |
 | flow_routing             | flow, route_violations          | 0            | 0               | met |
 | flow_setup               | flow, setup_slack_ns            | 0 ns min     | 0.270           | met |
 | flow_hold                | flow, hold_slack_ns             | 0 ns min     | 0.097           | met |
-| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 8.36 (fast)     | open |
-| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.41 (slow)     | open |
-| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.42 (slow)     | met |
-| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 2.76            | open |
-| systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.83            | open |
+| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 7.29 (fast)     | open |
+| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.48 (fast)     | open |
+| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.46 (fast)     | met |
+| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 9.04            | open |
+| systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.42            | open |
 | encoder                  | encoder, encoder_errors         | 0            | 0               | met |
 | reset_hold               | reset_driver, rb_delay_ps       | 200 ps min   | 393 (fast)      | met |
 | line_reset_hold          | reset_driver, rl_delay_ps       | 200 ps min   | 565 (fast)      | met |
@@ -113,16 +123,23 @@ corner.
 | arm_hold                 | edge_buffer, held               | 1            | 1               | met |
 | arm_clear                | edge_buffer, cleared            | 1            | 1               | met |
 
-The sigma rows use 30 fixed-seed mismatch samples at each corner. The drawn
-section passes its own configuration (zero DRC errors, LVS match, stage-4
-delta 26.6 to 57.5 ps against 26 to 64 ps). The four planted faults (a MIM
-row slip in line 0, one stage of line 0 at line 1's MIM, a bin that wraps
-instead of stopping, and a missing TopVia1 on the stage-1 MIM of the section)
-are caught. The open rows and their attempts are in the design notes,
-section 4, and on the pending list, so a run ends in SIGNOFF OPEN. One
-sign-off run takes 156 CPU minutes (GNU time over `make signoff`, the stock
-flow's 13 included), within the 170 that a CI machine of two cores allows
-(design notes, section 4.5). The crossing runs of `make crossings` are recorded in `doc/crossings.rst`.
+The sigma rows use 30 fixed-seed mismatch samples at each corner. The 40 ps
+row is met with those draws, but 120 samples at cold give 1.15 ps, close to
+its 1.2 ps (design notes, note 2.34). The late
+conversion (START 0.5 ns after CLK, a 1050 ps interval, then a mid-scale
+conversion) reads right at every corner, with 0.99 ns of capture slack at
+slow and 0.89 ns at cold. The drawn section passes its own configuration
+(zero DRC errors, LVS match, stage-4 delta 26.02 to 57.12 ps against 26 to
+64 ps). The four planted faults (a MIM row slip in line 0, one stage of line
+0 at line 1's MIM, caught on the lines bench by the agreement row, a bin that
+wraps instead of stopping, and a missing TopVia1 on the stage-1 MIM of the
+section) are caught. The open rows and their attempts are in the design
+notes, section 4, and on the pending list, so a run ends in SIGNOFF OPEN. One
+sign-off run of gadvin took 176 CPU minutes (GNU time over `make signoff`,
+the stock flow included), over the 170 that a CI machine of two cores allows
+(design notes, section 4.5, and the pending list). The crossing runs of
+`make crossings` are recorded in `doc/crossings.rst`; they were made on the
+five stop lines and have not been run again.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss,
 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with the resistor and capacitor
@@ -176,8 +193,8 @@ plot scripts need matplotlib (`python3 -m pip install matplotlib`).
 | `make flow`            | the stock OpenROAD flow of the test-mode logic, with its slack at the slow and fast corners |
 | `make jitter`          | the segment jitter estimate from .noise, at typical |
 | `make power-budget`    | the energy a conversion of each block, on its own supply branch, over four conversions at typical |
-| `make model-sim`       | builds the model's sweep and histogram testbenches in Verilator, once for their sources |
-| `make lines-mc`        | the lines bench and the model over the 20 fixed seeds at cold, slow and ff, 1.08 V, 105 C (about 180 CPU minutes, all but 10 of them the lines bench); writes `doc/lines_mc.rst` and a plot |
+| `make model-sim`       | builds the model's sweep and histogram testbenches in Verilator; the sign-off needs them |
+| `make lines-mc`        | the lines bench over the 20 fixed seeds and one model bench run (20 instances) at cold, slow and ff, 1.08 V, 105 C, outside CI; writes `doc/lines_mc.rst` and a plot |
 | `make receiver-lag`    | the receiver lag and stage-delta ratios of each line at the four corners and at ff, 1.08 V, 105 C |
 | `make model-instances` | 200 model instances at the cold corner; writes `doc/model_instances.rst` and two plots |
 | `make plots`           | the layout plot, and the code width and histogram plots from the last sign-off run |
@@ -196,7 +213,7 @@ The folders of the project are listed in the following table.
 | `rtl/`      | SystemVerilog: the encoding equations, the test-mode logic |
 | `model/`    | timed model, its testbenches and the model bench's decks and command |
 | `flow/`     | stock OpenROAD flow script and settings of the test-mode logic |
-| `tests/`    | own tests: the measurements, the supply split of the core, the model bench's corner records, the encoding proof, the logic benches; planted faults |
+| `tests/`    | own tests: the measurements, the supply split of the core, the model bench's record-making code in two empty folders, the encoding proof, the logic benches; planted faults |
 | `crossings/`| configuration of the crossing runs, outside CI |
 | `scripts/`  | netlisting of the cells, the supply split of the core, the crossing runs, the logic run, plot generators |
 | `signoff/`  | sign-off configuration, the locked limits and the pending list |
