@@ -1065,39 +1065,39 @@ moved codes and is not adopted.
 Attempt 8 removed the records of attempts 6 and 7 (note 2.32): the model bench
 runs once a corner and reads nothing that another run wrote, and the lines
 bench runs the model's stage and arbiter decks and one instance beside its
-own deck, about 70 CPU seconds a run. The clean-clone CI run of d22761d (two
-stop lines, 8 cores) took 1955 s of wall time, and GNU time gave 176 CPU
-minutes for the sign-off of gadvin (10,510 s user and 63 s system), over the
-170 that a two-core machine allows. The run stopped before the section's own
-configuration, which takes about 1 minute, because the pending list still held
-a row that the run met. The share of each bench, summed from its run folders'
-first and last file times as before, is given in the following table.
+own deck, about 70 CPU seconds a run. The clean-clone CI run of 9ed600e (two
+stop lines, 8 cores, with the same circuits and figures as the run of
+d22761d) took 1897 s of wall time, and GNU time gave 173 CPU minutes for the
+whole sign-off (10,323 s user and 65 s system), the section's configuration
+and the stock flow included, over the 170 that a two-core machine allows. The
+share of each bench, summed from its run folders' first and last file times
+as before, is given in the following table.
 
 =============================================  ====  ===========  =====
 Bench                                          Runs  CPU minutes  Share
 =============================================  ====  ===========  =====
-model (stage, copy and arbiter decks, 20       4     53.3         30%
+model (stage, copy and arbiter decks, 20       4     52.2         30%
 instances a corner)
-conversions                                    4     38.4         22%
+conversions                                    4     37.5         22%
 lines, with the agreement                      5     19.0         11%
-lines under the MIM row fault                  4     14.5         8%
-lines under the model-moving fault             4     14.4         8%
-segment40                                      120   10.9         6%
-flow                                           1     9.2          5%
-readout                                        2     6.1          3%
-late                                           4     5.4          3%
-segment320                                     120   2.7          2%
-encoder, edge_buffer, reset_driver             12    2.8          2%
-logic, with its fault                          2     0.4          0%
+lines under the MIM row fault                  4     13.7         8%
+lines under the model-moving fault             4     13.6         8%
+segment40                                      120   10.2         6%
+flow                                           1     9.1          5%
+readout                                        2     6.0          3%
+late                                           4     5.5          3%
+segment320                                     120   2.5          1%
+encoder, edge_buffer, reset_driver             12    2.6          2%
+logic, with its fault; the section             4     0.6          0%
 =============================================  ====  ===========  =====
 
-The folders sum to 177 minutes. Against the run of 3da9370 the model bench
-is 14.5 minutes larger (its copies of the sparse classes, and the extracted
-section in every stage deck), the two faults now both run the lines bench
-(29 minutes against 9.3 and 13.4), and the late bench is new. The sign-off is
-6 CPU minutes over its budget, and the item stands on the pending list. The
-levers are the stage deck, which 49 runs of a sign-off simulate (36 in the
-model bench and 13 beside the lines deck), and the conversions bench.
+The folders sum to 173 minutes. Against the run of 3da9370 the model bench
+is 13.4 minutes larger (its copies of the sparse classes, and the extracted
+section in every stage deck), the two circuit faults now both run the lines
+bench (27 minutes against 9.3 and 13.4), and the late bench is new. The
+sign-off is 3 CPU minutes over its budget, and the item stands on the pending
+list. The levers are the stage deck, which 49 runs of a sign-off simulate (36
+in the model bench and 13 beside the lines deck), and the conversions bench.
 
 5. Code width over the corners
 ==============================

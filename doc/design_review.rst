@@ -405,8 +405,8 @@ in the following table.
      - The CI time is measured by GNU time over the sign-off in every
        clean-clone CI run, with the share of each bench (design notes,
        section 4.5).
-     - the clean-clone CI run of d22761d: 176 CPU minutes for the sign-off
-       of gadvin, over the 170 allowed; the item stands on the pending list
+     - the clean-clone CI run of 9ed600e: 173 CPU minutes for the sign-off,
+       over the 170 allowed; the item stands on the pending list
    * - 43
      - A 50% launch clock with START at 0.5 ns and a 1050 ps interval leaves
        STOP high until 6.55 ns, close to RB rising at the fast corner

@@ -79,8 +79,8 @@ run.
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from the CI run
 of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit d22761d, 1955 s of wall time on 8 cores, 176 CPU minutes
-for the sign-off of gadvin). Stages 1 to 8 of line 0 and of stop line A are
+`.ci/run` at commit 9ed600e, 1897 s of wall time on 8 cores, 173 CPU minutes
+for the sign-off; the figures equal those of the run of d22761d). Stages 1 to 8 of line 0 and of stop line A are
 simulated from their extracted layout in every bench that holds them; the
 rest is schematic. Model rows are the worst of 20 model instances at each
 corner, drawn with fixed seeds in one run of the model bench a corner.
@@ -135,8 +135,8 @@ slow and 0.89 ns at cold. The drawn section passes its own configuration
 wraps instead of stopping, and a missing TopVia1 on the stage-1 MIM of the
 section) are caught. The open rows and their attempts are in the design
 notes, section 4, and on the pending list, so a run ends in SIGNOFF OPEN. One
-sign-off run of gadvin took 176 CPU minutes (GNU time over `make signoff`,
-the stock flow included), over the 170 that a CI machine of two cores allows
+sign-off run took 173 CPU minutes (GNU time over `make signoff`, the stock
+flow included), over the 170 that a CI machine of two cores allows
 (design notes, section 4.5, and the pending list). The crossing runs of
 `make crossings` are recorded in `doc/crossings.rst`; they were made on the
 five stop lines and have not been run again.
