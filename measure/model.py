@@ -5,17 +5,15 @@
 import math
 import re
 
-from measure import MeasureError
+from measure import MeasureError, names
 from measure.cli import table
 from measure.edges import Signals, ns
+from measure.names import LINES, STAGES, STOP_LINES
 
 # ==============================================================================
 # Lines
 # ==============================================================================
 
-STAGES         = {0: 16, 1: 8, 2: 4, 3: 2, 4: 1}
-LINES          = range(5)
-STOP_LINE      = {0: "a", 1: "a", 2: "a", 3: "b", 4: "b"}
 STOP_STAGES    = {"a": 16, "b": 2}
 SECTION_STAGES = range(1, 9)
 SIDES          = ("start", "stop")
@@ -51,11 +49,11 @@ def stop_key(stop_line, stage):
 
 def latch_key(line, stage):
     """Stop tap of stage STAGE into the arbiter of LINE."""
-    return f"{STOP_LINE[line]}_{stage}_{line}"
+    return f"{STOP_LINES[line]}_{stage}_{line}"
 
 
 def start_places():
-    return [(line, stage) for line in LINES for stage in range(1, STAGES[line] + 1)]
+    return names.stages()
 
 
 def stop_places():
@@ -78,7 +76,7 @@ def group(part, key):
             return f"stop{letter}"
         if part == "latch" and len(fields) == 3:
             line = int(fields[2])
-            if STOP_LINE.get(line) == letter and stage <= STAGES[line]:
+            if STOP_LINES.get(line) == letter and stage <= STAGES[line]:
                 return f"stop{letter}"
     except (ValueError, IndexError):
         pass
@@ -136,7 +134,7 @@ def stage_layout():
         layout["start"][start_key(line, stage)] = (start_out(line, stage - 1), tap,
                                                    start_out(line, stage),
                                                    arbiter(line, stage, "sd"))
-        layout["latch"][latch_key(line, stage)] = (stop_key(STOP_LINE[line], stage),
+        layout["latch"][latch_key(line, stage)] = (stop_key(STOP_LINES[line], stage),
                                                    arbiter(line, stage, "rd"))
     for letter, stage in stop_places():
         layout["stop"][stop_key(letter, stage)] = (stop_out(letter, stage - 1),
@@ -403,7 +401,7 @@ def parameters(nominal, runs):
             spread, draws = sigma(f"{kind} {quantity}")
             rows.append((f"start{line}_{stage}_{quantity}", mean, spread,
                          f"{kind} {quantity}", draws))
-        letter = STOP_LINE[line]
+        letter = STOP_LINES[line]
         spread, draws = sigma(f"stop{letter} latch")
         rows.append((f"stop{letter}_{stage}_latch{line}",
                      stages["latch"][latch_key(line, stage)][0], spread,
@@ -429,7 +427,7 @@ def ideal(lsb_ps=20.0):
         delta = resolution / 2 if stage == 1 else resolution
         rows += [(f"start{line}_{stage}_tap", 60.0 + delta), (f"start{line}_{stage}_drive", 40.0),
                  (f"start{line}_{stage}_latch", 20.0),
-                 (f"stop{STOP_LINE[line]}_{stage}_latch{line}", 20.0)]
+                 (f"stop{STOP_LINES[line]}_{stage}_latch{line}", 20.0)]
     rows.append(("arbiter", lsb_ps / 2))
     return [(name, mean, 0.0, "", 0) for name, mean in rows]
 
