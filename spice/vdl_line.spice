@@ -73,7 +73,7 @@ xctr TR   VSS cparasitic C=3.0f
 * section. The column is not drawn; its wires are the start segment's above,
 * as fixed capacitors like the section's extraction, so that a drawn stop tap
 * and the start tap that it is compared with carry the same wiring model at
-* every corner (design notes, section 2).
+* every corner (design notes, note 2.31).
 .subckt vdl_start_col SIN SOUT YP TS TR VP RL VDD VSS capw=4.4u recw=1.5u recl=0.2u
 xs SIN SOUT ys xs VP RL VDD VSS segment_start capw={capw} capl={capw} recw={recw} recl={recl}
 xa ys YP TS TR VDD VSS arbiter
