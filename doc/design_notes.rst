@@ -562,6 +562,20 @@ the five stop lines, and three draws of 30 in four would miss the 1.2 ps. The le
 are the arbiter's input stage (a buffered input, so that the latch does not
 load the TAP) and the segment's TAP drive.
 
+2.35 The MIM row fault gave no value at cold
+--------------------------------------------
+
+In the sign-off run of the working tree with the MIMs of attempt 12 (section
+4.2), the planted fault that gives line 0's later stages line 1's MIM was not
+caught: at cold the lines bench printed no figures, because the model's stage
+deck that runs beside it for the agreement ended at 4.6 ns, before the
+slowed line 0 reached stage 16, and the post stopped on the missing edge. A
+run that gives no value does not count as a caught fault. The stage deck now
+runs to 8 ns, and its stop condition ends every run of the design, as
+before, once both edges have left stage 16. A lines run of a patched copy at
+cold (signoff sim, outside CI) then read a code width of 47.7 ps, and the
+clean-clone CI run of d22761d caught the fault.
+
 3. Sigma budget
 ===============
 
