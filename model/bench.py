@@ -50,8 +50,10 @@ def environment():
 # ngspice
 # ==============================================================================
 
-def spice(deck, folder, netlist, header):
-    """Runs one deck with HEADER and NETLIST in FOLDER; returns its log."""
+def spice(deck, folder, netlist, header, parameters=()):
+    """Runs one deck with HEADER and NETLIST in FOLDER; returns its log.
+    PARAMETERS, pairs of name and value, go ahead of the deck's control block
+    and so take the place of the deck's own values."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise MeasureError("PDK_ROOT not set")
@@ -59,6 +61,12 @@ def spice(deck, folder, netlist, header):
     (folder / "header.spice").write_text(header)
     text = (ROOT / deck).read_text().splitlines()
     body = [line.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", kit) for line in text[1:]]
+    if parameters:
+        control = next((index for index, line in enumerate(body)
+                        if line.strip().lower() == ".control"), None)
+        if control is None:
+            raise MeasureError(f"{deck} has no control block to set parameters ahead of")
+        body[control:control] = [f".param {name} = {value}" for name, value in parameters]
     run = folder / "run.sp"
     run.write_text("\n".join([text[0], f".include {folder / 'header.spice'}",
                               f".include {netlist}"] + body) + "\n")
