@@ -1,6 +1,6 @@
-gadvin late: full-scale conversion with START at 0.5 ns, then mid-scale
+gadvin late: full-scale conversion with START at 0.5 ns, then two more
 * ------------------------------------------------------------------------------
-* late.sp     late full-scale conversion and the one after it
+* late.sp     late full-scale conversion and the two after it
 * ------------------------------------------------------------------------------
 
 .include $ROOT/build/spice/line40_section.spice
@@ -29,10 +29,14 @@ vrstsrc rstsrc 0 pwl(0 0 1.5n 0 1.53n {vdd})
 * held for 5 ns. Mid-scale conversion: START 0.2 ns after the 17 ns edge,
 * STOP 310 ps later, 0.3 ns pulses. START leaves its source 20 ps late, so
 * that it still follows CLK by 0.5 ns at the pins, where CLK is the heavier.
+* The last conversion has STOP 0.2 ns after the 27 ns edge and START 300 ps
+* later, so that STOP wins every arbiter alone for the thresholds; it reads 0.
 vstartsrc startsrc 0 pwl(0 {vdd}
-+ 7.52n {vdd} 7.55n 0 12.52n 0 12.55n {vdd} 17.22n {vdd} 17.25n 0 17.52n 0 17.55n {vdd})
++ 7.52n {vdd} 7.55n 0 12.52n 0 12.55n {vdd} 17.22n {vdd} 17.25n 0 17.52n 0 17.55n {vdd}
++ 27.52n {vdd} 27.55n 0 27.82n 0 27.85n {vdd})
 vstopsrc  stopsrc  0 pwl(0 {vdd}
-+ 8.57n {vdd} 8.6n 0 13.57n 0 13.6n {vdd} 17.53n {vdd} 17.56n 0 17.83n 0 17.86n {vdd})
++ 8.57n {vdd} 8.6n 0 13.57n 0 13.6n {vdd} 17.53n {vdd} 17.56n 0 17.83n 0 17.86n {vdd}
++ 27.22n {vdd} 27.25n 0 27.52n 0 27.55n {vdd})
 
 xdrvclk   clk   clksrc   vdrv 0 sg13g2_inv_2
 xdrvrst   rst   rstsrc   vdrv 0 sg13g2_inv_2
@@ -64,7 +68,7 @@ cloadv valid 0 10f
 + v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.clkb) v(xdut.rl) v(xdut.l0s16) v(xdut.g0)
 
-* line inputs, taps and arbiter inputs, for the thresholds
+* line inputs, taps and latch nodes, for the thresholds
 .save v(xdut.start_line0) v(xdut.start_line1) v(xdut.start_line2) v(xdut.start_line3) v(xdut.start_line4)
 + v(xdut.stop_linea) v(xdut.stop_lineb)
 + v(xdut.xgroupa.xsection.s1) v(xdut.xgroupa.xsection.s2) v(xdut.xgroupa.xsection.s3) v(xdut.xgroupa.xsection.s4)
@@ -79,29 +83,29 @@ cloadv valid 0 10f
 + v(xdut.xgroupa.s1_5) v(xdut.xgroupa.s1_6) v(xdut.xgroupa.s1_7) v(xdut.xgroupa.s1_8)
 + v(xdut.xgroupa.s2_1) v(xdut.xgroupa.s2_2) v(xdut.xgroupa.s2_3) v(xdut.xgroupa.s2_4)
 + v(xdut.xgroupb.s3_1) v(xdut.xgroupb.s3_2) v(xdut.xgroupb.s4_1) v(xdut.xgroupb.pb1) v(xdut.xgroupb.pb2)
-+ v(xdut.xgroupa.xsection.xa1_sd) v(xdut.xgroupa.xsection.xa1_rd) v(xdut.xgroupa.xsection.xa2_sd) v(xdut.xgroupa.xsection.xa2_rd)
-+ v(xdut.xgroupa.xsection.xa3_sd) v(xdut.xgroupa.xsection.xa3_rd) v(xdut.xgroupa.xsection.xa4_sd) v(xdut.xgroupa.xsection.xa4_rd)
-+ v(xdut.xgroupa.xsection.xa5_sd) v(xdut.xgroupa.xsection.xa5_rd) v(xdut.xgroupa.xsection.xa6_sd) v(xdut.xgroupa.xsection.xa6_rd)
-+ v(xdut.xgroupa.xsection.xa7_sd) v(xdut.xgroupa.xsection.xa7_rd) v(xdut.xgroupa.xsection.xa8_sd) v(xdut.xgroupa.xsection.xa8_rd)
-+ v(xdut.xgroupa.x0_9.xa.sd) v(xdut.xgroupa.x0_9.xa.rd) v(xdut.xgroupa.x0_10.xa.sd) v(xdut.xgroupa.x0_10.xa.rd)
-+ v(xdut.xgroupa.x0_11.xa.sd) v(xdut.xgroupa.x0_11.xa.rd) v(xdut.xgroupa.x0_12.xa.sd) v(xdut.xgroupa.x0_12.xa.rd)
-+ v(xdut.xgroupa.x0_13.xa.sd) v(xdut.xgroupa.x0_13.xa.rd) v(xdut.xgroupa.x0_14.xa.sd) v(xdut.xgroupa.x0_14.xa.rd)
-+ v(xdut.xgroupa.x0_15.xa.sd) v(xdut.xgroupa.x0_15.xa.rd) v(xdut.xgroupa.x0_16.xa.sd) v(xdut.xgroupa.x0_16.xa.rd)
-+ v(xdut.xgroupa.x1_1.xa.sd) v(xdut.xgroupa.x1_1.xa.rd) v(xdut.xgroupa.x1_2.xa.sd) v(xdut.xgroupa.x1_2.xa.rd)
-+ v(xdut.xgroupa.x1_3.xa.sd) v(xdut.xgroupa.x1_3.xa.rd) v(xdut.xgroupa.x1_4.xa.sd) v(xdut.xgroupa.x1_4.xa.rd)
-+ v(xdut.xgroupa.x1_5.xa.sd) v(xdut.xgroupa.x1_5.xa.rd) v(xdut.xgroupa.x1_6.xa.sd) v(xdut.xgroupa.x1_6.xa.rd)
-+ v(xdut.xgroupa.x1_7.xa.sd) v(xdut.xgroupa.x1_7.xa.rd) v(xdut.xgroupa.x1_8.xa.sd) v(xdut.xgroupa.x1_8.xa.rd)
-+ v(xdut.xgroupa.x2_1.xa.sd) v(xdut.xgroupa.x2_1.xa.rd) v(xdut.xgroupa.x2_2.xa.sd) v(xdut.xgroupa.x2_2.xa.rd)
-+ v(xdut.xgroupa.x2_3.xa.sd) v(xdut.xgroupa.x2_3.xa.rd) v(xdut.xgroupa.x2_4.xa.sd) v(xdut.xgroupa.x2_4.xa.rd)
-+ v(xdut.xgroupb.x3_1.xa.sd) v(xdut.xgroupb.x3_1.xa.rd) v(xdut.xgroupb.x3_2.xa.sd) v(xdut.xgroupb.x3_2.xa.rd)
-+ v(xdut.xgroupb.x4_1.xa.sd) v(xdut.xgroupb.x4_1.xa.rd)
++ v(xdut.xgroupa.xsection.xa1_q) v(xdut.xgroupa.xsection.xa1_qb) v(xdut.xgroupa.xsection.xa2_q) v(xdut.xgroupa.xsection.xa2_qb)
++ v(xdut.xgroupa.xsection.xa3_q) v(xdut.xgroupa.xsection.xa3_qb) v(xdut.xgroupa.xsection.xa4_q) v(xdut.xgroupa.xsection.xa4_qb)
++ v(xdut.xgroupa.xsection.xa5_q) v(xdut.xgroupa.xsection.xa5_qb) v(xdut.xgroupa.xsection.xa6_q) v(xdut.xgroupa.xsection.xa6_qb)
++ v(xdut.xgroupa.xsection.xa7_q) v(xdut.xgroupa.xsection.xa7_qb) v(xdut.xgroupa.xsection.xa8_q) v(xdut.xgroupa.xsection.xa8_qb)
++ v(xdut.xgroupa.x0_9.xa.q) v(xdut.xgroupa.x0_9.xa.qb) v(xdut.xgroupa.x0_10.xa.q) v(xdut.xgroupa.x0_10.xa.qb)
++ v(xdut.xgroupa.x0_11.xa.q) v(xdut.xgroupa.x0_11.xa.qb) v(xdut.xgroupa.x0_12.xa.q) v(xdut.xgroupa.x0_12.xa.qb)
++ v(xdut.xgroupa.x0_13.xa.q) v(xdut.xgroupa.x0_13.xa.qb) v(xdut.xgroupa.x0_14.xa.q) v(xdut.xgroupa.x0_14.xa.qb)
++ v(xdut.xgroupa.x0_15.xa.q) v(xdut.xgroupa.x0_15.xa.qb) v(xdut.xgroupa.x0_16.xa.q) v(xdut.xgroupa.x0_16.xa.qb)
++ v(xdut.xgroupa.x1_1.xa.q) v(xdut.xgroupa.x1_1.xa.qb) v(xdut.xgroupa.x1_2.xa.q) v(xdut.xgroupa.x1_2.xa.qb)
++ v(xdut.xgroupa.x1_3.xa.q) v(xdut.xgroupa.x1_3.xa.qb) v(xdut.xgroupa.x1_4.xa.q) v(xdut.xgroupa.x1_4.xa.qb)
++ v(xdut.xgroupa.x1_5.xa.q) v(xdut.xgroupa.x1_5.xa.qb) v(xdut.xgroupa.x1_6.xa.q) v(xdut.xgroupa.x1_6.xa.qb)
++ v(xdut.xgroupa.x1_7.xa.q) v(xdut.xgroupa.x1_7.xa.qb) v(xdut.xgroupa.x1_8.xa.q) v(xdut.xgroupa.x1_8.xa.qb)
++ v(xdut.xgroupa.x2_1.xa.q) v(xdut.xgroupa.x2_1.xa.qb) v(xdut.xgroupa.x2_2.xa.q) v(xdut.xgroupa.x2_2.xa.qb)
++ v(xdut.xgroupa.x2_3.xa.q) v(xdut.xgroupa.x2_3.xa.qb) v(xdut.xgroupa.x2_4.xa.q) v(xdut.xgroupa.x2_4.xa.qb)
++ v(xdut.xgroupb.x3_1.xa.q) v(xdut.xgroupb.x3_1.xa.qb) v(xdut.xgroupb.x3_2.xa.q) v(xdut.xgroupb.x3_2.xa.qb)
++ v(xdut.xgroupb.x4_1.xa.q) v(xdut.xgroupb.x4_1.xa.qb)
 
 .control
 set num_threads=1
 
 * the readout bench's tolerance and step limit
 option reltol=1e-3
-tran 20p 27.2n 0 100p
+tran 20p 37.2n 0 100p
 set filetype=binary
 write waves.raw
 .endc

@@ -46,17 +46,17 @@ xparity
 vmacro vdd  0 pwl(0 0 1n {vdd})
 vdrv   vdrv 0 pwl(0 0 1n {vdd})
 
-* Launch A at 4 ns, 3 ns after the supply ramp, with START and STOP together,
-* so STOP wins every arbiter. Launch B at 14 ns with START 1100 ps ahead, so
-* START wins every one. The sources are inverted by the pin drivers.
-vstartsrc startsrc 0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0 7n 0 7.03n {vdd}
-+ 14n {vdd} 14.03n 0 17n 0 17.03n {vdd})
+* Launch A at 4 ns, 3 ns after the supply ramp, with STOP 1100 ps ahead, so
+* STOP wins every arbiter alone. Launch B at 15.5 ns with START 1100 ps ahead,
+* so START wins every one alone. The sources are inverted by the pin drivers.
+vstartsrc startsrc 0 pwl(0 0 1n {vdd} 5.1n {vdd} 5.13n 0 8.1n 0 8.13n {vdd}
++ 15.5n {vdd} 15.53n 0 18.5n 0 18.53n {vdd})
 vstopsrc  stopsrc  0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0 7n 0 7.03n {vdd}
-+ 15.1n {vdd} 15.13n 0 18.1n 0 18.13n {vdd})
++ 16.6n {vdd} 16.63n 0 19.6n 0 19.63n {vdd})
 
 * RB low through the ramp and 2 ns after it, then a 2 ns reset pulse between
-* the launches
-vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 3n {vdd} 3.03n 0 9n 0 9.03n {vdd} 11n {vdd} 11.03n 0)
+* the launches, late enough for a START path slowed by a wrong MIM at cold
+vrbsrc rbsrc 0 pwl(0 0 1n {vdd} 3n {vdd} 3.03n 0 10.5n 0 10.53n {vdd} 12.5n {vdd} 12.53n 0)
 
 xdrvstart start startsrc vdrv 0 sg13g2_inv_2
 xdrvstop  stop  stopsrc  vdrv 0 sg13g2_inv_2
@@ -131,54 +131,55 @@ xdref8c yref8 vdd 0 arbiter_dummy
 + v(xdut.xgroupa.s0_12) v(xdut.xgroupa.pa12) v(xdut.xgroupa.s0_13) v(xdut.xgroupa.pa13)
 + v(xdut.xgroupa.s0_14) v(xdut.xgroupa.pa14) v(xdut.xgroupa.s0_15) v(xdut.xgroupa.pa15)
 + v(xdut.xgroupa.s0_16) v(xdut.xgroupa.pa16) v(xdut.l0s1) v(xdut.l0r1)
-+ v(xdut.xgroupa.xsection.xa1_sd) v(xdut.xgroupa.xsection.xa1_rd) v(xdut.l0s2) v(xdut.l0r2)
-+ v(xdut.xgroupa.xsection.xa2_sd) v(xdut.xgroupa.xsection.xa2_rd) v(xdut.l0s3) v(xdut.l0r3)
-+ v(xdut.xgroupa.xsection.xa3_sd) v(xdut.xgroupa.xsection.xa3_rd) v(xdut.l0s4) v(xdut.l0r4)
-+ v(xdut.xgroupa.xsection.xa4_sd) v(xdut.xgroupa.xsection.xa4_rd) v(xdut.l0s5) v(xdut.l0r5)
-+ v(xdut.xgroupa.xsection.xa5_sd) v(xdut.xgroupa.xsection.xa5_rd) v(xdut.l0s6) v(xdut.l0r6)
-+ v(xdut.xgroupa.xsection.xa6_sd) v(xdut.xgroupa.xsection.xa6_rd) v(xdut.l0s7) v(xdut.l0r7)
-+ v(xdut.xgroupa.xsection.xa7_sd) v(xdut.xgroupa.xsection.xa7_rd) v(xdut.l0s8) v(xdut.l0r8)
-+ v(xdut.xgroupa.xsection.xa8_sd) v(xdut.xgroupa.xsection.xa8_rd) v(xdut.l0s9) v(xdut.l0r9)
-+ v(xdut.xgroupa.x0_9.xa.sd) v(xdut.xgroupa.x0_9.xa.rd) v(xdut.l0s10) v(xdut.l0r10)
-+ v(xdut.xgroupa.x0_10.xa.sd) v(xdut.xgroupa.x0_10.xa.rd) v(xdut.l0s11) v(xdut.l0r11)
-+ v(xdut.xgroupa.x0_11.xa.sd) v(xdut.xgroupa.x0_11.xa.rd) v(xdut.l0s12) v(xdut.l0r12)
-+ v(xdut.xgroupa.x0_12.xa.sd) v(xdut.xgroupa.x0_12.xa.rd) v(xdut.l0s13) v(xdut.l0r13)
-+ v(xdut.xgroupa.x0_13.xa.sd) v(xdut.xgroupa.x0_13.xa.rd) v(xdut.l0s14) v(xdut.l0r14)
-+ v(xdut.xgroupa.x0_14.xa.sd) v(xdut.xgroupa.x0_14.xa.rd) v(xdut.l0s15) v(xdut.l0r15)
-+ v(xdut.xgroupa.x0_15.xa.sd) v(xdut.xgroupa.x0_15.xa.rd) v(xdut.l0s16) v(xdut.l0r16)
-+ v(xdut.xgroupa.x0_16.xa.sd) v(xdut.xgroupa.x0_16.xa.rd) v(xdut.start_line1) v(xdut.xgroupa.s1_1)
++ v(xdut.xgroupa.xsection.xa1_q) v(xdut.xgroupa.xsection.xa1_qb) v(xdut.l0s2) v(xdut.l0r2)
++ v(xdut.xgroupa.xsection.xa2_q) v(xdut.xgroupa.xsection.xa2_qb) v(xdut.l0s3) v(xdut.l0r3)
++ v(xdut.xgroupa.xsection.xa3_q) v(xdut.xgroupa.xsection.xa3_qb) v(xdut.l0s4) v(xdut.l0r4)
++ v(xdut.xgroupa.xsection.xa4_q) v(xdut.xgroupa.xsection.xa4_qb) v(xdut.l0s5) v(xdut.l0r5)
++ v(xdut.xgroupa.xsection.xa5_q) v(xdut.xgroupa.xsection.xa5_qb) v(xdut.l0s6) v(xdut.l0r6)
++ v(xdut.xgroupa.xsection.xa6_q) v(xdut.xgroupa.xsection.xa6_qb) v(xdut.l0s7) v(xdut.l0r7)
++ v(xdut.xgroupa.xsection.xa7_q) v(xdut.xgroupa.xsection.xa7_qb) v(xdut.l0s8) v(xdut.l0r8)
++ v(xdut.xgroupa.xsection.xa8_q) v(xdut.xgroupa.xsection.xa8_qb) v(xdut.l0s9) v(xdut.l0r9)
++ v(xdut.xgroupa.x0_9.xa.q) v(xdut.xgroupa.x0_9.xa.qb) v(xdut.l0s10) v(xdut.l0r10)
++ v(xdut.xgroupa.x0_10.xa.q) v(xdut.xgroupa.x0_10.xa.qb) v(xdut.l0s11) v(xdut.l0r11)
++ v(xdut.xgroupa.x0_11.xa.q) v(xdut.xgroupa.x0_11.xa.qb) v(xdut.l0s12) v(xdut.l0r12)
++ v(xdut.xgroupa.x0_12.xa.q) v(xdut.xgroupa.x0_12.xa.qb) v(xdut.l0s13) v(xdut.l0r13)
++ v(xdut.xgroupa.x0_13.xa.q) v(xdut.xgroupa.x0_13.xa.qb) v(xdut.l0s14) v(xdut.l0r14)
++ v(xdut.xgroupa.x0_14.xa.q) v(xdut.xgroupa.x0_14.xa.qb) v(xdut.l0s15) v(xdut.l0r15)
++ v(xdut.xgroupa.x0_15.xa.q) v(xdut.xgroupa.x0_15.xa.qb) v(xdut.l0s16) v(xdut.l0r16)
++ v(xdut.xgroupa.x0_16.xa.q) v(xdut.xgroupa.x0_16.xa.qb) v(xdut.start_line1) v(xdut.xgroupa.s1_1)
 + v(xdut.xgroupa.s1_2) v(xdut.xgroupa.s1_3) v(xdut.xgroupa.s1_4) v(xdut.xgroupa.s1_5)
 + v(xdut.xgroupa.s1_6) v(xdut.xgroupa.s1_7) v(xdut.xgroupa.s1_8) v(xdut.l1s1) v(xdut.l1r1)
-+ v(xdut.xgroupa.x1_1.xa.sd) v(xdut.xgroupa.x1_1.xa.rd) v(xdut.l1s2) v(xdut.l1r2)
-+ v(xdut.xgroupa.x1_2.xa.sd) v(xdut.xgroupa.x1_2.xa.rd) v(xdut.l1s3) v(xdut.l1r3)
-+ v(xdut.xgroupa.x1_3.xa.sd) v(xdut.xgroupa.x1_3.xa.rd) v(xdut.l1s4) v(xdut.l1r4)
-+ v(xdut.xgroupa.x1_4.xa.sd) v(xdut.xgroupa.x1_4.xa.rd) v(xdut.l1s5) v(xdut.l1r5)
-+ v(xdut.xgroupa.x1_5.xa.sd) v(xdut.xgroupa.x1_5.xa.rd) v(xdut.l1s6) v(xdut.l1r6)
-+ v(xdut.xgroupa.x1_6.xa.sd) v(xdut.xgroupa.x1_6.xa.rd) v(xdut.l1s7) v(xdut.l1r7)
-+ v(xdut.xgroupa.x1_7.xa.sd) v(xdut.xgroupa.x1_7.xa.rd) v(xdut.l1s8) v(xdut.l1r8)
-+ v(xdut.xgroupa.x1_8.xa.sd) v(xdut.xgroupa.x1_8.xa.rd) v(xdut.start_line2) v(xdut.xgroupa.s2_1)
++ v(xdut.xgroupa.x1_1.xa.q) v(xdut.xgroupa.x1_1.xa.qb) v(xdut.l1s2) v(xdut.l1r2)
++ v(xdut.xgroupa.x1_2.xa.q) v(xdut.xgroupa.x1_2.xa.qb) v(xdut.l1s3) v(xdut.l1r3)
++ v(xdut.xgroupa.x1_3.xa.q) v(xdut.xgroupa.x1_3.xa.qb) v(xdut.l1s4) v(xdut.l1r4)
++ v(xdut.xgroupa.x1_4.xa.q) v(xdut.xgroupa.x1_4.xa.qb) v(xdut.l1s5) v(xdut.l1r5)
++ v(xdut.xgroupa.x1_5.xa.q) v(xdut.xgroupa.x1_5.xa.qb) v(xdut.l1s6) v(xdut.l1r6)
++ v(xdut.xgroupa.x1_6.xa.q) v(xdut.xgroupa.x1_6.xa.qb) v(xdut.l1s7) v(xdut.l1r7)
++ v(xdut.xgroupa.x1_7.xa.q) v(xdut.xgroupa.x1_7.xa.qb) v(xdut.l1s8) v(xdut.l1r8)
++ v(xdut.xgroupa.x1_8.xa.q) v(xdut.xgroupa.x1_8.xa.qb) v(xdut.start_line2) v(xdut.xgroupa.s2_1)
 + v(xdut.xgroupa.s2_2) v(xdut.xgroupa.s2_3) v(xdut.xgroupa.s2_4) v(xdut.l2s1) v(xdut.l2r1)
-+ v(xdut.xgroupa.x2_1.xa.sd) v(xdut.xgroupa.x2_1.xa.rd) v(xdut.l2s2) v(xdut.l2r2)
-+ v(xdut.xgroupa.x2_2.xa.sd) v(xdut.xgroupa.x2_2.xa.rd) v(xdut.l2s3) v(xdut.l2r3)
-+ v(xdut.xgroupa.x2_3.xa.sd) v(xdut.xgroupa.x2_3.xa.rd) v(xdut.l2s4) v(xdut.l2r4)
-+ v(xdut.xgroupa.x2_4.xa.sd) v(xdut.xgroupa.x2_4.xa.rd) v(xdut.start_line3) v(xdut.stop_lineb)
++ v(xdut.xgroupa.x2_1.xa.q) v(xdut.xgroupa.x2_1.xa.qb) v(xdut.l2s2) v(xdut.l2r2)
++ v(xdut.xgroupa.x2_2.xa.q) v(xdut.xgroupa.x2_2.xa.qb) v(xdut.l2s3) v(xdut.l2r3)
++ v(xdut.xgroupa.x2_3.xa.q) v(xdut.xgroupa.x2_3.xa.qb) v(xdut.l2s4) v(xdut.l2r4)
++ v(xdut.xgroupa.x2_4.xa.q) v(xdut.xgroupa.x2_4.xa.qb) v(xdut.start_line3) v(xdut.stop_lineb)
 + v(xdut.xgroupb.s3_1) v(xdut.xgroupb.pb1) v(xdut.xgroupb.s3_2) v(xdut.xgroupb.pb2) v(xdut.l3s1)
-+ v(xdut.l3r1) v(xdut.xgroupb.x3_1.xa.sd) v(xdut.xgroupb.x3_1.xa.rd) v(xdut.l3s2) v(xdut.l3r2)
-+ v(xdut.xgroupb.x3_2.xa.sd) v(xdut.xgroupb.x3_2.xa.rd) v(xdut.start_line4) v(xdut.xgroupb.s4_1)
-+ v(xdut.l4s1) v(xdut.l4r1) v(xdut.xgroupb.x4_1.xa.sd) v(xdut.xgroupb.x4_1.xa.rd)
++ v(xdut.l3r1) v(xdut.xgroupb.x3_1.xa.q) v(xdut.xgroupb.x3_1.xa.qb) v(xdut.l3s2) v(xdut.l3r2)
++ v(xdut.xgroupb.x3_2.xa.q) v(xdut.xgroupb.x3_2.xa.qb) v(xdut.start_line4) v(xdut.xgroupb.s4_1)
++ v(xdut.l4s1) v(xdut.l4r1) v(xdut.xgroupb.x4_1.xa.q) v(xdut.xgroupb.x4_1.xa.qb)
 
-* level at which an edge has passed
+* levels at which an edge has passed
 .csparam edge_level = {0.9 * vdd}
+.csparam fallen_level = {0.1 * vdd}
 
 .control
 set num_threads=1
 
-* The run ends once launch B has left stage 16 of line 0 on both paths, the
-* last taps and arbiter inputs read. The guard time is a corner of the STOP
+* The run ends once launch B has left stage 16 of line 0 on both paths and
+* the stage's latch has taken START. The guard time is a corner of the STOP
 * source, so it adds no breakpoint and every step up to the end is the one of
 * the whole run.
-stop when time > 15.1n when v(xdut.xgroupa.s0_16) > $&edge_level when v(xdut.xgroupa.x0_16.xa.sd) > $&edge_level when v(xdut.xgroupa.pa16) > $&edge_level when v(xdut.xgroupa.x0_16.xa.rd) > $&edge_level
-tran 10p 23n
+stop when time > 16.6n when v(xdut.xgroupa.s0_16) > $&edge_level when v(xdut.xgroupa.pa16) > $&edge_level when v(xdut.xgroupa.x0_16.xa.q) < $&fallen_level
+tran 10p 24.5n
 set filetype=binary
 write waves.raw
 .endc

@@ -70,41 +70,41 @@ cloadv valid 0 10f
 + v(xdut.xgroupa.s0_12) v(xdut.xgroupa.pa12) v(xdut.xgroupa.s0_13) v(xdut.xgroupa.pa13)
 + v(xdut.xgroupa.s0_14) v(xdut.xgroupa.pa14) v(xdut.xgroupa.s0_15) v(xdut.xgroupa.pa15)
 + v(xdut.xgroupa.s0_16) v(xdut.xgroupa.pa16) v(xdut.l0s1) v(xdut.l0r1)
-+ v(xdut.xgroupa.xsection.xa1_sd) v(xdut.xgroupa.xsection.xa1_rd) v(xdut.l0s2) v(xdut.l0r2)
-+ v(xdut.xgroupa.xsection.xa2_sd) v(xdut.xgroupa.xsection.xa2_rd) v(xdut.l0s3) v(xdut.l0r3)
-+ v(xdut.xgroupa.xsection.xa3_sd) v(xdut.xgroupa.xsection.xa3_rd) v(xdut.l0s4) v(xdut.l0r4)
-+ v(xdut.xgroupa.xsection.xa4_sd) v(xdut.xgroupa.xsection.xa4_rd) v(xdut.l0s5) v(xdut.l0r5)
-+ v(xdut.xgroupa.xsection.xa5_sd) v(xdut.xgroupa.xsection.xa5_rd) v(xdut.l0s6) v(xdut.l0r6)
-+ v(xdut.xgroupa.xsection.xa6_sd) v(xdut.xgroupa.xsection.xa6_rd) v(xdut.l0s7) v(xdut.l0r7)
-+ v(xdut.xgroupa.xsection.xa7_sd) v(xdut.xgroupa.xsection.xa7_rd) v(xdut.l0s8) v(xdut.l0r8)
-+ v(xdut.xgroupa.xsection.xa8_sd) v(xdut.xgroupa.xsection.xa8_rd) v(xdut.l0s9) v(xdut.l0r9)
-+ v(xdut.xgroupa.x0_9.xa.sd) v(xdut.xgroupa.x0_9.xa.rd) v(xdut.l0s10) v(xdut.l0r10)
-+ v(xdut.xgroupa.x0_10.xa.sd) v(xdut.xgroupa.x0_10.xa.rd) v(xdut.l0s11) v(xdut.l0r11)
-+ v(xdut.xgroupa.x0_11.xa.sd) v(xdut.xgroupa.x0_11.xa.rd) v(xdut.l0s12) v(xdut.l0r12)
-+ v(xdut.xgroupa.x0_12.xa.sd) v(xdut.xgroupa.x0_12.xa.rd) v(xdut.l0s13) v(xdut.l0r13)
-+ v(xdut.xgroupa.x0_13.xa.sd) v(xdut.xgroupa.x0_13.xa.rd) v(xdut.l0s14) v(xdut.l0r14)
-+ v(xdut.xgroupa.x0_14.xa.sd) v(xdut.xgroupa.x0_14.xa.rd) v(xdut.l0s15) v(xdut.l0r15)
-+ v(xdut.xgroupa.x0_15.xa.sd) v(xdut.xgroupa.x0_15.xa.rd) v(xdut.l0s16) v(xdut.l0r16)
-+ v(xdut.xgroupa.x0_16.xa.sd) v(xdut.xgroupa.x0_16.xa.rd) v(xdut.start_line1) v(xdut.xgroupa.s1_1)
++ v(xdut.xgroupa.xsection.xa1_q) v(xdut.xgroupa.xsection.xa1_qb) v(xdut.l0s2) v(xdut.l0r2)
++ v(xdut.xgroupa.xsection.xa2_q) v(xdut.xgroupa.xsection.xa2_qb) v(xdut.l0s3) v(xdut.l0r3)
++ v(xdut.xgroupa.xsection.xa3_q) v(xdut.xgroupa.xsection.xa3_qb) v(xdut.l0s4) v(xdut.l0r4)
++ v(xdut.xgroupa.xsection.xa4_q) v(xdut.xgroupa.xsection.xa4_qb) v(xdut.l0s5) v(xdut.l0r5)
++ v(xdut.xgroupa.xsection.xa5_q) v(xdut.xgroupa.xsection.xa5_qb) v(xdut.l0s6) v(xdut.l0r6)
++ v(xdut.xgroupa.xsection.xa6_q) v(xdut.xgroupa.xsection.xa6_qb) v(xdut.l0s7) v(xdut.l0r7)
++ v(xdut.xgroupa.xsection.xa7_q) v(xdut.xgroupa.xsection.xa7_qb) v(xdut.l0s8) v(xdut.l0r8)
++ v(xdut.xgroupa.xsection.xa8_q) v(xdut.xgroupa.xsection.xa8_qb) v(xdut.l0s9) v(xdut.l0r9)
++ v(xdut.xgroupa.x0_9.xa.q) v(xdut.xgroupa.x0_9.xa.qb) v(xdut.l0s10) v(xdut.l0r10)
++ v(xdut.xgroupa.x0_10.xa.q) v(xdut.xgroupa.x0_10.xa.qb) v(xdut.l0s11) v(xdut.l0r11)
++ v(xdut.xgroupa.x0_11.xa.q) v(xdut.xgroupa.x0_11.xa.qb) v(xdut.l0s12) v(xdut.l0r12)
++ v(xdut.xgroupa.x0_12.xa.q) v(xdut.xgroupa.x0_12.xa.qb) v(xdut.l0s13) v(xdut.l0r13)
++ v(xdut.xgroupa.x0_13.xa.q) v(xdut.xgroupa.x0_13.xa.qb) v(xdut.l0s14) v(xdut.l0r14)
++ v(xdut.xgroupa.x0_14.xa.q) v(xdut.xgroupa.x0_14.xa.qb) v(xdut.l0s15) v(xdut.l0r15)
++ v(xdut.xgroupa.x0_15.xa.q) v(xdut.xgroupa.x0_15.xa.qb) v(xdut.l0s16) v(xdut.l0r16)
++ v(xdut.xgroupa.x0_16.xa.q) v(xdut.xgroupa.x0_16.xa.qb) v(xdut.start_line1) v(xdut.xgroupa.s1_1)
 + v(xdut.xgroupa.s1_2) v(xdut.xgroupa.s1_3) v(xdut.xgroupa.s1_4) v(xdut.xgroupa.s1_5)
 + v(xdut.xgroupa.s1_6) v(xdut.xgroupa.s1_7) v(xdut.xgroupa.s1_8) v(xdut.l1s1) v(xdut.l1r1)
-+ v(xdut.xgroupa.x1_1.xa.sd) v(xdut.xgroupa.x1_1.xa.rd) v(xdut.l1s2) v(xdut.l1r2)
-+ v(xdut.xgroupa.x1_2.xa.sd) v(xdut.xgroupa.x1_2.xa.rd) v(xdut.l1s3) v(xdut.l1r3)
-+ v(xdut.xgroupa.x1_3.xa.sd) v(xdut.xgroupa.x1_3.xa.rd) v(xdut.l1s4) v(xdut.l1r4)
-+ v(xdut.xgroupa.x1_4.xa.sd) v(xdut.xgroupa.x1_4.xa.rd) v(xdut.l1s5) v(xdut.l1r5)
-+ v(xdut.xgroupa.x1_5.xa.sd) v(xdut.xgroupa.x1_5.xa.rd) v(xdut.l1s6) v(xdut.l1r6)
-+ v(xdut.xgroupa.x1_6.xa.sd) v(xdut.xgroupa.x1_6.xa.rd) v(xdut.l1s7) v(xdut.l1r7)
-+ v(xdut.xgroupa.x1_7.xa.sd) v(xdut.xgroupa.x1_7.xa.rd) v(xdut.l1s8) v(xdut.l1r8)
-+ v(xdut.xgroupa.x1_8.xa.sd) v(xdut.xgroupa.x1_8.xa.rd) v(xdut.start_line2) v(xdut.xgroupa.s2_1)
++ v(xdut.xgroupa.x1_1.xa.q) v(xdut.xgroupa.x1_1.xa.qb) v(xdut.l1s2) v(xdut.l1r2)
++ v(xdut.xgroupa.x1_2.xa.q) v(xdut.xgroupa.x1_2.xa.qb) v(xdut.l1s3) v(xdut.l1r3)
++ v(xdut.xgroupa.x1_3.xa.q) v(xdut.xgroupa.x1_3.xa.qb) v(xdut.l1s4) v(xdut.l1r4)
++ v(xdut.xgroupa.x1_4.xa.q) v(xdut.xgroupa.x1_4.xa.qb) v(xdut.l1s5) v(xdut.l1r5)
++ v(xdut.xgroupa.x1_5.xa.q) v(xdut.xgroupa.x1_5.xa.qb) v(xdut.l1s6) v(xdut.l1r6)
++ v(xdut.xgroupa.x1_6.xa.q) v(xdut.xgroupa.x1_6.xa.qb) v(xdut.l1s7) v(xdut.l1r7)
++ v(xdut.xgroupa.x1_7.xa.q) v(xdut.xgroupa.x1_7.xa.qb) v(xdut.l1s8) v(xdut.l1r8)
++ v(xdut.xgroupa.x1_8.xa.q) v(xdut.xgroupa.x1_8.xa.qb) v(xdut.start_line2) v(xdut.xgroupa.s2_1)
 + v(xdut.xgroupa.s2_2) v(xdut.xgroupa.s2_3) v(xdut.xgroupa.s2_4) v(xdut.l2s1) v(xdut.l2r1)
-+ v(xdut.xgroupa.x2_1.xa.sd) v(xdut.xgroupa.x2_1.xa.rd) v(xdut.l2s2) v(xdut.l2r2)
-+ v(xdut.xgroupa.x2_2.xa.sd) v(xdut.xgroupa.x2_2.xa.rd) v(xdut.l2s3) v(xdut.l2r3)
-+ v(xdut.xgroupa.x2_3.xa.sd) v(xdut.xgroupa.x2_3.xa.rd) v(xdut.l2s4) v(xdut.l2r4)
-+ v(xdut.xgroupa.x2_4.xa.sd) v(xdut.xgroupa.x2_4.xa.rd) v(xdut.start_line3) v(xdut.stop_lineb)
++ v(xdut.xgroupa.x2_1.xa.q) v(xdut.xgroupa.x2_1.xa.qb) v(xdut.l2s2) v(xdut.l2r2)
++ v(xdut.xgroupa.x2_2.xa.q) v(xdut.xgroupa.x2_2.xa.qb) v(xdut.l2s3) v(xdut.l2r3)
++ v(xdut.xgroupa.x2_3.xa.q) v(xdut.xgroupa.x2_3.xa.qb) v(xdut.l2s4) v(xdut.l2r4)
++ v(xdut.xgroupa.x2_4.xa.q) v(xdut.xgroupa.x2_4.xa.qb) v(xdut.start_line3) v(xdut.stop_lineb)
 + v(xdut.xgroupb.s3_1) v(xdut.xgroupb.pb1) v(xdut.xgroupb.s3_2) v(xdut.xgroupb.pb2) v(xdut.l3s1)
-+ v(xdut.l3r1) v(xdut.xgroupb.x3_1.xa.sd) v(xdut.xgroupb.x3_1.xa.rd) v(xdut.l3s2) v(xdut.l3r2)
-+ v(xdut.xgroupb.x3_2.xa.sd) v(xdut.xgroupb.x3_2.xa.rd) v(xdut.start_line4) v(xdut.xgroupb.s4_1)
-+ v(xdut.l4s1) v(xdut.l4r1) v(xdut.xgroupb.x4_1.xa.sd) v(xdut.xgroupb.x4_1.xa.rd)
++ v(xdut.l3r1) v(xdut.xgroupb.x3_1.xa.q) v(xdut.xgroupb.x3_1.xa.qb) v(xdut.l3s2) v(xdut.l3r2)
++ v(xdut.xgroupb.x3_2.xa.q) v(xdut.xgroupb.x3_2.xa.qb) v(xdut.start_line4) v(xdut.xgroupb.s4_1)
++ v(xdut.l4s1) v(xdut.l4r1) v(xdut.xgroupb.x4_1.xa.q) v(xdut.xgroupb.x4_1.xa.qb)
 
 .control
 set num_threads=1

@@ -67,6 +67,12 @@ class Signals:
             raise MeasureError(f"{name} does not rise between {ns(after)} and {ns(before)}")
         return float(times[0])
 
+    def first_fall(self, name, after, before=math.inf):
+        times = self.falls(name, after, before)
+        if not len(times):
+            raise MeasureError(f"{name} does not fall between {ns(after)} and {ns(before)}")
+        return float(times[0])
+
     def last_fall(self, name, after, before):
         if self.value(name, before) > self.half:
             raise MeasureError(f"{name} is still high at {ns(before)}")

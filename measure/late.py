@@ -59,20 +59,25 @@ def capture_slack(signals, conversion):
 def measure(waves):
     signals = Signals(waves)
     converting, _ = cycles.conversions(signals, cycles.periods(signals))
-    if len(converting) != 2:
-        raise MeasureError(f"{len(converting)} conversions, a late and a mid-scale one are needed")
+    if len(converting) != 3:
+        raise MeasureError(f"{len(converting)} conversions, a late one, a mid-scale one and "
+                           "one with STOP ahead are needed")
     late = max(converting, key=lambda conversion: conversion.interval)
+    stop_first = min(converting, key=lambda conversion: conversion.interval)
 
     found, skew = readout.thresholds(signals, converting)
     ordered = taps.by_number(found)
 
-    # codes: full scale for the late conversion, the thresholds' code otherwise
+    # codes: full scale for the late conversion, 0 with STOP ahead, the
+    # thresholds' code otherwise
     expected = {}
     errors = 0
     for conversion in converting:
         sample = conversion.sample
         if conversion is late:
             low = high = FULL_SCALE
+        elif conversion is stop_first:
+            low = high = 0
         else:
             low, high = readout.accepted(ordered, conversion.interval)
         expected[conversion.number] = (low, high)

@@ -14,9 +14,9 @@ from model import agreement
 SHIFTED          = (26, 28, 30)
 REFERENCE_STAGES = 8
 
-# launch classes by interval at the pins
-TOGETHER = 100e-12
-AHEAD    = 1000e-12
+# a launch's interval at the pins: START or STOP this far ahead wins every
+# arbiter
+AHEAD = 1000e-12
 
 
 def launches(signals):
@@ -27,41 +27,32 @@ def launches(signals):
         raise MeasureError(f"{names.START} rises {len(starts)} times, "
                            f"{names.STOP} {len(stops)} times")
 
-    together, ahead = [], []
+    stop_ahead, start_ahead = [], []
     for start, stop in zip(starts, stops):
         interval = stop - start
-        if abs(interval) < TOGETHER:
-            together.append(float(min(start, stop)))
+        if interval < -AHEAD:
+            stop_ahead.append(float(min(start, stop)))
         elif interval > AHEAD:
-            ahead.append(float(min(start, stop)))
+            start_ahead.append(float(min(start, stop)))
         else:
             raise MeasureError(f"launch at {ns(min(start, stop))} has an interval of "
                                f"{interval * 1e12:.1f} ps")
-    if len(together) != 1 or len(ahead) != 1:
-        raise MeasureError(f"{len(together)} launches with START and STOP together and "
-                           f"{len(ahead)} with START ahead, one of each is needed")
+    if len(stop_ahead) != 1 or len(start_ahead) != 1:
+        raise MeasureError(f"{len(stop_ahead)} launches with STOP ahead and "
+                           f"{len(start_ahead)} with START ahead, one of each is needed")
 
     # each launch ends where the other begins
-    first, second = sorted(together + ahead)
+    first, second = sorted(stop_ahead + start_ahead)
     end = {first: second, second: float(signals.time[-1])}
-    return (together[0], end[together[0]]), (ahead[0], end[ahead[0]])
+    return (stop_ahead[0], end[stop_ahead[0]]), (start_ahead[0], end[start_ahead[0]])
 
 
 def thresholds(signals):
-    """Thresholds and arbiter skews by stage, and the deltas of both launches."""
-    windows = launches(signals)
-    stop_won, start_won = (taps.deltas(signals, *window) for window in windows)
-    stop_skew, start_skew = (taps.skews(signals, *window) for window in windows)
-    skew = {stage: (start_skew[stage] + stop_skew[stage]) / 2 for stage in names.stages()}
-
-    # stages ahead of the deciding one are won by START
-    found = {}
-    for line in names.LINES:
-        total = 0.0
-        for stage in range(1, names.STAGES[line] + 1):
-            found[line, stage] = (total + (start_won[line, stage] + stop_won[line, stage]) / 2
-                                  + skew[line, stage])
-            total += start_won[line, stage]
+    """Thresholds and latch skews by stage, and the deltas of both launches."""
+    stop_window, start_window = launches(signals)
+    found, skew = taps.thresholds(signals, start_window, stop_window)
+    stop_won = taps.deltas(signals, *stop_window)
+    start_won = taps.deltas(signals, *start_window)
     return found, skew, start_won, stop_won
 
 
@@ -75,7 +66,8 @@ def reference_tap(stage):
 def shifts(signals):
     """Shift of thresholds 26, 28 and 30 against the all-schematic lines: the
     delay of the drawn stop stages ahead of each less that of the schematic
-    copy, taken as the thresholds take their deltas."""
+    copy, taken as the thresholds take them, the stages before the deciding
+    one where START wins and the deciding one where STOP wins."""
     slower = []
     for window in launches(signals):
         rises = {}
@@ -89,8 +81,7 @@ def shifts(signals):
     found = []
     for n in SHIFTED:
         line, stage = names.threshold_stage(n)
-        delay = (sum(start_won[earlier] for earlier in range(1, stage))
-                 + (start_won[stage] + stop_won[stage]) / 2)
+        delay = sum(start_won[earlier] for earlier in range(1, stage)) + stop_won[stage]
         found.append((f"shift_t{n}_ps", -delay))
     return found
 

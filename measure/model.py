@@ -88,10 +88,15 @@ def group(part, key):
 # ==============================================================================
 
 # A layout names the nodes of every place that a deck measures: pins and
-# buffer outputs; the input, TAP, output and arbiter input of each start
-# segment; the input, TAP and output of each stop segment; and the arbiter
-# input behind each stop tap. A tuple lists a node's names in the schematic
-# and in the extraction of the section, of which a run holds one.
+# buffer outputs; the input, TAP, output and latch node Q of each start
+# segment's arbiter; the input, TAP and output of each stop segment; and the
+# arbiter node behind each stop tap, with the way it moves (RD rises after
+# START has won, QB falls where STOP wins alone). A tuple lists a node's
+# names in the schematic and in the extraction of the section, of which a run
+# holds one.
+
+RISING, FALLING = "rise", "fall"
+
 
 def _v(name):
     return f"v({name})"
@@ -133,13 +138,26 @@ def stage_layout():
                else _v(f"x{line}_{stage}.ys"))
         layout["start"][start_key(line, stage)] = (start_out(line, stage - 1), tap,
                                                    start_out(line, stage),
-                                                   arbiter(line, stage, "sd"))
+                                                   arbiter(line, stage, "q"))
         layout["latch"][latch_key(line, stage)] = (stop_key(STOP_LINES[line], stage),
-                                                   arbiter(line, stage, "rd"))
+                                                   arbiter(line, stage, "rd"), RISING)
     for letter, stage in stop_places():
         layout["stop"][stop_key(letter, stage)] = (stop_out(letter, stage - 1),
                                                    _v(f"yp{letter}{stage}"),
                                                    stop_out(letter, stage))
+    return layout
+
+
+def stop_alone_layout():
+    """The stop side of model/stages.sp run with STOP alone: every stop tap,
+    and the fall of QB behind it."""
+    layout = stage_layout()
+    layout["pins"] = {"stop": layout["pins"]["stop"]}
+    layout["buffers"] = {"stop": layout["buffers"]["stop"]}
+    layout["start"] = {}
+    for key, (tap, nodes, _) in layout["latch"].items():
+        layout["latch"][key] = (tap, tuple(node.replace(".rd)", ".qb)").replace("_rd)", "_qb)")
+                                           for node in nodes), FALLING)
     return layout
 
 
@@ -157,7 +175,7 @@ def section_copies_layout():
         section = f"xsection{copy}"
         layout["start"][f"s{copy}:0_1"] = (_v(f"start_copy{copy}"), _v(f"{section}.ys1"),
                                            _v(f"{section}.s1"),
-                                           _section_arbiter(section, 1, "sd"))
+                                           _section_arbiter(section, 1, "q"))
     return layout
 
 
@@ -179,11 +197,11 @@ def line_copies_layout():
             before = _v(first) if stage == 1 else _v(f"{output}{stage - 1}")
             layout["start"][f"{key}{stage}"] = (before, _v(f"{instance}{stage}.ys"),
                                                 _v(f"{output}{stage}"),
-                                                (_v(f"{instance}{stage}.xa.sd"),))
+                                                (_v(f"{instance}{stage}.xa.q"),))
             if line != 2:
                 copy = key[0]
                 layout["latch"][f"{copy}:b_{stage}_{line}"] = (
-                    f"{copy}:b_{stage}", (_v(f"{instance}{stage}.xa.rd"),))
+                    f"{copy}:b_{stage}", (_v(f"{instance}{stage}.xa.rd"),), RISING)
     for copy in LINE_COPIES:
         for stage in (1, 2):
             before = _v(f"stop_b{copy}") if stage == 1 else _v(f"pb{copy}1")
@@ -208,9 +226,9 @@ def _first_fall(signals, name, after):
 
 def delays(waves, layout):
     """Delays in s of every place of a layout: buffer outputs after their pin;
-    the tap (input to TAP), drive (TAP to output) and latch (TAP through the
-    arbiter's input inverter) delays of each start segment; the tap and drive
-    delays of each stop segment; and the latch delay behind each stop tap."""
+    the tap (input to TAP), drive (TAP to output) and latch (TAP to the fall
+    of Q) delays of each start segment; the tap and drive delays of each stop
+    segment; and the latch delay behind each stop tap, to its arbiter node."""
     signals = Signals(waves)
     launch = {side: signals.first_rise(pin, 0.0) for side, pin in layout["pins"].items()}
     found = {"buffers": {}, "start": {}, "stop": {}, "latch": {}}
@@ -227,11 +245,14 @@ def delays(waves, layout):
             fall = _first_fall(signals, tap, arrive)
             values = [fall - arrive, signals.first_rise(after, fall) - fall]
             if side == "start":
-                values.append(signals.first_rise(_present(waves, nodes[3]), fall) - fall)
+                values.append(_first_fall(signals, _present(waves, nodes[3]), fall) - fall)
             found[side][key] = values
             falls[key] = fall
-    for key, (tap, latch) in layout["latch"].items():
-        found["latch"][key] = signals.first_rise(_present(waves, latch), falls[tap]) - falls[tap]
+    for key, (tap, latch, way) in layout["latch"].items():
+        node = _present(waves, latch)
+        moved = (signals.first_rise(node, falls[tap]) if way == RISING
+                 else _first_fall(signals, node, falls[tap]))
+        found["latch"][key] = moved - falls[tap]
     return found
 
 
@@ -305,14 +326,20 @@ def _check(nominal, runs):
         missing = [key for key in keys if key not in stages[part]]
         if missing:
             raise MeasureError(f"the stage deck has no {part} place {missing[0]}")
+    alone = nominal.get("alone", {}).get("latch", {})
+    missing = [key for key in expected["latch"] if key not in alone]
+    if missing:
+        raise MeasureError(f"the stage deck with STOP alone has no latch place {missing[0]}")
     if len(nominal.get("offsets", [])) < 2:
         raise MeasureError("the arbiters need two or more offsets")
+    if len(nominal.get("input_offsets", [])) != len(nominal["offsets"]):
+        raise MeasureError("the arbiters' offsets at the latch input do not match their offsets")
     if len(runs) == 1:
         raise MeasureError("a sigma needs two or more characterisation seeds")
     for run in runs:
         for deck in ("stages", "copies"):
             _same_places(run.get(deck, {}), nominal[deck], deck)
-        if len(run.get("offsets", [])) != len(nominal["offsets"]):
+        if len(run.get("input_offsets", [])) != len(nominal["input_offsets"]):
             raise MeasureError("a characterisation run lacks an arbiter offset")
 
 
@@ -329,11 +356,19 @@ def parameters(nominal, runs):
     """Rows of name, mean and sigma in ps, sigma group and draws, for the model.
 
     NOMINAL holds the runs without mismatch: "stages" (the stage deck), which
-    gives every mean, "copies" (the copies decks) and "offsets" (the arbiter
-    deck). RUNS hold the same for each characterisation seed. A sigma is the
-    spread of every place of its group about that place's own delay without
-    mismatch, pooled over the seeds. Without runs every sigma is zero, and the
-    model is the circuit without mismatch.
+    gives every mean but the stop latch delays, "alone" (the stage deck with
+    STOP alone), which gives those, "copies" (the copies decks), and the
+    arbiter deck's "offsets" and "input_offsets". RUNS hold the same, but
+    "alone", for each characterisation seed. A sigma is the spread of every
+    place of its group about that place's own delay without mismatch, pooled
+    over the seeds. Without runs every sigma is zero, and the model is the
+    circuit without mismatch.
+
+    A latch delay runs from a TAP to the fall of its own latch node, Q for
+    START and QB for STOP, each side arriving alone, so the arbiter decides on
+    the edges that each line's TAPs have. The seeds' stage decks let START win
+    every arbiter, so the stop latch sigma is that of the delay to RD, and the
+    arbiter sigma, taken on the latch input RD, holds the rest of STOP's side.
     """
     _check(nominal, runs)
     stages = nominal["stages"]
@@ -356,8 +391,8 @@ def parameters(nominal, runs):
                 pool("buffer", [common - centre[key][0]])
                 pool("branch", [branch - middle
                                 for branch, middle in zip(branches, centre[key][1])])
-        pool("arbiter", [offset - middle for offset, middle in zip(run["offsets"],
-                                                                   nominal["offsets"])])
+        pool("arbiter", [offset - middle for offset, middle in zip(run["input_offsets"],
+                                                                   nominal["input_offsets"])])
     if runs:
         sparse = sorted((len(values), name) for name, values in pools.items()
                         if len(values) < MIN_DRAWS)
@@ -404,7 +439,7 @@ def parameters(nominal, runs):
         letter = STOP_LINES[line]
         spread, draws = sigma(f"stop{letter} latch")
         rows.append((f"stop{letter}_{stage}_latch{line}",
-                     stages["latch"][latch_key(line, stage)][0], spread,
+                     nominal["alone"]["latch"][latch_key(line, stage)][0], spread,
                      f"stop{letter} latch", draws))
 
     spread, draws = sigma("arbiter")
@@ -452,14 +487,17 @@ def parameter_table(rows):
 # Arbiter deck
 # ==============================================================================
 
-OFFSET = re.compile(r"^offset(\d+)_ps = (\S+)$")
-LARGEST_OFFSET_PS = 40
-FOUND  = re.compile(r"^offsets_found = (\S+)$")
+# Each instance prints its offset against the fall of QB (offset), the one
+# that the model draws about, and against the rise of RD after START has won
+# (input_offset), whose spread over the seeds is the model's arbiter sigma.
+OFFSET  = re.compile(r"^(offset|input_offset)(\d+)_ps = (\S+)$")
+FOUND   = re.compile(r"^offsets_found = (\S+)$")
+WIDEST_OFFSET_PS = 200
 
 
 def arbiter_offsets(text, instances):
-    """Offsets in ps from the arbiter deck's log."""
-    found, offsets = None, {}
+    """Offsets and input offsets in ps, by instance, from the arbiter deck's log."""
+    found, offsets = None, {"offset": {}, "input_offset": {}}
     for line in text.splitlines():
         line = line.strip()
         match = FOUND.match(line)
@@ -467,17 +505,23 @@ def arbiter_offsets(text, instances):
             found = match.group(1)
         match = OFFSET.match(line)
         if match:
+            kind, index, value = match.groups()
             try:
-                offsets[int(match.group(1))] = float(match.group(2))
+                offsets[kind][int(index)] = float(value)
             except ValueError:
                 raise MeasureError(f"unreadable offset line: {line}") from None
     if found is None or float(found) != 1:
         raise MeasureError("the bisection did not find every offset within its range")
-    if sorted(offsets) != list(range(1, instances + 1)):
-        raise MeasureError(f"offsets of instances {sorted(offsets)}, {instances} expected")
-    values = [offsets[index] for index in range(1, instances + 1)]
-    if not all(math.isfinite(value) and abs(value) < LARGEST_OFFSET_PS for value in values):
-        raise MeasureError(f"an offset is not a number of ps within the range: {values}")
+    values = []
+    for kind in ("offset", "input_offset"):
+        if sorted(offsets[kind]) != list(range(1, instances + 1)):
+            raise MeasureError(f"{kind} of instances {sorted(offsets[kind])}, "
+                               f"{instances} expected")
+        values.append([offsets[kind][index] for index in range(1, instances + 1)])
+    for value in values[0] + values[1]:
+        if not (math.isfinite(value) and abs(value) < WIDEST_OFFSET_PS):
+            raise MeasureError(f"an offset is not a number of ps within {WIDEST_OFFSET_PS} ps: "
+                               f"{values}")
     return values
 
 

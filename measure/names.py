@@ -40,14 +40,10 @@ def stop_line(line):
     return f"v(xdut.stop_line{STOP_LINES[line]})"
 
 
-# line 0's inputs time the edge buffers
-START_LINE = start_line(0)
-STOP_LINE  = stop_line(0)
-
 # Stages 1 to 7 of line 0 and of stop line A sit in the section subcircuit,
 # with the arbiters of line 0's stages 1 to 8, while tap 8 is a port of the
 # section and takes the group's name. The section is simulated from its
-# extraction, which is flat: the arbiter node xa1.sd is the net xa1_sd.
+# extraction, which is flat: the arbiter node xa1.q is the net xa1_q.
 SECTION_STAGES   = range(1, 8)
 SECTION_ARBITERS = range(1, 9)
 
@@ -75,19 +71,20 @@ def stop_tap(line, stage):
     return f"v({_group(line)}.p{STOP_LINES[line]}{stage})"
 
 
-def _decision(node, line, stage):
+def _arbiter(node, line, stage):
     _check(line, stage, 1)
     if line == 0 and stage in SECTION_ARBITERS:
         return f"v(xdut.xgroupa.xsection.xa{stage}_{node})"
     return f"v({_group(line)}.x{line}_{stage}.xa.{node})"
 
 
-def start_decision(line, stage):
-    return _decision("sd", line, stage)
+# The latch nodes fall where their side wins: Q for START, QB for STOP.
+def start_latch(line, stage):
+    return _arbiter("q", line, stage)
 
 
-def stop_decision(line, stage):
-    return _decision("rd", line, stage)
+def stop_latch(line, stage):
+    return _arbiter("qb", line, stage)
 
 
 def start_won(line, stage):
@@ -111,7 +108,7 @@ def saved():
             found += [start_tap(line, stage), stop_tap(line, stage)]
         for stage in range(1, STAGES[line] + 1):
             found += [start_won(line, stage), stop_won(line, stage),
-                      start_decision(line, stage), stop_decision(line, stage)]
+                      start_latch(line, stage), stop_latch(line, stage)]
     return list(dict.fromkeys(found))
 
 

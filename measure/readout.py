@@ -16,28 +16,16 @@ GUARD = 2e-12
 # ==============================================================================
 
 def thresholds(signals, converting):
-    """Thresholds and arbiter skews by stage, referred to the pins of the macro."""
-
-    # skew of the edge buffers after the long reset ahead of the first conversion
-    first = converting[0]
-    end = first.period.end
-    buffers = ((signals.first_rise(names.START_LINE, first.start, end) - first.start)
-               - (signals.first_rise(names.STOP_LINE, first.stop, end) - first.stop))
-
-    # stage deltas and arbiter skews where START wins every arbiter
+    """Thresholds and latch skews by stage, referred to the pins of the macro:
+    START's side from the widest conversion, where START wins every arbiter,
+    and STOP's from the one in which STOP leads most, where STOP wins every
+    arbiter."""
     widest = max(converting, key=lambda conversion: conversion.interval)
-    window = (widest.launch, widest.period.end)
-    delta = taps.deltas(signals, *window)
-    skew = taps.skews(signals, *window)
-
-    # the skew counts at the deciding stage only
-    found = {}
-    for line in names.LINES:
-        total = buffers
-        for stage in range(1, names.STAGES[line] + 1):
-            total += delta[line, stage]
-            found[line, stage] = total + skew[line, stage]
-    return found, skew
+    stop_first = min(converting, key=lambda conversion: conversion.interval)
+    if not stop_first.interval < 0:
+        raise MeasureError("no conversion has STOP ahead of START, so no latch takes STOP alone")
+    return taps.thresholds(signals, (widest.launch, widest.period.end),
+                           (stop_first.launch, stop_first.period.end))
 
 
 def accepted(ordered, interval):

@@ -1,11 +1,15 @@
 # ------------------------------------------------------------------------------
-# taps.py     stage deltas, arbiter skews, threshold tables and linearity
+# taps.py     stage deltas, thresholds, threshold tables and linearity
 # ------------------------------------------------------------------------------
 
 import math
 
 from measure import MeasureError, names
 from measure.cli import table
+
+
+# A launch window may begin at its first pin edge itself.
+LAUNCH_GUARD = 1e-12
 
 
 def rises(signals, tap, after, before):
@@ -27,17 +31,34 @@ def deltas(signals, after, before):
             for line, stage in names.stages()}
 
 
-def skews(signals, after, before):
-    """Arbiter input delay of START (tap to SD) less that of STOP (tap to RD)."""
-    start = rises(signals, names.start_tap, after, before)
-    stop = rises(signals, names.stop_tap, after, before)
-    found = {}
+def thresholds(signals, start_won, stop_won):
+    """Threshold of every stage at the pins, and its latch skew, by (line, stage).
+
+    Each side is timed to the fall of its own latch output, where that side
+    arrives alone: START from its pin to the fall of Q in the launch where
+    START wins every arbiter (window START_WON); STOP from its pin to the stop
+    tap ahead of the stage in that same launch, where START has won every
+    stage before, then from that tap to the fall of QB in the launch where STOP
+    wins every arbiter (window STOP_WON). The threshold is the interval at
+    which both arrive together. The latch skew is the START tap to Q less the
+    STOP tap to QB, each in its own launch.
+    """
+    start_pin = signals.first_rise(names.START, start_won[0] - LAUNCH_GUARD, start_won[1])
+    stop_pin = signals.first_rise(names.STOP, start_won[0] - LAUNCH_GUARD, start_won[1])
+    found, skew = {}, {}
     for line, stage in names.stages():
-        start_decision = signals.first_rise(names.start_decision(line, stage), after, before)
-        stop_decision = signals.first_rise(names.stop_decision(line, stage), after, before)
-        found[line, stage] = ((start_decision - start[line, stage])
-                              - (stop_decision - stop[line, stage]))
-    return found
+        start_tap = signals.first_rise(names.start_tap(line, stage), *start_won)
+        start = signals.first_fall(names.start_latch(line, stage), start_pin, start_won[1])
+
+        ahead = names.stop_tap(line, stage - 1)
+        before = signals.first_rise(ahead, stop_pin, start_won[1])
+        alone = signals.first_rise(ahead, *stop_won)
+        stop_tap = signals.first_rise(names.stop_tap(line, stage), alone, stop_won[1])
+        stop = signals.first_fall(names.stop_latch(line, stage), alone, stop_won[1])
+
+        found[line, stage] = (start - start_pin) - ((before - stop_pin) + (stop - alone))
+        skew[line, stage] = (start - start_tap) - (stop - stop_tap)
+    return found, skew
 
 
 def by_number(thresholds):
@@ -72,6 +93,6 @@ def threshold_table(thresholds, skews):
             "line":         str(line),
             "stage":        str(stage),
             "threshold_ps": f"{thresholds[line, stage] * 1e12:.2f}",
-            "skew_ps":      f"{skews[line, stage] * 1e12:.2f}",
+            "latch_ps":     f"{skews[line, stage] * 1e12:.2f}",
         })
     return table(rows)

@@ -20,7 +20,8 @@ def code_width(header, netlist, folder):
     arbiter decks under HEADER and NETLIST in FOLDER, every sigma zero, and
     one instance swept."""
     binary = bench.testbench("sweep")
-    rows = model.parameters(bench.characterise(header, folder, netlist, copies=False), [])
+    rows = model.parameters(bench.characterise(header, folder, netlist, copies=False,
+                                               alone=True), [])
     parameters = folder / "model.params"
     parameters.write_text(model.parameter_file(rows, ("mean without mismatch, every sigma zero",)))
     return bench.sweep(binary, parameters, INSTANCE, folder / "instance")["lsb_ps"]

@@ -8,23 +8,26 @@ gadvin model arbiters: offsets of separate arbiter instances
 * Each arbiter's S and R fall from a kit inverter loaded like a segment TAP
 * of stop line A, with two dummy arbiter inputs beside the arbiter's own.
 * S falls skew_k after R. A run keeps its mismatch across alterparam and
-* reset, so the bisection finds each instance's own offset: the skew of the
-* latch inputs (SD - RD, after the input inverters) at which START stops
-* winning. The model carries the input inverters in the segments' latch
-* delay. Moving the edge with alter instead left the breakpoints behind and
-* moved the decisions by up to 1.5 ps. The supplies are on from the operating
-* point, where S and R high hold both latch nodes high, so the edges come
-* 0.2 ns in and each run reads its decision 0.85 ns after them.
+* reset, so the bisection finds each instance's own balance: the skew at
+* which START stops winning. Two more runs time each side alone, S to the
+* fall of Q with R 1.1 ns later, and R to the fall of QB with S never
+* falling; the offset is the lead of START's Q over STOP's QB at the balance,
+* and the input offset its lead over RD where START has won, as the model's
+* latch delays take them. Moving the edge with alter instead of alterparam
+* left the breakpoints behind and moved the decisions by up to 1.5 ps. The
+* supplies are on from the operating point, where S and R high hold both
+* latch nodes high, so the edges come 0.2 ns in and each run reads its
+* decision 0.85 ns after them.
 
 * ==============================================================================
 * Arbiters
 * ==============================================================================
 
-.param skew1=0 skew2=0 skew3=0 skew4=0 skew5=0
+.param skew1=0 skew2=0 skew3=0 skew4=0 skew5=0 rdelay=0
 
 vmacro vdd  0 {vdd}
 vdrv   vdrv 0 {vdd}
-vrsrc  rsrc 0 pwl(0 0 0.2n 0 0.23n {vdd})
+vrsrc  rsrc 0 pwl(0 0 {0.2n + rdelay} 0 {0.23n + rdelay} {vdd})
 
 vssrc1 ssrc1 0 pwl(0 0 {0.2n + skew1} 0 {0.23n + skew1} {vdd})
 xdrvs1 s1 ssrc1 vdrv 0 sg13g2_inv_1
@@ -175,26 +178,95 @@ if low5 < -39.9e-12 | high5 > 39.9e-12
 end
 echo "offsets_found = $&found"
 
-* the last run's latch-input skew less its source skew, on the bisected skew
-meas tran rise_s1 when v(xa1.sd)=$&half rise=1 td=0.1n
-meas tran rise_r1 when v(xa1.rd)=$&half rise=1 td=0.1n
-let offset1 = ((low1 + high1) / 2 + rise_s1 - rise_r1 - skew1) * 1e12
+* the balance of each instance, kept as a variable across the runs below
+let balance = (low1 + high1) / 2
+set balance1 = $&balance
+let balance = (low2 + high2) / 2
+set balance2 = $&balance
+let balance = (low3 + high3) / 2
+set balance3 = $&balance
+let balance = (low4 + high4) / 2
+set balance4 = $&balance
+let balance = (low5 + high5) / 2
+set balance5 = $&balance
+
+* START alone: S at 0.2 ns to the fall of Q, and R 1.1 ns later to RD
+alterparam skew1 = 0
+alterparam skew2 = 0
+alterparam skew3 = 0
+alterparam skew4 = 0
+alterparam skew5 = 0
+alterparam rdelay = 1.1n
+reset
+tran 10p 2.2n
+meas tran supply find v(vdd) at=2.1n
+let half = supply / 2
+meas tran fall_q1 when v(xa1.q)=$&half fall=1 td=0.1n
+meas tran rise_rd1 when v(xa1.rd)=$&half rise=1 td=0.1n
+let delay = fall_q1 - 0.2n
+set start1 = $&delay
+let delay = rise_rd1 - 1.3n
+set input1 = $&delay
+meas tran fall_q2 when v(xa2.q)=$&half fall=1 td=0.1n
+meas tran rise_rd2 when v(xa2.rd)=$&half rise=1 td=0.1n
+let delay = fall_q2 - 0.2n
+set start2 = $&delay
+let delay = rise_rd2 - 1.3n
+set input2 = $&delay
+meas tran fall_q3 when v(xa3.q)=$&half fall=1 td=0.1n
+meas tran rise_rd3 when v(xa3.rd)=$&half rise=1 td=0.1n
+let delay = fall_q3 - 0.2n
+set start3 = $&delay
+let delay = rise_rd3 - 1.3n
+set input3 = $&delay
+meas tran fall_q4 when v(xa4.q)=$&half fall=1 td=0.1n
+meas tran rise_rd4 when v(xa4.rd)=$&half rise=1 td=0.1n
+let delay = fall_q4 - 0.2n
+set start4 = $&delay
+let delay = rise_rd4 - 1.3n
+set input4 = $&delay
+meas tran fall_q5 when v(xa5.q)=$&half fall=1 td=0.1n
+meas tran rise_rd5 when v(xa5.rd)=$&half rise=1 td=0.1n
+let delay = fall_q5 - 0.2n
+set start5 = $&delay
+let delay = rise_rd5 - 1.3n
+set input5 = $&delay
+
+* STOP alone: R at 0.2 ns to the fall of QB, S beyond the run
+alterparam skew1 = 10n
+alterparam skew2 = 10n
+alterparam skew3 = 10n
+alterparam skew4 = 10n
+alterparam skew5 = 10n
+alterparam rdelay = 0
+reset
+tran 10p 1.1n
+meas tran supply find v(vdd) at=1.05n
+let half = supply / 2
+meas tran fall_qb1 when v(xa1.qb)=$&half fall=1 td=0.1n
+let offset1 = ($balance1 + $start1 - (fall_qb1 - 0.2n)) * 1e12
+let input_offset1 = ($balance1 + $start1 - $input1) * 1e12
 echo "offset1_ps = $&offset1"
-meas tran rise_s2 when v(xa2.sd)=$&half rise=1 td=0.1n
-meas tran rise_r2 when v(xa2.rd)=$&half rise=1 td=0.1n
-let offset2 = ((low2 + high2) / 2 + rise_s2 - rise_r2 - skew2) * 1e12
+echo "input_offset1_ps = $&input_offset1"
+meas tran fall_qb2 when v(xa2.qb)=$&half fall=1 td=0.1n
+let offset2 = ($balance2 + $start2 - (fall_qb2 - 0.2n)) * 1e12
+let input_offset2 = ($balance2 + $start2 - $input2) * 1e12
 echo "offset2_ps = $&offset2"
-meas tran rise_s3 when v(xa3.sd)=$&half rise=1 td=0.1n
-meas tran rise_r3 when v(xa3.rd)=$&half rise=1 td=0.1n
-let offset3 = ((low3 + high3) / 2 + rise_s3 - rise_r3 - skew3) * 1e12
+echo "input_offset2_ps = $&input_offset2"
+meas tran fall_qb3 when v(xa3.qb)=$&half fall=1 td=0.1n
+let offset3 = ($balance3 + $start3 - (fall_qb3 - 0.2n)) * 1e12
+let input_offset3 = ($balance3 + $start3 - $input3) * 1e12
 echo "offset3_ps = $&offset3"
-meas tran rise_s4 when v(xa4.sd)=$&half rise=1 td=0.1n
-meas tran rise_r4 when v(xa4.rd)=$&half rise=1 td=0.1n
-let offset4 = ((low4 + high4) / 2 + rise_s4 - rise_r4 - skew4) * 1e12
+echo "input_offset3_ps = $&input_offset3"
+meas tran fall_qb4 when v(xa4.qb)=$&half fall=1 td=0.1n
+let offset4 = ($balance4 + $start4 - (fall_qb4 - 0.2n)) * 1e12
+let input_offset4 = ($balance4 + $start4 - $input4) * 1e12
 echo "offset4_ps = $&offset4"
-meas tran rise_s5 when v(xa5.sd)=$&half rise=1 td=0.1n
-meas tran rise_r5 when v(xa5.rd)=$&half rise=1 td=0.1n
-let offset5 = ((low5 + high5) / 2 + rise_s5 - rise_r5 - skew5) * 1e12
+echo "input_offset4_ps = $&input_offset4"
+meas tran fall_qb5 when v(xa5.qb)=$&half fall=1 td=0.1n
+let offset5 = ($balance5 + $start5 - (fall_qb5 - 0.2n)) * 1e12
+let input_offset5 = ($balance5 + $start5 - $input5) * 1e12
 echo "offset5_ps = $&offset5"
+echo "input_offset5_ps = $&input_offset5"
 .endc
 .end

@@ -90,14 +90,21 @@ def stage_record(deck, layout, folder, netlist, header):
     return model.record(model.delays(raw.read(folder / "waves.raw"), layout()))
 
 
-def characterise(header, folder, netlist, copies=True):
-    """Stage deck, copies decks and arbiter deck under one corner header."""
-    found = {"stages": stage_record(*STAGES, folder / "stages", netlist, header)}
+def characterise(header, folder, netlist, copies=True, alone=False):
+    """Stage deck, copies decks and arbiter deck under one corner header; with
+    ALONE, the stage deck's second run, with STOP alone."""
+    deck, layout = STAGES
+    stages = folder / "stages"
+    spice(deck, stages, netlist, header, [("also_alone", 1)] if alone else ())
+    found = {"stages": model.record(model.delays(raw.read(stages / "waves.raw"), layout()))}
+    if alone:
+        found["alone"] = model.record(model.delays(raw.read(stages / "alone.raw"),
+                                                   model.stop_alone_layout()))
     if copies:
         found["copies"] = model.merge(*(stage_record(*COPIES[name], folder / name, netlist, header)
                                         for name in COPIES))
     log = spice(OFFSETS, folder / "arbiters", netlist, header)
-    found["offsets"] = model.arbiter_offsets(log, ARBITERS)
+    found["offsets"], found["input_offsets"] = model.arbiter_offsets(log, ARBITERS)
     return found
 
 
@@ -175,7 +182,7 @@ def instance(binaries, parameters, seed, folder):
 
 def parameters(header, folder, netlist):
     """The model's parameter rows at HEADER's corner, from runs in FOLDER."""
-    nominal = characterise(shared.corner_header(header), folder / "nominal", netlist)
+    nominal = characterise(shared.corner_header(header), folder / "nominal", netlist, alone=True)
     runs = [characterise(shared.corner_header(header, seed), folder / f"seed{seed}", netlist)
             for seed in SEEDS]
     return model.parameters(nominal, runs)

@@ -6,10 +6,11 @@
 
 // Each segment has a tap delay (input to its TAP) and a drive delay (TAP to
 // the next segment's input). Every arbiter has a latch delay from its start
-// tap and one from its stop tap, each through its own input inverter. Lines
-// 0 to 2 read the taps of stop line A and lines 3 and 4 those of stop line
-// B, so a stop segment is drawn once and every line that reads its tap sees
-// the same draw. The edge buffers add a common delay on each side and a
+// tap to the fall of Q and one from its stop tap to the fall of QB, each
+// side arriving alone, so the latch decides on the edges that its taps
+// have. Lines 0 to 2 read the taps of stop line A and lines 3 and 4 those of
+// stop line B, so a stop segment is drawn once and every line that reads its
+// tap sees the same draw. The edge buffers add a common delay on each side and a
 // branch delay for each start line and each stop line. Every delay and
 // every arbiter offset of one instance is drawn once, at time 0, from the
 // normal distributions named in the parameter file (+model_params), with the

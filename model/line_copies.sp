@@ -100,13 +100,13 @@ x2_d s2_4 s2_d vps2 rl vdd 0 vdl_end_start
 
 .save v(vdd) v(start) v(stop) v(start_3a) v(start_3b) v(start_3c) v(start_line2) v(start_line4)
 + v(stop_ba) v(stop_bb) v(stop_bc) v(stop_spare3) v(stop_spare4) v(pba1) v(ypba1) v(pba2) v(ypba2)
-+ v(s3a_1) v(x3a_1.ys) v(x3a_1.xa.sd) v(x3a_1.xa.rd) v(s3a_2) v(x3a_2.ys) v(x3a_2.xa.sd)
-+ v(x3a_2.xa.rd) v(pbb1) v(ypbb1) v(pbb2) v(ypbb2) v(s3b_1) v(x3b_1.ys) v(x3b_1.xa.sd)
-+ v(x3b_1.xa.rd) v(s3b_2) v(x3b_2.ys) v(x3b_2.xa.sd) v(x3b_2.xa.rd) v(pbc1) v(ypbc1) v(pbc2)
-+ v(ypbc2) v(s3c_1) v(x3c_1.ys) v(x3c_1.xa.sd) v(x3c_1.xa.rd) v(s3c_2) v(x3c_2.ys) v(x3c_2.xa.sd)
-+ v(x3c_2.xa.rd) v(s4_1) v(x4_1.ys) v(x4_1.xa.sd) v(x4_1.xa.rd) v(s2_1) v(x2_1.ys) v(x2_1.xa.sd)
-+ v(s2_2) v(x2_2.ys) v(x2_2.xa.sd) v(s2_3) v(x2_3.ys) v(x2_3.xa.sd) v(s2_4) v(x2_4.ys)
-+ v(x2_4.xa.sd)
++ v(s3a_1) v(x3a_1.ys) v(x3a_1.xa.q) v(x3a_1.xa.rd) v(s3a_2) v(x3a_2.ys) v(x3a_2.xa.q)
++ v(x3a_2.xa.rd) v(pbb1) v(ypbb1) v(pbb2) v(ypbb2) v(s3b_1) v(x3b_1.ys) v(x3b_1.xa.q)
++ v(x3b_1.xa.rd) v(s3b_2) v(x3b_2.ys) v(x3b_2.xa.q) v(x3b_2.xa.rd) v(pbc1) v(ypbc1) v(pbc2)
++ v(ypbc2) v(s3c_1) v(x3c_1.ys) v(x3c_1.xa.q) v(x3c_1.xa.rd) v(s3c_2) v(x3c_2.ys) v(x3c_2.xa.q)
++ v(x3c_2.xa.rd) v(s4_1) v(x4_1.ys) v(x4_1.xa.q) v(x4_1.xa.rd) v(s2_1) v(x2_1.ys) v(x2_1.xa.q)
++ v(s2_2) v(x2_2.ys) v(x2_2.xa.q) v(s2_3) v(x2_3.ys) v(x2_3.xa.q) v(s2_4) v(x2_4.ys)
++ v(x2_4.xa.q)
 
 .csparam edge_level = {0.9 * vdd}
 

@@ -61,9 +61,9 @@ x4_d s4_1 s4_d vps4 rl vdd 0 vdl_end_start recl={rec_long}
 * ==============================================================================
 
 .save v(vdd) v(start) v(start_copy1) v(start_copy2) v(start_copy3) v(start_line3) v(start_line4)
-+ v(xsection1.ys1) v(xsection1.s1) v(xsection1.xa1.sd) v(xsection1.xa1_sd) v(xsection2.ys1)
-+ v(xsection2.s1) v(xsection2.xa1.sd) v(xsection2.xa1_sd) v(xsection3.ys1) v(xsection3.s1)
-+ v(xsection3.xa1.sd) v(xsection3.xa1_sd) v(xsection1.s2) v(xsection2.s2) v(xsection3.s2)
++ v(xsection1.ys1) v(xsection1.s1) v(xsection1.xa1.q) v(xsection1.xa1_q) v(xsection2.ys1)
++ v(xsection2.s1) v(xsection2.xa1.q) v(xsection2.xa1_q) v(xsection3.ys1) v(xsection3.s1)
++ v(xsection3.xa1.q) v(xsection3.xa1_q) v(xsection1.s2) v(xsection2.s2) v(xsection3.s2)
 
 .csparam edge_level = {0.9 * vdd}
 

@@ -5,6 +5,7 @@ gadvin model stages: delays of every stage on transistors
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/vdl_line.spice
+.include $ROOT/spice/parity_gates.spice
 
 * The two edge buffers drive the lines whole, as in the core, so each stage
 * sees the segment before it, the MIM behind the next resistor, its own tap
@@ -12,7 +13,8 @@ gadvin model stages: delays of every stage on transistors
 * not of vdl_group_a and vdl_group_b, and take their MIM sizes from the
 * parameters of vdl_line.spice. The model bench runs the deck once a corner
 * without mismatch for the means, and under the characterisation seeds for
-* the sigmas.
+* the sigmas; without mismatch it runs it a second time with STOP alone, for
+* the delay from each stop tap to the fall of QB.
 
 * ==============================================================================
 * Supplies, reset and launch
@@ -26,9 +28,13 @@ vdrv   vdrv 0 {vdd}
 * reset state without the steps of a supply ramp, and high from 0.1 ns.
 * START at 0.6 ns and STOP 1.1 ns later, beyond the last threshold of every
 * line at cold, so START wins every arbiter, as it does in the stages ahead
-* of the deciding one.
-vstartsrc startsrc 0 pwl(0 {vdd} 0.6n {vdd} 0.63n 0)
-vstopsrc  stopsrc  0 pwl(0 {vdd} 1.7n {vdd} 1.73n 0)
+* of the deciding one. With stop_alone set, STOP leaves at 0.6 ns and START
+* never does, so every latch takes STOP alone.
+.param stop_alone = 0
+.param start_at = {stop_alone ? 100n : 0.6n}
+.param stop_at  = {stop_alone ? 0.6n : 1.7n}
+vstartsrc startsrc 0 pwl(0 {vdd} {start_at} {vdd} {start_at + 30p} 0)
+vstopsrc  stopsrc  0 pwl(0 {vdd} {stop_at} {vdd} {stop_at + 30p} 0)
 vrbsrc    rbsrc    0 pwl(0 {vdd} 0.1n {vdd} 0.13n 0)
 
 xdrvrb rb rbsrc vdrv 0 sg13g2_inv_4
@@ -158,55 +164,92 @@ x4_d s4_1 s4_d vps4 rl vdd 0 vdl_end_start recl={rec_long}
 xdpb2 ypb2 vdd 0 arbiter_dummy
 
 * ==============================================================================
+* Arbiter output loads
+* ==============================================================================
+
+* The parity gates load TS and TR as in the core, because the latch delays
+* run to the fall of Q and QB, which the output inverters' loads move.
+xparity
++ ts0_1 tr0_2 ts0_3 tr0_4 ts0_5 tr0_6 ts0_7 tr0_8
++ ts0_9 tr0_10 ts0_11 tr0_12 ts0_13 tr0_14 ts0_15 tr0_16
++ ts1_1 tr1_2 ts1_3 tr1_4 ts1_5 tr1_6 ts1_7 tr1_8
++ ts2_1 tr2_2 ts2_3 tr2_4 ts3_1 tr3_2 ts4_1
++ g0 g1 g2 g3 g4 vdd 0 parity_gates
+
+* ==============================================================================
 * Run
 * ==============================================================================
 
-* The section's arbiter nodes are xa1.sd in its schematic and xa1_sd in its
+* The section's arbiter nodes are xa1.q in its schematic and xa1_q in its
 * flat extraction; both are saved, and ngspice drops the one that is absent.
 .save v(vdd) v(start) v(stop) v(start_line0) v(start_line1) v(start_line2) v(start_line3)
 + v(start_line4) v(stop_linea) v(stop_spare1) v(stop_spare2) v(stop_lineb) v(stop_spare4)
-+ v(xsection.ys1) v(ypa1) v(xsection.xa1.sd) v(xsection.xa1.rd) v(xsection.xa1_sd)
-+ v(xsection.xa1_rd) v(xsection.s1) v(xsection.p1) v(xsection.ys2) v(ypa2) v(xsection.xa2.sd)
-+ v(xsection.xa2.rd) v(xsection.xa2_sd) v(xsection.xa2_rd) v(xsection.s2) v(xsection.p2)
-+ v(xsection.ys3) v(ypa3) v(xsection.xa3.sd) v(xsection.xa3.rd) v(xsection.xa3_sd)
-+ v(xsection.xa3_rd) v(xsection.s3) v(xsection.p3) v(xsection.ys4) v(ypa4) v(xsection.xa4.sd)
-+ v(xsection.xa4.rd) v(xsection.xa4_sd) v(xsection.xa4_rd) v(xsection.s4) v(xsection.p4)
-+ v(xsection.ys5) v(ypa5) v(xsection.xa5.sd) v(xsection.xa5.rd) v(xsection.xa5_sd)
-+ v(xsection.xa5_rd) v(xsection.s5) v(xsection.p5) v(xsection.ys6) v(ypa6) v(xsection.xa6.sd)
-+ v(xsection.xa6.rd) v(xsection.xa6_sd) v(xsection.xa6_rd) v(xsection.s6) v(xsection.p6)
-+ v(xsection.ys7) v(ypa7) v(xsection.xa7.sd) v(xsection.xa7.rd) v(xsection.xa7_sd)
-+ v(xsection.xa7_rd) v(xsection.s7) v(xsection.p7) v(xsection.ys8) v(ypa8) v(xsection.xa8.sd)
-+ v(xsection.xa8.rd) v(xsection.xa8_sd) v(xsection.xa8_rd) v(s0_8) v(pa8) v(s0_9) v(pa9)
-+ v(x0_9.ys) v(ypa9) v(x0_9.xa.sd) v(x0_9.xa.rd) v(s0_10) v(pa10) v(x0_10.ys) v(ypa10)
-+ v(x0_10.xa.sd) v(x0_10.xa.rd) v(s0_11) v(pa11) v(x0_11.ys) v(ypa11) v(x0_11.xa.sd)
-+ v(x0_11.xa.rd) v(s0_12) v(pa12) v(x0_12.ys) v(ypa12) v(x0_12.xa.sd) v(x0_12.xa.rd) v(s0_13)
-+ v(pa13) v(x0_13.ys) v(ypa13) v(x0_13.xa.sd) v(x0_13.xa.rd) v(s0_14) v(pa14) v(x0_14.ys) v(ypa14)
-+ v(x0_14.xa.sd) v(x0_14.xa.rd) v(s0_15) v(pa15) v(x0_15.ys) v(ypa15) v(x0_15.xa.sd)
-+ v(x0_15.xa.rd) v(s0_16) v(pa16) v(x0_16.ys) v(ypa16) v(x0_16.xa.sd) v(x0_16.xa.rd) v(s1_1)
-+ v(x1_1.ys) v(x1_1.xa.sd) v(x1_1.xa.rd) v(s1_2) v(x1_2.ys) v(x1_2.xa.sd) v(x1_2.xa.rd) v(s1_3)
-+ v(x1_3.ys) v(x1_3.xa.sd) v(x1_3.xa.rd) v(s1_4) v(x1_4.ys) v(x1_4.xa.sd) v(x1_4.xa.rd) v(s1_5)
-+ v(x1_5.ys) v(x1_5.xa.sd) v(x1_5.xa.rd) v(s1_6) v(x1_6.ys) v(x1_6.xa.sd) v(x1_6.xa.rd) v(s1_7)
-+ v(x1_7.ys) v(x1_7.xa.sd) v(x1_7.xa.rd) v(s1_8) v(x1_8.ys) v(x1_8.xa.sd) v(x1_8.xa.rd) v(s2_1)
-+ v(x2_1.ys) v(x2_1.xa.sd) v(x2_1.xa.rd) v(s2_2) v(x2_2.ys) v(x2_2.xa.sd) v(x2_2.xa.rd) v(s2_3)
-+ v(x2_3.ys) v(x2_3.xa.sd) v(x2_3.xa.rd) v(s2_4) v(x2_4.ys) v(x2_4.xa.sd) v(x2_4.xa.rd) v(pb1)
-+ v(ypb1) v(pb2) v(ypb2) v(s3_1) v(x3_1.ys) v(x3_1.xa.sd) v(x3_1.xa.rd) v(s3_2) v(x3_2.ys)
-+ v(x3_2.xa.sd) v(x3_2.xa.rd) v(s4_1) v(x4_1.ys) v(x4_1.xa.sd) v(x4_1.xa.rd)
++ v(xsection.ys1) v(ypa1) v(xsection.xa1.q) v(xsection.xa1.rd) v(xsection.xa1.qb)
++ v(xsection.xa1_q) v(xsection.xa1_rd) v(xsection.xa1_qb) v(xsection.s1) v(xsection.p1)
++ v(xsection.ys2) v(ypa2) v(xsection.xa2.q) v(xsection.xa2.rd) v(xsection.xa2.qb)
++ v(xsection.xa2_q) v(xsection.xa2_rd) v(xsection.xa2_qb) v(xsection.s2) v(xsection.p2)
++ v(xsection.ys3) v(ypa3) v(xsection.xa3.q) v(xsection.xa3.rd) v(xsection.xa3.qb)
++ v(xsection.xa3_q) v(xsection.xa3_rd) v(xsection.xa3_qb) v(xsection.s3) v(xsection.p3)
++ v(xsection.ys4) v(ypa4) v(xsection.xa4.q) v(xsection.xa4.rd) v(xsection.xa4.qb)
++ v(xsection.xa4_q) v(xsection.xa4_rd) v(xsection.xa4_qb) v(xsection.s4) v(xsection.p4)
++ v(xsection.ys5) v(ypa5) v(xsection.xa5.q) v(xsection.xa5.rd) v(xsection.xa5.qb)
++ v(xsection.xa5_q) v(xsection.xa5_rd) v(xsection.xa5_qb) v(xsection.s5) v(xsection.p5)
++ v(xsection.ys6) v(ypa6) v(xsection.xa6.q) v(xsection.xa6.rd) v(xsection.xa6.qb)
++ v(xsection.xa6_q) v(xsection.xa6_rd) v(xsection.xa6_qb) v(xsection.s6) v(xsection.p6)
++ v(xsection.ys7) v(ypa7) v(xsection.xa7.q) v(xsection.xa7.rd) v(xsection.xa7.qb)
++ v(xsection.xa7_q) v(xsection.xa7_rd) v(xsection.xa7_qb) v(xsection.s7) v(xsection.p7)
++ v(xsection.ys8) v(ypa8) v(xsection.xa8.q) v(xsection.xa8.rd) v(xsection.xa8.qb)
++ v(xsection.xa8_q) v(xsection.xa8_rd) v(xsection.xa8_qb) v(s0_8) v(pa8) v(s0_9) v(pa9)
++ v(x0_9.ys) v(ypa9) v(x0_9.xa.q) v(x0_9.xa.rd) v(x0_9.xa.qb) v(s0_10) v(pa10) v(x0_10.ys)
++ v(ypa10) v(x0_10.xa.q) v(x0_10.xa.rd) v(x0_10.xa.qb) v(s0_11) v(pa11) v(x0_11.ys) v(ypa11)
++ v(x0_11.xa.q) v(x0_11.xa.rd) v(x0_11.xa.qb) v(s0_12) v(pa12) v(x0_12.ys) v(ypa12)
++ v(x0_12.xa.q) v(x0_12.xa.rd) v(x0_12.xa.qb) v(s0_13) v(pa13) v(x0_13.ys) v(ypa13)
++ v(x0_13.xa.q) v(x0_13.xa.rd) v(x0_13.xa.qb) v(s0_14) v(pa14) v(x0_14.ys) v(ypa14)
++ v(x0_14.xa.q) v(x0_14.xa.rd) v(x0_14.xa.qb) v(s0_15) v(pa15) v(x0_15.ys) v(ypa15)
++ v(x0_15.xa.q) v(x0_15.xa.rd) v(x0_15.xa.qb) v(s0_16) v(pa16) v(x0_16.ys) v(ypa16)
++ v(x0_16.xa.q) v(x0_16.xa.rd) v(x0_16.xa.qb) v(s1_1) v(x1_1.ys) v(x1_1.xa.q) v(x1_1.xa.rd)
++ v(x1_1.xa.qb) v(s1_2) v(x1_2.ys) v(x1_2.xa.q) v(x1_2.xa.rd) v(x1_2.xa.qb) v(s1_3) v(x1_3.ys)
++ v(x1_3.xa.q) v(x1_3.xa.rd) v(x1_3.xa.qb) v(s1_4) v(x1_4.ys) v(x1_4.xa.q) v(x1_4.xa.rd)
++ v(x1_4.xa.qb) v(s1_5) v(x1_5.ys) v(x1_5.xa.q) v(x1_5.xa.rd) v(x1_5.xa.qb) v(s1_6) v(x1_6.ys)
++ v(x1_6.xa.q) v(x1_6.xa.rd) v(x1_6.xa.qb) v(s1_7) v(x1_7.ys) v(x1_7.xa.q) v(x1_7.xa.rd)
++ v(x1_7.xa.qb) v(s1_8) v(x1_8.ys) v(x1_8.xa.q) v(x1_8.xa.rd) v(x1_8.xa.qb) v(s2_1) v(x2_1.ys)
++ v(x2_1.xa.q) v(x2_1.xa.rd) v(x2_1.xa.qb) v(s2_2) v(x2_2.ys) v(x2_2.xa.q) v(x2_2.xa.rd)
++ v(x2_2.xa.qb) v(s2_3) v(x2_3.ys) v(x2_3.xa.q) v(x2_3.xa.rd) v(x2_3.xa.qb) v(s2_4) v(x2_4.ys)
++ v(x2_4.xa.q) v(x2_4.xa.rd) v(x2_4.xa.qb) v(pb1) v(ypb1) v(pb2) v(ypb2) v(s3_1) v(x3_1.ys)
++ v(x3_1.xa.q) v(x3_1.xa.rd) v(x3_1.xa.qb) v(s3_2) v(x3_2.ys) v(x3_2.xa.q) v(x3_2.xa.rd)
++ v(x3_2.xa.qb) v(s4_1) v(x4_1.ys) v(x4_1.xa.q) v(x4_1.xa.rd) v(x4_1.xa.qb)
 
-* level at which an edge has passed
-.csparam edge_level = {0.9 * vdd}
+* levels at which an edge has passed
+.csparam edge_level   = {0.9 * vdd}
+.csparam fallen_level = {0.1 * vdd}
+
+* set by the model bench where it also wants the run with STOP alone
+.param also_alone = 0
+.csparam also_alone = {also_alone}
 
 .control
 set num_threads=1
 
-* The run ends once both edges have left stage 16 of line 0 and stop line A,
-* the last stage that the model reads. The guard time is a corner of the
-* STOP source, so it adds no breakpoint and every step up to the end is the
-* one of the whole run. The end time leaves room for lines slower than the
-* design's, as under a planted MIM fault; the stop ends every other run well
-* before it.
-stop when time > 1.7n when v(s0_16) > $&edge_level when v(x0_16.xa.sd) > $&edge_level when v(pa16) > $&edge_level when v(x0_16.xa.rd) > $&edge_level
+* The run ends once both edges have left stage 16 of line 0 and stop line A
+* and the stage's latch has taken its winner, the last stage that the model
+* reads. The guard time is a corner of the STOP source, so it adds no
+* breakpoint and every step up to the end is the one of the whole run. The
+* end time leaves room for lines slower than the design's, as under a
+* planted MIM fault; the stop ends every other run well before it.
+stop when time > 1.7n when v(s0_16) > $&edge_level when v(x0_16.xa.q) < $&fallen_level when v(pa16) > $&edge_level when v(x0_16.xa.rd) > $&edge_level
 tran 10p 8n 0 100p
 set filetype=binary
 write waves.raw
+
+* STOP alone, in the same session to spare a second load of the models; the
+* run ends at stop line A's stage 16
+if also_alone > 0
+  delete all
+  alterparam stop_alone = 1
+  reset
+  stop when time > 0.6n when v(pa16) > $&edge_level when v(x0_16.xa.qb) < $&fallen_level
+  tran 10p 8n 0 100p
+  write alone.raw
+end
 .endc
 .end

@@ -9,10 +9,10 @@
 * inputs up to the group's count (three in A, two in B), as every start tap
 * does, so that the start and stop segments of a stage see equal loads.
 *
-* MIM sizes (square, w = l) are set on the thresholds at the arbiter latch
-* inputs from the lines bench, centred between the corners. Each line has a
-* first, a second and a later class of stage, and the model's stage deck sizes
-* its stages from the same table. Stages 1 to 8 of line 0 and of stop line A
+* MIM sizes (square, w = l) were fitted on the lines bench while it took the
+* thresholds at the arbiter latch inputs, centred between the corners. Each
+* line has a first, a second and a later class of stage, and the model's
+* stage deck sizes its stages from the same table. Stages 1 to 8 of line 0 and of stop line A
 * are the drawn section, whose MIMs are set in its schematic and layout.
 *
 * Lines 3 and 4 and stop line B use a receiver of 8 x 1.5u/0.45u (recw,

@@ -179,16 +179,19 @@ def steps(line_step=20 * PS):
 
 
 def launch_taps(bench, start, stop, start_delays, stop_delays, buffers, fall, late=None,
-                skew=None):
-    """Taps and arbiter inputs of both paths rise from one launch and fall together,
-    or as late says; SD trails its tap by the skew of its stage more than RD does.
-    A stop tap that lines share takes the delays of the first line that reads it."""
+                skew=None, stop_skew=None):
+    """Taps of both paths rise from one launch and fall together, or as late says.
+    A side decides a stage DECISION after its tap, later still by its skew of
+    the stage. The first to decide pulls its latch node low, Q for START and QB
+    for STOP, until its tap falls; the other node stays high. A stop tap that
+    lines share takes the delays of the first line that reads it."""
     late = late or {}
-    skew = skew or {}
+    skews = {"start": skew or {}, "stop": stop_skew or {}}
     arrivals = {}
-    for path, tap, decision, pin, delays, buffer in (
-            ("start", names.start_tap, names.start_decision, start, start_delays, buffers[0]),
-            ("stop", names.stop_tap, names.stop_decision, stop, stop_delays, buffers[1])):
+    released = {}
+    for path, tap, pin, delays, buffer in (
+            ("start", names.start_tap, start, start_delays, buffers[0]),
+            ("stop", names.stop_tap, stop, stop_delays, buffers[1])):
         rises = {}
         for line in names.LINES:
             time = pin + buffer
@@ -202,14 +205,20 @@ def launch_taps(bench, start, stop, start_delays, stop_delays, buffers, fall, la
                 if not stage:
                     continue
                 arrivals[path, line, stage] = time
-                tap_fall = late.get(name, fall)
+                released[path, line, stage] = late.get(name, fall)
+                arrivals[f"{path} decision", line, stage] = (
+                    time + DECISION + skews[path].get((line, stage), 0.0))
 
-                # arbiter input stage
-                extra = skew.get((line, stage), 0.0) if path == "start" else 0.0
-                decided = time + DECISION + extra
-                bench.pulse(decision(line, stage), decided,
-                            late.get(decision(line, stage), tap_fall))
-                arrivals[f"{path} decision", line, stage] = decided
+    # latch nodes, high at idle
+    for line, stage in names.stages():
+        nodes = {"start": names.start_latch(line, stage), "stop": names.stop_latch(line, stage)}
+        for node in nodes.values():
+            bench.waves.setdefault(node, Wave(bench.vdd))
+        decided = {path: arrivals[f"{path} decision", line, stage] for path in nodes}
+        winner = "start" if decided["start"] < decided["stop"] else "stop"
+        node = nodes[winner]
+        bench[node].to(decided[winner], 0.0)
+        bench[node].to(late.get(node, released[winner, line, stage]), bench.vdd)
     return arrivals
 
 

@@ -83,10 +83,11 @@ def test_nan(tmp_path, written, program):
     ("readout", names.RESET_PULSE),
     ("readout", names.stop_won(1, 4)),
     ("lines", names.start_tap(0, 9)),
-    ("lines", names.start_decision(2, 2)),
-    ("lines", names.stop_decision(0, 8)),
-    ("readout", names.start_decision(0, 8)),
-    ("readout", names.stop_decision(2, 2)),
+    ("lines", names.start_latch(2, 2)),
+    ("lines", names.stop_latch(0, 8)),
+    ("lines", names.stop_latch(4, 1)),
+    ("readout", names.start_latch(0, 8)),
+    ("readout", names.stop_latch(2, 2)),
 ])
 def test_missing_vector(tmp_path, program, vector):
     target = bench(program)

@@ -58,6 +58,8 @@ def test_windows():
     wave = np.array([0, 0, 1, 1, 0, 0, 1, 1, 0, 0]) * 1.2
     bench = signals(time, np.full(10, 1.2), wave)
     assert bench.first_rise("v(a)", 1.5) == pytest.approx(3.05)
+    assert bench.first_fall("v(a)", 0.0) == pytest.approx(2.05)
+    assert bench.first_fall("v(a)", 2.05) == pytest.approx(4.05)
     assert bench.last_fall("v(a)", 0.0, 5.0) == pytest.approx(4.05)
     assert bench.last_high("v(a)", 0.0, 3.5) == 3.5
     assert bench.last_high("v(a)", 0.0, 3.0) == pytest.approx(2.05)
@@ -66,6 +68,8 @@ def test_windows():
         bench.last_fall("v(a)", 0.0, 3.5)
     with pytest.raises(MeasureError, match="does not rise"):
         bench.first_rise("v(a)", 3.5)
+    with pytest.raises(MeasureError, match="v\\(a\\) does not fall"):
+        bench.first_fall("v(a)", 2.5, 4.0)
 
 
 # ==============================================================================
@@ -97,12 +101,24 @@ def test_taps():
         names.stop_tap(5, 1)
 
 
-def test_decisions():
-    assert names.start_decision(0, 1) == "v(xdut.xgroupa.xsection.xa1_sd)"
-    assert names.stop_decision(0, 8) == "v(xdut.xgroupa.xsection.xa8_rd)"
-    assert names.start_decision(0, 9) == "v(xdut.xgroupa.x0_9.xa.sd)"
-    assert names.stop_decision(1, 8) == "v(xdut.xgroupa.x1_8.xa.rd)"
-    assert names.start_decision(4, 1) == "v(xdut.xgroupb.x4_1.xa.sd)"
+def test_latches():
+    assert names.start_latch(0, 1) == "v(xdut.xgroupa.xsection.xa1_q)"
+    assert names.stop_latch(0, 8) == "v(xdut.xgroupa.xsection.xa8_qb)"
+    assert names.start_latch(0, 9) == "v(xdut.xgroupa.x0_9.xa.q)"
+    assert names.stop_latch(1, 8) == "v(xdut.xgroupa.x1_8.xa.qb)"
+    assert names.start_latch(4, 1) == "v(xdut.xgroupb.x4_1.xa.q)"
+    assert names.stop_latch(4, 1) == "v(xdut.xgroupb.x4_1.xa.qb)"
     for line, stage in [(0, 0), (0, 17), (3, 3)]:
         with pytest.raises(ValueError):
-            names.start_decision(line, stage)
+            names.start_latch(line, stage)
+        with pytest.raises(ValueError):
+            names.stop_latch(line, stage)
+
+
+def test_saved_latches():
+    saved = names.saved()
+    assert len(saved) == len(set(saved))
+    for line, stage in names.stages():
+        assert names.start_latch(line, stage) in saved
+        assert names.stop_latch(line, stage) in saved
+    assert not any(name.endswith(("sd)", "rd)")) for name in saved)

@@ -13,8 +13,9 @@ BUFFERS      = (50 * PS, 25 * PS)
 THRESHOLDS   = [(25 + 20 * n) * PS for n in names.THRESHOLDS]
 
 # conversions: START after the CLK edge, interval
-LATE = (0.5 * NS, 1050 * PS)
-MID  = (0.2 * NS, 310 * PS)
+LATE       = (0.5 * NS, 1050 * PS)
+MID        = (0.2 * NS, 310 * PS)
+STOP_FIRST = (0.5 * NS, -300 * PS)
 
 # after the CLK rising edge: line 0's last decision, CLKB, RL and the taps
 DECISION   = 4.2 * NS
@@ -33,9 +34,10 @@ def gray(code):
 
 
 class Late(Core):
-    """A late full-scale conversion and a mid-scale one, in this order or the other."""
+    """A late full-scale conversion, a mid-scale one and one with STOP ahead,
+    in the order given."""
 
-    def __init__(self, order=(LATE, MID)):
+    def __init__(self, order=(LATE, MID, STOP_FIRST)):
         super().__init__(len(order))
         self.order = order
         self.codes = [31 if timing == LATE else threshold_code(timing[1], THRESHOLDS)
@@ -82,16 +84,26 @@ def measure(tmp_path, bench, binary=True):
 # ==============================================================================
 
 @pytest.mark.parametrize("binary", [True, False])
-@pytest.mark.parametrize("order", [(LATE, MID), (MID, LATE)])
+@pytest.mark.parametrize("order", [(LATE, MID, STOP_FIRST), (STOP_FIRST, MID, LATE),
+                                   (MID, LATE, STOP_FIRST)])
 def test_clean_run(tmp_path, binary, order):
     result = measure(tmp_path, Late(order), binary)
     assert figures(result) == pytest.approx({"late_errors": 0, "late_slack_ns": SLACK / NS},
                                             abs=1e-3)
 
     rows = tables(result)["conversion"]
-    assert sorted((row[4], row[7]) for row in rows) == [("14", "14"), ("31", "31")]
+    assert sorted((row[4], row[7]) for row in rows) == [("0", "0"), ("14", "14"), ("31", "31")]
     thresholds = [float(row[3]) for row in tables(result)["threshold"]]
     assert thresholds == pytest.approx([threshold / PS for threshold in THRESHOLDS], abs=1e-3)
+
+
+# The bench's own third conversion, STOP 0.2 ns after the CLK edge and START
+# 300 ps after it; a STOP further ahead than the 0.5 ns in which a
+# conversion's STOP is sought is not found.
+def test_stop_ahead_as_in_bench(tmp_path):
+    result = measure(tmp_path, Late((LATE, MID, (0.5 * NS, -300 * PS))))
+    assert figures(result) == pytest.approx({"late_errors": 0, "late_slack_ns": SLACK / NS},
+                                            abs=1e-3)
 
 
 # G0 settling after the decision sets the slack; before it, or after RL, it does not.
@@ -121,14 +133,15 @@ def test_decision_after_capture(tmp_path):
 # Counted errors
 # ==============================================================================
 
-@pytest.mark.parametrize("period, offset", [(0, -1), (1, 1), (1, -1)])
+# the late conversion must read 31, the one with STOP ahead 0
+@pytest.mark.parametrize("period, offset", [(0, -1), (1, 1), (1, -1), (2, 1)])
 def test_code_one_off(tmp_path, period, offset):
     bench = Late()
     bench.codes[period] += offset
     assert figures(measure(tmp_path, bench))["late_errors"] == 1
 
 
-@pytest.mark.parametrize("period", [0, 1])
+@pytest.mark.parametrize("period", [0, 1, 2])
 @pytest.mark.parametrize("fault", [{"valid": 0}, {"undecided": (2,)}])
 def test_conversion_fault(tmp_path, period, fault):
     bench = Late()
@@ -141,7 +154,8 @@ def test_conversion_fault(tmp_path, period, fault):
 # ==============================================================================
 
 @pytest.mark.parametrize("name", [late.CAPTURE_CLOCK, late.LINE_RESET, late.GRAY0,
-                                  names.start_won(0, 16), names.start_decision(0, 1)])
+                                  names.start_won(0, 16), names.start_latch(0, 1),
+                                  names.stop_latch(4, 1)])
 def test_missing_vector(tmp_path, name):
     bench = Late().finish()
     del bench.waves[name]
@@ -159,10 +173,29 @@ def test_no_decision(tmp_path):
     assert names.start_won(0, 16) in result.stderr
 
 
-def test_one_conversion(tmp_path):
-    result = measure(tmp_path, Late((LATE,)))
-    assert result.returncode != 0
-    assert "1 conversions" in result.stderr
+@pytest.mark.parametrize("order", [(LATE,), (LATE, MID), (LATE, MID, STOP_FIRST, MID)])
+def test_conversion_count(tmp_path, order):
+    result = measure(tmp_path, Late(order))
+    assert result.returncode == 1
+    assert f"{len(order)} conversions" in result.stderr
+
+
+# The third conversion has STOP 10 ps after START instead of ahead of it.
+def test_no_stop_first(tmp_path):
+    result = measure(tmp_path, Late((LATE, MID, (0.5 * NS, 10 * PS))))
+    assert result.returncode == 1
+    assert "no conversion has STOP ahead of START" in result.stderr
+
+
+# STOP 1050 ps after START is no pair once the pins are exchanged.
+def test_pins_exchanged(tmp_path):
+    bench = Late().finish()
+    bench.waves[names.START], bench.waves[names.STOP] = \
+        bench.waves[names.STOP], bench.waves[names.START]
+    bench.write(tmp_path / "waves.raw")
+    result = run("late", folder=tmp_path)
+    assert result.returncode == 1 and len(result.stderr.splitlines()) == 1
+    assert "no STOP edge near START" in result.stderr
 
 
 def test_truncated_file(tmp_path):
@@ -175,3 +208,8 @@ def test_no_file(tmp_path):
     result = run("late", folder=tmp_path)
     assert result.returncode != 0
     assert "waves.raw" in result.stderr
+
+
+def test_stop_too_far_ahead_fails(tmp_path):
+    result = measure(tmp_path, Late((LATE, MID, (1.3 * NS, -1050 * PS))))
+    assert result.returncode != 0 and "no STOP edge near START" in result.stderr

@@ -146,23 +146,29 @@ def test_histogram_of_fewer_conversions_fails():
 # Arbiter offsets
 # ==============================================================================
 
-def offsets_text(values, found=1):
+def offsets_text(values, inputs=None, found=1):
+    inputs = [40 + index for index, _ in enumerate(values)] if inputs is None else inputs
     lines = [f"offsets_found = {found}"]
     lines += [f"offset{index}_ps = {value}" for index, value in enumerate(values, 1)]
+    lines += [f"input_offset{index}_ps = {value}" for index, value in enumerate(inputs, 1)]
     return "Circuit: arbiters\n" + "\n".join(lines) + "\n"
 
 
 def test_offsets_read_in_order():
-    assert model.arbiter_offsets(offsets_text([-0.5, 1.5, 0.25]), 3) == [-0.5, 1.5, 0.25]
+    assert model.arbiter_offsets(offsets_text([-0.5, 1.5, 0.25], [38.5, 41.0, 39.75]), 3) == \
+        [[-0.5, 1.5, 0.25], [38.5, 41.0, 39.75]]
 
 
 @pytest.mark.parametrize("text", [
     offsets_text([0.1, 0.2, 0.3], found=0),
     offsets_text([0.1, 0.2]),
     offsets_text([0.1, 0.2, 0.3]).replace("offsets_found = 1\n", ""),
-    offsets_text([0.1, 0.2, 0.3]).replace("offset2_ps = 0.2", "offset2_ps = "),
+    offsets_text([0.1, 0.2, 0.3]).replace("offset2_ps = 0.2\n", "offset2_ps = \n"),
+    offsets_text([0.1, 0.2, 0.3]).replace("input_offset3_ps = 42\n", ""),
+    offsets_text([0.1, 0.2, 0.3], [40.0, 40.0]),
     offsets_text([0.1, 0.2, "nan"]),
-    offsets_text([0.1, 0.2, 133.3]),
+    offsets_text([0.1, 0.2, 233.3]),
+    offsets_text([0.1, 0.2, 0.3], [40.0, -250.0, 40.0]),
 ])
 def test_incomplete_offsets_fail(text):
     with pytest.raises(MeasureError):
@@ -189,9 +195,14 @@ def deck_record(layout, start=(90.0, 27.0, 33.0), stop=(60.0, 24.0), latch=30.0,
             "latch": {key: [latch + shift.get(key, 0.0)] for key in found["latch"]}}
 
 
-def characterised(offsets=(0.5, 1.5, 1.0, 1.0, 1.0), **options):
+def characterised(offsets=(0.5, 1.5, 1.0, 1.0, 1.0), inputs=None, alone=64.0, **options):
+    """Records of every deck; the input offsets are the offsets 40 ps on, and
+    the stop latch delays with STOP alone ALONE ps."""
     stages, *copies = (deck_record(layout, **options) for layout in LAYOUTS)
-    return {"stages": stages, "copies": model.merge(*copies), "offsets": list(offsets)}
+    inputs = [40 + offset for offset in offsets] if inputs is None else inputs
+    return {"stages": stages, "copies": model.merge(*copies),
+            "alone": deck_record(model.stop_alone_layout, latch=alone),
+            "offsets": list(offsets), "input_offsets": list(inputs)}
 
 
 def rows(found):
@@ -205,7 +216,7 @@ def test_nominal_alone_gives_means_and_no_sigma():
     assert found["start1_3_tap"] == (94.0, 0.0, "mim80 tap", 0)
     assert found["start0_9_tap"][:2] == (90.0, 0.0)
     assert found["stopa_7_drive"][:2] == (24.0, 0.0)
-    assert found["stopb_2_latch3"][:3] == (30.0, 0.0, "stopb latch")
+    assert found["stopb_2_latch3"][:3] == (64.0, 0.0, "stopb latch")
     assert found["buffer_start"][:2] == pytest.approx((222.0, 0.0))
     assert found["branch_start4"][0] == pytest.approx(2.0)
     assert found["branch_stopa"][0] == pytest.approx(-2.0)
@@ -280,6 +291,49 @@ def test_arbiter_sigma_about_each_instance():
     found = rows(model.parameters(characterised(offsets=(0.5, 1.5, 1, 1, 1)), runs))
     # deviations +1, -1, 0 and +1 ps and six zeros, four times
     assert found["arbiter"] == pytest.approx((1.0, math.sqrt(3 / 10), "arbiter", 40))
+
+
+# The mean is the offset against QB without mismatch; the sigma is the spread
+# of the input offsets (against RD) about each instance's own, whatever the
+# offsets of the seeds.
+@pytest.mark.parametrize("first, second", [(2.0, -2.0), (-2.0, 2.0)])
+def test_arbiter_sigma_from_the_input_offsets(first, second):
+    nominal = characterised(offsets=(0.2, 0.4, 0.0, 0.0, 0.0), inputs=(39, 41, 40, 40, 40))
+    runs = [characterised(offsets=(9, 9, 9, 9, 9),
+                          inputs=(39 + (first if seed % 2 else second), 41, 40, 40, 40))
+            for seed in range(SEEDS)]
+    found = rows(model.parameters(nominal, runs))
+    assert found["arbiter"] == pytest.approx((0.12, math.sqrt(4 / 5), "arbiter", 40))
+
+
+# The stop latch delay runs to QB with STOP alone; its sigma is that of the
+# delay to RD over the seeds, whose stage decks let START win.
+def test_stop_latch_mean_from_stop_alone():
+    nominal = characterised(alone=70.0)
+    nominal["alone"]["latch"]["a_9_0"][0] = 75.0
+    runs = [characterised(alone=99.0, shift={"a_9_0": 2.0 if seed % 2 else -2.0})
+            for seed in range(SEEDS)]
+    found = rows(model.parameters(nominal, runs))
+    # one place of the 28 behind stop line A moves by 2 ps in every seed
+    assert found["stopa_9_latch0"] == pytest.approx((75.0, 2.0 / math.sqrt(28), "stopa latch",
+                                                     28 * SEEDS))
+    assert found["stopa_8_latch1"][0] == 70.0
+    assert found["start0_9_latch"][0] == 33.0
+
+
+def test_missing_stop_alone_fails():
+    nominal = characterised()
+    del nominal["alone"]["latch"]["b_2_3"]
+    with pytest.raises(MeasureError, match="STOP alone .* b_2_3"):
+        model.parameters(nominal, [])
+    del nominal["alone"]
+    with pytest.raises(MeasureError, match="STOP alone"):
+        model.parameters(nominal, [])
+
+
+def test_input_offsets_must_match_the_offsets():
+    with pytest.raises(MeasureError, match="input"):
+        model.parameters(characterised(inputs=(40, 40)), [])
 
 
 def test_one_characterisation_seed_fails():
@@ -371,10 +425,19 @@ def deck_waves(layout, extracted=False, stop_buffer=0.0):
             rises[nodes[2]] = falls[key] + delays[1]
             bench.pulse(nodes[2], rises[nodes[2]], 7.5 * NS)
             if side == "start":
-                bench.pulse(nodes[3][-1 if extracted else 0], falls[key] + delays[2], 7.5 * NS)
-    for key, (tap, latch) in layout["latch"].items():
-        bench.pulse(latch[-1 if extracted else 0], falls[tap] + STOP_LATCH, 7.5 * NS)
+                falling(bench, nodes[3][-1 if extracted else 0], falls[key] + delays[2])
+    for key, (tap, latch, way) in layout["latch"].items():
+        node = latch[-1 if extracted else 0]
+        if way == model.RISING:
+            bench.pulse(node, falls[tap] + STOP_LATCH, 7.5 * NS)
+        else:
+            falling(bench, node, falls[tap] + STOP_LATCH)
     return bench
+
+
+def falling(bench, name, time):
+    """A latch node high from the start that falls at TIME."""
+    bench.waves[name] = Wave(bench.vdd).to(time, 0.0).to(7.5 * NS, bench.vdd)
 
 
 @pytest.mark.parametrize("extracted", [False, True])
@@ -391,6 +454,34 @@ def test_stage_delays_from_waves(tmp_path, extracted):
     assert found["buffers"]["stop"][0] == pytest.approx(203 * PS, abs=0.01 * PS)
     assert sorted(found["latch"]) == sorted(model.latch_key(*place)
                                             for place in model.start_places())
+
+
+@pytest.mark.parametrize("extracted", [False, True])
+def test_stop_alone_delays_from_waves(tmp_path, extracted):
+    layout = model.stop_alone_layout()
+    assert layout["start"] == {} and list(layout["pins"]) == ["stop"]
+    assert layout["latch"]["a_3_0"][1][-1] == "v(xsection.xa3_qb)"
+    assert layout["latch"]["b_2_3"][1:] == (("v(x3_2.xa.qb)",), model.FALLING)
+    deck_waves(layout, extracted).write(tmp_path / "waves.raw")
+    found = model.delays(raw.read(tmp_path / "waves.raw"), layout)
+    assert found["latch"]["a_3_0"] == pytest.approx(STOP_LATCH, abs=0.01 * PS)
+    assert found["latch"]["b_1_4"] == pytest.approx(STOP_LATCH, abs=0.01 * PS)
+    assert sorted(found["latch"]) == sorted(model.latch_key(*place)
+                                            for place in model.start_places())
+
+
+# Q of the start latch and QB with STOP alone must fall; a rise is no delay.
+@pytest.mark.parametrize("layout, vector", [
+    (model.stage_layout, "v(x2_3.xa.q)"),
+    (model.stop_alone_layout, "v(x0_12.xa.qb)"),
+])
+def test_latch_node_that_rises_fails(tmp_path, layout, vector):
+    found = layout()
+    bench = deck_waves(found)
+    bench.waves[vector] = Wave(0.0).to(3.5 * NS, bench.vdd)
+    bench.write(tmp_path / "waves.raw")
+    with pytest.raises(MeasureError, match="does not fall"):
+        model.delays(raw.read(tmp_path / "waves.raw"), found)
 
 
 def test_copies_decks_from_waves(tmp_path):

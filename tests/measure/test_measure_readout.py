@@ -5,14 +5,15 @@
 import pytest
 
 from measure import names
-from synthetic import NS, PS, Core, figures, launch_taps, run, steps, tables, threshold_code
+from synthetic import NS, PS, VDD, Core, figures, launch_taps, run, steps, tables, threshold_code
 
-# stage delays, and edge buffers with 25 ps of skew in the first conversion
+# Stage delays, and edge buffers with 25 ps of skew in the widest conversion,
+# whose pins time both sides. The others' buffers differ and must not count.
 STOP_DELAYS  = {stage: 60 * PS for stage in names.stages()}
 START_DELAYS = {stage: 60 * PS + step for stage, step in steps().items()}
 SLOWER       = {stage: delay + 3 * PS for stage, delay in START_DELAYS.items()}
-FIRST        = (50 * PS, 25 * PS)
-LATER        = (40 * PS, 25 * PS)
+WIDEST       = (50 * PS, 25 * PS)
+OTHERS       = (40 * PS, 30 * PS)
 
 THRESHOLDS = [(25 + 20 * n) * PS for n in names.THRESHOLDS]
 INTERVALS  = [interval * PS for interval in (-40, 20, 100, 180, 260, 340, 420, 500, 580, 660, 1050)]
@@ -34,6 +35,7 @@ class Readout(Core):
         self.faults = {}
         self.late = {}
         self.skews = {}
+        self.stop_skews = {}
         self[names.RESET_PULSE].to(1 * NS, self.vdd)
 
     def period(self, number):
@@ -48,12 +50,13 @@ class Readout(Core):
 
             # late signals: name and delay from the falling CLK edge
             late = {name: fall + delay for name, delay in self.late.get(number, {}).items()}
-            buffers = FIRST if number == 0 else LATER
+            buffers = WIDEST if interval == widest else OTHERS
             delays = START_DELAYS if interval == widest else SLOWER
             arrivals = launch_taps(self, start, stop, delays, STOP_DELAYS, buffers,
-                                   fall + TAP_FALL, late, self.skews.get(number))
+                                   fall + TAP_FALL, late, self.skews.get(number),
+                                   self.stop_skews.get(number))
 
-            # the arbiter decides between SD and RD
+            # the arbiter takes the first decision
             for line, stage in names.stages():
                 decided = (arrivals["start decision", line, stage],
                            arrivals["stop decision", line, stage])
@@ -137,7 +140,7 @@ def test_latest_signal(tmp_path, number, kind):
     # conversion 0 is won by STOP everywhere, the last one by START
     signal = {"pulse":      names.RESET_PULSE,
               "tap":        names.stop_tap(2, 3),
-              "line input": names.START_LINE,
+              "line input": names.start_line(0),
               "arbiter":    names.start_won(0, 16) if number else names.stop_won(0, 16)}[kind]
     bench = Readout()
     bench.late[number] = {signal: 4.0 * NS}
@@ -161,43 +164,105 @@ def test_tap_never_falls(tmp_path, number, delay):
 
 
 # ==============================================================================
-# Arbiter skew
+# Latch skew
 # ==============================================================================
 
 # line 2 stage 2 decides threshold 12
 SKEWED = (2, 2)
 
 
-def skewed(skew, numbers=range(len(INTERVALS))):
+def skewed(start=0, stop=0, numbers=range(len(INTERVALS)), stop_numbers=None):
+    """Latch delays of START and of STOP at threshold 12 in the conversions given."""
     bench = Readout()
     for number in numbers:
-        bench.skews[number] = {SKEWED: skew}
+        bench.skews[number] = {SKEWED: start * PS}
+    for number in numbers if stop_numbers is None else stop_numbers:
+        bench.stop_skews[number] = {SKEWED: stop * PS}
     return bench
 
 
-@pytest.mark.parametrize("skew", [7, -7])
-def test_arbiter_skew(tmp_path, skew):
-    result = measure(tmp_path, skewed(skew * PS))
+# 6 ps keeps threshold 12 more than the guard band from the conversion at 260 ps.
+@pytest.mark.parametrize("start, stop, shift", [(6, 0, 6), (-6, 0, -6), (0, 6, -6), (0, -6, 6),
+                                                (6, 6, 0)])
+def test_latch_skew(tmp_path, start, stop, shift):
+    result = measure(tmp_path, skewed(start, stop))
     assert figures(result) == pytest.approx({"readout_errors": 0, "reset_margin_ns": MARGIN / NS})
 
     rows = tables(result)["threshold"]
     assert [float(row[3]) for row in rows] == pytest.approx(
-        [25 + 20 * n + skew * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
+        [25 + 20 * n + shift * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
     assert [float(row[4]) for row in rows] == pytest.approx(
-        [skew * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
+        [shift * (n == 12) for n in names.THRESHOLDS], abs=1e-3)
 
 
-# Only the widest conversion sets the skew.
-@pytest.mark.parametrize("numbers, moved", [(range(LAST), 0), ([LAST], 7)])
-def test_skew_of_widest(tmp_path, numbers, moved):
-    result = measure(tmp_path, skewed(7 * PS, numbers))
+# START's latch counts in the widest conversion alone, STOP's in conversion 0,
+# the one with STOP ahead.
+@pytest.mark.parametrize("start, stop, numbers, stop_numbers, shift", [
+    (6, 0, range(LAST), (), 0),
+    (6, 0, [LAST], (), 6),
+    (0, 6, (), range(1, LAST + 1), 0),
+    (0, 6, (), [0], -6),
+])
+def test_latch_of_each_side(tmp_path, start, stop, numbers, stop_numbers, shift):
+    result = measure(tmp_path, skewed(start, stop, numbers, stop_numbers))
     thresholds = [float(row[3]) for row in tables(result)["threshold"]]
-    assert thresholds[11] == pytest.approx(265 + moved, abs=1e-3)
+    assert thresholds[11] == pytest.approx(265 + shift, abs=1e-3)
+
+
+# With two conversions STOP first, in either order, the one further ahead
+# gives STOP's side.
+@pytest.mark.parametrize("first, second", [(-300, -40), (-40, -300)])
+def test_stop_furthest_ahead(tmp_path, first, second):
+    intervals = [first * PS, second * PS] + INTERVALS[1:]
+    bench = Readout(intervals)
+    bench.stop_skews[intervals.index(-300 * PS)] = {SKEWED: 6 * PS}
+    result = measure(tmp_path, bench)
+    assert figures(result)["readout_errors"] == 0
+    thresholds = [float(row[3]) for row in tables(result)["threshold"]]
+    assert thresholds == pytest.approx([25 + 20 * n - 6 * (n == 12) for n in names.THRESHOLDS],
+                                       abs=1e-3)
 
 
 # Threshold 12 falls to 253 ps, so the conversion at 260 ps must give code 12.
-def test_skew_sets_expected_code(tmp_path):
-    result = measure(tmp_path, skewed(-12 * PS))
+@pytest.mark.parametrize("start, stop", [(-12, 0), (0, 12)])
+def test_skew_sets_expected_code(tmp_path, start, stop):
+    result = measure(tmp_path, skewed(start, stop))
     assert figures(result)["readout_errors"] == 1
     row = next(row for row in tables(result)["conversion"] if row[2] == "260.0")
     assert row[4:7] == ["11", "1", "12"]
+
+
+# ==============================================================================
+# Missing and garbled input
+# ==============================================================================
+
+# STOP at the same moment as START is not ahead of it.
+@pytest.mark.parametrize("first", [None, 0])
+def test_no_stop_first(tmp_path, first):
+    intervals = ([] if first is None else [first * PS]) + INTERVALS[1:]
+    result = measure(tmp_path, Readout(intervals))
+    assert result.returncode == 1 and len(result.stderr.splitlines()) == 1
+    assert "no conversion has STOP ahead of START" in result.stderr
+
+
+@pytest.mark.parametrize("node", [names.start_latch(0, 16), names.stop_latch(2, 2)])
+def test_latch_never_falls(tmp_path, node):
+    bench = Readout().finish()
+    bench.waves[node].points = [(0.0, VDD)]
+    bench.write(tmp_path / "waves.raw")
+    result = run("readout", folder=tmp_path)
+    assert result.returncode == 1 and f"{node} does not fall" in result.stderr
+
+
+# STOP 1050 ps after START is no pair once the pins are exchanged. Up to
+# 420 ps, the widest conversion is then one that STOP won.
+@pytest.mark.parametrize("intervals, words", [(INTERVALS, "no STOP edge near START"),
+                                              (INTERVALS[:7], "does not fall")])
+def test_pins_exchanged(tmp_path, intervals, words):
+    bench = Readout(intervals).finish()
+    bench.waves[names.START], bench.waves[names.STOP] = \
+        bench.waves[names.STOP], bench.waves[names.START]
+    bench.write(tmp_path / "waves.raw")
+    result = run("readout", folder=tmp_path)
+    assert result.returncode == 1 and len(result.stderr.splitlines()) == 1
+    assert words in result.stderr

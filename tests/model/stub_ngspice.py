@@ -6,7 +6,8 @@
 
 A stage deck gets a raw file whose places have the delays of that file,
 moved by a fixed pattern of the characterisation seed named in the deck's
-header; the arbiter deck gets its offsets printed the same way.
+header, and a second raw file with STOP alone where the deck sets also_alone;
+the arbiter deck gets its offsets printed the same way.
 """
 
 import json
@@ -19,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(ROOT / "tests/measure")]
 
 from measure import model  # noqa: E402
-from synthetic import NS, PS, Bench  # noqa: E402
+from synthetic import NS, PS, Bench, Wave  # noqa: E402
 
 CASES   = ROOT / "tests/cases/model_decks.json"
 LAYOUTS = {"stages": model.stage_layout, "section copies": model.section_copies_layout,
@@ -45,7 +46,12 @@ def nominal(cases, side, key):
     return [tap + cases["code_width"] * weight, drive, cases["latch"]]
 
 
-def waves(layout, cases, seed):
+def falling(bench, name, time):
+    """A latch node high from the start that falls at TIME."""
+    bench.waves[name] = Wave(bench.vdd).to(time, 0.0).to(5.8 * NS, bench.vdd)
+
+
+def waves(layout, cases, seed, alone=False):
     bench = Bench(6 * NS)
     for side, pin in layout["pins"].items():
         bench.pulse(pin, LAUNCH[side], 5.8 * NS)
@@ -66,10 +72,14 @@ def waves(layout, cases, seed):
             rises[after] = falls[key] + values[1] * PS
             bench.pulse(after, rises[after], 5.8 * NS)
             if side == "start":
-                bench.pulse(nodes[3][0], falls[key] + values[2] * PS, 5.8 * NS)
-    for key, (tap, latch) in layout["latch"].items():
-        bench.pulse(latch[0], falls[tap] + (cases["latch"] + moved(key, seed, 1.0)) * PS,
-                    5.8 * NS)
+                falling(bench, nodes[3][0], falls[key] + values[2] * PS)
+    for key, (tap, latch, way) in layout["latch"].items():
+        moved_at = falls[tap] + (cases["alone_latch" if alone else "latch"]
+                                 + moved(key, seed, 1.0)) * PS
+        if way == model.RISING:
+            bench.pulse(latch[0], moved_at, 5.8 * NS)
+        else:
+            falling(bench, latch[0], moved_at)
     return bench
 
 
@@ -82,12 +92,15 @@ def answer(deck):
     cases = json.loads(CASES.read_text())
     if "model arbiters:" in title:
         lines = ["offsets_found = 1"]
-        lines += [f"offset{index}_ps = {offset + moved(f'offset{index}', seed, 0.5)}"
-                  for index, offset in enumerate(cases["offsets"], 1)]
+        for kind in ("offset", "input_offset"):
+            lines += [f"{kind}{index}_ps = {offset + moved(f'{kind}{index}', seed, 0.5)}"
+                      for index, offset in enumerate(cases[f"{kind}s"], 1)]
         return "\n".join(lines) + "\n"
     for name, layout in LAYOUTS.items():
         if f"model {name}:" in title:
             waves(layout(), cases, seed).write(deck.parent / "waves.raw")
+            if re.search(r"^\.param also_alone = 1$", text, re.M):
+                waves(model.stop_alone_layout(), cases, seed, True).write(deck.parent / "alone.raw")
             return "binary raw file \"waves.raw\"\n"
     raise SystemExit(f"stub ngspice: no deck {title}")
 

@@ -126,10 +126,18 @@ def test_records_do_not_depend_on_the_folder(tmp_path, monkeypatch):
     assert rows["start0_1_tap"][0] == pytest.approx(61.5 + 19.5, abs=1e-3)
     assert rows["start1_2_tap"][0] == pytest.approx(61.5 + 4 * 19.5, abs=1e-3)
 
+    # latch delays: START's to Q, STOP's to QB from the run with STOP alone,
+    # and the arbiter's offset against QB
+    assert rows["start2_3_latch"][0] == pytest.approx(30.1, abs=1e-3)
+    assert rows["stopb_1_latch4"][0] == pytest.approx(64.3, abs=1e-3)
+    assert rows["arbiter"][0] == pytest.approx(0.01, abs=1e-3)
+
     # each run keeps its own decks in its own folder
     for folder in ("first", "second"):
         assert (tmp_path / folder / "seed108/lines/waves.raw").is_file()
         assert (tmp_path / folder / "nominal/arbiters/run.log").is_file()
+        assert (tmp_path / folder / "nominal/stages/alone.raw").is_file()
+        assert not (tmp_path / folder / "seed101/stages/alone.raw").exists()
 
 
 def test_failed_deck_fails_the_record(tmp_path, monkeypatch):
@@ -153,7 +161,7 @@ def test_stub_answers_as_a_program(tmp_path):
     (folder / "run.sp").write_text(f"gadvin model arbiters: x\n.include {folder / 'header.spice'}\n")
     done = subprocess.run([sys.executable, str(ROOT / "tests/model/stub_ngspice.py"),
                            "-b", str(folder / "run.sp")], capture_output=True, text=True)
-    assert len(model.arbiter_offsets(done.stdout, 5)) == 5
+    assert [len(values) for values in model.arbiter_offsets(done.stdout, 5)] == [5, 5]
 
 
 # ==============================================================================
