@@ -47,12 +47,14 @@ vmacro vdd  0 pwl(0 0 1n {vdd})
 vdrv   vdrv 0 pwl(0 0 1n {vdd})
 
 * Launch A at 4 ns, 3 ns after the supply ramp, with STOP 1100 ps ahead, so
-* STOP wins every arbiter alone. Launch B at 15.5 ns with START 1100 ps ahead,
-* so START wins every one alone. The sources are inverted by the pin drivers.
+* STOP wins every arbiter alone. Launch B at 15.5 ns with START 2000 ps ahead,
+* so START wins every one alone, also on lines slowed by a wrong MIM at cold,
+* whose last threshold lies near 1.5 ns. The sources are inverted by the pin
+* drivers.
 vstartsrc startsrc 0 pwl(0 0 1n {vdd} 5.1n {vdd} 5.13n 0 8.1n 0 8.13n {vdd}
 + 15.5n {vdd} 15.53n 0 18.5n 0 18.53n {vdd})
 vstopsrc  stopsrc  0 pwl(0 0 1n {vdd} 4n {vdd} 4.03n 0 7n 0 7.03n {vdd}
-+ 16.6n {vdd} 16.63n 0 19.6n 0 19.63n {vdd})
++ 17.5n {vdd} 17.53n 0 20.5n 0 20.53n {vdd})
 
 * RB low through the ramp and 2 ns after it, then a 2 ns reset pulse between
 * the launches, late enough for a START path slowed by a wrong MIM at cold
@@ -178,7 +180,7 @@ set num_threads=1
 * the stage's latch has taken START. The guard time is a corner of the STOP
 * source, so it adds no breakpoint and every step up to the end is the one of
 * the whole run.
-stop when time > 16.6n when v(xdut.xgroupa.s0_16) > $&edge_level when v(xdut.xgroupa.pa16) > $&edge_level when v(xdut.xgroupa.x0_16.xa.q) < $&fallen_level
+stop when time > 17.5n when v(xdut.xgroupa.s0_16) > $&edge_level when v(xdut.xgroupa.pa16) > $&edge_level when v(xdut.xgroupa.x0_16.xa.q) < $&fallen_level
 tran 10p 24.5n
 set filetype=binary
 write waves.raw

@@ -113,9 +113,14 @@ def main():
     status = cli.run("lines", measured)
     if status != 0:
         return status
-    # the model's decks take a minute; the lines' figures are out before them
+
+    # The model's decks take a minute; the lines' figures are out before them.
+    # An agreement that cannot be made prints its reason and no figure, and
+    # the sign-off fails its row as not measured, while the lines' own
+    # figures stand; under a planted MIM fault they are what the fault moves.
     sys.stdout.flush()
-    return agreement.main(dict(kept), os.environ)
+    agreement.main(dict(kept), os.environ)
+    return 0
 
 
 if __name__ == "__main__":

@@ -381,3 +381,19 @@ def test_tap_without_edge(tmp_path):
     bench.waves[names.stop_tap(1, 5)].points = [(0.0, 0.0)]
     result = measure(tmp_path, bench)
     assert result.returncode != 0 and names.stop_tap(1, 5) in result.stderr
+
+
+# ==============================================================================
+# Agreement beside the lines
+# ==============================================================================
+
+# In a sign-off run without the model's decks the agreement cannot be made: it
+# says why and prints no figure, and the lines' own figures stand.
+def test_lines_figures_stand_without_the_agreement(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "cold")
+    result = measure(tmp_path, lines())
+    assert result.returncode == 0
+    found = figures(result)
+    assert found["code_width_ps"] == pytest.approx(20.0)
+    assert "code_width_error_pct" not in found
+    assert "no agreement" in result.stderr
