@@ -164,22 +164,26 @@ OpenROAD flow of the kit (flow/run.sh): 0 routing violations, setup slack
 6. Electrical characteristics
 =============================
 
-The characteristics at each corner are listed in the following table. Every
-figure comes from the CI run of this version on a clean clone
-(``signoff run signoff/gadvin.toml`` in ``.ci/run`` at commit d22761d), and
-the source column says whether it comes from the schematic with the extracted
-section (stages 1 to 8 of line 0 and of stop line A drawn and extracted, the
-rest schematic with estimated wire loads), or from the model. Model rows give
-the worst of 20 mismatch instances at each corner.
+The characteristics at each corner are listed in the following table. The
+figures of the lines, thresholds, readout, late and model benches come from
+``signoff sim`` of each of those benches at each of its corners on this
+version (commit b37817d); the others come from the CI run of d22761d on a
+clean clone (``signoff run signoff/gadvin.toml`` in ``.ci/run``), whose
+benches have not changed since. The source column says whether a figure comes
+from the schematic with the extracted section (stages 1 to 8 of line 0 and of
+stop line A drawn and extracted, the rest schematic with estimated wire
+loads), or from the model. Model rows give the worst of 20 mismatch instances
+at each corner.
 
 =================================  ========  =====  =====  =====  =====  ====================
 Characteristic                     Limit     typ    slow   cold   fast   Source
 =================================  ========  =====  =====  =====  =====  ====================
 Function, 16 conversions (errors)  0         0      0      0      0      conversions, sch+ext
-Mean code width (ps)               13 to 32  20.04  29.44  31.80  13.54  lines, sch+ext
-Systematic DNL (LSB)               0.3       0.31   0.44   0.35   0.48   lines, sch+ext
-Systematic endpoint INL (LSB)      0.5       0.29   0.45   0.30   0.46   lines, sch+ext
-Smallest threshold spacing (ps)    10 min    14.36  17.26  21.67  7.29   lines, sch+ext
+Mean code width (ps)               13 to 32  20.07  29.49  31.82  13.55  lines, sch+ext
+Systematic DNL (LSB)               0.3       0.50   0.41   0.50   0.64   lines, sch+ext
+Systematic endpoint INL (LSB)      0.5       0.44   0.41   0.38   0.70   lines, sch+ext
+Smallest threshold spacing (ps)    10 min    9.95   17.91  16.88  5.22   lines, sch+ext
+Codes against thresholds 16, 24    0         0      ..     ..     ..     thresholds, sch+ext
 40 ps stage sigma (ps)             1.2       0.61   0.82   0.86   0.38   segment40, extracted
 320 ps stage sigma (ps)            4         1.42   2.12   2.28   0.97   segment320, sch
 Supply power (mW)                  1.5       2.19   ..     ..     ..     conversions, sch+ext
@@ -192,10 +196,10 @@ RL after capture (ps)              200 min   811    1254   1257   565    reset_d
 RB rise after CLK rising (ns)      6.6 min   7.50   8.27   8.36   6.98   reset_driver, sch
 Interrupted period read VALID      0         0      0      0      0      conversions, sch+ext
 Model missing codes                0         0      0      0      0      model, 20 instances
-Model DNL (LSB)                    0.9       0.77   0.91   0.82   0.79   model, 20 instances
-Model endpoint INL (LSB)           1.2       0.62   0.91   0.73   0.79   model, 20 instances
-Histogram DNL error (LSB)          0.2       0.011  0.006  0.006  0.014  model, 20 instances
-Model code width error (%)         5         0.08   0.37   0.08   0.39   model and lines
+Model DNL (LSB)                    0.9       1.00   0.84   1.01   1.04   model, 20 instances
+Model endpoint INL (LSB)           1.2       0.83   0.84   0.79   0.92   model, 20 instances
+Histogram DNL error (LSB)          0.2       0.010  0.007  0.006  0.015  model, 20 instances
+Model code width error (%)         5         0.01   0.27   0.14   0.34   model and lines
 =================================  ========  =====  =====  =====  =====  ====================
 
 The source "sch+ext" is the schematic with the extracted section; "sch" is
@@ -203,17 +207,33 @@ the schematic alone. A ".." marks a corner that the row does not name. The
 stage sigmas are the standard deviation over 30 fixed-seed mismatch samples;
 120 samples give 1.15 ps for the 40 ps stage at cold.
 The late conversion starts 0.5 ns after the CLK edge with a 1050 ps interval
-and 5 ns input pulses, and a mid-scale conversion follows it; the slack is
-that of line 0's last decision against the capture edge.
+and 5 ns input pulses, and a mid-scale conversion and one with STOP 300 ps
+ahead follow it; the slack is that of line 0's last decision against the
+capture edge.
+
+A threshold is the interval at which an arbiter decides. Each side is timed
+to the fall of its own latch node with that side arriving alone: START from
+its pin to the fall of Q where START wins every arbiter, STOP from its pin to
+the fall of QB where STOP wins every arbiter, the stop stages ahead of the
+deciding one taken where START has won them. The row "codes against
+thresholds 16, 24" counts the whole-core conversions, 1.75 ps below and above
+thresholds 16 and 24 of the lines deck, that read another code than those
+thresholds give (thresholds bench). Direct conversions at typical (outside
+the sign-off) flip 0.5 to 0.8 ps below threshold 16 and 1.2 to 1.4 ps below
+threshold 24 as measured, so the latch outputs place a threshold of lines 3
+and 4 about 1 ps late (design notes, note 2.36).
 
 At ff, 1.08 V, 105 C, inside the operating range and none of the four
-corners, the same run gives a systematic DNL of 0.42 LSB and a smallest
-threshold spacing of 9.04 ps (lines bench, sch+ext).
+corners, the lines bench gives a systematic DNL of 0.32 LSB and a smallest
+threshold spacing of 10.70 ps (sch+ext).
 
 The rows that the design does not meet stand on the project's pending list,
 with their attempts in the design notes, section 4: the power, the model DNL
-at slow, the threshold spacing at fast, the systematic DNL at every corner,
-and both rows at ff, 1.08 V, 105 C.
+at typical, cold and fast, the threshold spacing at typical and fast, the
+systematic DNL at every corner and at ff, 1.08 V, 105 C, and the systematic
+INL at fast. The MIMs were fitted while the thresholds were taken at the
+latch inputs, and the linearity figures above are those of the same MIMs
+with the thresholds taken at the latch outputs.
 
 6.1 Energy by block
 -------------------
@@ -251,9 +271,16 @@ each is the spread of the stages of its group about their own delays without
 mismatch, a start segment grouped with the others of its MIM and receiver, a
 stop segment with the others of its receiver, and every group rests on at
 least 30 draws. Each stop line's stage delays are drawn once and shared by
-the lines that read the tap. The bench runs once a corner and draws 20
+the lines that read the tap. An arbiter decides as the lines bench takes its
+threshold: each latch delay runs from a TAP to the fall of that side's latch
+node (Q for START, from the stage deck, where START wins every arbiter; QB
+for STOP, from a second run of the deck without mismatch with STOP alone),
+and the arbiter's offset, bisected on kit inverter edges, is its balance
+against those two falls. The bench runs once a corner and draws 20
 instances with seeds 1 to 20. Its mean code width without mismatch lies
-within 5% of the transistor lines at every corner (model_agreement row).
+within 5% of the transistor lines at every corner (model_agreement row), and
+its thresholds without mismatch lie within 2.0 ps of the lines bench at
+typical.
 
 The distribution over 200 instances at the cold corner, ten from each of the
 20 mismatch samples of the model bench, was generated by
@@ -264,8 +291,10 @@ below; it has not been run again on the two stop lines.
 
 Three of the 200 instances exceed 0.9 LSB of DNL and one has a missing code,
 so about 1.5% of instances at cold lay beyond the limit on the five stop
-lines. On the two stop lines the worst of the sign-off's 20 instances is
-0.91 LSB at slow (section 6), and the model DNL row is open.
+lines. On the two stop lines, with the thresholds at the latch outputs, the
+worst of the model bench's 20 instances is 1.04 LSB at fast, 1.01 LSB at cold
+and 1.00 LSB at typical (instance 12 at each) and 0.84 LSB at slow (section
+6), no instance misses a code, and the model DNL row is open.
 
 The DNL and INL of the instances, and the transfer curve of one of them, are
 shown below (model, worst corner; generated by scripts/model_instances.py).

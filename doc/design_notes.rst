@@ -576,6 +576,72 @@ before, once both edges have left stage 16. A lines run of a patched copy at
 cold (signoff sim, outside CI) then read a code width of 47.7 ps, and the
 clean-clone CI run of d22761d caught the fault.
 
+2.36 Thresholds at the latch inputs
+-----------------------------------
+
+Whole-core conversions at typical, 1.75 ps below and above thresholds 16 (line
+4) and 24 (line 3) of the lines bench, read 15, 15, 23 and 23 (the thresholds
+bench, first run). The lines measure took each threshold where the latch
+inputs SD and RD cross half supply together, from the line inputs, with the
+deciding stage's delta averaged over a launch with START and STOP together and
+one with START ahead, and so put threshold 16 at 320.49 ps and 24 at 481.20
+ps. Direct conversions on the same netlist (outside the sign-off, 20 ps print
+step, tolerance 1e-4, intervals at the pins) flip between 325.30 and 325.51 ps
+and between 485.14 and 485.35 ps. A start TAP behind a large MIM falls slowly,
+so SD rises slowly, and the latch balances later than the instant at which SD
+and RD cross together. The model sat on the same crossings: its latch delays
+ran to SD and RD, and its arbiter offset was bisected on equal kit inverter
+edges.
+
+Every threshold is now taken from the latch outputs, each side arriving alone.
+START's side runs from its pin to the fall of Q in the launch where START wins
+every arbiter; STOP's side runs from its pin to the stop tap ahead of the
+deciding stage in that launch, and from that tap to the fall of QB in a launch
+where STOP wins every arbiter. The lines deck's first launch now has STOP 1100
+ps ahead in place of both edges together, and its reset and second launch come
+1.5 ns later, so that a START path slowed by a wrong MIM still ends before the
+reset at cold. Its second launch has START 2000 ps ahead, because under the
+planted fault that gives line 0's later stages line 1's MIM the last threshold
+lies near 1.5 ns at cold, and with 1100 ps START did not win there and the
+bench gave no value (a patched copy at cold now reads a code width of 48.36
+ps). The model's stage deck keeps START 1.1 ns ahead, enough for the design's
+last threshold of 0.99 ns at cold, so under that fault the agreement cannot be
+made; the lines post therefore prints its own figures whatever the agreement
+does, and a missing agreement fails its row as not measured. The readout bench
+takes STOP's side from its -40 ps conversion, and the late bench gains a third
+conversion with STOP 300 ps ahead, which reads 0 at every corner. The lines
+deck and the core now give threshold 16 at 326.05 ps and 24 at 486.52 ps at
+typical, and the thresholds bench's four conversions agree with them
+(threshold_conversions row). The thresholds of the whole lines moved by up to
+5 ps, and the linearity figures with them (section 4.2).
+
+The fall of each latch node with its side alone is itself a stand-in for the
+balance: the new thresholds 16 and 24 lie 0.5 to 0.8 ps and 1.2 to 1.4 ps
+above the flips of the direct conversions. A single arbiter on real start and
+stop segments (an exploration deck of one start segment with its class's MIM
+and one stop segment, each behind a segment driver, bisected outside the
+sign-off) flipped 0.3 to 0.5 ps below the threshold of its uncontested latch
+outputs on line 0's MIM and 1.0 to 1.7 ps below it on the later MIMs of lines
+2 to 4, at typical, slow, cold and fast, while the SD and RD crossings put the
+threshold within 0.1 ps on line 0's MIM and 0.1 to 5.1 ps too low on lines 2
+to 4. The same deck at cold under 12 seeds gave a sigma of 1.57 ps (line 0's
+MIM) and 1.72 ps (line 3's) for the SD to RD skew at the balance, and 0.43 ps
+for the balance less the uncontested latch outputs, so the latch outputs carry
+most of an arbiter's mismatch on the edges that its taps have.
+
+The model takes the same latch outputs. Its stage deck times each start tap to
+the fall of Q, and carries the parity gates on TS and TR as the core does,
+since those loads move Q and QB; run once more without mismatch with STOP
+alone, it times each stop tap to the fall of QB. The seeds' stage decks let
+START win, so a stop latch delay's sigma is that of its delay to RD. The
+arbiter deck times each side alone on its kit inverter edges as well as
+bisecting the balance, and gives each instance's offset against QB (0.02 ps at
+typical without mismatch) and against RD, whose spread over the seeds is the
+arbiter sigma. At typical the model's thresholds without mismatch lie within
+2.0 ps of the lines bench (threshold 24; the others within 1.5 ps), against
+3.2 ps before, and its mean code width within 0.01% (0.34% at worst over the
+corners).
+
 3. Sigma budget
 ===============
 
@@ -847,6 +913,16 @@ that artefact of the mixed extraction rather than the circuit, so it is not
 done. The rows keep the figures of attempt 13, and the tracking of the long
 stages (note 2.28) is taken up with the energy of the segment.
 
+Every figure of this section took the thresholds at the latch inputs. With
+the thresholds at the latch outputs (note 2.36), the MIMs of attempt 13 give
+a largest DNL of 0.50, 0.41, 0.50 and 0.64 LSB at typical, slow, cold and
+fast, an INL of 0.70 LSB at fast (over the 0.5 LSB of the systematic_inl
+row, which the inputs' thresholds met at 0.46 LSB), and a smallest spacing of
+9.95 ps at typical and 5.22 ps at fast; at ff, 1.08 V, 105 C the DNL is
+0.32 LSB and the spacing 10.70 ps, which meets its row (lines bench, signoff
+sim on the version of note 2.36). The MIMs have not been fitted again on the
+new thresholds; the circuit did not change with the measurement.
+
 4.3 Segment sigma
 -----------------
 
@@ -898,6 +974,16 @@ reached 0.911 LSB at slow (instance 2; 0.77 LSB at typical, 0.82 at cold and
 is open again. The systematic DNL and INL at slow are 0.44 and 0.45 LSB
 against 0.41 and 0.42 LSB before, and the model's instances add their
 mismatch on top; the lever is the linearity of section 4.2.
+
+With the thresholds and the model's latch delays at the latch outputs (note
+2.36), the worst instance reaches 1.036 LSB at fast, 1.007 LSB at cold,
+0.998 LSB at typical (instance 12 at each) and 0.843 LSB at slow (instance
+2), with no missing code and an INL of 0.92 LSB at worst (model bench,
+signoff sim at each corner on the version of that note). The model follows
+the transistors' systematic DNL, now 0.50 to 0.64 LSB at typical, cold and
+fast, and its start latch delays to Q carry the mismatch of the latch on the
+edges that each line's TAPs have (0.6 to 1.15 ps at typical, against the
+input inverter's alone before).
 
 4.5 CPU time of the sign-off run
 --------------------------------
@@ -1116,17 +1202,18 @@ in the model bench and 13 beside the lines deck), and the conversions bench.
 5. Code width over the corners
 ==============================
 
-The mean code width from the lines bench (extracted section, the landed MIMs)
-is given in the following table, against the design target of a spread of at
-most 2.3.
+The mean code width from the lines bench (extracted section, the MIMs of
+section 4.2, attempt 13, thresholds at the latch outputs; signoff sim of the
+lines bench on the version of note 2.36) is given in the following table,
+against the design target of a spread of at most 2.3.
 
 ======  ==========  ========  ========  ===========
 Corner  Code width  DNL       INL       Spacing
 ======  ==========  ========  ========  ===========
-typ     19.50 ps    0.21 LSB  0.15 LSB  15.64 ps
-slow    28.56 ps    0.42 LSB  0.41 LSB  16.62 ps
-cold    31.11 ps    0.39 LSB  0.36 LSB  19.34 ps
-fast    13.22 ps    0.37 LSB  0.40 LSB   8.33 ps
+typ     20.07 ps    0.50 LSB  0.44 LSB   9.95 ps
+slow    29.49 ps    0.41 LSB  0.41 LSB  17.91 ps
+cold    31.82 ps    0.50 LSB  0.38 LSB  16.88 ps
+fast    13.55 ps    0.64 LSB  0.70 LSB   5.22 ps
 ======  ==========  ========  ========  ===========
 
 The spread from fast to cold is 2.35, above the 2.3 target and within the 13

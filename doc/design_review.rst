@@ -21,7 +21,8 @@ the specification and that plan alone, which added findings 28 to 34.
 The review of the transistor linearity added findings 35 to 38, and the
 review of the second line organisation (two stop lines, the model drawn in one
 run a corner) added findings 39 to 44, which are findings 17 to 22 of the
-shared design review.
+shared design review. Direct conversions beside two thresholds added
+finding 45.
 Each finding below names the test or run that covers it. Where that part is
 not built yet, or the row is open, the finding stands on the pending list
 (``signoff/pending``).
@@ -372,7 +373,8 @@ in the following table.
        section 4.2: the largest DNL is 0.48 LSB and the smallest spacing
        7.29 ps at fast, against 0.41 LSB and 8.36 ps on the five stop lines,
        and 0.42 LSB with 9.04 ps at ff, 1.08 V, 105 C against 0.83 LSB and
-       2.76 ps; the INL holds at 0.46 LSB. Both rows stay open.
+       2.76 ps; the INL holds at 0.46 LSB. Both rows stay open. These
+       figures took the thresholds at the latch inputs (finding 45).
      - lines bench at the four corners and at ff, 1.08 V, 105 C in the
        sign-off run, with the shift of T26, T28 and T30 against the
        all-schematic stop line printed
@@ -430,3 +432,8 @@ in the following table.
        compares them (test_records_do_not_depend_on_the_folder), and the fault that moves one stage
        of line 0 to line 1's MIM, caught on the lines bench by the
        model_agreement row
+   * - 45
+     - Thresholds at the latch inputs sat up to 5 ps early on lines 2 to 4.
+     - serious
+     - Thresholds and model latch delays taken at Q and QB, each side alone.
+     - thresholds bench, threshold_conversions row

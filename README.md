@@ -61,29 +61,33 @@ The test-mode logic `rtl/gadvin_test.sv` is synthesisable SystemVerilog, taken
 through the kit's stock OpenROAD flow by `flow/run.sh`. The timed model
 `model/gadvin_model.sv` has the ports of the core. Its model bench runs once a
 corner. It measures every stage of the five lines and two stop lines, the edge
-buffers and the arbiters on transistors, without mismatch for the means and
-under eight fixed characterisation seeds for the sigmas (start segments
-grouped by MIM and receiver, stop segments by receiver; sparse classes have
-repeated copies, so that each has at least 30 draws). It then draws 20 model
-instances with fixed seeds and runs each in Verilator, for a direct sweep and
-for 65,536 conversions through the test-mode logic, and prints the worst
-instance's figures. Each stop line's stage delays are drawn once and shared by
-every line that reads the tap. `make model-sim` builds the two testbenches
-before the sign-off, and the bench fails when a binary is missing or older
-than its sources. No bench reads what another run wrote. The lines bench
-compares the model without mismatch with its own lines deck, beside its own
-run.
+buffers and the arbiters on transistors, each latch delay from a TAP to the
+fall of its own latch node with its side arriving alone, without mismatch for
+the means and under eight fixed characterisation seeds for the sigmas (start
+segments grouped by MIM and receiver, stop segments by receiver; sparse
+classes have repeated copies, so that each has at least 30 draws). It then
+draws 20 model instances with fixed seeds and runs each in Verilator, for a
+direct sweep and for 65,536 conversions through the test-mode logic, and
+prints the worst instance's figures. Each stop line's stage delays are drawn
+once and shared by every line that reads the tap. `make model-sim` builds the
+two testbenches before the sign-off, and the bench fails when a binary is
+missing or older than its sources. No bench reads what another run wrote. The
+lines bench compares the model without mismatch with its own lines deck,
+beside its own run.
 
 ## 2. Results
 
 The rows of the specification and the project's own rows are listed below
-with their worst figure over the corners that each row names, from the CI run
-of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit 9ed600e, 1897 s of wall time on 8 cores, 173 CPU minutes
-for the sign-off; the figures equal those of the run of d22761d). Stages 1 to 8 of line 0 and of stop line A are
-simulated from their extracted layout in every bench that holds them; the
-rest is schematic. Model rows are the worst of 20 model instances at each
-corner, drawn with fixed seeds in one run of the model bench a corner.
+with their worst figure over the corners that each row names. The rows of
+the lines, thresholds, readout, late and model benches come from
+`signoff sim` of each of those benches at each of its corners on this
+version (commit b37817d); the other benches have not changed since the CI
+run of 9ed600e on a clean clone (`signoff run signoff/gadvin.toml` in
+`.ci/run`), whose figures they keep. Stages 1 to 8 of line 0 and of stop
+line A are simulated from their extracted layout in every bench that holds
+them; the rest is schematic. Model rows are the worst of 20 model instances
+at each corner, drawn with fixed seeds in one run of the model bench a
+corner.
 
 | Row                      | Bench, figure                   | Limit        | Worst           | Status |
 |--------------------------|---------------------------------|--------------|-----------------|--------|
@@ -91,28 +95,29 @@ corner, drawn with fixed seeds in one run of the model bench a corner.
 | function                 | conversions, function_errors    | 0            | 0               | met |
 | power                    | conversions, power_mw           | 1.5 mW       | 2.19 (typ)      | open |
 | power_stretch            | conversions, power_mw           | 1.0 mW       | 2.19 (typ)      | missed (stretch) |
-| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.54 to 31.80  | met |
+| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.55 to 31.82  | met |
 | segment40_sigma          | segment40, extracted, sigma     | 1.2 ps       | 0.86 (cold)     | met |
 | segment320_sigma         | segment320, sigma               | 4 ps         | 2.28 (cold)     | met |
 | readout                  | readout, readout_errors         | 0            | 0               | met |
 | reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.20 (slow)     | met |
 | late_conversion          | late, late_errors               | 0            | 0               | met |
 | model_missing_codes      | model, missing_codes            | 0            | 0               | met |
-| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.911 (slow)    | open |
-| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.911 (slow)    | missed (stretch) |
-| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.91 (slow)     | met |
-| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.014 (fast)    | met |
-| model_agreement          | lines, code_width_error_pct     | 5%           | 0.39 (fast)     | met |
+| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 1.036 (fast)    | open |
+| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 1.036 (fast)    | missed (stretch) |
+| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.92 (fast)     | met |
+| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast)    | met |
+| model_agreement          | lines, code_width_error_pct     | 5%           | 0.34 (fast)     | met |
 | logic_bench              | logic, failures                 | 0            | 0               | met |
 | logic_reset              | logic, unknown_outputs          | 0            | 0               | met |
 | flow_routing             | flow, route_violations          | 0            | 0               | met |
 | flow_setup               | flow, setup_slack_ns            | 0 ns min     | 0.270           | met |
 | flow_hold                | flow, hold_slack_ns             | 0 ns min     | 0.097           | met |
-| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 7.29 (fast)     | open |
-| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.48 (fast)     | open |
-| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.46 (fast)     | met |
-| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 9.04            | open |
-| systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.42            | open |
+| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 5.22 (fast)     | open |
+| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.64 (fast)     | open |
+| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.70 (fast)     | open |
+| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 10.70           | met |
+| systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.32            | open |
+| threshold_conversions    | thresholds, disagreements       | 0            | 0 (typ)         | met |
 | encoder                  | encoder, encoder_errors         | 0            | 0               | met |
 | reset_hold               | reset_driver, rb_delay_ps       | 200 ps min   | 393 (fast)      | met |
 | line_reset_hold          | reset_driver, rl_delay_ps       | 200 ps min   | 565 (fast)      | met |
@@ -123,21 +128,36 @@ corner, drawn with fixed seeds in one run of the model bench a corner.
 | arm_hold                 | edge_buffer, held               | 1            | 1               | met |
 | arm_clear                | edge_buffer, cleared            | 1            | 1               | met |
 
+Every bench takes a threshold where its arbiter decides: START's side from
+its pin to the fall of the latch node Q in a launch that START wins
+everywhere, STOP's side from its pin to the fall of QB in one that STOP wins
+everywhere, each arriving alone. The thresholds bench checks them with four
+whole-core conversions 1.75 ps below and above thresholds 16 and 24 of the
+lines deck at typical, which all read the thresholds' codes; direct
+conversions put those two thresholds 0.5 to 0.8 ps and 1.2 to 1.4 ps below
+the measured ones (design notes, note 2.36). The linearity rows moved when
+the thresholds moved there: the MIMs were fitted while the thresholds were
+taken at the latch inputs, which put thresholds of lines 2 to 4 up to 5 ps
+early, and systematic_inl is now open at fast while the spacing at
+ff, 1.08 V, 105 C is met.
+
 The sigma rows use 30 fixed-seed mismatch samples at each corner. The 40 ps
 row is met with those draws, but 120 samples at cold give 1.15 ps, close to
 its 1.2 ps (design notes, note 2.34). The late
 conversion (START 0.5 ns after CLK, a 1050 ps interval, then a mid-scale
-conversion) reads right at every corner, with 0.99 ns of capture slack at
-slow and 0.89 ns at cold. The drawn section passes its own configuration
+conversion and one with STOP 300 ps ahead) reads right at every corner, with
+0.99 ns of capture slack at slow and 0.89 ns at cold. The drawn section passes its own configuration
 (zero DRC errors, LVS match, stage-4 delta 26.02 to 57.12 ps against 26 to
 64 ps). The four planted faults (a MIM row slip in line 0, one stage of line
 0 at line 1's MIM, caught on the lines bench by the agreement row, a bin that
 wraps instead of stopping, and a missing TopVia1 on the stage-1 MIM of the
 section) are caught. The open rows and their attempts are in the design
-notes, section 4, and on the pending list, so a run ends in SIGNOFF OPEN. One
-sign-off run took 173 CPU minutes (GNU time over `make signoff`, the stock
-flow included), over the 170 that a CI machine of two cores allows
-(design notes, section 4.5, and the pending list). The crossing runs of
+notes, section 4, and on the pending list, so a run ends in SIGNOFF OPEN. The
+CI run of 9ed600e took 173 CPU minutes for the sign-off (GNU time over
+`make signoff`, the stock flow included), over the 170 that a CI machine of
+two cores allows, and this version adds the thresholds bench (10 CPU minutes
+at typical) and the stage deck's run with STOP alone beside every lines run
+and in the model bench (design notes, section 4.5, and the pending list). The crossing runs of
 `make crossings` are recorded in `doc/crossings.rst`; they were made on the
 five stop lines and have not been run again.
 
