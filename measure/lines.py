@@ -50,7 +50,8 @@ def launches(signals):
 def thresholds(signals):
     """Thresholds and latch skews by stage, and the deltas of both launches."""
     stop_window, start_window = launches(signals)
-    found, skew = taps.thresholds(signals, start_window, stop_window)
+    found, skew = taps.thresholds(signals, start_window, stop_window,
+                                  taps.buffers(signals, *start_window))
     stop_won = taps.deltas(signals, *stop_window)
     start_won = taps.deltas(signals, *start_window)
     return found, skew, start_won, stop_won

@@ -18,14 +18,18 @@ GUARD = 2e-12
 def thresholds(signals, converting):
     """Thresholds and latch skews by stage, referred to the pins of the macro:
     START's side from the widest conversion, where START wins every arbiter,
-    and STOP's from the one in which STOP leads most, where STOP wins every
-    arbiter."""
+    STOP's from the one in which STOP leads most, where STOP wins every
+    arbiter, each from the line inputs, and the edge buffers' skew from the
+    first conversion, which follows the long reset. A launch that an arm latch
+    holds late therefore moves the code read, not the thresholds."""
     widest = max(converting, key=lambda conversion: conversion.interval)
     stop_first = min(converting, key=lambda conversion: conversion.interval)
     if not stop_first.interval < 0:
         raise MeasureError("no conversion has STOP ahead of START, so no latch takes STOP alone")
+    first = converting[0]
+    skew = taps.buffers(signals, first.launch, first.period.end)
     return taps.thresholds(signals, (widest.launch, widest.period.end),
-                           (stop_first.launch, stop_first.period.end))
+                           (stop_first.launch, stop_first.period.end), skew)
 
 
 def accepted(ordered, interval):

@@ -31,32 +31,44 @@ def deltas(signals, after, before):
             for line, stage in names.stages()}
 
 
-def thresholds(signals, start_won, stop_won):
-    """Threshold of every stage at the pins, and its latch skew, by (line, stage).
+def buffers(signals, after, before):
+    """Edge-buffer skew of each line in one launch: START's pin to the line's
+    start input less STOP's pin to its stop input."""
+    start_pin = signals.first_rise(names.START, after - LAUNCH_GUARD, before)
+    stop_pin = signals.first_rise(names.STOP, after - LAUNCH_GUARD, before)
+    return {line: (signals.first_rise(names.start_line(line), start_pin, before) - start_pin)
+            - (signals.first_rise(names.stop_line(line), stop_pin, before) - stop_pin)
+            for line in names.LINES}
+
+
+def thresholds(signals, start_won, stop_won, buffer):
+    """Threshold of every stage, and its latch skew, by (line, stage).
 
     Each side is timed to the fall of its own latch output, where that side
-    arrives alone: START from its pin to the fall of Q in the launch where
-    START wins every arbiter (window START_WON); STOP from its pin to the stop
-    tap ahead of the stage in that same launch, where START has won every
-    stage before, then from that tap to the fall of QB in the launch where STOP
-    wins every arbiter (window STOP_WON). The threshold is the interval at
-    which both arrive together. The latch skew is the START tap to Q less the
-    STOP tap to QB, each in its own launch.
+    arrives alone: START from its line input to the fall of Q in the launch
+    where START wins every arbiter (window START_WON); STOP from its line
+    input to the stop tap ahead of the stage in that same launch, where START
+    has won every stage before, then from that tap to the fall of QB in the
+    launch where STOP wins every arbiter (window STOP_WON). The threshold is
+    the interval at which both arrive together, with the edge buffers' skew of
+    the line (BUFFER) added to refer it to the pins. The latch skew is the
+    START tap to Q less the STOP tap to QB, each in its own launch.
     """
-    start_pin = signals.first_rise(names.START, start_won[0] - LAUNCH_GUARD, start_won[1])
-    stop_pin = signals.first_rise(names.STOP, start_won[0] - LAUNCH_GUARD, start_won[1])
     found, skew = {}, {}
     for line, stage in names.stages():
-        start_tap = signals.first_rise(names.start_tap(line, stage), *start_won)
-        start = signals.first_fall(names.start_latch(line, stage), start_pin, start_won[1])
+        start_input = signals.first_rise(names.start_line(line), *start_won)
+        start_tap = signals.first_rise(names.start_tap(line, stage), start_input, start_won[1])
+        start = signals.first_fall(names.start_latch(line, stage), start_input, start_won[1])
 
+        stop_input = signals.first_rise(names.stop_line(line), *start_won)
         ahead = names.stop_tap(line, stage - 1)
-        before = signals.first_rise(ahead, stop_pin, start_won[1])
+        before = signals.first_rise(ahead, stop_input - LAUNCH_GUARD, start_won[1])
         alone = signals.first_rise(ahead, *stop_won)
         stop_tap = signals.first_rise(names.stop_tap(line, stage), alone, stop_won[1])
         stop = signals.first_fall(names.stop_latch(line, stage), alone, stop_won[1])
 
-        found[line, stage] = (start - start_pin) - ((before - stop_pin) + (stop - alone))
+        found[line, stage] = (buffer[line] + (start - start_input)
+                              - ((before - stop_input) + (stop - alone)))
         skew[line, stage] = (start - start_tap) - (stop - stop_tap)
     return found, skew
 

@@ -367,13 +367,14 @@ def test_launches_rejected(tmp_path, launches, words):
     assert len(result.stderr.splitlines()) == 1 and words in result.stderr
 
 
-# The STOP-won launch then looks START-won, and its Q nodes never fall.
+# The STOP-won launch then looks START-won, and its line inputs rise ahead of
+# the pins that seem to drive them.
 def test_pins_exchanged(tmp_path):
     bench = lines()
     bench.waves[names.START], bench.waves[names.STOP] = \
         bench.waves[names.STOP], bench.waves[names.START]
     result = measure(tmp_path, bench)
-    assert result.returncode == 1 and "does not fall" in result.stderr
+    assert result.returncode == 1 and "stop_linea) does not rise" in result.stderr
 
 
 def test_tap_without_edge(tmp_path):

@@ -7,13 +7,14 @@ import pytest
 from measure import names
 from synthetic import NS, PS, VDD, Core, figures, launch_taps, run, steps, tables, threshold_code
 
-# Stage delays, and edge buffers with 25 ps of skew in the widest conversion,
-# whose pins time both sides. The others' buffers differ and must not count.
+# Stage delays, and edge buffers with 25 ps of skew in the first conversion,
+# which follows the long reset and times the buffers. The later ones' buffers
+# differ and must not count.
 STOP_DELAYS  = {stage: 60 * PS for stage in names.stages()}
 START_DELAYS = {stage: 60 * PS + step for stage, step in steps().items()}
 SLOWER       = {stage: delay + 3 * PS for stage, delay in START_DELAYS.items()}
-WIDEST       = (50 * PS, 25 * PS)
-OTHERS       = (40 * PS, 30 * PS)
+FIRST        = (50 * PS, 25 * PS)
+LATER        = (40 * PS, 30 * PS)
 
 THRESHOLDS = [(25 + 20 * n) * PS for n in names.THRESHOLDS]
 INTERVALS  = [interval * PS for interval in (-40, 20, 100, 180, 260, 340, 420, 500, 580, 660, 1050)]
@@ -36,6 +37,7 @@ class Readout(Core):
         self.late = {}
         self.skews = {}
         self.stop_skews = {}
+        self.held = {}
         self[names.RESET_PULSE].to(1 * NS, self.vdd)
 
     def period(self, number):
@@ -50,7 +52,8 @@ class Readout(Core):
 
             # late signals: name and delay from the falling CLK edge
             late = {name: fall + delay for name, delay in self.late.get(number, {}).items()}
-            buffers = WIDEST if interval == widest else OTHERS
+            buffers = FIRST if number == 0 else LATER
+            buffers = (buffers[0] + self.held.get(number, 0.0), buffers[1])
             delays = START_DELAYS if interval == widest else SLOWER
             arrivals = launch_taps(self, start, stop, delays, STOP_DELAYS, buffers,
                                    fall + TAP_FALL, late, self.skews.get(number),
@@ -255,9 +258,9 @@ def test_latch_never_falls(tmp_path, node):
 
 
 # STOP 1050 ps after START is no pair once the pins are exchanged. Up to
-# 420 ps, the widest conversion is then one that STOP won.
+# 420 ps, the line inputs then rise ahead of the pins that seem to drive them.
 @pytest.mark.parametrize("intervals, words", [(INTERVALS, "no STOP edge near START"),
-                                              (INTERVALS[:7], "does not fall")])
+                                              (INTERVALS[:7], "stop_linea) does not rise")])
 def test_pins_exchanged(tmp_path, intervals, words):
     bench = Readout(intervals).finish()
     bench.waves[names.START], bench.waves[names.STOP] = \
@@ -266,3 +269,18 @@ def test_pins_exchanged(tmp_path, intervals, words):
     result = run("readout", folder=tmp_path)
     assert result.returncode == 1 and len(result.stderr.splitlines()) == 1
     assert words in result.stderr
+
+
+# An arm latch that holds START's launch in a later conversion delays its line
+# inputs; the thresholds, timed from the line inputs with the buffers of the
+# first conversion, stay where they are. The first conversion follows the
+# long reset, so no arm latch holds it.
+@pytest.mark.parametrize("number", [LAST, 0])
+def test_held_launch_moves_no_threshold(tmp_path, number):
+    bench = Readout()
+    bench.held[number] = 30 * PS
+    result = measure(tmp_path, bench)
+    thresholds = [float(row[3]) for row in tables(result)["threshold"]]
+    moved = 30 if number == 0 else 0
+    assert thresholds == pytest.approx([threshold / PS + moved for threshold in THRESHOLDS],
+                                       abs=1e-3)
