@@ -128,8 +128,8 @@ in the following table.
        margin that looks only at the lines passes.
      - serious
      - The readout measure takes its expected code from the interval at the
-       macro's pins and thresholds built from tap-to-tap stage deltas, which
-       a late launch does not move. reset_margin_ns ends at the latest of the
+       macro's pins and thresholds timed from the line inputs, with the edge
+       buffers of the first conversion, which a late launch does not move. reset_margin_ns ends at the latest of the
        RB rise, the lines idle and the arbiters idle. The case does not
        hold for the reset driver as built: RB rises 8.3 ns after the CLK edge
        at cold (reset_driver bench), 1.7 ns ahead of the next START.
