@@ -1199,6 +1199,45 @@ sign-off is 3 CPU minutes over its budget, and the item stands on the pending
 list. The levers are the stage deck, which 49 runs of a sign-off simulate (36
 in the model bench and 13 beside the lines deck), and the conversions bench.
 
+The version of note 2.36, which takes every threshold at the latch outputs,
+is no attempt on this budget but moves it. Its clean-clone CI run (e9cb1d5,
+8 cores, 2575 s of wall time) took 237 CPU minutes for the sign-off by GNU time (14,142 s user and
+77 s system). The benches that did not change ran 25 to 35% slower than in
+the run of 9ed600e (conversions 47.9 minutes against 37.5, segment40 13.7
+against 10.2), as on the days that section 4.5 notes above, so about 40 of
+the 64 minutes more come from the machine. The rest is this version's: the
+thresholds bench (its lines deck and four conversions at 1e-4), the stage
+deck's second run with STOP alone beside each of the 13 lines runs and in
+the model bench, the parity gates in the stage deck, and the late bench's
+third conversion. The share of each bench, summed from its run folders'
+first and last file times as before, is given in the following table.
+
+=============================================  ====  ===========  =====
+Bench                                          Runs  CPU minutes  Share
+=============================================  ====  ===========  =====
+model (stage, copy and arbiter decks, 20       4     66.2         27%
+instances a corner)
+conversions                                    4     47.9         19%
+lines, with the agreement                      5     31.2         13%
+lines under the model-moving fault             4     21.6         9%
+lines under the MIM row fault                  4     21.4         9%
+segment40                                      120   13.7         6%
+thresholds                                     1     10.8         4%
+flow                                           1     10.6         4%
+late                                           4     8.6          3%
+readout                                        2     6.9          3%
+segment320                                     120   4.1          2%
+encoder, edge_buffer, reset_driver             12    3.3          1%
+logic, with its fault                          2     0.5          0%
+=============================================  ====  ===========  =====
+
+The folders sum to 247 minutes. The sign-off stays over its budget and the
+item stands on the pending list. The lines deck with its agreement (13 runs,
+74 minutes with the two circuit faults) and the model bench are the levers:
+the model's stage deck and its second run with STOP alone are simulated 17
+times beside the lines, and the thresholds bench runs the lines deck once
+more.
+
 5. Code width over the corners
 ==============================
 

@@ -386,8 +386,8 @@ in the following table.
        of each line in the characterisation decks; the model bench prints each
        class's draw count beside its sigma and fails on fewer than 30.
      - model bench at the four corners in the sign-off run (printed counts);
-       make lines-mc for the width sigma against the transistors, not run on
-       this version (lines_mc:model_width_sigma on the pending list)
+       make lines-mc for the width sigma against the transistors, run on
+       b37817d (lines_mc:model_width_sigma on the pending list)
    * - 41
      - No bench started a conversion later than 0.2 ns after the CLK edge;
        with three arbiter inputs on each stop tap, line 0's last decision

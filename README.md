@@ -78,16 +78,15 @@ beside its own run.
 ## 2. Results
 
 The rows of the specification and the project's own rows are listed below
-with their worst figure over the corners that each row names. The rows of
-the lines, thresholds, readout, late and model benches come from
-`signoff sim` of each of those benches at each of its corners on this
-version (commit b37817d); the other benches have not changed since the CI
-run of 9ed600e on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run`), whose figures they keep. Stages 1 to 8 of line 0 and of stop
-line A are simulated from their extracted layout in every bench that holds
-them; the rest is schematic. Model rows are the worst of 20 model instances
-at each corner, drawn with fixed seeds in one run of the model bench a
-corner.
+with their worst figure over the corners that each row names, from the CI run
+of this version on a clean clone (`signoff run signoff/gadvin.toml` in
+`.ci/run` at commit e9cb1d5, 2575 s of wall time on 8 cores, 237 CPU minutes
+for the sign-off; `signoff sim` of the lines, thresholds, readout, late and
+model benches on b37817d gave the same figures). Stages 1 to 8 of line 0 and
+of stop line A are simulated from their extracted layout in every bench that
+holds them; the rest is schematic. Model rows are the worst of 20 model
+instances at each corner, drawn with fixed seeds in one run of the model
+bench a corner.
 
 | Row                      | Bench, figure                   | Limit        | Worst           | Status |
 |--------------------------|---------------------------------|--------------|-----------------|--------|
@@ -153,11 +152,13 @@ conversion and one with STOP 300 ps ahead) reads right at every corner, with
 wraps instead of stopping, and a missing TopVia1 on the stage-1 MIM of the
 section) are caught. The open rows and their attempts are in the design
 notes, section 4, and on the pending list, so a run ends in SIGNOFF OPEN. The
-CI run of 9ed600e took 173 CPU minutes for the sign-off (GNU time over
-`make signoff`, the stock flow included), over the 170 that a CI machine of
-two cores allows, and this version adds the thresholds bench (10 CPU minutes
-at typical) and the stage deck's run with STOP alone beside every lines run
-and in the model bench (design notes, section 4.5, and the pending list). The crossing runs of
+sign-off took 237 CPU minutes in the CI run of e9cb1d5 (GNU time over
+`make signoff`, the stock flow included), far over the 170 that a CI machine
+of two cores allows. The benches that did not change ran 25 to 35% slower
+than in the run of 9ed600e (173 CPU minutes), and this version adds the
+thresholds bench (10.8 minutes), the stage deck's run with STOP alone beside
+every lines run and in the model bench, and the late bench's third
+conversion (design notes, section 4.5, and the pending list). The crossing runs of
 `make crossings` are recorded in `doc/crossings.rst`; they were made on the
 five stop lines and have not been run again.
 
