@@ -142,25 +142,25 @@ ff, 1.08 V, 105 C is met.
 
 The sigma rows use 30 fixed-seed mismatch samples at each corner. The 40 ps
 row is met with those draws, but 120 samples at cold give 1.15 ps, close to
-its 1.2 ps (design notes, note 2.34). The late
-conversion (START 0.5 ns after CLK, a 1050 ps interval, then a mid-scale
-conversion and one with STOP 300 ps ahead) reads right at every corner, with
-0.99 ns of capture slack at slow and 0.89 ns at cold. The drawn section passes its own configuration
-(zero DRC errors, LVS match, stage-4 delta 26.02 to 57.12 ps against 26 to
-64 ps). The four planted faults (a MIM row slip in line 0, one stage of line
-0 at line 1's MIM, caught on the lines bench by the agreement row, a bin that
-wraps instead of stopping, and a missing TopVia1 on the stage-1 MIM of the
-section) are caught. The open rows and their attempts are in the design
-notes, section 4, and on the pending list, so a run ends in SIGNOFF OPEN. The
-sign-off took 237 CPU minutes in the CI run of e9cb1d5 (GNU time over
-`make signoff`, the stock flow included), far over the 170 that a CI machine
-of two cores allows. The benches that did not change ran 25 to 35% slower
-than in the run of 9ed600e (173 CPU minutes), and this version adds the
-thresholds bench (10.8 minutes), the stage deck's run with STOP alone beside
-every lines run and in the model bench, and the late bench's third
-conversion (design notes, section 4.5, and the pending list). The crossing runs of
-`make crossings` are recorded in `doc/crossings.rst`; they were made on the
-five stop lines and have not been run again.
+its 1.2 ps (design notes, note 2.34). The late conversion (START 0.5 ns after
+CLK, a 1050 ps interval, then a mid-scale conversion and one with STOP 300 ps
+ahead) reads right at every corner, with 0.99 ns of capture slack at slow and
+0.89 ns at cold. The drawn section passes its own configuration (zero DRC
+errors, LVS match, stage-4 delta 26.02 to 57.12 ps against 26 to 64 ps). The
+four planted faults (a MIM row slip in line 0, one stage of line 0 at line 1's
+MIM, caught on the lines bench by the agreement row, a bin that wraps instead
+of stopping, and a missing TopVia1 on the stage-1 MIM of the section) are
+caught. The open rows and their attempts are in the design notes, section 4,
+and on the pending list, so a run ends in SIGNOFF OPEN. The sign-off took 237
+CPU minutes in the CI run of e9cb1d5 (GNU time over `make signoff`, the stock
+flow included), far over the 170 that a CI machine of two cores allows. The
+benches that did not change ran 25 to 35% slower than in the run of 9ed600e
+(173 CPU minutes), and this version adds the thresholds bench (10.8 minutes),
+the stage deck's run with STOP alone beside every lines run and in the model
+bench, and the late bench's third conversion (design notes, section 4.5, and
+the pending list). The crossing runs of `make crossings` are recorded in
+`doc/crossings.rst`; they were made on the five stop lines and have not been
+run again.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss,
 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with the resistor and capacitor
