@@ -106,8 +106,9 @@ def _section_arbiter(prefix, stage, node):
     return (_v(f"{prefix}.xa{stage}.{node}"), _v(f"{prefix}.xa{stage}_{node}"))
 
 
-def stage_layout():
-    """Every stage of model/stages.sp."""
+def stage_layout(stop_latch=("rd", RISING)):
+    """Every stage of model/stages.sp, each stop tap's latch delay to the
+    arbiter node and edge of STOP_LATCH."""
     def start_out(line, stage):
         if stage == 0:
             return _v(f"start_line{line}")
@@ -139,8 +140,9 @@ def stage_layout():
         layout["start"][start_key(line, stage)] = (start_out(line, stage - 1), tap,
                                                    start_out(line, stage),
                                                    arbiter(line, stage, "q"))
+        node, way = stop_latch
         layout["latch"][latch_key(line, stage)] = (stop_key(STOP_LINES[line], stage),
-                                                   arbiter(line, stage, "rd"), RISING)
+                                                   arbiter(line, stage, node), way)
     for letter, stage in stop_places():
         layout["stop"][stop_key(letter, stage)] = (stop_out(letter, stage - 1),
                                                    _v(f"yp{letter}{stage}"),
@@ -151,13 +153,10 @@ def stage_layout():
 def stop_alone_layout():
     """The stop side of model/stages.sp run with STOP alone: every stop tap,
     and the fall of QB behind it."""
-    layout = stage_layout()
+    layout = stage_layout(("qb", FALLING))
     layout["pins"] = {"stop": layout["pins"]["stop"]}
     layout["buffers"] = {"stop": layout["buffers"]["stop"]}
     layout["start"] = {}
-    for key, (tap, nodes, _) in layout["latch"].items():
-        layout["latch"][key] = (tap, tuple(node.replace(".rd)", ".qb)").replace("_rd)", "_qb)")
-                                           for node in nodes), FALLING)
     return layout
 
 

@@ -54,13 +54,17 @@ def thresholds(signals, start_won, stop_won, buffer):
     the line (BUFFER) added to refer it to the pins. The latch skew is the
     START tap to Q less the STOP tap to QB, each in its own launch.
     """
+    start_inputs = {line: signals.first_rise(names.start_line(line), *start_won)
+                    for line in names.LINES}
+    stop_inputs = {line: signals.first_rise(names.stop_line(line), *start_won)
+                   for line in names.LINES}
     found, skew = {}, {}
     for line, stage in names.stages():
-        start_input = signals.first_rise(names.start_line(line), *start_won)
+        start_input = start_inputs[line]
         start_tap = signals.first_rise(names.start_tap(line, stage), start_input, start_won[1])
         start = signals.first_fall(names.start_latch(line, stage), start_input, start_won[1])
 
-        stop_input = signals.first_rise(names.stop_line(line), *start_won)
+        stop_input = stop_inputs[line]
         ahead = names.stop_tap(line, stage - 1)
         before = signals.first_rise(ahead, stop_input - LAUNCH_GUARD, start_won[1])
         alone = signals.first_rise(ahead, *stop_won)
