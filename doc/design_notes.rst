@@ -609,8 +609,14 @@ last threshold of 0.99 ns at cold, so under that fault the agreement cannot be
 made; the lines post therefore prints its own figures whatever the agreement
 does, and a missing agreement fails its row as not measured. The readout bench
 takes STOP's side from its -40 ps conversion, and the late bench gains a third
-conversion with STOP 300 ps ahead, which reads 0 at every corner. The lines
-deck and the core now give threshold 16 at 326.05 ps and 24 at 486.52 ps at
+conversion with STOP 300 ps ahead, which reads 0 at every corner. A first cut
+put that STOP 1050 ps ahead, beyond the 0.5 ns before START in which a
+conversion's STOP is sought, so the late measure found no pair; and a first
+cut of the readout thresholds timed both sides from the pins of their
+conversions, so an arm latch that held a launch late would have moved the
+thresholds with the code (review finding 12); both sides are now timed from
+the line inputs, with the edge buffers of the first conversion. The lines deck
+and the core now give threshold 16 at 326.05 ps and 24 at 486.52 ps at
 typical, and the thresholds bench's four conversions agree with them
 (threshold_conversions row). The thresholds of the whole lines moved by up to
 5 ps, and the linearity figures with them (section 4.2).
