@@ -1206,40 +1206,41 @@ list. The levers are the stage deck, which 49 runs of a sign-off simulate (36
 in the model bench and 13 beside the lines deck), and the conversions bench.
 
 The version of note 2.36, which takes every threshold at the latch outputs,
-is no attempt on this budget but moves it. Its clean-clone CI run (e9cb1d5,
-8 cores, 2575 s of wall time) took 237 CPU minutes for the sign-off by GNU time (14,142 s user and
-77 s system). The benches that did not change ran 25 to 35% slower than in
-the run of 9ed600e (conversions 47.9 minutes against 37.5, segment40 13.7
-against 10.2), as on the days that section 4.5 notes above, so about 40 of
-the 64 minutes more come from the machine. The rest is this version's: the
-thresholds bench (its lines deck and four conversions at 1e-4), the stage
-deck's second run with STOP alone beside each of the 13 lines runs and in
-the model bench, the parity gates in the stage deck, and the late bench's
-third conversion. The share of each bench, summed from its run folders'
-first and last file times as before, is given in the following table.
+is no attempt on this budget but moves it. Its last clean-clone CI run
+(25f7552, 8 cores, 2341 s of wall time) took 225 CPU minutes for the sign-off
+by GNU time (13,454 s user and 74 s system). The benches that did not change
+ran close to their speed in the run of 9ed600e (conversions 39.3 minutes
+against 37.5, segment40 10.5 against 10.2), so about 50 of the 52 minutes
+more are this version's: the thresholds bench (its lines deck and four
+conversions at 1e-4), the stage deck's second run with STOP alone and the
+parity gates beside each of the 13 lines runs and in the model bench, and
+the late bench's third conversion. A run of e9cb1d5 on an earlier, slower
+day took 237 minutes (conversions 47.9). The share of each bench, summed
+from its run folders' first and last file times as before, is given in the
+following table.
 
 =============================================  ====  ===========  =====
 Bench                                          Runs  CPU minutes  Share
 =============================================  ====  ===========  =====
-model (stage, copy and arbiter decks, 20       4     66.2         27%
+model (stage, copy and arbiter decks, 20       4     65.2         29%
 instances a corner)
-conversions                                    4     47.9         19%
-lines, with the agreement                      5     31.2         13%
-lines under the model-moving fault             4     21.6         9%
-lines under the MIM row fault                  4     21.4         9%
-segment40                                      120   13.7         6%
-thresholds                                     1     10.8         4%
-flow                                           1     10.6         4%
-late                                           4     8.6          3%
-readout                                        2     6.9          3%
-segment320                                     120   4.1          2%
-encoder, edge_buffer, reset_driver             12    3.3          1%
-logic, with its fault                          2     0.5          0%
+conversions                                    4     39.3         18%
+lines, with the agreement                      5     26.6         12%
+lines under the model-moving fault             4     19.8         9%
+lines under the MIM row fault                  4     19.5         9%
+thresholds                                     1     11.1         5%
+segment40                                      120   10.5         5%
+flow                                           1     10.3         5%
+late                                           4     8.8          4%
+readout                                        2     6.4          3%
+segment320                                     120   3.1          1%
+encoder, edge_buffer, reset_driver             12    3.4          2%
+logic, with its fault                          2     0.4          0%
 =============================================  ====  ===========  =====
 
-The folders sum to 247 minutes. The sign-off stays over its budget and the
+The folders sum to 224.5 minutes. The sign-off stays over its budget and the
 item stands on the pending list. The lines deck with its agreement (13 runs,
-74 minutes with the two circuit faults) and the model bench are the levers:
+66 minutes with the two circuit faults) and the model bench are the levers:
 the model's stage deck and its second run with STOP alone are simulated 17
 times beside the lines, and the thresholds bench runs the lines deck once
 more.

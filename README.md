@@ -80,7 +80,7 @@ beside its own run.
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from the CI run
 of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit e9cb1d5, 2575 s of wall time on 8 cores, 237 CPU minutes
+`.ci/run` at commit 25f7552, 2341 s of wall time on 8 cores, 225 CPU minutes
 for the sign-off; `signoff sim` of the lines, thresholds, readout, late and
 model benches on b37817d gave the same figures). Stages 1 to 8 of line 0 and
 of stop line A are simulated from their extracted layout in every bench that
@@ -151,16 +151,15 @@ four planted faults (a MIM row slip in line 0, one stage of line 0 at line 1's
 MIM, caught on the lines bench by the agreement row, a bin that wraps instead
 of stopping, and a missing TopVia1 on the stage-1 MIM of the section) are
 caught. The open rows and their attempts are in the design notes, section 4,
-and on the pending list, so a run ends in SIGNOFF OPEN. The sign-off took 237
-CPU minutes in the CI run of e9cb1d5 (GNU time over `make signoff`, the stock
-flow included), far over the 170 that a CI machine of two cores allows. The
-benches that did not change ran 25 to 35% slower than in the run of 9ed600e
-(173 CPU minutes), and this version adds the thresholds bench (10.8 minutes),
-the stage deck's run with STOP alone beside every lines run and in the model
-bench, and the late bench's third conversion (design notes, section 4.5, and
-the pending list). The crossing runs of `make crossings` are recorded in
-`doc/crossings.rst`; they were made on the five stop lines and have not been
-run again.
+and on the pending list, so a run ends in SIGNOFF OPEN. The sign-off took 225
+CPU minutes in the CI run of 25f7552 (GNU time over `make signoff`, the stock
+flow included), far over the 170 that a CI machine of two cores allows and
+about 50 more than the run of 9ed600e: this version adds the thresholds bench
+(11 minutes), the stage deck's run with STOP alone and its parity gates beside
+every lines run and in the model bench, and the late bench's third conversion
+(design notes, section 4.5, and the pending list). The crossing runs of `make
+crossings` are recorded in `doc/crossings.rst`; they were made on the five
+stop lines and have not been run again.
 
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 105 C), cold (ss,
 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with the resistor and capacitor
