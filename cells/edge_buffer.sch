@@ -26,7 +26,7 @@ n 16u drives the launch;
 p 24u lets RB clear OUT
 within 0.45 ns at slow} 560 -330 0 0 0.2 0.2 {}
 T {line drivers
-p 8 x 1.25u as the segment
+p 8 x 1.88u as the segment
 driver, one for each line and
 the dummy, so every first rppd
 sees the source that later
@@ -149,7 +149,7 @@ C {ipin.sym} -600 -440 0 0 {name=p1 lab=IN}
 C {ipin.sym} -600 -400 0 0 {name=p2 lab=RB}
 C {iopin.sym} 1500 -400 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 1500 -360 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=M21[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=M21[7:0] l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 0 {name=l301 lab=OUT0}
 C {lab_pin.sym} 680 -200 0 0 {name=l302 lab=X2}
 C {lab_pin.sym} 720 -230 0 0 {name=l303 lab=VDD}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 720 -130 0 0 {name=l305 lab=OUT0}
 C {lab_pin.sym} 680 -100 0 0 {name=l306 lab=X2}
 C {lab_pin.sym} 720 -70 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 720 -100 0 0 {name=l308 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 810 -200 0 0 {name=M23[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 810 -200 0 0 {name=M23[7:0] l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 830 -170 0 0 {name=l309 lab=OUT1}
 C {lab_pin.sym} 790 -200 0 0 {name=l310 lab=X2}
 C {lab_pin.sym} 830 -230 0 0 {name=l311 lab=VDD}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 830 -130 0 0 {name=l313 lab=OUT1}
 C {lab_pin.sym} 790 -100 0 0 {name=l314 lab=X2}
 C {lab_pin.sym} 830 -70 0 0 {name=l315 lab=VSS}
 C {lab_pin.sym} 830 -100 0 0 {name=l316 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -200 0 0 {name=M25[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -200 0 0 {name=M25[7:0] l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 -170 0 0 {name=l317 lab=OUT2}
 C {lab_pin.sym} 900 -200 0 0 {name=l318 lab=X2}
 C {lab_pin.sym} 940 -230 0 0 {name=l319 lab=VDD}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 940 -130 0 0 {name=l321 lab=OUT2}
 C {lab_pin.sym} 900 -100 0 0 {name=l322 lab=X2}
 C {lab_pin.sym} 940 -70 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 940 -100 0 0 {name=l324 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1030 -200 0 0 {name=M27[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1030 -200 0 0 {name=M27[7:0] l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1050 -170 0 0 {name=l325 lab=OUT3}
 C {lab_pin.sym} 1010 -200 0 0 {name=l326 lab=X2}
 C {lab_pin.sym} 1050 -230 0 0 {name=l327 lab=VDD}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1050 -130 0 0 {name=l329 lab=OUT3}
 C {lab_pin.sym} 1010 -100 0 0 {name=l330 lab=X2}
 C {lab_pin.sym} 1050 -70 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 1050 -100 0 0 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -200 0 0 {name=M29[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -200 0 0 {name=M29[7:0] l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -170 0 0 {name=l333 lab=OUT4}
 C {lab_pin.sym} 1120 -200 0 0 {name=l334 lab=X2}
 C {lab_pin.sym} 1160 -230 0 0 {name=l335 lab=VDD}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1160 -130 0 0 {name=l337 lab=OUT4}
 C {lab_pin.sym} 1120 -100 0 0 {name=l338 lab=X2}
 C {lab_pin.sym} 1160 -70 0 0 {name=l339 lab=VSS}
 C {lab_pin.sym} 1160 -100 0 0 {name=l340 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -200 0 0 {name=M31[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -200 0 0 {name=M31[7:0] l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -170 0 0 {name=l341 lab=DD}
 C {lab_pin.sym} 1230 -200 0 0 {name=l342 lab=X2}
 C {lab_pin.sym} 1270 -230 0 0 {name=l343 lab=VDD}

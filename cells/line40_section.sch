@@ -7,7 +7,7 @@ E {}
 T {line40_section  stages 1 to 8 of line 0, drawn} -400 -560 0 0 0.4 0.4 {}
 T {dummy stages at both ends, inputs tied low, so
 every drawn stage has the same neighbours} -400 -500 0 0 0.2 0.2 {}
-C {segment_start.sym} -200 -300 0 0 {name=xds0 capw=4.240u capl=4.240u}
+C {segment_start.sym} -200 -300 0 0 {name=xds0 capw=4.370u capl=4.370u}
 C {lab_pin.sym} -200 -360 0 0 {name=l1 lab=vps}
 C {lab_pin.sym} -280 -320 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -120 -320 0 0 {name=l3 lab=ds0}
@@ -25,7 +25,7 @@ C {lab_pin.sym} -120 340 0 0 {name=l13 lab=rdyp0}
 C {lab_pin.sym} -280 320 0 0 {name=l14 lab=RL}
 C {lab_pin.sym} -220 240 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} -200 360 0 0 {name=l16 lab=VSS}
-C {segment_start.sym} 100 -300 0 0 {name=xs1 capw=2.610u capl=2.610u}
+C {segment_start.sym} 100 -300 0 0 {name=xs1 capw=2.630u capl=2.630u}
 C {lab_pin.sym} 100 -360 0 0 {name=l17 lab=vps}
 C {lab_pin.sym} 20 -320 0 0 {name=l18 lab=SIN}
 C {lab_pin.sym} 180 -320 0 0 {name=l19 lab=s1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 330 -20 0 0 {name=l35 lab=TS1}
 C {lab_pin.sym} 330 20 0 0 {name=l36 lab=TR1}
 C {lab_pin.sym} 250 -60 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 250 60 0 0 {name=l38 lab=VSS}
-C {segment_start.sym} 400 -300 0 0 {name=xs2 capw=4.635u capl=4.635u}
+C {segment_start.sym} 400 -300 0 0 {name=xs2 capw=4.700u capl=4.700u}
 C {lab_pin.sym} 400 -360 0 0 {name=l39 lab=vps}
 C {lab_pin.sym} 320 -320 0 0 {name=l40 lab=s1}
 C {lab_pin.sym} 480 -320 0 0 {name=l41 lab=s2}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 630 -20 0 0 {name=l57 lab=TS2}
 C {lab_pin.sym} 630 20 0 0 {name=l58 lab=TR2}
 C {lab_pin.sym} 550 -60 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 550 60 0 0 {name=l60 lab=VSS}
-C {segment_start.sym} 700 -300 0 0 {name=xs3 capw=4.240u capl=4.240u}
+C {segment_start.sym} 700 -300 0 0 {name=xs3 capw=4.370u capl=4.370u}
 C {lab_pin.sym} 700 -360 0 0 {name=l61 lab=vps}
 C {lab_pin.sym} 620 -320 0 0 {name=l62 lab=s2}
 C {lab_pin.sym} 780 -320 0 0 {name=l63 lab=s3}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 930 -20 0 0 {name=l79 lab=TS3}
 C {lab_pin.sym} 930 20 0 0 {name=l80 lab=TR3}
 C {lab_pin.sym} 850 -60 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 850 60 0 0 {name=l82 lab=VSS}
-C {segment_start.sym} 1000 -300 0 0 {name=xs4 capw=4.240u capl=4.240u}
+C {segment_start.sym} 1000 -300 0 0 {name=xs4 capw=4.370u capl=4.370u}
 C {lab_pin.sym} 1000 -360 0 0 {name=l83 lab=vps}
 C {lab_pin.sym} 920 -320 0 0 {name=l84 lab=s3}
 C {lab_pin.sym} 1080 -320 0 0 {name=l85 lab=s4}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1230 -20 0 0 {name=l101 lab=TS4}
 C {lab_pin.sym} 1230 20 0 0 {name=l102 lab=TR4}
 C {lab_pin.sym} 1150 -60 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 1150 60 0 0 {name=l104 lab=VSS}
-C {segment_start.sym} 1300 -300 0 0 {name=xs5 capw=4.240u capl=4.240u}
+C {segment_start.sym} 1300 -300 0 0 {name=xs5 capw=4.370u capl=4.370u}
 C {lab_pin.sym} 1300 -360 0 0 {name=l105 lab=vps}
 C {lab_pin.sym} 1220 -320 0 0 {name=l106 lab=s4}
 C {lab_pin.sym} 1380 -320 0 0 {name=l107 lab=s5}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1530 -20 0 0 {name=l123 lab=TS5}
 C {lab_pin.sym} 1530 20 0 0 {name=l124 lab=TR5}
 C {lab_pin.sym} 1450 -60 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 1450 60 0 0 {name=l126 lab=VSS}
-C {segment_start.sym} 1600 -300 0 0 {name=xs6 capw=4.240u capl=4.240u}
+C {segment_start.sym} 1600 -300 0 0 {name=xs6 capw=4.370u capl=4.370u}
 C {lab_pin.sym} 1600 -360 0 0 {name=l127 lab=vps}
 C {lab_pin.sym} 1520 -320 0 0 {name=l128 lab=s5}
 C {lab_pin.sym} 1680 -320 0 0 {name=l129 lab=s6}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1830 -20 0 0 {name=l145 lab=TS6}
 C {lab_pin.sym} 1830 20 0 0 {name=l146 lab=TR6}
 C {lab_pin.sym} 1750 -60 0 0 {name=l147 lab=VDD}
 C {lab_pin.sym} 1750 60 0 0 {name=l148 lab=VSS}
-C {segment_start.sym} 1900 -300 0 0 {name=xs7 capw=4.240u capl=4.240u}
+C {segment_start.sym} 1900 -300 0 0 {name=xs7 capw=4.370u capl=4.370u}
 C {lab_pin.sym} 1900 -360 0 0 {name=l149 lab=vps}
 C {lab_pin.sym} 1820 -320 0 0 {name=l150 lab=s6}
 C {lab_pin.sym} 1980 -320 0 0 {name=l151 lab=s7}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 2130 -20 0 0 {name=l167 lab=TS7}
 C {lab_pin.sym} 2130 20 0 0 {name=l168 lab=TR7}
 C {lab_pin.sym} 2050 -60 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 2050 60 0 0 {name=l170 lab=VSS}
-C {segment_start.sym} 2200 -300 0 0 {name=xs8 capw=4.240u capl=4.240u}
+C {segment_start.sym} 2200 -300 0 0 {name=xs8 capw=4.370u capl=4.370u}
 C {lab_pin.sym} 2200 -360 0 0 {name=l171 lab=vps}
 C {lab_pin.sym} 2120 -320 0 0 {name=l172 lab=s7}
 C {lab_pin.sym} 2280 -320 0 0 {name=l173 lab=SOUT}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 2430 -20 0 0 {name=l189 lab=TS8}
 C {lab_pin.sym} 2430 20 0 0 {name=l190 lab=TR8}
 C {lab_pin.sym} 2350 -60 0 0 {name=l191 lab=VDD}
 C {lab_pin.sym} 2350 60 0 0 {name=l192 lab=VSS}
-C {segment_start.sym} 2500 -300 0 0 {name=xds9 capw=4.240u capl=4.240u}
+C {segment_start.sym} 2500 -300 0 0 {name=xds9 capw=4.370u capl=4.370u}
 C {lab_pin.sym} 2500 -360 0 0 {name=l193 lab=vps}
 C {lab_pin.sym} 2420 -320 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 2580 -320 0 0 {name=l195 lab=ds9}

@@ -5,17 +5,24 @@ V {}
 S {}
 E {}
 T {segment_start  start-line stage with its MIM} -300 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} -200 -40 0 0 {name=R1 w=2.8e-6 l=14.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -40 0 0 {name=R1 w=2.8e-6 l=10.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -70 0 0 {name=l1 lab=IN}
-C {lab_pin.sym} -200 -10 0 0 {name=l2 lab=X}
-T {rppd 2.8u x 14u, 1.3 kohm typical:
-the previous stage drives it, so
-the delta is R times the MIM and
-tracks the passives; 39 um2 for
-0.25% of mismatch. 2.6 kohm
-halved the slope at X and gave
-1.0 ps of stage sigma from the
-receiver alone} -330 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} -200 -10 0 0 {name=l2 lab=XA}
+C {sg13g2_pr/rsil.sym} -260 -40 0 0 {name=R2 w=0.5e-6 l=12.41e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -260 -70 0 0 {name=l23 lab=XA}
+C {lab_pin.sym} -260 -10 0 0 {name=l24 lab=XB}
+C {sg13g2_pr/rsil.sym} -320 -40 0 0 {name=R3 w=0.5e-6 l=9.06e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -320 -70 0 0 {name=l25 lab=XB}
+C {lab_pin.sym} -320 -10 0 0 {name=l26 lab=X}
+T {rppd 2.8u x 10.65u, 1.01 kohm, and
+rsil 0.5u x 12.41u and 9.06u,
+0.33 kohm: 1.34 kohm typical. The
+previous stage drives it, so the
+delta is R times the MIM. The rsil
+quarter, +3100 ppm/K, offsets the
+receiver trip point's fall with
+temperature; 0.26% of mismatch.
+2.6 kohm halved the slope at X} -470 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M1[7:0] l=\{recl\} w=\{recw\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 30 0 0 {name=l3 lab=TAP}
 C {lab_pin.sym} -60 60 0 0 {name=l4 lab=X}
@@ -38,7 +45,7 @@ T {p 2 x 0.5u/recl: only restores
 TAP after reset, and a low trip
 point meets the ramp where
 it is steep} -110 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -60 0 0 {name=M3[7:0] l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -60 0 0 {name=M3[7:0] l=0.13u w=1.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 160 -30 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 120 -60 0 0 {name=l12 lab=TAP}
 C {lab_pin.sym} 160 -90 0 0 {name=l13 lab=VP}
@@ -49,10 +56,13 @@ C {lab_pin.sym} 120 60 0 0 {name=l16 lab=TAP}
 C {lab_pin.sym} 160 90 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 160 60 0 0 {name=l18 lab=VSS}
 T {driver of the next rppd: p 8 x
-1.25u, about 0.25 kohm against
-1.3 kohm, split for the same
-length averaging. Its source is
-the line rail VP, which RL opens} 90 -300 0 0 0.2 0.2 {}
+1.88u, about 0.17 kohm against
+1.34 kohm: its resistance moves
+with process and supply, and at
+1.25u it spread the code width
+past 13 to 32 ps. Split for the
+same length averaging. Its source
+is the line rail VP, which RL opens} 90 -300 0 0 0.2 0.2 {}
 T {n 0.5u: OUT only falls at
 reset. With VP open no stage
 drives its rppd against the

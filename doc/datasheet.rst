@@ -18,8 +18,9 @@ slack must be real. The macro uses only sg13_lv devices of IHP SG13G2, from
 
 Five Vernier delay lines of binary-weighted resolution (40, 80, 160, 320 and
 640 ps a stage) run in parallel. Each stage is a start segment and a stop
-segment that differ only by the cap_cmim behind the start segment's rppd
-resistor, and an SR-latch arbiter. The start lines share two stop lines: stop
+segment that differ only by the cap_cmim behind the start segment's resistor
+(an rppd and, for a quarter of it, two rsil in series), and an SR-latch
+arbiter. The start lines share two stop lines: stop
 line A (16 stages) serves lines 0 to 2 and stop line B (2 stages) lines 3
 and 4, with equal arbiter loads on every start and stop tap of a group. Each
 line's first stage has half the
@@ -165,48 +166,50 @@ OpenROAD flow of the kit (flow/run.sh): 0 routing violations, setup slack
 =============================
 
 The characteristics at each corner are listed in the following table. Every
-figure comes from the CI run of this version on a clean clone (``signoff run
-signoff/gadvin.toml`` in ``.ci/run`` at commit 25f7552). The source column
-says whether a figure comes from the schematic with the extracted section
-(stages 1 to 8 of line 0 and of stop line A drawn and extracted, the rest
-schematic with estimated wire loads), or from the model. Model rows give the
-worst of 20 mismatch instances at each corner.
+figure comes from ``signoff sim signoff/gadvin.toml BENCH --corner C`` of each
+bench on this version, which the CI run on a clean clone repeats. The source
+column says whether a figure comes from the schematic with the extracted
+section (stages 1 to 8 of line 0 and of stop line A drawn and extracted, the
+rest schematic with estimated wire loads), or from the model. Model rows give
+the worst of 20 mismatch instances at each corner.
 
 =================================  ========  =====  =====  =====  =====  ====================
 Characteristic                     Limit     typ    slow   cold   fast   Source
 =================================  ========  =====  =====  =====  =====  ====================
 Function, 16 conversions (errors)  0         0      0      0      0      conversions, sch+ext
-Mean code width (ps)               13 to 32  20.07  29.49  31.82  13.55  lines, sch+ext
-Systematic DNL (LSB)               0.3       0.50   0.41   0.50   0.64   lines, sch+ext
-Systematic endpoint INL (LSB)      0.5       0.44   0.41   0.38   0.70   lines, sch+ext
-Smallest threshold spacing (ps)    10 min    9.95   17.91  16.88  5.22   lines, sch+ext
+Mean code width (ps)               13 to 32  20.50  30.81  31.46  13.63  lines, sch+ext
+Systematic DNL (LSB)               0.3       0.25   0.38   0.36   0.50   lines, sch+ext
+Systematic endpoint INL (LSB)      0.5       0.25   0.38   0.32   0.50   lines, sch+ext
+Smallest threshold spacing (ps)    10 min    15.47  19.45  20.49  6.87   lines, sch+ext
 Codes against thresholds 16, 24    0         0      ..     ..     ..     thresholds, sch+ext
-40 ps stage sigma (ps)             1.2       0.61   0.82   0.86   0.38   segment40, extracted
-320 ps stage sigma (ps)            4         1.42   2.12   2.28   0.97   segment320, sch
-Supply power (mW)                  1.5       2.19   ..     ..     ..     conversions, sch+ext
+40 ps stage sigma (ps)             1.2       0.62   0.98   0.96   0.42   segment40, extracted
+320 ps stage sigma (ps)            4         1.58   2.40   2.37   1.00   segment320, sch
+Supply power (mW)                  1.5       2.39   ..     ..     ..     conversions, sch+ext
 Readout errors                     0         ..     0      0      ..     readout, sch+ext
-Reset margin (ns)                  0 min     ..     1.20   1.35   ..     readout, sch+ext
+Reset margin (ns)                  0 min     ..     1.11   1.23   ..     readout, sch+ext
 Late conversion errors             0         0      0      0      0      late, sch+ext
-Late capture slack (ns)            ..        2.07   0.99   0.89   2.77   late, sch+ext
+Late capture slack (ns)            ..        2.04   0.89   0.92   2.76   late, sch+ext
 RB after capture (ps)              200 min   562    877    902    393    reset_driver, sch
 RL after capture (ps)              200 min   811    1254   1257   565    reset_driver, sch
 RB rise after CLK rising (ns)      6.6 min   7.50   8.27   8.36   6.98   reset_driver, sch
 Interrupted period read VALID      0         0      0      0      0      conversions, sch+ext
 Model missing codes                0         0      0      0      0      model, 20 instances
-Model DNL (LSB)                    0.9       1.00   0.84   1.01   1.04   model, 20 instances
-Model endpoint INL (LSB)           1.2       0.83   0.84   0.79   0.92   model, 20 instances
-Histogram DNL error (LSB)          0.2       0.010  0.007  0.006  0.015  model, 20 instances
-Model code width error (%)         5         0.01   0.27   0.14   0.34   model and lines
+Model DNL (LSB)                    0.9       0.62   0.84   0.83   0.93   model, 20 instances
+Model endpoint INL (LSB)           1.2       0.46   0.84   0.69   0.84   model, 20 instances
+Histogram DNL error (LSB)          0.2       0.009  0.007  0.006  0.014  model, 20 instances
+Model code width error (%)         5         0.38   0.46   0.21   0.19   model and lines
 =================================  ========  =====  =====  =====  =====  ====================
 
 The source "sch+ext" is the schematic with the extracted section; "sch" is
 the schematic alone. A ".." marks a corner that the row does not name. The
 stage sigmas are the standard deviation over 30 fixed-seed mismatch samples;
-120 samples give 1.15 ps for the 40 ps stage at cold.
-The late conversion starts 0.5 ns after the CLK edge with a 1050 ps interval
-and 5 ns input pulses, and a mid-scale conversion and one with STOP 300 ps
-ahead follow it; the slack is that of line 0's last decision against the
-capture edge.
+on the segment before the one of the design notes' note 2.37, 120 samples
+gave 1.15 ps for the 40 ps stage at cold. The reset driver rows come from the
+reset_driver bench, which the segment of that note does not change, and were
+not run again. The late conversion starts 0.5 ns after the CLK edge with a
+1050 ps interval and 5 ns input pulses, and a mid-scale conversion and one
+with STOP 300 ps ahead follow it; the slack is that of line 0's last decision
+against the capture edge.
 
 A threshold is the interval at which an arbiter decides. Each side is timed
 to the fall of its own latch node with that side arriving alone: START from
@@ -215,22 +218,23 @@ the fall of QB where STOP wins every arbiter, the stop stages ahead of the
 deciding one taken where START has won them. The row "codes against
 thresholds 16, 24" counts the whole-core conversions, 1.75 ps below and above
 thresholds 16 and 24 of the lines deck, that read another code than those
-thresholds give (thresholds bench). Direct conversions at typical (outside
-the sign-off) flip 0.5 to 0.8 ps below threshold 16 and 1.2 to 1.4 ps below
-threshold 24 as measured, so the latch outputs place a threshold of lines 3
-and 4 about 1 ps late (design notes, note 2.36).
+thresholds give (thresholds bench). On the segment before the one of note
+2.37, direct conversions at typical (outside the sign-off) flipped 0.5 to
+0.8 ps below threshold 16 and 1.2 to 1.4 ps below threshold 24 as measured,
+so the latch outputs place a threshold of lines 3 and 4 about 1 ps late
+(design notes, note 2.36).
 
-At ff, 1.08 V, 105 C, inside the operating range and none of the four
-corners, the lines bench gives a systematic DNL of 0.32 LSB and a smallest
-threshold spacing of 10.70 ps (sch+ext).
+Inside the operating range and at none of the four corners, the lines bench
+gives at ff, 1.08 V, 105 C a code width of 16.46 ps, a systematic DNL of
+0.29 LSB and a smallest threshold spacing of 12.30 ps, and at ff, 1.32 V,
+105 C, where the code is narrowest, a code width of 13.65 ps, a DNL of
+0.50 LSB and a spacing of 6.77 ps (sch+ext).
 
 The rows that the design does not meet stand on the project's pending list,
 with their attempts in the design notes, section 4: the power, the model DNL
-at typical, cold and fast, the threshold spacing at typical and fast, the
-systematic DNL at every corner and at ff, 1.08 V, 105 C, and the systematic
-INL at fast. The MIMs were fitted while the thresholds were taken at the
-latch inputs, and the linearity figures above are those of the same MIMs
-with the thresholds taken at the latch outputs.
+at fast, the threshold spacing at fast, and the systematic DNL at slow, cold
+and fast. The drivers that hold the code width at ff, 1.32 V, 105 C (design
+notes, note 2.37) raised the power from 2.19 to 2.39 mW.
 
 6.1 Energy by block
 -------------------
@@ -239,19 +243,21 @@ The supply energy of each block, a conversion at the typical corner, is
 given in the following table. It comes from ``make power-budget`` on this
 version (the power_budget bench: four conversions with each block of the core
 on its own supply branch, the mean of conversions 2 to 4, schematic with the
-extracted section). The sum is the macro's 22.1 pJ a conversion, 2.21 mW at
-100 MS/s (the conversions bench gives 2.19 mW over its 16 conversions).
+extracted section). The sum is the macro's 24.1 pJ a conversion, 2.41 mW at
+100 MS/s (the conversions bench gives 2.39 mW over its 16 conversions). The
+wider drivers of the design notes' note 2.37 add 1.6 pJ to the two line
+groups and 0.3 pJ to the edge buffers, against 22.1 pJ before.
 
 =========================================  ========  ================  =====================
 Block                                      Energy    START to capture  Capture to next CLK
 =========================================  ========  ================  =====================
-group A: stop line A, lines 0, 1 and 2     13.90 pJ  8.64 pJ           5.27 pJ
-group B: stop line B, lines 3 and 4        2.32 pJ   1.50 pJ           0.82 pJ
-start edge buffer, with the first MIMs     2.09 pJ   1.76 pJ           0.33 pJ
-stop edge buffer, with three spare loads   1.39 pJ   0.91 pJ           0.48 pJ
-reset driver, with RL and the rail gates   1.94 pJ   0.27 pJ           1.67 pJ
-parity gates, flops, Gray to binary        0.49 pJ   0.13 pJ           0.37 pJ
-macro                                      22.13 pJ  13.20 pJ          8.93 pJ
+group A: stop line A, lines 0, 1 and 2     15.28 pJ  9.40 pJ           5.88 pJ
+group B: stop line B, lines 3 and 4        2.55 pJ   1.63 pJ           0.92 pJ
+start edge buffer, with the first MIMs     2.23 pJ   1.85 pJ           0.37 pJ
+stop edge buffer, with three spare loads   1.59 pJ   1.04 pJ           0.54 pJ
+reset driver, with RL and the rail gates   1.93 pJ   0.27 pJ           1.66 pJ
+parity gates, flops, Gray to binary        0.51 pJ   0.14 pJ           0.37 pJ
+macro                                      24.08 pJ  14.33 pJ          9.75 pJ
 =========================================  ========  ================  =====================
 
 7. Linearity of the model
@@ -276,8 +282,8 @@ and the arbiter's offset, bisected on kit inverter edges, is its balance
 against those two falls. The bench runs once a corner and draws 20
 instances with seeds 1 to 20. Its mean code width without mismatch lies
 within 5% of the transistor lines at every corner (model_agreement row), and
-its thresholds without mismatch lie within 2.0 ps of the lines bench at
-typical.
+its thresholds without mismatch lay within 2.0 ps of the lines bench at
+typical on the segment before note 2.37 of the design notes.
 
 The distribution over 200 instances at the cold corner, ten from each of the
 20 mismatch samples of the model bench, was generated by
@@ -288,10 +294,11 @@ below; it has not been run again on the two stop lines.
 
 Three of the 200 instances exceed 0.9 LSB of DNL and one has a missing code,
 so about 1.5% of instances at cold lay beyond the limit on the five stop
-lines. On the two stop lines, with the thresholds at the latch outputs, the
-worst of the model bench's 20 instances is 1.04 LSB at fast, 1.01 LSB at cold
-and 1.00 LSB at typical (instance 12 at each) and 0.84 LSB at slow (section
-6), no instance misses a code, and the model DNL row is open.
+lines. On the two stop lines, with the thresholds at the latch outputs and
+the segment of the design notes' note 2.37, the worst of the model bench's
+20 instances is 0.93 LSB at fast, 0.83 LSB at cold and 0.62 LSB at typical
+(instance 12 at each) and 0.84 LSB at slow (instance 2; section 6), no
+instance misses a code, and the model DNL row is open at fast.
 
 The DNL and INL of the instances, and the transfer curve of one of them, are
 shown below (model, worst corner; generated by scripts/model_instances.py).
@@ -313,9 +320,11 @@ scripts/plot_results.py from the clean-clone CI run of 25f7552).
 
 The lines bench on transistors and the model ran over 20 fixed mismatch seeds
 at cold, at slow and at ff, 1.08 V, 105 C (``make lines-mc``, outside CI) on
-this version (commit b37817d), with every threshold taken at the latch
-outputs; the plot step of the script, which needs matplotlib, was run again on
-the same run folders. A model instance is drawn with the seed's number from
+the previous segment (commit b37817d: an rppd alone, 8 x 1.25u drivers, the
+MIMs of attempt 13 in the design notes, section 4.2), with every threshold
+taken at the latch outputs; it has not been run on the present segment. The
+plot step of the script, which needs matplotlib, was run again on the same
+run folders. A model instance is drawn with the seed's number from
 the corner's means and sigmas; it does not share the mismatch of the
 transistor sample of that seed, so the two sides compare as distributions. The
 record of that run, failures included, is included below, and the code-width
@@ -371,7 +380,8 @@ threshold 31 at a small part of an LSB, below the mismatch of a single stage.
 
 Stages 1 to 8 of line 0 and of stop line A, with their arbiters, two dummy
 arbiter inputs on each start tap and a dummy stage at each end, are drawn by
-layout/line40_section.tcl with the kit's device generators (159.0 by 45.0 um). The
+layout/line40_section.tcl with the kit's device generators (164.8 by 50.4 um).
+Each segment carries its rsil in two rows above the rppd, out and back. The
 stop taps leave on Metal5 pads (TP1 to TP8) for the arbiters of lines 1 and
 2. The MIMs are matched: one size for each variant, one
 orientation, equal surroundings and dummies at both ends of the row. The

@@ -458,7 +458,9 @@ half the totals they matched the extracted stop and start stages within 0.4 ps
 (96.5 against 96.1 ps and 136.4 against 136.4 ps, six-stage chains at typical,
 outside the sign-off). The estimates are therefore half the extracted totals:
 3.85 fF on a start X, 3.15 fF on a stop X, 4.45 fF on OUT, 8.6 fF on a tap of
-group A and 7.4 fF on a tap of group B.
+group A and 7.4 fF on a tap of group B. These are the first drawing's
+totals; note 2.37 gives those of the redrawn section and why the estimates
+stay.
 
 2.31 Drawn stop taps against schematic start taps (review finding 39)
 ---------------------------------------------------------------------
@@ -648,6 +650,71 @@ arbiter sigma. At typical the model's thresholds without mismatch lie within
 3.2 ps before, and its mean code width within 0.01% (0.34% at worst over the
 corners).
 
+2.37 Code width at ff, 1.32 V, 105 C
+-----------------------------------
+
+At the fast process the code width falls as the temperature rises, and the
+sign-off corners reached the fast process at 105 C only at 1.08 V. The lines
+bench at ff, 1.32 V, 105 C gave 12.89 ps, against the 13 ps of the code
+width row (code_width_ff_high row, first run), while the cold corner gave
+31.82 ps: a spread of 2.47 over the operating range, against the 2.46 that
+13 to 32 ps allow, so no scale of the MIMs fits both ends.
+
+The delta of a stage is the time its start segment's MIM adds to the RC
+ramp at X before the receiver trips. Two parts of it move with the
+transistors. The receiver's trip point, low on the X ramp, falls with
+temperature, so the delta falls by 5% from -20 to 105 C at ff, 1.32 V. The
+driver of the previous stage, 0.25 kohm against the 1.3 kohm rppd, is in
+series with the resistor, and its resistance moves with the process and the
+supply. The runs that sorted the parts out are exploration decks outside the
+sign-off: the lines deck and the section's stage-4 deck run by hand on copies
+of their netlists, the resistor or the devices edited, at four to six of the
+six points of the fit (section 4.2). Their figures are listed in the following table; the
+stage-4 delta is that of the section's own row, which needs 26 ps at fast.
+
+===  =====================================================  ================  =====================
+No.  Change                                                 Code width (ps)   Stage-4 delta, fast
+===  =====================================================  ================  =====================
+1    none (before)                                          12.89 to 31.82    26.02 ps
+2    a quarter of the resistor in rsil (+3100 ppm/K),       13.26 to 31.36    25.28 ps, drawn
+     R 1.5% larger
+3    receiver pmos 2 x 1.0u, not 2 x 0.5u                   12.92 to 31.60    ..
+4    as 2, drivers 8 x 2.5u, not 8 x 1.25u, drawn           13.03 to 29.76    24.94 ps, drawn
+5    as 2, drivers 8 x 1.88u, drawn, MIMs fitted (landed)   13.63 to 31.46    26.37 ps, drawn
+===  =====================================================  ================  =====================
+
+Attempt 2 flattens the temperature term (12.89 to 13.30 ps at ff, 1.32 V, 105
+C), but the rsil's process corners (6.02 and 7.98 ohm a square, against 234
+and 286 for the rppd) widen the spread between fast and cold, both at -20 C,
+and the section's stage-4 delta fell under its 26 ps (signoff run of
+signoff/line40_section.toml on the drawn attempt). Attempt 3 leaves the spread
+at 2.45, while the largest DNL rose to 1.23 LSB at fast, more than a tenth
+over the systematic DNL row's figure. Attempt 4 cut the spread to 2.29 on the
+lines and 2.25 on the section, but the conversions bench drew 2.54 mW at
+typical, 16% over the 2.19 mW of the power row's figure. Attempt 5 is the
+landed design: 8 x 1.88u drivers (about 0.17 kohm) and the rsil quarter give a
+spread of 2.31, the MIMs are fitted again (section 4.2, attempt 14), and the
+conversions bench draws 2.39 mW at typical (9.0% more, within the tenth that a
+change may add to an open row). The code width is 13.63 to 31.46 ps over the
+six points, 13.65 ps at ff, 1.32 V, 105 C (lines bench, signoff sim of this
+version), and the section's stage-4 delta 26.37 ps at fast.
+
+The redrawn segment carries the rsil in two rows above the rppd (0.5 um by
+12.41 and 9.06 um, out and back), and its pmos row is taller for the wider
+driver; the section grew from 159.0 by 45.0 um to 164.8 by 50.4 um, the last
+stage's rsil rows reaching past its end. Its extraction gives X 7.3 fF on a
+start stage and 5.9 fF on a stop stage, OUT 10.5 fF, a tap with three inputs
+17.4 fF, and the string's inner nodes 1.0 and 0.35 fF. The schematic segments'
+estimates stay at half the first drawing's totals (note 2.30): at half the new
+totals the lines deck's drawn stop stages 1 to 8 ran 18.8 ps ahead of their
+all-schematic copy at typical (threshold 30), against 17.1 ps with the
+estimates kept and 10.9 ps before the redraw, so the new totals would move the
+schematic stages further from the drawn ones. The 40 ps stage sigma is 0.96 ps
+at cold with the new devices' draws (segment40, 30 samples), and the reset
+margin 1.11 ns at slow and 1.23 ns at cold (readout), against 1.20 and 1.35 ns
+before; the TAP that the receiver's 2 x 0.5u pmos restores after the reset now
+carries 50% more driver gate.
+
 3. Sigma budget
 ===============
 
@@ -817,6 +884,13 @@ kept, so that the MIM classes stay as they were; loads that follow the groups (t
 8, one beyond) would save about 0.8 pJ with MIM classes of their own. The row
 stays open at 2.19 mW.
 
+The segment of note 2.37, whose drivers are 8 x 1.88u against 8 x 1.25u,
+raises the conversions bench's figure to 2.39 mW at typical (signoff sim
+of this version), 9.0% more: the wider drivers load every TAP and OUT. The
+table above is that of attempt 14; ``make power-budget`` on this segment gives
+24.08 pJ, with group A at 15.28 pJ, group B at 2.55 pJ and the edge buffers at
+2.23 and 1.59 pJ (datasheet, section 6.1).
+
 4.2 Systematic DNL and threshold spacing
 ----------------------------------------
 
@@ -929,6 +1003,37 @@ row, which the inputs' thresholds met at 0.46 LSB), and a smallest spacing of
 sim on the version of note 2.36). The MIMs have not been fitted again on the
 new thresholds; the circuit did not change with the measurement.
 
+Attempt 14 fitted the 13 classes again for the segment of note 2.37 (rsil
+quarter, 8 x 1.88u drivers), on the latch outputs' thresholds and at six
+points: the four corners, ff at 1.08 V and 105 C, and ff at 1.32 V and
+105 C. The lines decks of the fit ran by hand outside the sign-off, on the
+section's extraction and every MIM 2% wider for the slopes; the fit held the
+code width within 13.45 to 31.7 ps and the section's later stages at 26.6 ps
+at fast, and weighted the INL and the low-supply hot point more than the
+rows do (``--inl 0.3 --bounds 0.28 10 0.18 13``). A second step scaled every
+side by 0.996 to centre the code width. A third fit, on the wire estimates
+at half the redrawn section's totals, moved the first stages by up to 10%
+and left 0.55 LSB at slow, outside its linear range, and was not kept (note
+2.37 keeps the estimates). The landed figures (signoff sim of the lines
+bench on this version) are listed in the following table, against those of
+attempt 13 on the latch outputs' thresholds.
+
+===========================  ==================  ==================  ==================
+Point                        DNL (LSB)           INL (LSB)           Spacing (ps)
+===========================  ==================  ==================  ==================
+typ                          0.50 to 0.25        0.44 to 0.25        9.95 to 15.47
+slow                         0.41 to 0.38        0.41 to 0.38        17.91 to 19.45
+cold                         0.50 to 0.36        0.38 to 0.32        16.88 to 20.49
+fast                         0.64 to 0.50        0.70 to 0.50        5.22 to 6.87
+ff, 1.08 V, 105 C            0.32 to 0.29        ..                  10.70 to 12.30
+ff, 1.32 V, 105 C            ..                  ..                  ..  to 6.77
+===========================  ==================  ==================  ==================
+
+The systematic DNL is met at typical and at ff, 1.08 V, 105 C, the INL at
+every corner (0.496 LSB at fast), and the spacing at every corner but fast.
+At ff, 1.32 V, 105 C the DNL is 0.50 LSB and the INL 0.51 LSB, where no row
+but the code width's applies.
+
 4.3 Segment sigma
 -----------------
 
@@ -944,6 +1049,10 @@ stage, whose stop line B and its two lines now share their taps. The 40 ps
 figure was 1.22 ps with the MIMs of attempt 12, on the same circuit with its
 devices in another order, and 120 samples give 1.15 ps at cold (note 2.34),
 so the 40 ps row holds only with the landed draws.
+
+The segment of note 2.37 (rsil quarter, wider drivers) draws other devices
+in another order: the 40 ps stage gives 0.96 ps at cold on the 30 fixed-seed
+samples (segment40, signoff sim of this version).
 
 4.4 Model DNL
 -------------
@@ -990,6 +1099,13 @@ the transistors' systematic DNL, now 0.50 to 0.64 LSB at typical, cold and
 fast, and its start latch delays to Q carry the mismatch of the latch on the
 edges that each line's TAPs have (0.6 to 1.15 ps at typical, against the
 input inverter's alone before).
+
+On the segment of note 2.37, with the MIMs of section 4.2, attempt 14, the
+worst instance reaches 0.617 LSB at typical, 0.844 LSB at slow, 0.835 LSB at
+cold and 0.927 LSB at fast (instance 12 at typical, cold and fast, instance 2
+at slow), with no missing code and an INL of 0.84 LSB at worst (model bench,
+signoff sim at each corner on this version). The row is met at three corners
+and open at fast, where the systematic DNL is 0.50 LSB.
 
 4.5 CPU time of the sign-off run
 --------------------------------
@@ -1248,21 +1364,25 @@ more.
 5. Code width over the corners
 ==============================
 
-The mean code width from the lines bench (extracted section, the MIMs of
-section 4.2, attempt 13, thresholds at the latch outputs; signoff sim of the
-lines bench on the version of note 2.36) is given in the following table,
+The mean code width from the lines bench (extracted section, the segment of
+note 2.37, the MIMs of section 4.2, attempt 14, thresholds at the latch
+outputs; signoff sim of the lines bench on this version) is given in the
+following table, at the four corners and at the two ff points at 105 C,
 against the design target of a spread of at most 2.3.
 
-======  ==========  ========  ========  ===========
-Corner  Code width  DNL       INL       Spacing
-======  ==========  ========  ========  ===========
-typ     20.07 ps    0.50 LSB  0.44 LSB   9.95 ps
-slow    29.49 ps    0.41 LSB  0.41 LSB  17.91 ps
-cold    31.82 ps    0.50 LSB  0.38 LSB  16.88 ps
-fast    13.55 ps    0.64 LSB  0.70 LSB   5.22 ps
-======  ==========  ========  ========  ===========
+==================  ==========  ========  ========  ===========
+Point               Code width  DNL       INL       Spacing
+==================  ==========  ========  ========  ===========
+typ                 20.50 ps    0.25 LSB  0.25 LSB  15.47 ps
+slow                30.81 ps    0.38 LSB  0.38 LSB  19.45 ps
+cold                31.46 ps    0.36 LSB  0.32 LSB  20.49 ps
+fast                13.63 ps    0.50 LSB  0.50 LSB   6.87 ps
+ff, 1.08 V, 105 C   16.46 ps    0.29 LSB  0.29 LSB  12.30 ps
+ff, 1.32 V, 105 C   13.65 ps    0.50 LSB  0.51 LSB   6.77 ps
+==================  ==========  ========  ========  ===========
 
-The spread from fast to cold is 2.35, above the 2.3 target and within the 13
-to 32 ps of the specification at every corner. The 1.3 kohm rppd carries less
-of the stage than a MIM-loaded inverter would, but the receiver's slope term
-and the drivers still scale with the transistors.
+The spread from fast to cold is 2.31, just above the 2.3 target, and the code
+width holds 13 to 32 ps at the six points run. The rsil quarter offsets the
+trip point's fall with temperature, and the wider driver cuts its share of
+the stage's resistance from about 16% to 11%; the receiver's slope term still
+scales with the transistors.

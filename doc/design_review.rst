@@ -22,7 +22,7 @@ The review of the transistor linearity added findings 35 to 38, and the
 review of the second line organisation (two stop lines, the model drawn in one
 run a corner) added findings 39 to 44, which are findings 17 to 22 of the
 shared design review. Direct conversions beside two thresholds added
-finding 45.
+finding 45, and the code width at ff, 1.32 V, 105 C finding 46.
 Each finding below names the test or run that covers it. Where that part is
 not built yet, or the row is open, the finding stands on the pending list
 (``signoff/pending``).
@@ -437,3 +437,9 @@ in the following table.
      - serious
      - Thresholds and model latch delays taken at Q and QB, each side alone.
      - thresholds bench, threshold_conversions row
+   * - 46
+     - Code width 12.89 ps at ff, 1.32 V, 105 C.
+     - minor
+     - Rsil quarter offsets the trip point's temperature fall; 8 x 1.88u
+       drivers; MIMs refitted.
+     - lines bench, code_width_ff_high row

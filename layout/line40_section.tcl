@@ -8,17 +8,17 @@
 
 # MIM side of the start stages, as in the section's schematic
 array set mim_side {
-    1      2.610
-    2      4.635
-    later  4.240
-    dummy  4.240
+    1      2.630
+    2      4.700
+    later  4.370
+    dummy  4.370
 }
 
 # devices: type, w of a finger, l, fingers
 array set device {
     receiver_n  {nmos 1.50 0.20 1}
     receiver_p  {pmos 0.50 0.20 1}
-    driver_p    {pmos 1.25 0.13 1}
+    driver_p    {pmos 1.88 0.13 1}
     driver_n    {nmos 0.50 0.13 1}
     switch_p    {pmos 2.00 0.13 1}
     reset_n     {nmos 2.00 0.13 1}
@@ -30,7 +30,10 @@ array set device {
     output_n    {nmos 0.50 0.13 1}
 }
 set rppd_w          2.80
-set rppd_l         14.00
+set rppd_l         10.65
+set rsil_w          0.50
+set rsil_l_a       12.41    ;# rppd end out to the turn
+set rsil_l_b        9.06    ;# turn back to X
 
 # the kit's generators, drawn with one gate contact
 set units_per_um    200     ;# Magic's internal grid of 5 nm
@@ -39,6 +42,8 @@ set gate_contact    0.22    ;# diffusion edge to gate contact centre
 set contact_offset  0.19    ;# gate edge to source or drain contact centre
 set rppd_end        0.28    ;# rppd body to its end contact centre
 set rppd_head       0.43    ;# rppd body to its poly end
+set rsil_end        0.20    ;# rsil body to its end contact centre
+set rsil_head       0.35    ;# rsil body to its poly end
 set extblock        0.18    ;# EXTBlock around the rppd poly
 set extblock_space  0.31    ;# EXTBlock to the next stage's
 set plate_margin    0.60    ;# Metal5 around a MIM
@@ -62,17 +67,20 @@ set well_margin     0.45    ;# NWell beyond a tap rail's centre
 set well_surround   0.31
 set track           0.60
 
-# segment: VDD at 0, VSS and the rppd above; the heights follow the tallest
-# device of each row, and the pitch the rppd or the longest row
+# segment: VDD at 0, VSS, the rppd and the two rsil rows above; the heights
+# follow the tallest device of each row. The pitch is the dummy pairs' two
+# columns; the rows and the resistor string must fit it.
+set pitch          15.55
 set device_pitch    1.20
 set vp              0.75    ;# VP, between the VDD rail and the pmos row
 set rail_clearance  0.65    ;# VDD rail to a pmos on it
-set vp_clearance    0.30    ;# VP to a pmos on it
+set vp_clearance    0.35    ;# VP to a pmos on it, its drain Metal2 0.21 clear
 set vss_clearance   0.66    ;# nmos row to the VSS rail
 set x_link          1.80    ;# OUT up to the link
 set x_tap           3.345   ;# TAP down to the arbiter
 set x_drive         0.945   ;# driver nmos gate to TAP
-set x_node         11.71    ;# X, the MIM node, under the rppd's end
+set x_node         11.71    ;# X, the MIM node, under the rsil's end
+set x_in           -2.85    ;# IN, the rppd's end over the previous stage
 set x_rl           14.10    ;# RL, switch gates to the reset gate
 set island_rise     0.86    ;# X up to TopMetal1, above the nmos gate side
 set plate_space     0.60    ;# Metal5 plate to the X island
@@ -308,6 +316,12 @@ units internal
 property MASKHINTS_EXTBLOCK "-$ext_x -$ext_y $ext_x $ext_y"
 units microns
 
+foreach {cell l} [list rsil_a $rsil_l_a rsil_b $rsil_l_b] {
+    load $cell
+    box values 0 0 0 0
+    sg13g2::rsil_draw [dict merge [sg13g2::rsil_defaults] [list w $rsil_w l $l bar 0 guard 0 doports 0]]
+}
+
 set sides [lsort -unique -real [lmap {stage side} [array get mim_side] {set side}]]
 foreach side $sides {
     load mim_[expr {round($side * 1000)}]
@@ -329,9 +343,21 @@ set link [expr {$vss + $track}]
 set rppd_y [expr {$link + $track / 2 + $rppd_w / 2}]
 set mim_y [expr {$vss + $plate_margin - $plate / 2}]
 set island_y [expr {$segment_n_edge + $island_rise}]
+set rsil_a_y [expr {$rppd_y + $rppd_w / 2 + 2 * $extblock + $extblock_space + $rsil_w / 2}]
+set rsil_b_y [expr {$rsil_a_y + $rsil_w + 2 * $extblock + $extblock_space}]
+
+# the string: rppd from IN, rsil out along row A, back along row B to X
+set x_rppd_end [expr {$x_in + $rppd_l + 2 * $rppd_end}]
+set x_turn [expr {$x_rppd_end + $rsil_l_a + 2 * $rsil_end}]
+if {abs($x_node + $rsil_l_b + 2 * $rsil_end - $x_turn) > 1e-6} {
+    error "rsil rows end apart: [expr {$x_node + $rsil_l_b + 2 * $rsil_end}] and $x_turn"
+}
+set rsil_reach [expr {$x_turn + $rsil_head - $rsil_end + $extblock + $extblock_space}]
 set rppd_length [expr {$rppd_l + 2 * ($rppd_head + $extblock) + $extblock_space}]
 set length [expr {max($rppd_length, [row_length $segment_p], [row_length $segment_n])}]
-set pitch [expr {ceil(20 * $length - 1e-6) / 20}]
+if {$length > $pitch || $rsil_reach > $pitch + $x_rppd_end + $rsil_end - $rsil_head - $extblock} {
+    error "segment of $length um, rsil to $rsil_reach um, over the pitch of $pitch um"
+}
 
 # ==============================================================================
 # Segment, stop variant
@@ -340,8 +366,7 @@ set pitch [expr {ceil(20 * $length - 1e-6) / 20}]
 # The start variant is this cell with its MIM added above, so both have the
 # same wiring and the same VSS plate over them.
 load segment_stop
-set rppd_x [expr {$x_node - $rppd_l / 2 - $rppd_end}]
-set x_in [expr {$rppd_x - $rppd_l / 2 - $rppd_end}]
+set rppd_x [expr {$x_in + $rppd_l / 2 + $rppd_end}]
 set y_in [expr {$link + $track}]
 
 rect nwell 0 -$well_margin $pitch [expr {$p_edge + $well_surround}]
@@ -364,14 +389,21 @@ spine $x_link $y(lower) $link {driver_p drain}
 via $x_link $link 2 3
 wire m2 $x_link $link [expr {$pitch + $x_in}] $link
 
-# X: rppd end, receiver gates, reset drains, Metal5 island for the MIM
-spine $x_node [strap_y receiver_p gate] $rppd_y {receiver_p gate reset_n drain receiver_n gate}
-via $x_node $rppd_y 2 3
+# X: rsil end, receiver gates, reset drains, Metal5 island for the MIM
+spine $x_node [strap_y receiver_p gate] $rsil_b_y {receiver_p gate reset_n drain receiver_n gate}
+square m2 $x_node $rsil_b_y $wire $pad
+via $x_node $rsil_b_y 2 3
 via $x_node $island_y 3 5
 square m5 $x_node $island_y $topvia
 
 # IN: the rppd's other end, over the previous stage; the section joins it
 place rppd $rppd_x $rppd_y 90
+
+# rsil rows: up from the rppd, out along A, back along B
+place rsil_a [expr {$x_rppd_end + $rsil_l_a / 2 + $rsil_end}] $rsil_a_y 90
+place rsil_b [expr {$x_node + $rsil_l_b / 2 + $rsil_end}] $rsil_b_y 90
+wire m2 $x_rppd_end $rppd_y $x_rppd_end $rsil_a_y
+wire m2 $x_turn $rsil_a_y $x_turn $rsil_b_y
 
 # RL: switch and reset gates, on Metal4 along the row
 spine $x_rl [strap_y switch_p gate] [strap_y reset_n gate] {switch_p gate reset_n gate}

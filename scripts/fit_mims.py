@@ -62,8 +62,9 @@ SMALLEST = 1.14
 # weight of each point's own largest ratio beside the largest of all
 SPREAD = 0.2
 
-# the four corners and ff at 1.08 V and 105 C
-POINTS = ("typ", "slow", "cold", "fast", "fast_temp_105_vdd_1.08")
+# the four corners, ff at 1.08 V and 105 C, and ff at 1.32 V and 105 C
+HOT_LOW = "fast_temp_105_vdd_1.08"
+POINTS = ("typ", "slow", "cold", "fast", HOT_LOW, "fast_temp_105_vdd_1.32")
 
 ROW = re.compile(r"^\s*(\d+)\s+(\d)\s+(\d+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s*$")
 
@@ -294,7 +295,7 @@ def main():
     dnl, spacing, hot_dnl, hot_spacing = arguments.bounds
     # the INL row holds at the corners; at ff, 1.08 V, 105 C the INL is
     # bounded by the DNL's bound there
-    bounds = {point: (hot_dnl, hot_spacing, hot_dnl) if point == POINTS[-1]
+    bounds = {point: (hot_dnl, hot_spacing, hot_dnl) if point == HOT_LOW
               else (dnl, spacing, arguments.inl) for point in POINTS}
     bounds["width"] = arguments.width
     bounds["section_delta"] = arguments.section_delta

@@ -9,8 +9,9 @@
 * inputs up to the group's count (three in A, two in B), as every start tap
 * does, so that the start and stop segments of a stage see equal loads.
 *
-* MIM sizes (square, w = l) were fitted on the lines bench while it took the
-* thresholds at the arbiter latch inputs, centred between the corners. Each
+* MIM sizes (square, w = l) were fitted on the lines bench's thresholds at the
+* latch outputs, at the four corners and at ff, 1.08 and 1.32 V, 105 C
+* (scripts/fit_mims.py), with the code width centred in its window. Each
 * line has a first, a second and a later class of stage, and the model's
 * stage deck sizes its stages from the same table. Stages 1 to 8 of line 0 and of stop line A
 * are the drawn section, whose MIMs are set in its schematic and layout.
@@ -28,11 +29,11 @@
 * MIM sizes
 * ==============================================================================
 
-.param mim_l0_later  = 4.425u
-.param mim_l1_first  = 4.425u  mim_l1_second = 6.175u  mim_l1_later = 6.385u
-.param mim_l2_first  = 6.550u  mim_l2_second = 9.315u  mim_l2_later = 9.450u
-.param mim_l3_first  = 10.270u mim_l3_second = 15.195u
-.param mim_l4_first  = 15.390u
+.param mim_l0_later  = 4.520u
+.param mim_l1_first  = 4.445u  mim_l1_second = 6.230u  mim_l1_later = 6.495u
+.param mim_l2_first  = 6.495u  mim_l2_second = 9.715u  mim_l2_later = 9.560u
+.param mim_l3_first  = 10.245u mim_l3_second = 15.405u
+.param mim_l4_first  = 15.415u
 
 * receiver length of lines 3 and 4
 .param rec_long = 0.45u
@@ -48,13 +49,17 @@
 * ==============================================================================
 
 * The wire loads sit here, not in the leaf cells, because the drawn section
-* takes its own from extraction. Each is half its net's total in the section's
-* extraction (stage 4: MIM node 7.7 fF with the MIM's top plate and 6.3 fF
-* without, OUT 8.9 fF, a tap with three arbiter inputs 17.2 fF, of which each
-* input's own wiring is 2.4 fF). At half, chains of these segments matched the
-* extracted section's stop and start stage delays at typical within 0.4 ps;
-* at the full totals they ran 12 ps a stage slower, because the coupling in
-* the totals is partly to nets that move with them.
+* takes its own from extraction. Each is half its net's total in the first
+* drawing's extraction (stage 4: MIM node 7.7 fF with the MIM's top plate and
+* 6.3 fF without, OUT 8.9 fF, a tap with three arbiter inputs 17.2 fF, of
+* which each input's own wiring is 2.4 fF). At half, chains of these segments
+* matched that drawing's stop and start stage delays at typical within
+* 0.4 ps; at the full totals they ran 12 ps a stage slower, because the
+* coupling in the totals is partly to nets that move with them. The present
+* drawing, with its rsil rows and wider drivers, gives 7.3, 5.9, 10.5 and
+* 17.4 fF, and the resistor string's inner nodes 1.0 and 0.35 fF; at half
+* those totals the schematic stop stages ran further from the drawn ones
+* (design notes, note 2.37), so the estimates stay.
 
 * start segment of group A: its arbiter and two dummy inputs on the tap
 .subckt vdl_start_a SIN SOUT YP TS TR VP RL VDD VSS capw=4.4u recw=1.5u recl=0.2u

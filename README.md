@@ -17,9 +17,11 @@ exactly one line fires at each code step. The start lines run against two stop
 lines: stop line A (16 stages) serves lines 0 to 2 and stop line B (2 stages)
 serves lines 3 and 4, and every start and stop tap of a group carries the same
 number of arbiter inputs, dummies where a line has no stage. A segment is a
-kit rppd driven by the previous stage, the MIM node behind it, a receiver whose
-output feeds the stage's arbiters, and a driver for the next rppd; start and
-stop segments differ only by the MIM. An active-high line reset (RL) clears
+resistor driven by the previous stage (a kit rppd and, for a quarter of it,
+two rsil, whose rise with temperature offsets the receiver's falling trip
+point), the MIM node behind it, a receiver whose output feeds the stage's
+arbiters, and a driver for the next resistor; start and stop segments differ
+only by the MIM. An active-high line reset (RL) clears
 every MIM node and opens the drivers' rail at once, so the lines do not reset
 as a ripple.
 The Gray bits are captured on the falling CLK edge and converted to binary
@@ -78,11 +80,9 @@ beside its own run.
 ## 2. Results
 
 The rows of the specification and the project's own rows are listed below
-with their worst figure over the corners that each row names, from the CI run
-of this version on a clean clone (`signoff run signoff/gadvin.toml` in
-`.ci/run` at commit 25f7552, 2341 s of wall time on 8 cores, 225 CPU minutes
-for the sign-off; `signoff sim` of the lines, thresholds, readout, late and
-model benches on b37817d gave the same figures). Stages 1 to 8 of line 0 and
+with their worst figure over the corners that each row names, from
+`signoff sim` of each bench on this version, which the CI run on a clean
+clone (`signoff run signoff/gadvin.toml` in `.ci/run`) repeats. Stages 1 to 8 of line 0 and
 of stop line A are simulated from their extracted layout in every bench that
 holds them; the rest is schematic. Model rows are the worst of 20 model
 instances at each corner, drawn with fixed seeds in one run of the model
@@ -92,31 +92,32 @@ bench a corner.
 |--------------------------|---------------------------------|--------------|-----------------|--------|
 | function_typ             | conversions, function_errors    | 0            | 0 (typ)         | met |
 | function                 | conversions, function_errors    | 0            | 0               | met |
-| power                    | conversions, power_mw           | 1.5 mW       | 2.19 (typ)      | open |
-| power_stretch            | conversions, power_mw           | 1.0 mW       | 2.19 (typ)      | missed (stretch) |
-| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.55 to 31.82  | met |
-| segment40_sigma          | segment40, extracted, sigma     | 1.2 ps       | 0.86 (cold)     | met |
-| segment320_sigma         | segment320, sigma               | 4 ps         | 2.28 (cold)     | met |
+| power                    | conversions, power_mw           | 1.5 mW       | 2.39 (typ)      | open |
+| power_stretch            | conversions, power_mw           | 1.0 mW       | 2.39 (typ)      | missed (stretch) |
+| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.63 to 31.46  | met |
+| segment40_sigma          | segment40, extracted, sigma     | 1.2 ps       | 0.98 (slow)     | met |
+| segment320_sigma         | segment320, sigma               | 4 ps         | 2.40 (slow)     | met |
 | readout                  | readout, readout_errors         | 0            | 0               | met |
-| reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.20 (slow)     | met |
+| reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.11 (slow)     | met |
 | late_conversion          | late, late_errors               | 0            | 0               | met |
 | model_missing_codes      | model, missing_codes            | 0            | 0               | met |
-| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 1.036 (fast)    | open |
-| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 1.036 (fast)    | missed (stretch) |
-| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.92 (fast)     | met |
-| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast)    | met |
-| model_agreement          | lines, code_width_error_pct     | 5%           | 0.34 (fast)     | met |
+| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.927 (fast)    | open |
+| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.927 (fast)    | missed (stretch) |
+| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.84 (slow)     | met |
+| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.014 (fast)    | met |
+| model_agreement          | lines, code_width_error_pct     | 5%           | 0.46 (slow)     | met |
 | logic_bench              | logic, failures                 | 0            | 0               | met |
 | logic_reset              | logic, unknown_outputs          | 0            | 0               | met |
 | flow_routing             | flow, route_violations          | 0            | 0               | met |
 | flow_setup               | flow, setup_slack_ns            | 0 ns min     | 0.270           | met |
 | flow_hold                | flow, hold_slack_ns             | 0 ns min     | 0.097           | met |
-| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 5.22 (fast)     | open |
-| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.64 (fast)     | open |
-| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.70 (fast)     | open |
-| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 10.70           | met |
-| systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.32            | open |
+| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 6.87 (fast)     | open |
+| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.50 (fast)     | open |
+| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.496 (fast)    | met |
+| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 12.30           | met |
+| systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.29            | met |
 | threshold_conversions    | thresholds, disagreements       | 0            | 0 (typ)         | met |
+| code_width_ff_high       | lines at ff, 1.32 V, 105 C      | 13 to 32 ps  | 13.65           | met |
 | encoder                  | encoder, encoder_errors         | 0            | 0               | met |
 | reset_hold               | reset_driver, rb_delay_ps       | 200 ps min   | 393 (fast)      | met |
 | line_reset_hold          | reset_driver, rl_delay_ps       | 200 ps min   | 565 (fast)      | met |
@@ -134,19 +135,21 @@ everywhere, each arriving alone. The thresholds bench checks them with four
 whole-core conversions 1.75 ps below and above thresholds 16 and 24 of the
 lines deck at typical, which all read the thresholds' codes; direct
 conversions put those two thresholds 0.5 to 0.8 ps and 1.2 to 1.4 ps below
-the measured ones (design notes, note 2.36). The linearity rows moved when
-the thresholds moved there: the MIMs were fitted while the thresholds were
-taken at the latch inputs, which put thresholds of lines 2 to 4 up to 5 ps
-early, and systematic_inl is now open at fast while the spacing at
-ff, 1.08 V, 105 C is met.
+the measured ones (design notes, note 2.36). A quarter of each segment's
+resistor is rsil, whose rise with temperature offsets the receiver's falling
+trip point, and the drivers are 8 x 1.88u, so that their share of the stage's
+resistance, which moves with the process and the supply, is smaller; with the
+MIMs fitted again on the latch outputs' thresholds, the code width holds 13
+to 32 ps at ff, 1.32 V, 105 C (code_width_ff_high row) and at every corner,
+at 9% more power (design notes, note 2.37).
 
 The sigma rows use 30 fixed-seed mismatch samples at each corner. The 40 ps
-row is met with those draws, but 120 samples at cold give 1.15 ps, close to
-its 1.2 ps (design notes, note 2.34). The late conversion (START 0.5 ns after
+row is met with those draws; on the segment before note 2.37, 120 samples at
+cold gave 1.15 ps, close to its 1.2 ps (design notes, note 2.34). The late conversion (START 0.5 ns after
 CLK, a 1050 ps interval, then a mid-scale conversion and one with STOP 300 ps
-ahead) reads right at every corner, with 0.99 ns of capture slack at slow and
-0.89 ns at cold. The drawn section passes its own configuration (zero DRC
-errors, LVS match, stage-4 delta 26.02 to 57.12 ps against 26 to 64 ps). The
+ahead) reads right at every corner, with 0.89 ns of capture slack at slow and
+0.92 ns at cold. The drawn section passes its own configuration (zero DRC
+errors, LVS match, stage-4 delta 26.37 to 59.96 ps against 26 to 64 ps). The
 four planted faults (a MIM row slip in line 0, one stage of line 0 at line 1's
 MIM, caught on the lines bench by the agreement row, a bin that wraps instead
 of stopping, and a missing TopVia1 on the stage-1 MIM of the section) are
