@@ -20,17 +20,20 @@ arm, and RB low forces
 B high whatever IN does} 80 -330 0 0 0.2 0.2 {}
 T {first driver
 light load on B
-keeps the latch fast} 360 -330 0 0 0.2 0.2 {}
+keeps the latch fast;
+n 6u pulls X1 down
+at reset} 360 -330 0 0 0.2 0.2 {}
 T {second driver
 n 16u drives the launch;
-p 24u lets RB clear OUT
-within 0.45 ns at slow} 560 -330 0 0 0.2 0.2 {}
+p 36u lets RB clear OUT
+within 0.45 ns at slow
+past six 8 x 1.88u drivers} 560 -330 0 0 0.2 0.2 {}
 T {line drivers
 p 8 x 1.88u as the segment
 driver, one for each line and
 the dummy, so every first rppd
 sees the source that later
-stages see; n 2u pulls OUT
+stages see; n 3u pulls OUT
 down against the MIM charge
 at reset} 760 -330 0 0 0.2 0.2 {}
 T {dummy line input
@@ -50,8 +53,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 220 -80 0 0 {name=M8 l=0.13u w=4.0u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 40 0 0 {name=M9 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 140 0 0 {name=M10 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 0 {name=M11 l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M12 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M13 l=0.13u w=24.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=M12 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M13 l=0.13u w=36.0u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M14 l=0.13u w=16.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=R1 w=2.0e-6 l=10.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -80 0 0 {name=M19[1:0] l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -154,7 +157,7 @@ C {lab_pin.sym} 720 -170 0 0 {name=l301 lab=OUT0}
 C {lab_pin.sym} 680 -200 0 0 {name=l302 lab=X2}
 C {lab_pin.sym} 720 -230 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 720 -200 0 0 {name=l304 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M22 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M22 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=l305 lab=OUT0}
 C {lab_pin.sym} 680 -100 0 0 {name=l306 lab=X2}
 C {lab_pin.sym} 720 -70 0 0 {name=l307 lab=VSS}
@@ -164,7 +167,7 @@ C {lab_pin.sym} 830 -170 0 0 {name=l309 lab=OUT1}
 C {lab_pin.sym} 790 -200 0 0 {name=l310 lab=X2}
 C {lab_pin.sym} 830 -230 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} 830 -200 0 0 {name=l312 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 810 -100 0 0 {name=M24 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 810 -100 0 0 {name=M24 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 -130 0 0 {name=l313 lab=OUT1}
 C {lab_pin.sym} 790 -100 0 0 {name=l314 lab=X2}
 C {lab_pin.sym} 830 -70 0 0 {name=l315 lab=VSS}
@@ -174,7 +177,7 @@ C {lab_pin.sym} 940 -170 0 0 {name=l317 lab=OUT2}
 C {lab_pin.sym} 900 -200 0 0 {name=l318 lab=X2}
 C {lab_pin.sym} 940 -230 0 0 {name=l319 lab=VDD}
 C {lab_pin.sym} 940 -200 0 0 {name=l320 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -100 0 0 {name=M26 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -100 0 0 {name=M26 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 -130 0 0 {name=l321 lab=OUT2}
 C {lab_pin.sym} 900 -100 0 0 {name=l322 lab=X2}
 C {lab_pin.sym} 940 -70 0 0 {name=l323 lab=VSS}
@@ -184,7 +187,7 @@ C {lab_pin.sym} 1050 -170 0 0 {name=l325 lab=OUT3}
 C {lab_pin.sym} 1010 -200 0 0 {name=l326 lab=X2}
 C {lab_pin.sym} 1050 -230 0 0 {name=l327 lab=VDD}
 C {lab_pin.sym} 1050 -200 0 0 {name=l328 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1030 -100 0 0 {name=M28 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 -100 0 0 {name=M28 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1050 -130 0 0 {name=l329 lab=OUT3}
 C {lab_pin.sym} 1010 -100 0 0 {name=l330 lab=X2}
 C {lab_pin.sym} 1050 -70 0 0 {name=l331 lab=VSS}
@@ -194,7 +197,7 @@ C {lab_pin.sym} 1160 -170 0 0 {name=l333 lab=OUT4}
 C {lab_pin.sym} 1120 -200 0 0 {name=l334 lab=X2}
 C {lab_pin.sym} 1160 -230 0 0 {name=l335 lab=VDD}
 C {lab_pin.sym} 1160 -200 0 0 {name=l336 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -100 0 0 {name=M30 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -100 0 0 {name=M30 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 -130 0 0 {name=l337 lab=OUT4}
 C {lab_pin.sym} 1120 -100 0 0 {name=l338 lab=X2}
 C {lab_pin.sym} 1160 -70 0 0 {name=l339 lab=VSS}
@@ -204,7 +207,7 @@ C {lab_pin.sym} 1270 -170 0 0 {name=l341 lab=DD}
 C {lab_pin.sym} 1230 -200 0 0 {name=l342 lab=X2}
 C {lab_pin.sym} 1270 -230 0 0 {name=l343 lab=VDD}
 C {lab_pin.sym} 1270 -200 0 0 {name=l344 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -100 0 0 {name=M32 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -100 0 0 {name=M32 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -130 0 0 {name=l345 lab=DD}
 C {lab_pin.sym} 1230 -100 0 0 {name=l346 lab=X2}
 C {lab_pin.sym} 1270 -70 0 0 {name=l347 lab=VSS}

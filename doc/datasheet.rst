@@ -177,27 +177,27 @@ the worst of 20 mismatch instances at each corner.
 Characteristic                     Limit     typ    slow   cold   fast   Source
 =================================  ========  =====  =====  =====  =====  ====================
 Function, 16 conversions (errors)  0         0      0      0      0      conversions, sch+ext
-Mean code width (ps)               13 to 32  20.50  30.81  31.46  13.63  lines, sch+ext
-Systematic DNL (LSB)               0.3       0.25   0.38   0.36   0.50   lines, sch+ext
-Systematic endpoint INL (LSB)      0.5       0.25   0.38   0.32   0.50   lines, sch+ext
-Smallest threshold spacing (ps)    10 min    15.47  19.45  20.49  6.87   lines, sch+ext
+Mean code width (ps)               13 to 32  20.53  30.79  31.47  13.64  lines, sch+ext
+Systematic DNL (LSB)               0.3       0.24   0.36   0.36   0.50   lines, sch+ext
+Systematic endpoint INL (LSB)      0.5       0.24   0.36   0.31   0.48   lines, sch+ext
+Smallest threshold spacing (ps)    10 min    15.63  20.09  20.59  7.04   lines, sch+ext
 Codes against thresholds 16, 24    0         0      ..     ..     ..     thresholds, sch+ext
 40 ps stage sigma (ps)             1.2       0.62   0.98   0.96   0.42   segment40, extracted
 320 ps stage sigma (ps)            4         1.58   2.40   2.37   1.00   segment320, sch
-Supply power (mW)                  1.5       2.39   ..     ..     ..     conversions, sch+ext
+Supply power (mW)                  1.5       2.40   ..     ..     ..     conversions, sch+ext
 Readout errors                     0         ..     0      0      ..     readout, sch+ext
-Reset margin (ns)                  0 min     ..     1.11   1.23   ..     readout, sch+ext
+Reset margin (ns)                  0 min     ..     1.10   1.23   ..     readout, sch+ext
 Late conversion errors             0         0      0      0      0      late, sch+ext
-Late capture slack (ns)            ..        2.04   0.89   0.92   2.76   late, sch+ext
+Late capture slack (ns)            ..        2.01   0.86   0.89   2.75   late, sch+ext
 RB after capture (ps)              200 min   562    877    902    393    reset_driver, sch
 RL after capture (ps)              200 min   811    1254   1257   565    reset_driver, sch
 RB rise after CLK rising (ns)      6.6 min   7.50   8.27   8.36   6.98   reset_driver, sch
 Interrupted period read VALID      0         0      0      0      0      conversions, sch+ext
 Model missing codes                0         0      0      0      0      model, 20 instances
-Model DNL (LSB)                    0.9       0.62   0.84   0.83   0.93   model, 20 instances
-Model endpoint INL (LSB)           1.2       0.46   0.84   0.69   0.84   model, 20 instances
-Histogram DNL error (LSB)          0.2       0.009  0.007  0.006  0.014  model, 20 instances
-Model code width error (%)         5         0.38   0.46   0.21   0.19   model and lines
+Model DNL (LSB)                    0.9       0.58   0.85   0.81   0.90   model, 20 instances
+Model endpoint INL (LSB)           1.2       0.44   0.85   0.66   0.84   model, 20 instances
+Histogram DNL error (LSB)          0.2       0.010  0.007  0.007  0.015  model, 20 instances
+Model code width error (%)         5         0.30   0.58   0.25   0.20   model and lines
 =================================  ========  =====  =====  =====  =====  ====================
 
 The source "sch+ext" is the schematic with the extracted section; "sch" is
@@ -225,16 +225,16 @@ so the latch outputs place a threshold of lines 3 and 4 about 1 ps late
 (design notes, note 2.36).
 
 Inside the operating range and at none of the four corners, the lines bench
-gives at ff, 1.08 V, 105 C a code width of 16.46 ps, a systematic DNL of
-0.29 LSB and a smallest threshold spacing of 12.30 ps, and at ff, 1.32 V,
-105 C, where the code is narrowest, a code width of 13.65 ps, a DNL of
-0.50 LSB and a spacing of 6.77 ps (sch+ext).
+gives at ff, 1.08 V, 105 C a code width of 16.45 ps, a systematic DNL of
+0.29 LSB and a smallest threshold spacing of 12.31 ps, and at ff, 1.32 V,
+105 C, where the code is narrowest, a code width of 13.66 ps, a DNL of
+0.50 LSB and a spacing of 6.78 ps (sch+ext).
 
 The rows that the design does not meet stand on the project's pending list,
-with their attempts in the design notes, section 4: the power, the model DNL
-at fast, the threshold spacing at fast, and the systematic DNL at slow, cold
-and fast. The drivers that hold the code width at ff, 1.32 V, 105 C (design
-notes, note 2.37) raised the power from 2.19 to 2.39 mW.
+with their attempts in the design notes, section 4: the power, the threshold
+spacing at fast, and the systematic DNL at slow, cold and fast. The model DNL
+is 0.897 LSB at fast, inside its 0.9 LSB. The drivers that hold the code width at ff, 1.32 V, 105 C (design
+notes, note 2.37) raised the power from 2.19 to 2.40 mW.
 
 6.1 Energy by block
 -------------------
@@ -243,21 +243,22 @@ The supply energy of each block, a conversion at the typical corner, is
 given in the following table. It comes from ``make power-budget`` on this
 version (the power_budget bench: four conversions with each block of the core
 on its own supply branch, the mean of conversions 2 to 4, schematic with the
-extracted section). The sum is the macro's 24.1 pJ a conversion, 2.41 mW at
-100 MS/s (the conversions bench gives 2.39 mW over its 16 conversions). The
-wider drivers of the design notes' note 2.37 add 1.6 pJ to the two line
-groups and 0.3 pJ to the edge buffers, against 22.1 pJ before.
+extracted section). The sum is the macro's 24.2 pJ a conversion, 2.42 mW at
+100 MS/s (the conversions bench gives 2.40 mW over its 16 conversions). The
+wider drivers of the design notes' note 2.37 and the edge buffers' reset path
+scaled with them add 1.6 pJ to the two line groups and 0.5 pJ to the edge
+buffers, against 22.1 pJ before.
 
 =========================================  ========  ================  =====================
 Block                                      Energy    START to capture  Capture to next CLK
 =========================================  ========  ================  =====================
-group A: stop line A, lines 0, 1 and 2     15.28 pJ  9.40 pJ           5.88 pJ
-group B: stop line B, lines 3 and 4        2.55 pJ   1.63 pJ           0.92 pJ
-start edge buffer, with the first MIMs     2.23 pJ   1.85 pJ           0.37 pJ
-stop edge buffer, with three spare loads   1.59 pJ   1.04 pJ           0.54 pJ
+group A: stop line A, lines 0, 1 and 2     15.28 pJ  9.39 pJ           5.88 pJ
+group B: stop line B, lines 3 and 4        2.55 pJ   1.63 pJ           0.93 pJ
+start edge buffer, with the first MIMs     2.31 pJ   1.88 pJ           0.43 pJ
+stop edge buffer, with three spare loads   1.67 pJ   1.07 pJ           0.60 pJ
 reset driver, with RL and the rail gates   1.93 pJ   0.27 pJ           1.66 pJ
-parity gates, flops, Gray to binary        0.51 pJ   0.14 pJ           0.37 pJ
-macro                                      24.08 pJ  14.33 pJ          9.75 pJ
+parity gates, flops, Gray to binary        0.49 pJ   0.13 pJ           0.37 pJ
+macro                                      24.23 pJ  14.37 pJ          9.87 pJ
 =========================================  ========  ================  =====================
 
 7. Linearity of the model
@@ -296,9 +297,9 @@ Three of the 200 instances exceed 0.9 LSB of DNL and one has a missing code,
 so about 1.5% of instances at cold lay beyond the limit on the five stop
 lines. On the two stop lines, with the thresholds at the latch outputs and
 the segment of the design notes' note 2.37, the worst of the model bench's
-20 instances is 0.93 LSB at fast, 0.83 LSB at cold and 0.62 LSB at typical
-(instance 12 at each) and 0.84 LSB at slow (instance 2; section 6), no
-instance misses a code, and the model DNL row is open at fast.
+20 instances is 0.897 LSB at fast, 0.81 LSB at cold and 0.58 LSB at typical
+(instance 12 at each) and 0.85 LSB at slow (instance 2; section 6), no
+instance misses a code, and the model DNL row is met at every corner.
 
 The DNL and INL of the instances, and the transfer curve of one of them, are
 shown below (model, worst corner; generated by scripts/model_instances.py).

@@ -680,7 +680,7 @@ No.  Change                                                 Code width (ps)   St
      R 1.5% larger
 3    receiver pmos 2 x 1.0u, not 2 x 0.5u                   12.92 to 31.60    ..
 4    as 2, drivers 8 x 2.5u, not 8 x 1.25u, drawn           13.03 to 29.76    24.94 ps, drawn
-5    as 2, drivers 8 x 1.88u, drawn, MIMs fitted (landed)   13.63 to 31.46    26.37 ps, drawn
+5    as 2, drivers 8 x 1.88u, drawn, MIMs fitted (landed)   13.64 to 31.47    26.37 ps, drawn
 ===  =====================================================  ================  =====================
 
 Attempt 2 flattens the temperature term (12.89 to 13.30 ps at ff, 1.32 V, 105
@@ -694,9 +694,9 @@ lines and 2.25 on the section, but the conversions bench drew 2.54 mW at
 typical, 16% over the 2.19 mW of the power row's figure. Attempt 5 is the
 landed design: 8 x 1.88u drivers (about 0.17 kohm) and the rsil quarter give a
 spread of 2.31, the MIMs are fitted again (section 4.2, attempt 14), and the
-conversions bench draws 2.39 mW at typical (9.0% more, within the tenth that a
-change may add to an open row). The code width is 13.63 to 31.46 ps over the
-six points, 13.65 ps at ff, 1.32 V, 105 C (lines bench, signoff sim of this
+conversions bench draws 2.40 mW at typical (9.8% more, within the tenth that a
+change may add to an open row). The code width is 13.64 to 31.47 ps over the
+six points, 13.66 ps at ff, 1.32 V, 105 C (lines bench, signoff sim of this
 version), and the section's stage-4 delta 26.37 ps at fast.
 
 The redrawn segment carries the rsil in two rows above the rppd (0.5 um by
@@ -711,9 +711,21 @@ all-schematic copy at typical (threshold 30), against 17.1 ps with the
 estimates kept and 10.9 ps before the redraw, so the new totals would move the
 schematic stages further from the drawn ones. The 40 ps stage sigma is 0.96 ps
 at cold with the new devices' draws (segment40, 30 samples), and the reset
-margin 1.11 ns at slow and 1.23 ns at cold (readout), against 1.20 and 1.35 ns
+margin 1.10 ns at slow and 1.23 ns at cold (readout), against 1.20 and 1.35 ns
 before; the TAP that the receiver's 2 x 0.5u pmos restores after the reset now
 carries 50% more driver gate.
+
+The first clean-clone CI run of this segment (4f54e6a) failed the arm_clear
+row at slow: the edge buffer's line outputs, whose drivers copy the segment's,
+were still at 0.20 V 0.45 ns after RB fell, against 0.1 of the supply (0.04 V
+with the 8 x 1.25u drivers, edge_buffer bench). The six drivers' gates and
+drains load X2 and the outputs 50% more, so the reset path through X1, X2 and
+the outputs' pull-downs is scaled alike: n 6u on X1 (4u before), p 36u on X2
+(24u) and n 3u on each output (2u). The p 36u alone left 0.15 V and the n 3u
+alone 0.16 V; together they clear to 0.019 V at slow and 0.008 V at cold (edge_buffer bench at the
+four corners, signoff sim). The launch through the buffer is 31 ps slower at
+slow, alike for START and STOP, and the lines bench's DNL and INL moved by
+0.03 LSB at most.
 
 3. Sigma budget
 ===============
@@ -885,11 +897,12 @@ kept, so that the MIM classes stay as they were; loads that follow the groups (t
 stays open at 2.19 mW.
 
 The segment of note 2.37, whose drivers are 8 x 1.88u against 8 x 1.25u,
-raises the conversions bench's figure to 2.39 mW at typical (signoff sim
-of this version), 9.0% more: the wider drivers load every TAP and OUT. The
+raises the conversions bench's figure to 2.40 mW at typical (signoff sim
+of this version), 9.8% more: the wider drivers load every TAP and OUT, and
+the edge buffers' reset path is scaled with them. The
 table above is that of attempt 14; ``make power-budget`` on this segment gives
-24.08 pJ, with group A at 15.28 pJ, group B at 2.55 pJ and the edge buffers at
-2.23 and 1.59 pJ (datasheet, section 6.1).
+24.23 pJ, with group A at 15.28 pJ, group B at 2.55 pJ and the edge buffers at
+2.31 and 1.67 pJ (datasheet, section 6.1).
 
 4.2 Systematic DNL and threshold spacing
 ----------------------------------------
@@ -1021,18 +1034,18 @@ attempt 13 on the latch outputs' thresholds.
 ===========================  ==================  ==================  ==================
 Point                        DNL (LSB)           INL (LSB)           Spacing (ps)
 ===========================  ==================  ==================  ==================
-typ                          0.50 to 0.25        0.44 to 0.25        9.95 to 15.47
-slow                         0.41 to 0.38        0.41 to 0.38        17.91 to 19.45
-cold                         0.50 to 0.36        0.38 to 0.32        16.88 to 20.49
-fast                         0.64 to 0.50        0.70 to 0.50        5.22 to 6.87
-ff, 1.08 V, 105 C            0.32 to 0.29        ..                  10.70 to 12.30
-ff, 1.32 V, 105 C            ..                  ..                  ..  to 6.77
+typ                          0.50 to 0.24        0.44 to 0.24        9.95 to 15.63
+slow                         0.41 to 0.36        0.41 to 0.36        17.91 to 20.09
+cold                         0.50 to 0.36        0.38 to 0.31        16.88 to 20.59
+fast                         0.64 to 0.50        0.70 to 0.48        5.22 to 7.04
+ff, 1.08 V, 105 C            0.32 to 0.29        ..                  10.70 to 12.31
+ff, 1.32 V, 105 C            ..                  ..                  ..  to 6.78
 ===========================  ==================  ==================  ==================
 
 The systematic DNL is met at typical and at ff, 1.08 V, 105 C, the INL at
-every corner (0.496 LSB at fast), and the spacing at every corner but fast.
-At ff, 1.32 V, 105 C the DNL is 0.50 LSB and the INL 0.51 LSB, where no row
-but the code width's applies.
+every corner (0.48 LSB at fast), and the spacing at every corner but fast.
+At ff, 1.32 V, 105 C the DNL and the INL are 0.50 LSB, where no row but the
+code width's applies.
 
 4.3 Segment sigma
 -----------------
@@ -1101,11 +1114,11 @@ edges that each line's TAPs have (0.6 to 1.15 ps at typical, against the
 input inverter's alone before).
 
 On the segment of note 2.37, with the MIMs of section 4.2, attempt 14, the
-worst instance reaches 0.617 LSB at typical, 0.844 LSB at slow, 0.835 LSB at
-cold and 0.927 LSB at fast (instance 12 at typical, cold and fast, instance 2
-at slow), with no missing code and an INL of 0.84 LSB at worst (model bench,
-signoff sim at each corner on this version). The row is met at three corners
-and open at fast, where the systematic DNL is 0.50 LSB.
+worst instance reaches 0.577 LSB at typical, 0.850 LSB at slow, 0.810 LSB at
+cold and 0.897 LSB at fast (instance 12 at typical, cold and fast, instance 2
+at slow), with no missing code and an INL of 0.85 LSB at worst (model bench,
+signoff sim at each corner on this version). The row is met at every corner,
+at fast by 0.003 LSB, where the systematic DNL is 0.50 LSB.
 
 4.5 CPU time of the sign-off run
 --------------------------------
@@ -1373,12 +1386,12 @@ against the design target of a spread of at most 2.3.
 ==================  ==========  ========  ========  ===========
 Point               Code width  DNL       INL       Spacing
 ==================  ==========  ========  ========  ===========
-typ                 20.50 ps    0.25 LSB  0.25 LSB  15.47 ps
-slow                30.81 ps    0.38 LSB  0.38 LSB  19.45 ps
-cold                31.46 ps    0.36 LSB  0.32 LSB  20.49 ps
-fast                13.63 ps    0.50 LSB  0.50 LSB   6.87 ps
-ff, 1.08 V, 105 C   16.46 ps    0.29 LSB  0.29 LSB  12.30 ps
-ff, 1.32 V, 105 C   13.65 ps    0.50 LSB  0.51 LSB   6.77 ps
+typ                 20.53 ps    0.24 LSB  0.24 LSB  15.63 ps
+slow                30.79 ps    0.36 LSB  0.36 LSB  20.09 ps
+cold                31.47 ps    0.36 LSB  0.31 LSB  20.59 ps
+fast                13.64 ps    0.50 LSB  0.48 LSB   7.04 ps
+ff, 1.08 V, 105 C   16.45 ps    0.29 LSB  0.29 LSB  12.31 ps
+ff, 1.32 V, 105 C   13.66 ps    0.50 LSB  0.50 LSB   6.78 ps
 ==================  ==========  ========  ========  ===========
 
 The spread from fast to cold is 2.31, just above the 2.3 target, and the code

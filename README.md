@@ -92,32 +92,32 @@ bench a corner.
 |--------------------------|---------------------------------|--------------|-----------------|--------|
 | function_typ             | conversions, function_errors    | 0            | 0 (typ)         | met |
 | function                 | conversions, function_errors    | 0            | 0               | met |
-| power                    | conversions, power_mw           | 1.5 mW       | 2.39 (typ)      | open |
-| power_stretch            | conversions, power_mw           | 1.0 mW       | 2.39 (typ)      | missed (stretch) |
-| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.63 to 31.46  | met |
+| power                    | conversions, power_mw           | 1.5 mW       | 2.40 (typ)      | open |
+| power_stretch            | conversions, power_mw           | 1.0 mW       | 2.40 (typ)      | missed (stretch) |
+| code_width               | lines, code_width_ps            | 13 to 32 ps  | 13.64 to 31.47  | met |
 | segment40_sigma          | segment40, extracted, sigma     | 1.2 ps       | 0.98 (slow)     | met |
 | segment320_sigma         | segment320, sigma               | 4 ps         | 2.40 (slow)     | met |
 | readout                  | readout, readout_errors         | 0            | 0               | met |
-| reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.11 (slow)     | met |
+| reset_time               | readout, reset_margin_ns        | 0 ns min     | 1.10 (slow)     | met |
 | late_conversion          | late, late_errors               | 0            | 0               | met |
 | model_missing_codes      | model, missing_codes            | 0            | 0               | met |
-| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.927 (fast)    | open |
-| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.927 (fast)    | missed (stretch) |
-| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.84 (slow)     | met |
-| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.014 (fast)    | met |
-| model_agreement          | lines, code_width_error_pct     | 5%           | 0.46 (slow)     | met |
+| model_dnl                | model, dnl_lsb                  | 0.9 LSB      | 0.897 (fast)    | met |
+| model_dnl_stretch        | model, dnl_lsb                  | 0.6 LSB      | 0.897 (fast)    | missed (stretch) |
+| model_inl                | model, inl_lsb                  | 1.2 LSB      | 0.85 (slow)     | met |
+| histogram_dnl            | model, histogram_error_lsb      | 0.2 LSB      | 0.015 (fast)    | met |
+| model_agreement          | lines, code_width_error_pct     | 5%           | 0.58 (slow)     | met |
 | logic_bench              | logic, failures                 | 0            | 0               | met |
 | logic_reset              | logic, unknown_outputs          | 0            | 0               | met |
 | flow_routing             | flow, route_violations          | 0            | 0               | met |
 | flow_setup               | flow, setup_slack_ns            | 0 ns min     | 0.270           | met |
 | flow_hold                | flow, hold_slack_ns             | 0 ns min     | 0.097           | met |
-| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 6.87 (fast)     | open |
-| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.50 (fast)     | open |
-| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.496 (fast)    | met |
-| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 12.30           | met |
+| threshold_spacing        | lines, min_spacing_ps           | 10 ps min    | 7.04 (fast)     | open |
+| systematic_dnl           | lines, dnl_lsb                  | 0.3 LSB      | 0.495 (fast)    | open |
+| systematic_inl           | lines, inl_lsb                  | 0.5 LSB      | 0.484 (fast)    | met |
+| threshold_spacing_ff_low | lines at ff, 1.08 V, 105 C      | 10 ps min    | 12.31           | met |
 | systematic_dnl_ff_low    | lines at ff, 1.08 V, 105 C      | 0.3 LSB      | 0.29            | met |
 | threshold_conversions    | thresholds, disagreements       | 0            | 0 (typ)         | met |
-| code_width_ff_high       | lines at ff, 1.32 V, 105 C      | 13 to 32 ps  | 13.65           | met |
+| code_width_ff_high       | lines at ff, 1.32 V, 105 C      | 13 to 32 ps  | 13.66           | met |
 | encoder                  | encoder, encoder_errors         | 0            | 0               | met |
 | reset_hold               | reset_driver, rb_delay_ps       | 200 ps min   | 393 (fast)      | met |
 | line_reset_hold          | reset_driver, rl_delay_ps       | 200 ps min   | 565 (fast)      | met |
@@ -141,14 +141,14 @@ trip point, and the drivers are 8 x 1.88u, so that their share of the stage's
 resistance, which moves with the process and the supply, is smaller; with the
 MIMs fitted again on the latch outputs' thresholds, the code width holds 13
 to 32 ps at ff, 1.32 V, 105 C (code_width_ff_high row) and at every corner,
-at 9% more power (design notes, note 2.37).
+at 9.8% more power (design notes, note 2.37).
 
 The sigma rows use 30 fixed-seed mismatch samples at each corner. The 40 ps
 row is met with those draws; on the segment before note 2.37, 120 samples at
 cold gave 1.15 ps, close to its 1.2 ps (design notes, note 2.34). The late conversion (START 0.5 ns after
 CLK, a 1050 ps interval, then a mid-scale conversion and one with STOP 300 ps
-ahead) reads right at every corner, with 0.89 ns of capture slack at slow and
-0.92 ns at cold. The drawn section passes its own configuration (zero DRC
+ahead) reads right at every corner, with 0.86 ns of capture slack at slow and
+0.89 ns at cold. The drawn section passes its own configuration (zero DRC
 errors, LVS match, stage-4 delta 26.37 to 59.96 ps against 26 to 64 ps). The
 four planted faults (a MIM row slip in line 0, one stage of line 0 at line 1's
 MIM, caught on the lines bench by the agreement row, a bin that wraps instead
