@@ -1374,6 +1374,33 @@ the model's stage deck and its second run with STOP alone are simulated 17
 times beside the lines, and the thresholds bench runs the lines deck once
 more.
 
+The segment of note 2.37 and the row at ff, 1.32 V, 105 C (code_width_ff_high)
+add a sixth lines run. The clean-clone CI run of 07fa1aa (8 cores, 2276 s of
+wall time) took 219 CPU minutes for the sign-off by GNU time (13,059 s user
+and 67 s system). The run folders give the following shares, which sum to
+208 minutes; the stock flow and the logic bench, whose folders hold no
+simulation, take the remainder of about 11 minutes.
+
+=============================================  ====  ===========  =====
+Bench                                          Runs  CPU minutes  Share
+=============================================  ====  ===========  =====
+model (stage, copy and arbiter decks, 20       4     58.5         27%
+instances a corner)
+conversions                                    4     38.6         18%
+lines, with the agreement                      6     30.5         14%
+lines under the model-moving fault             4     20.0         9%
+lines under the MIM row fault                  4     19.9         9%
+segment40                                      120   11.0         5%
+flow and logic (remainder)                     2     10.8         5%
+thresholds                                     1     10.0         5%
+late                                           4     7.6          3%
+readout                                        2     5.9          3%
+segment320                                     120   3.0          1%
+encoder, edge_buffer, reset_driver             12    3.0          1%
+=============================================  ====  ===========  =====
+
+The sign-off stays over its budget, and the item stands on the pending list.
+
 5. Code width over the corners
 ==============================
 

@@ -81,8 +81,10 @@ beside its own run.
 
 The rows of the specification and the project's own rows are listed below
 with their worst figure over the corners that each row names, from
-`signoff sim` of each bench on this version, which the CI run on a clean
-clone (`signoff run signoff/gadvin.toml` in `.ci/run`) repeats. Stages 1 to 8 of line 0 and
+`signoff sim` of each bench on this version; the CI run on a clean clone
+(`signoff run signoff/gadvin.toml` in `.ci/run` at commit 07fa1aa, 2276 s of
+wall time on 8 cores, 219 CPU minutes for the sign-off) gave the same
+figures. Stages 1 to 8 of line 0 and
 of stop line A are simulated from their extracted layout in every bench that
 holds them; the rest is schematic. Model rows are the worst of 20 model
 instances at each corner, drawn with fixed seeds in one run of the model
@@ -154,13 +156,13 @@ four planted faults (a MIM row slip in line 0, one stage of line 0 at line 1's
 MIM, caught on the lines bench by the agreement row, a bin that wraps instead
 of stopping, and a missing TopVia1 on the stage-1 MIM of the section) are
 caught. The open rows and their attempts are in the design notes, section 4,
-and on the pending list, so a run ends in SIGNOFF OPEN. The sign-off took 225
-CPU minutes in the CI run of 25f7552 (GNU time over `make signoff`, the stock
-flow included), far over the 170 that a CI machine of two cores allows and
-about 50 more than the run of 9ed600e: this version adds the thresholds bench
-(11 minutes), the stage deck's run with STOP alone and its parity gates beside
-every lines run and in the model bench, and the late bench's third conversion
-(design notes, section 4.5, and the pending list). The crossing runs of `make
+and on the pending list, so a run ends in SIGNOFF OPEN. The sign-off took 219
+CPU minutes in the CI run of 07fa1aa (GNU time over `make signoff`, the stock
+flow included), far over the 170 that a CI machine of two cores allows: the
+thresholds bench, the stage deck's run with STOP alone beside every lines run
+and in the model bench, and the lines run at ff, 1.32 V, 105 C (about 5
+minutes) are what the runs of 9ed600e (173) did not have (design notes,
+section 4.5, and the pending list). The crossing runs of `make
 crossings` are recorded in `doc/crossings.rst`; they were made on the five
 stop lines and have not been run again.
 
