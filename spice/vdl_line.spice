@@ -11,7 +11,8 @@
 *
 * MIM sizes (square, w = l) were fitted on the lines bench's thresholds at the
 * latch outputs, at the four corners and at ff, 1.08 and 1.32 V, 105 C
-* (scripts/fit_mims.py), with the code width centred in its window. Each
+* (scripts/fit_mims.py), with the code width inside 13 to 32 ps and the
+* section's later stages held above its stage-4 row at fast. Each
 * line has a first, a second and a later class of stage, and the model's
 * stage deck sizes its stages from the same table. Stages 1 to 8 of line 0 and of stop line A
 * are the drawn section, whose MIMs are set in its schematic and layout.
