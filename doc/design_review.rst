@@ -340,8 +340,12 @@ in the following table.
      - make lines-mc runs the lines bench and the model over 20 fixed seeds
        at cold, slow and ff, 1.08 V, 105 C and records every sample; the
        model's instances are drawn from the corner's means and sigmas, and
-       none of the 20 at cold misses a code. Not mended in this version.
-     - make lines-mc (datasheet, section 7)
+       none of the 20 at cold misses a code. On the previous segment no
+       transistor sample of that run swaps a pair; a whole-core sample at
+       cold swaps thresholds 28 and 29 (datasheet, section 7.1). Not mended
+       in this version; it stands on the pending list.
+     - make lines-mc; the whole-core sample is a run outside the project's
+       benches (datasheet, section 7.1)
    * - 37
      - The transistor code-width sigma grows along the scale, and the widest
        codes sit where the systematic DNL is largest.
