@@ -352,10 +352,11 @@ set x_turn [expr {$x_rppd_end + $rsil_l_a + 2 * $rsil_end}]
 if {abs($x_node + $rsil_l_b + 2 * $rsil_end - $x_turn) > 1e-6} {
     error "rsil rows end apart: [expr {$x_node + $rsil_l_b + 2 * $rsil_end}] and $x_turn"
 }
+set rsil_start [expr {$x_rppd_end + $rsil_end - $rsil_head - $extblock}]   ;# row A's EXTBlock
 set rsil_reach [expr {$x_turn + $rsil_head - $rsil_end + $extblock + $extblock_space}]
 set rppd_length [expr {$rppd_l + 2 * ($rppd_head + $extblock) + $extblock_space}]
 set length [expr {max($rppd_length, [row_length $segment_p], [row_length $segment_n])}]
-if {$length > $pitch || $rsil_reach > $pitch + $x_rppd_end + $rsil_end - $rsil_head - $extblock} {
+if {$length > $pitch || $rsil_reach > $pitch + $rsil_start} {
     error "segment of $length um, rsil to $rsil_reach um, over the pitch of $pitch um"
 }
 
